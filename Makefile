@@ -1,0 +1,47 @@
+# bamboo-tank build
+
+PYTHON ?= python3
+KIT = $(PDK_ROOT)/ihp-sg13g2
+export KLAYOUT_PATH = $(KIT)/libs.tech/klayout
+export PYTHONPATH := $(CURDIR)
+
+BANK_PARAMS = design/vco_bank.toml
+BANK_GDS = build/gds/vco_bank.gds
+BANK_SCHEMATIC = build/xschem/vco_bank.sch
+BANK_NETLIST = build/netlist/vco_bank.spice
+
+.PHONY: all build layout netlist views test signoff guard-ring clean
+
+all: build
+
+build: layout netlist
+
+# Bank layout
+layout: $(BANK_GDS)
+
+$(BANK_GDS): $(BANK_PARAMS) layout/vco_bank.py bamboo_tank/params.py
+	@mkdir -p $(dir $@)
+	klayout -zz -rd params=$(BANK_PARAMS) -rd out=$@ -r layout/vco_bank.py
+
+# Bank schematic and netlist
+netlist: $(BANK_NETLIST)
+
+$(BANK_NETLIST): $(BANK_PARAMS) bamboo_tank/bank.py bamboo_tank/templates/vco_bank.sch.j2
+	$(PYTHON) -m bamboo_tank emit --bank $(BANK_PARAMS) --out $(BANK_SCHEMATIC) --netlist $@
+
+# Committed copies of generated views
+views:
+	$(PYTHON) -m bamboo_tank emit --bank $(BANK_PARAMS) --out design/vco_bank.sch
+
+# Own layout checks
+guard-ring: $(BANK_GDS)
+	$(PYTHON) layout/check_guard_ring.py $(BANK_GDS) --cell vco_bank
+
+test:
+	$(PYTHON) -m pytest -s tests
+
+signoff: build guard-ring
+	signoff run signoff/vco_core.toml
+
+clean:
+	rm -rf build

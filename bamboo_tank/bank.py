@@ -1,0 +1,152 @@
+# Capacitor bank views
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from jinja2 import Environment, PackageLoader, StrictUndefined
+
+from bamboo_tank.params import read_bank_params
+
+ROOT = Path(__file__).resolve().parent.parent
+GENERATOR = ROOT / "layout" / "vco_bank.py"
+PORTS = ["outp", "outn", "g0", "gb0", "g1", "gb1", "vss"]
+
+# Symbol pin offsets of the kit symbols
+PINS = {
+    "cap_cmim": [("c0", 0, -30), ("c1", 0, 30)],
+    "sg13_lv_nmos": [("D", 20, -30), ("G", -20, 0), ("S", 20, 30), ("B", 20, 0)],
+    "rppd": [("P", 0, -30), ("M", 0, 30)],
+}
+
+
+class BuildError(Exception):
+    """A view that could not be built."""
+
+
+def um(value):
+    """A length in metres as xschem's kit symbols take it."""
+    return f"{value:.4g}u"
+
+
+def bank_devices(params):
+    """Every device of the bank with its nets, in schematic order."""
+    devices = []
+    # Add the capacitor units, top plate on the tank node
+    for bit, item in enumerate(params.bits):
+        for side in "pn":
+            for unit in range(item.units_per_side):
+                devices.append({
+                    "symbol": "cap_cmim",
+                    "name": f"C{bit}{side}{unit}",
+                    "properties": {"model": "cap_cmim", "w": um(params.unit_w_um), "l": um(params.unit_l_um),
+                                   "m": "1", "spiceprefix": "X"},
+                    "nets": {"c0": f"out{side}", "c1": f"d{bit}{side}"},
+                })
+    # Add the switches
+    for bit, item in enumerate(params.bits):
+        devices.append({
+            "symbol": "sg13_lv_nmos",
+            "name": f"M{bit}",
+            "properties": {"model": "sg13_lv_nmos", "w": um(item.switch_w_um), "l": um(item.switch_l_um),
+                           "ng": str(item.switch_fingers), "m": "1", "spiceprefix": "X"},
+            "nets": {"D": f"d{bit}p", "G": f"g{bit}", "S": f"d{bit}n", "B": "vss"},
+        })
+    # Add the bias resistors to the complement
+    for bit in range(len(params.bits)):
+        for side in "pn":
+            devices.append({
+                "symbol": "rppd",
+                "name": f"R{bit}{side}",
+                "properties": {"model": "rppd", "w": um(params.bias_w_um), "l": um(params.bias_l_um),
+                               "b": "0", "m": "1", "body": "vss", "spiceprefix": "X"},
+                "nets": {"P": f"d{bit}{side}", "M": f"gb{bit}"},
+            })
+    return devices
+
+
+def render_schematic(params, source, command):
+    """The bank's xschem schematic as text."""
+    environment = Environment(loader=PackageLoader("bamboo_tank", "templates"),
+                              undefined=StrictUndefined, keep_trailing_newline=True)
+    template = environment.get_template("vco_bank.sch.j2")
+    ports = [{"name": name, "x": -200, "y": 60 * index} for index, name in enumerate(PORTS)]
+    placed = []
+    label = 0
+    for index, device in enumerate(bank_devices(params)):
+        x, y = 200 * (index % 8), 200 * (index // 8)
+        pins = []
+        for pin, dx, dy in PINS[device["symbol"]]:
+            label += 1
+            pins.append({"x": x + dx, "y": y + dy, "flip": 0 if dx < 0 else 1,
+                         "net": device["nets"][pin], "index": label})
+        properties = " ".join([f"name={device['name']}"] + [f"{key}={value}" for key, value
+                                                            in device["properties"].items()])
+        placed.append({"symbol": device["symbol"], "x": x, "y": y, "properties": properties, "pins": pins})
+    return template.render(ports=ports, devices=placed, source=source, command=command)
+
+
+def write_schematic(params_path, out_path):
+    """Render the schematic of a parameter file into out_path."""
+    params = read_bank_params(params_path)
+    text = render_schematic(params, Path(params_path).as_posix(),
+                            f"bamboo-tank emit --bank {Path(params_path).as_posix()}")
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(text)
+    return out_path
+
+
+def kit_root():
+    """The IHP kit folder under PDK_ROOT, or a BuildError."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BuildError("PDK_ROOT is not set")
+    kit = Path(pdk_root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise BuildError(f"{kit} is missing")
+    return kit
+
+
+def tool(name):
+    """The path of a tool on PATH, or a BuildError."""
+    path = shutil.which(name)
+    if path is None:
+        raise BuildError(f"{name} is not on PATH")
+    return path
+
+
+def netlist_schematic(schematic, out_path):
+    """Netlist a schematic with xschem and the kit's rc file."""
+    kit = kit_root()
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    if out_path.exists():
+        out_path.unlink()
+    command = [tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(kit / "libs.tech/xschem/xschemrc"),
+               "--tcl", "set top_is_subckt 1; set undo_type memory",
+               "-o", str(out_path.parent.resolve()), "-N", out_path.name, str(Path(schematic).resolve())]
+    result = subprocess.run(command, capture_output=True, text=True)
+    text = out_path.read_text() if out_path.exists() else ""
+    if result.returncode != 0 or ".subckt" not in text.lower():
+        raise BuildError(f"xschem failed on {schematic}:\n{result.stdout}{result.stderr}")
+    return out_path
+
+
+def build_layout(params_path, out_path):
+    """Run the KLayout generator on a parameter file."""
+    kit = kit_root()
+    read_bank_params(params_path)
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    if out_path.exists():
+        out_path.unlink()
+    environment = dict(os.environ, KLAYOUT_PATH=str(kit / "libs.tech/klayout"))
+    command = [tool("klayout"), "-zz", "-rd", f"params={params_path}", "-rd", f"out={out_path}",
+               "-r", str(GENERATOR)]
+    result = subprocess.run(command, capture_output=True, text=True, env=environment)
+    print(result.stdout, end="")
+    if result.returncode != 0 or not out_path.exists():
+        raise BuildError(f"the bank generator failed:\n{result.stdout}{result.stderr}")
+    return out_path

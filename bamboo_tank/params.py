@@ -1,0 +1,84 @@
+# Bank parameter file reader
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class ParamsError(Exception):
+    """A parameter file that cannot be used."""
+
+
+@dataclass(frozen=True)
+class Bit:
+    units_per_side: int
+    switch_w_um: float
+    switch_l_um: float
+    switch_fingers: int
+
+
+@dataclass(frozen=True)
+class BankParams:
+    unit_w_um: float
+    unit_l_um: float
+    bits: tuple
+    bias_w_um: float
+    bias_l_um: float
+    pitch_x_um: float
+    pitch_y_um: float
+
+
+SECTIONS = {
+    "unit": {"w_um", "l_um"},
+    "bit0": {"units_per_side", "switch_w_um", "switch_l_um", "switch_fingers"},
+    "bit1": {"units_per_side", "switch_w_um", "switch_l_um", "switch_fingers"},
+    "bias": {"w_um", "l_um"},
+    "array": {"pitch_x_um", "pitch_y_um"},
+}
+
+
+def _number(table, section, key, kind):
+    value = table[section][key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParamsError(f"[{section}] {key} is not a number: {value!r}")
+    if kind is int and value != int(value):
+        raise ParamsError(f"[{section}] {key} must be a whole count: {value!r}")
+    if value <= 0:
+        raise ParamsError(f"[{section}] {key} must be positive: {value!r}")
+    return kind(value)
+
+
+def read_bank_params(path):
+    """Read and check design/vco_bank.toml."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise ParamsError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ParamsError(f"{path} is not TOML: {error}") from None
+
+    # Check sections and keys
+    unknown = set(table) - set(SECTIONS)
+    if unknown:
+        raise ParamsError(f"{path}: unknown section {sorted(unknown)[0]}")
+    for section, keys in SECTIONS.items():
+        if section not in table:
+            raise ParamsError(f"{path}: missing section [{section}]")
+        missing, extra = keys - set(table[section]), set(table[section]) - keys
+        if missing:
+            raise ParamsError(f"{path}: [{section}] lacks {sorted(missing)[0]}")
+        if extra:
+            raise ParamsError(f"{path}: [{section}] has unknown key {sorted(extra)[0]}")
+
+    bits = tuple(
+        Bit(_number(table, name, "units_per_side", int), _number(table, name, "switch_w_um", float),
+            _number(table, name, "switch_l_um", float), _number(table, name, "switch_fingers", int))
+        for name in ("bit0", "bit1"))
+    for index, bit in enumerate(bits):
+        if bit.units_per_side % 2:
+            raise ParamsError(f"[bit{index}] units_per_side must be even for a common-centroid row")
+    return BankParams(
+        _number(table, "unit", "w_um", float), _number(table, "unit", "l_um", float), bits,
+        _number(table, "bias", "w_um", float), _number(table, "bias", "l_um", float),
+        _number(table, "array", "pitch_x_um", float), _number(table, "array", "pitch_y_um", float))

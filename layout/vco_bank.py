@@ -1,0 +1,332 @@
+# Capacitor bank layout
+#
+# Run as: klayout -zz -rd params=design/vco_bank.toml -rd out=build/gds/vco_bank.gds -r layout/vco_bank.py
+# with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout for the SG13_dev PCells.
+#
+# The units form one row of mirror pairs with a ring of dummy units around it.
+# Top plates reach the tank buses on TopMetal2, bottom plates reach the switch
+# buses on Metal4, and dummies have both plates on vss.
+
+import sys
+from pathlib import Path
+
+import pya
+
+# Share the parameter reader with the package
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bamboo_tank.params import ParamsError, read_bank_params  # noqa: E402
+
+# Layers
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
+    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+}
+TEXT_DATATYPE = 25
+STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
+         "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
+
+# Via cut and pad sizes, um
+CUT = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42, "TopVia2": 0.9}
+PAD_BELOW = {"Via1": 0.42, "Via2": 0.42, "Via3": 0.42, "Via4": 0.42, "TopVia1": 0.62, "TopVia2": 1.9}
+PAD_ABOVE = {"Via1": 0.42, "Via2": 0.42, "Via3": 0.42, "Via4": 0.42, "TopVia1": 1.64, "TopVia2": 2.0}
+
+# Guard ring, um
+RING_WIDTH = 1.0
+RING_MARGIN = 3.0
+CONT = 0.16
+CONT_PITCH = 0.36
+
+
+def fail(message):
+    print(f"vco_bank: {message}", file=sys.stderr)
+    sys.exit(2)
+
+
+class Drawing:
+    """Boxes in um on the kit's layers of one cell."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.dbu = layout.dbu
+
+    def index(self, name, datatype=None):
+        layer, purpose = LAYERS[name]
+        return self.layout.layer(layer, purpose if datatype is None else datatype)
+
+    def box(self, name, x1, y1, x2, y2):
+        box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.index(name)).insert(box)
+
+    def square(self, name, x, y, size):
+        self.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def wire(self, name, x1, y1, x2, y2, width):
+        """A straight horizontal or vertical wire between two centre points."""
+        if x1 == x2:
+            self.box(name, x1 - width / 2, y1, x2 + width / 2, y2)
+        elif y1 == y2:
+            self.box(name, x1, y1 - width / 2, x2, y2 + width / 2)
+        else:
+            fail(f"wire on {name} from ({x1}, {y1}) to ({x2}, {y2}) is not straight")
+
+    def via(self, x, y, lower, upper):
+        """Every cut from metal lower up to metal upper, with pads on each metal."""
+        first, last = STACK.index(lower), STACK.index(upper)
+        for position in range(first + 1, last, 2):
+            cut = STACK[position]
+            self.square(STACK[position - 1], x, y, PAD_BELOW[cut])
+            self.square(cut, x, y, CUT[cut])
+            self.square(STACK[position + 1], x, y, PAD_ABOVE[cut])
+
+    def label(self, name, text, x, y):
+        self.cell.shapes(self.index(name, TEXT_DATATYPE)).insert(pya.DText(text, x, y))
+
+    def place(self, pcell, x, y, rotation=0):
+        transform = pya.DCplxTrans(1.0, rotation, False, x, y)
+        self.cell.insert(pya.DCellInstArray(pcell.cell_index(), transform))
+
+
+def pcell(layout, name, params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        fail(f"the SG13_dev library has no PCell {name}; set KLAYOUT_PATH to the kit's klayout folder")
+    return cell
+
+
+def common_centroid_row(c1_units, c2_units):
+    """Names of the units along the active row, mirror pairs about its centre.
+
+    C1 units hold the middle, alternating n and p; C2 units follow in the order
+    p n n p, so each capacitor of each side has its centroid at the centre.
+    """
+    if c1_units % 2 or c2_units % 2 or c1_units < 2 or c2_units < 2:
+        fail(f"unit counts per side must be even and at least 2, not {c1_units} and {c2_units}")
+    inner = [("c1n", "c1p")[k % 2] for k in range(c1_units)]
+    outer = [("c2p", "c2n", "c2n", "c2p")[k % 4] for k in range(c2_units)]
+    half = inner + outer
+    return list(reversed(half)) + half
+
+
+def read_params(path):
+    try:
+        bank = read_bank_params(path)
+    except ParamsError as error:
+        fail(str(error))
+    return {
+        "unit": bank.unit_w_um, "unit_l": bank.unit_l_um,
+        "c1": bank.bits[0].units_per_side, "c2": bank.bits[1].units_per_side,
+        "switch": [(bit.switch_w_um, bit.switch_l_um, bit.switch_fingers) for bit in bank.bits],
+        "bias": (bank.bias_w_um, bank.bias_l_um),
+        "px": bank.pitch_x_um, "py": bank.pitch_y_um,
+    }
+
+
+def draw_switch(draw, layout, x0, y0, width, length, fingers):
+    """One multi-finger switch; returns the x of its first even and odd strips."""
+    device = pcell(layout, "nmos", {"w": f"{width}u", "l": f"{length}u", "ng": str(fingers)})
+    draw.place(device, x0, y0)
+    pitch = 0.51 if length == 0.13 else None
+    if pitch is None:
+        fail(f"switch length {length} um is not drawn by this generator, only 0.13 um")
+    height = width / fingers
+    strips = [x0 + 0.15 + pitch * k for k in range(fingers + 1)]
+    gates = [x0 + 0.405 + pitch * k for k in range(fingers)]
+    # Join the gate fingers above the device
+    top = y0 + height
+    draw.box("GatPoly", gates[0] - 0.15, top + 0.18, gates[-1] + 0.15, top + 0.68)
+    for gate in gates:
+        draw.square("Cont", gate, top + 0.43, CONT)
+    draw.box("Metal1", gates[0] - 0.13, top + 0.28, gates[-1] + 0.13, top + 0.58)
+    # Tie even strips with Metal1 below the device
+    evens, odds = strips[0::2], strips[1::2]
+    for strip in evens:
+        draw.box("Metal1", strip - 0.08, y0 - 0.55, strip + 0.08, y0)
+    draw.box("Metal1", evens[0] - 0.08, y0 - 0.55, evens[-1] + 0.08, y0 - 0.25)
+    # Tie odd strips with Metal2 across the device
+    middle = y0 + height / 2
+    for strip in odds:
+        draw.via(strip, middle, "Metal1", "Metal2")
+    draw.box("Metal2", odds[0] - 0.21, middle - 0.25, odds[-1] + 0.21, middle + 0.25)
+    return {"even_bar": (evens[0], y0 - 0.4), "odd_bar": (odds[0], middle),
+            "gate": (gates[0], top + 0.43), "right": strips[-1] + 0.15}
+
+
+def draw_resistor(draw, layout, x_right, y, width, length):
+    """One horizontal rppd; returns its left and right terminal centres."""
+    resistor = pcell(layout, "rppd", {"w": f"{width}u", "l": f"{length}u", "b": "0"})
+    # Turned by 90 degrees, the body runs from x_right - length to x_right
+    draw.place(resistor, x_right, y - width / 2, 90)
+    terminal = 0.28
+    return (x_right - length - terminal, y), (x_right + terminal, y)
+
+
+def main():
+    params = read_params(globals().get("params", "design/vco_bank.toml"))
+    out = globals().get("out", "build/gds/vco_bank.gds")
+
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    top = layout.create_cell("vco_bank")
+    draw = Drawing(layout, top)
+
+    unit, px, py = params["unit"], params["px"], params["py"]
+    if unit != params["unit_l"]:
+        fail("the unit must be square")
+    plate = 0.6
+    unit_cell = pcell(layout, "cmim", {"w": f"{unit}u", "l": f"{unit}u"})
+
+    # Place the units, a row of mirror pairs inside a ring of dummies
+    row = common_centroid_row(params["c1"], params["c2"])
+    columns = len(row) + 2
+    centre = unit / 2
+    active_y = py
+    for column in range(columns):
+        for line in range(3):
+            draw.place(unit_cell, column * px, line * py)
+
+    # Set the bus heights, mirrored about the active row
+    middle = active_y + centre
+    buses = {"c1p": middle + 4.15, "c2p": middle + 5.75, "c1n": middle - 4.15, "c2n": middle - 5.75}
+    tank = {"p": middle + 7.75, "n": middle - 7.75}
+    metal4_width, metal2_top_width = 0.8, 2.0
+
+    # Wire the active units to their buses
+    for column, name in enumerate(row, start=1):
+        x = column * px
+        side = name[-1]
+        sense = 1 if side == "p" else -1
+        edge = active_y + (unit + plate if side == "p" else -plate)
+        draw.via(x + centre, middle, "TopMetal1", "TopMetal2")
+        draw.wire("TopMetal2", x + centre, middle, x + centre, tank[side] + sense * 1.0, 2.0)
+        stub = x + unit - 0.35
+        draw.wire("Metal5", stub, edge - sense * 0.3, stub, buses[name] + sense * 0.25, 0.5)
+        draw.via(stub, buses[name], "Metal4", "Metal5")
+
+    # Run the tank buses on TopMetal2
+    first, last = px + centre - 1.0, len(row) * px + centre + 1.0
+    for side, y in tank.items():
+        draw.wire("TopMetal2", first, y, last, y, metal2_top_width)
+        draw.label("TopMetal2", "outp" if side == "p" else "outn", first + 1.0, y)
+
+    # Tie the dummies, top plates on TopMetal2 and bottom plates on Metal5
+    ring_left, ring_right = centre, (columns - 1) * px + centre
+    ring_bottom, ring_top = centre, 2 * py + centre
+    for column in range(columns):
+        for line in range(3):
+            if line == 1 and 0 < column < columns - 1:
+                continue
+            draw.via(column * px + centre, line * py + centre, "TopMetal1", "TopMetal2")
+    for y in (ring_bottom, ring_top):
+        draw.wire("TopMetal2", ring_left - 1.0, y, ring_right + 1.0, y, 2.0)
+    for x in (ring_left, ring_right):
+        draw.wire("TopMetal2", x, ring_bottom - 1.0, x, ring_top + 1.0, 2.0)
+    span = (columns - 1) * px + unit + plate
+    for line in (0, 2):
+        draw.box("Metal5", -plate, line * py - plate, span, line * py + unit + plate)
+    for column in (0, columns - 1):
+        draw.box("Metal5", column * px - plate, -plate, column * px + unit + plate, 2 * py + unit + plate)
+
+    # Take vss down from both dummy rings at the lower left corner
+    tab_y = -2.4
+    draw.box("Metal5", -plate, -4.6, unit + plate, 0)
+    draw.wire("TopMetal2", ring_left, ring_bottom, ring_left, tab_y - 1.0, 2.0)
+    draw.via(ring_left, tab_y, "Metal5", "TopMetal2")
+    vss_drop = (ring_left, -4.0)
+    draw.via(*vss_drop, "Metal1", "Metal5")
+
+    # Place the switches right of the array
+    switch_x = columns * px + 8.0
+    switch_y = {"0": middle + 2.25, "1": middle - 3.75}
+    drops = {"c1p": columns * px + 2.0, "c2p": columns * px + 3.2,
+             "c2n": columns * px + 4.4, "c1n": columns * px + 5.6}
+    switches = {}
+    for bit, (width, length, fingers) in zip("01", params["switch"]):
+        switches[bit] = draw_switch(draw, layout, switch_x, switch_y[bit], width, length, fingers)
+        draw.label("Metal1", f"g{bit}", *switches[bit]["gate"])
+
+    # Bring the bottom-plate buses to their drops on Metal3
+    resistor_right = columns * px - 1.5
+    resistor_y = {"c1p": -2.8, "c2p": -4.8, "c2n": -6.8, "c1n": -8.8}
+    bars = {}
+    for name in buses:
+        bit = "0" if name.startswith("c1") else "1"
+        bars[name] = switches[bit]["odd_bar" if name.endswith("p") else "even_bar"]
+    for name, y in buses.items():
+        x = drops[name]
+        draw.wire("Metal4", px + unit - 0.75, y, x + 0.25, y, metal4_width)
+        draw.via(x, y, "Metal3", "Metal4")
+        # Run the drop past its bus, its switch bar and its resistor
+        reach = [y, bars[name][1], resistor_y[name]]
+        draw.wire("Metal3", x, max(reach) + 0.25, x, min(reach) - 0.25, 0.5)
+
+    # Connect the drops to the switch bars on Metal2
+    for name, bar in bars.items():
+        x = drops[name]
+        draw.via(x, bar[1], "Metal2", "Metal3")
+        draw.wire("Metal2", x - 0.21, bar[1], bar[0] + 0.21, bar[1], 0.42)
+        if name.endswith("n"):
+            draw.via(bar[0], bar[1], "Metal1", "Metal2")
+
+    # Place the bias resistors below the array
+    bias_w, bias_l = params["bias"]
+    ends = {}
+    for name, y in resistor_y.items():
+        left, right = draw_resistor(draw, layout, resistor_right, y, bias_w, bias_l)
+        ends[name] = left
+        x = drops[name]
+        draw.via(right[0], y, "Metal1", "Metal2")
+        draw.via(x, y, "Metal2", "Metal3")
+        draw.wire("Metal2", right[0], y, x, y, 0.42)
+
+    # Join each bit's two resistors at its complement port
+    gb0_x = ends["c1p"][0]
+    for name in ("c1p", "c1n"):
+        draw.via(gb0_x, resistor_y[name], "Metal1", "Metal3")
+    draw.wire("Metal3", gb0_x, resistor_y["c1p"] + 0.21, gb0_x, resistor_y["c1n"] - 0.21, 0.5)
+    draw.label("Metal3", "gb0", gb0_x, (resistor_y["c1p"] + resistor_y["c1n"]) / 2)
+    for name in ("c2p", "c2n"):
+        draw.via(gb0_x, resistor_y[name], "Metal1", "Metal2")
+    draw.wire("Metal2", gb0_x, resistor_y["c2p"] + 0.21, gb0_x, resistor_y["c2n"] - 0.21, 0.42)
+    draw.label("Metal2", "gb1", gb0_x, (resistor_y["c2p"] + resistor_y["c2n"]) / 2)
+
+    # Close the guard ring of substrate ties around everything
+    inner = top.dbbox()
+    x1, y1 = inner.left - RING_MARGIN, inner.bottom - RING_MARGIN
+    x2, y2 = inner.right + RING_MARGIN, inner.top + RING_MARGIN
+    draw_ring(draw, x1, y1, x2, y2)
+    draw.wire("Metal1", x1 + RING_WIDTH / 2, vss_drop[1], vss_drop[0], vss_drop[1], 0.42)
+    draw.label("Metal1", "vss", x1 + RING_WIDTH / 2, (y1 + y2) / 2)
+
+    layout.write(out)
+    print(f"vco_bank: wrote {out}, {columns} by 3 units, {inner.width():.1f} by {inner.height():.1f} um inside the ring")
+
+
+def draw_ring(draw, x1, y1, x2, y2):
+    """A closed ring of substrate ties, one contact row wide."""
+    w = RING_WIDTH
+    sides = [(x1, y1, x2, y1 + w), (x1, y2 - w, x2, y2), (x1, y1, x1 + w, y2), (x2 - w, y1, x2, y2)]
+    for left, bottom, right, top in sides:
+        draw.box("Activ", left, bottom, right, top)
+        draw.box("pSD", left - 0.03, bottom - 0.03, right + 0.03, top + 0.03)
+    for left, bottom, right, top in sides:
+        draw.box("Metal1", left + 0.25, bottom + 0.25, right - 0.25, top - 0.25)
+    for left, bottom, right, top in sides:
+        horizontal = right - left > top - bottom
+        # Leave the corners to the horizontal sides
+        start, stop = (left, right) if horizontal else (bottom + w, top - w)
+        fixed = (bottom + top) / 2 if horizontal else (left + right) / 2
+        count = int((stop - start - 2 * 0.3 - CONT) / CONT_PITCH) + 1
+        begin = start + (stop - start - (count - 1) * CONT_PITCH) / 2
+        for k in range(count):
+            along = begin + k * CONT_PITCH
+            if horizontal:
+                draw.square("Cont", along, fixed, CONT)
+            else:
+                draw.square("Cont", fixed, along, CONT)
+
+
+main()
