@@ -14,6 +14,7 @@ import pya
 
 # Share the parameter reader with the package
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bamboo_tank.centroid import common_centroid_row  # noqa: E402
 from bamboo_tank.params import ParamsError, read_bank_params  # noqa: E402
 
 # Layers
@@ -96,20 +97,6 @@ def pcell(layout, name, params):
     return cell
 
 
-def common_centroid_row(c1_units, c2_units):
-    """Names of the units along the active row, mirror pairs about its centre.
-
-    C1 units hold the middle, alternating n and p; C2 units follow in the order
-    p n n p, so each capacitor of each side has its centroid at the centre.
-    """
-    if c1_units % 2 or c2_units % 2 or c1_units < 2 or c2_units < 2:
-        fail(f"unit counts per side must be even and at least 2, not {c1_units} and {c2_units}")
-    inner = [("c1n", "c1p")[k % 2] for k in range(c1_units)]
-    outer = [("c2p", "c2n", "c2n", "c2p")[k % 4] for k in range(c2_units)]
-    half = inner + outer
-    return list(reversed(half)) + half
-
-
 def read_params(path):
     try:
         bank = read_bank_params(path)
@@ -180,7 +167,10 @@ def main():
     unit_cell = pcell(layout, "cmim", {"w": f"{unit}u", "l": f"{unit}u"})
 
     # Place the units, a row of mirror pairs inside a ring of dummies
-    row = common_centroid_row(params["c1"], params["c2"])
+    try:
+        row = common_centroid_row(params["c1"], params["c2"])
+    except ValueError as error:
+        fail(str(error))
     columns = len(row) + 2
     centre = unit / 2
     active_y = py
