@@ -1,18 +1,4 @@
 # Guard ring check
-#
-# Run as: klayout -zz -rd gds=FILE -rd cell=NAME -r layout/check_guard_ring.py
-# or as:  python layout/check_guard_ring.py FILE [--cell NAME] with the klayout module.
-# Without a cell name the check takes the only top cell of the file.
-#
-# The check flattens the cell and passes when its substrate ties, (Activ AND pSD)
-# NOT NWell, form one closed ring with Metal1 closed on it, contacts on it, and
-# every device shape wholly inside its hole. The last line printed is the verdict.
-#
-# | Exit status | Meaning                                                                 |
-# |-------------|-------------------------------------------------------------------------|
-# | 0           | The ring is closed around every device                                  |
-# | 1           | The ring is open or split, lacks Metal1 or contacts, or misses a device |
-# | 2           | The check cannot run, as a file, cell or layer is missing or unreadable |
 
 import argparse
 import os

@@ -1,11 +1,4 @@
 # Capacitor bank layout
-#
-# Run as: klayout -zz -rd params=design/vco_bank.toml -rd out=build/gds/vco_bank.gds -r layout/vco_bank.py
-# with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout for the SG13_dev PCells.
-#
-# The units form one row of mirror pairs with a ring of dummy units around it.
-# Top plates reach the tank buses on TopMetal2, bottom plates reach the switch
-# buses on Metal4, and dummies have both plates on vss.
 
 import sys
 from pathlib import Path

@@ -1,7 +1,4 @@
 # Guard ring check tests
-#
-# The bank is built once per session from layout/vco_bank.py into pytest's temporary
-# folder, and every faulty layout is an edited copy made there with klayout.db.
 
 import os
 import random

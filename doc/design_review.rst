@@ -1,0 +1,234 @@
+Design review
+=============
+
+This page is the project's table of the faults found in the plan of the
+switched-tank VCO core, and of what the project does about each. The first
+table takes the design review of the plan finding by finding. The second table
+holds five more cases from a second review of the plan. Each row gives the
+failing case, its severity, the fix, and the test or build step that checks
+the fix.
+
+So far only the capacitor bank cell vco_bank is built, as step 1 of the build
+order in the plan. Where the last column names a row or a fault that exists,
+``signoff run signoff/vco_core.toml`` checks it. Where it names a step of the
+build order, the check is built in that step. Until then the part it needs
+stays listed in ``signoff/pending`` under its ``bamboo-tank:`` row.
+
+Severity
+--------
+
+High
+   The core would fail a required row or a row of the project's own, or a
+   check would judge such a row or a planted fault wrongly.
+
+Medium
+   A stretch row, a printed estimate or the margin of the sizing would come
+   out wrong or short, or the solver would stop without a result.
+
+Low
+   The tool's bookkeeping or the CI budget has a gap, and the circuit stays
+   as it is.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or step
+   * - 1
+     - The tank is current limited. With a constant tail the swing at ss and
+       125 C falls to 0.31 to 0.36 V, and a sub-band sized for 399 MHz/V at
+       tt reaches about 470 MHz/V.
+     - High
+     - Size every code at every corner with its own swing and C-V table. A
+       tail mirror from the temperature-proportional ibias, with a high-band
+       leg, holds at least 0.5 V on each side in the worst code at ss.
+     - Step 3, a unit test that the predicted Kvco rises by at least 15 % as
+       the swing falls from 0.5 to 0.36 V. Steps 4 and 6, swing and Kvco of
+       codes 0, 4 and 7 from the bands bench within 5 % of the prediction.
+   * - 2
+     - The plan moved MOS capacitance with cap_cmim, but the kit moves it the
+       other way at ss and ff. A sizing that met every row under that model
+       missed coverage_high and kvco at ff and overlap at ss.
+     - High
+     - Take corner factors from kit runs of the pair, varactor and switches
+       at each corner's temperature. Print the prediction at all three
+       corners. Take no fixed capacitance from cap_cmim.
+     - Step 2, the kit characterisation. Steps 3 and 6, the bands command at
+       ss and ff beside the bands bench at the same corners.
+   * - 3
+     - The fault pair_w_quartered cannot fail the start-up row, because a
+       quartered pair keeps a loop gain of 1.4 to 1.6. A kick applied before
+       the bias settles decays, so any catch comes from the simulator's
+       numerical floor.
+     - High
+     - Add the row startup_gain, measured from the growth envelope with en
+       high and the ring-down with en low. Start the tank from a fixed-seed
+       noise current of about 0.1 mV rms present before en rises.
+     - Step 4, pair_w_quartered must fail spec:startup_gain while the clean
+       core passes. The clean swing at 20 ns must move by less than 1 % when
+       the noise level doubles.
+   * - 4
+     - Binning a vtune ramp in 0.1 V steps reads the edges at 0.05 and
+       1.15 V, where the curve is still steep. True overlaps of 10.2 % and
+       12 % printed as 6.2 % and 7.1 %, so a good design failed overlap and
+       c2_halved_coverage could catch nothing.
+     - High
+     - Hold vtune at 13 levels in one transient per code. Take the edges from
+       the 0 and 1.2 V levels and Kvco from adjacent levels.
+     - Step 4, a unit test of the analysis on a synthetic curve still sloped
+       at its ends, and one code's staircase against fixed-vtune transients
+       at 0, 0.6 and 1.2 V (edges within 1 MHz, Kvco within 1 %).
+   * - 5
+     - Nothing fed extraction back into the sizing. The first budget leaves
+       about 2.6 fF on each side in code 7, less than the wiring that
+       extraction adds, so the top edge or the code 3 to 4 overlap fails
+       after layout.
+     - High
+     - ``size --extracted`` reads the node capacitances of the extracted
+       netlist and solves again.
+     - Step 5, predicted edges within 0.1 % of ngspice on the extracted
+       netlist at tt.
+   * - 6
+     - The Leeson prefactor FkT/(2 P_s) of the GaAs paper (section 1.2) holds
+       with the loaded Q of a reflective oscillator. With this tank's Q it
+       reads 6 dB low, and a hand check with the same expression cannot see
+       it.
+     - Medium
+     - Use 2FkT/P_s with the tank Q and print the Q used.
+     - Step 2 for the equation. Step 7, the Leeson estimate against the noise
+       bench at tt within 2 dB.
+   * - 7
+     - At vtune = 0 the varactor gate sees VDD plus the swing against its
+       channel, past the kit's gate limit at 0.5 V of swing. The pair's
+       drain-source voltage reached 1.68 V at ff and -40 C.
+     - Medium
+     - The stretch row device_stress measures both. The AC-coupled varactor
+       is now the baseline (second review, case 2). For the pair the row is
+       so far the only measure.
+     - Step 4, device_stress printed by signoff at every corner from the
+       start-up bench.
+   * - 8
+     - Four equal varactor segments gave -1.4 % margin even at 0.5 V of
+       swing.
+     - Medium
+     - Use binary-weighted segments that the decoder selects code by code.
+     - Step 3, the bands command prints the margin of every row with the
+       chosen weights.
+   * - 9
+     - Even spacing has no exact solution, because codes 0 to 1 and 2 to 3
+       take the same C1 step at different total capacitance. A root-finding
+       solve reports no solution.
+     - Medium
+     - Make spacing a minimax term of the sizing.
+     - Step 3, a unit test that size returns the minimax spacing on the first
+       budget and prints its deviation.
+   * - 10
+     - The limits appear both in the specification and in the sign-off
+       limits, and the two could drift apart without an error.
+     - Low
+     - A test holds the rows of the specification equal to the sign-off
+       limits.
+     - Step 2, that test with a case that changes one limit and must fail.
+   * - 11
+     - A noise analysis of the oscillating core sits at an unstable operating
+       point and gives no device noise. The CI budget also left out the noise
+       transient.
+     - Low
+     - Take the densities from a noise analysis of each pair and tail device
+       at its average operating point. Run the noise transient for at most
+       1 us at each corner.
+     - Step 7, the densities compared once with a hand calculation of
+       4kT gamma gm. The CI log prints the time of each step.
+
+Cases of the second review
+--------------------------
+
+The second review found case 5 in the bank, which is built and fixed. The
+other four cases change the plan for steps that are not built yet. The fix of
+case 5 also changes the bias of an off switch that the plan describes in its
+section Capacitor bank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or step
+   * - 1
+     - The spiral model leaves out the coupling M between L1 and L2. With
+       L1 = 1.0 nH, L2 = 0.4 nH and k = 0.3 the two states are 1.78 and
+       0.91 nH instead of 1.4 and 1.0 nH. A gap then opens near 5 GHz
+       between codes 3 and 4, which benches on the same model would not see.
+     - High
+     - The off state is L1 + L2 + 2M and the on state is L1 - M^2/L2. The
+       spiral model, equation (1) of the dual-band paper (section 2.1) and
+       the sizing take M from the spiral geometry.
+     - Step 2, the spiral model, then step 3. Pending row
+       ``bamboo-tank:spiral_coupling``.
+   * - 2
+     - At vtune = 0 the direct-coupled varactor has 1.2 V plus a swing of at
+       least 0.5 V on its gate over a channel at 0 V. That is 1.7 V against
+       the 1.5 V limit of device_stress. A swing of 0.3 V or less passes but
+       narrows each sub-band below the high-band steps.
+     - Medium
+     - The varactor gate, AC coupled and biased below VDD through rppd, is
+       the baseline of characterisation and sizing. Its coupling capacitors
+       and bias resistors enter the budgets.
+     - Steps 2 and 3. Pending row ``bamboo-tank:varactor_coupling``.
+   * - 3
+     - The noise bench leaves out the mirror's reference device. Its noise
+       reaches the tail multiplied by the mirror ratio of about 51 in power,
+       17 dB above the tail device's own.
+     - Medium
+     - The noise bench adds sources for the reference device, the segment
+       selectors and the bias resistors. The sizing chooses the mirror ratio
+       and overdrive with that noise included.
+     - Steps 3 and 7. Pending row ``bamboo-tank:noise_bias_sources``.
+   * - 4
+     - A noise run of 1 us gives 1 MHz bins and cannot decide the phase
+       noise at 1 MHz offset.
+     - Medium
+     - The noise bench fits the white part over many bins and the flicker
+       part through its sensitivity. The row is judged on an upper confidence
+       bound.
+     - Step 7. Pending row ``bamboo-tank:noise_run_length``.
+   * - 5
+     - An off bank switch with drain and source at VDD and gate at 0 sees the
+       tank swing through its cap_cmim, about 1.6 V from gate to drain. That
+       is past the 1.5 V limit of bank_stress.
+     - High
+     - Drive the complement of an off bit to 0.8 V. The worst switch is then
+       the on one, at 1.27 V at ss. The decoder must drive this level
+       (pending row ``bamboo-tank:decoder_off_level``).
+     - The row bank_stress on the extracted bank at tt, ss and ff, which
+       passes in signoff run. The fault bank_off_level_vdd puts the
+       complement back at VDD and fails spec:bank_stress at 1.62 V (ss).
+
+Checks that held
+----------------
+
+The design review also found these parts of the plan sound, and they need no
+fix. Two of them carry a note from the second review.
+
+* The bank switches see -1.2 V when off and +1.2 V when on at DC. With the
+  tank swing added, case 5 of the second review applies.
+* A 600 um sg13_lv_pmos inductor switch has 3.4 ohm on at tt, 4.3 ohm at ss
+  and 125 C and 2.5 ohm at ff, and about 350 fF on each tap when off.
+  Equation (1) of the dual-band paper then gives 1.45 to 1.47 nH for the low
+  band. That figure leaves out the coupling of case 1 of the second review.
+* A bank switch has about 630 ohm um when on and 0.5 fF/um when off.
+* The decoder table orders the frequency as the plan claims.
+* LVS catches varactor_open on either side of the varactor.
+* Halving C2 gives a spacing deviation of about 95 % and a gap of about
+  30 MHz at the code 3 to 4 junction, so both C2 faults have a row to fail.
+* CI fits in 40 to 50 minutes on two cores with a short noise transient.
