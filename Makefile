@@ -1,7 +1,8 @@
 # bamboo-tank build
 
 PYTHON ?= python3
-KIT = $(PDK_ROOT)/ihp-sg13g2
+export PDK = ihp-sg13g2
+KIT = $(PDK_ROOT)/$(PDK)
 export KLAYOUT_PATH = $(KIT)/libs.tech/klayout
 export PYTHONPATH := $(CURDIR)
 
@@ -10,11 +11,11 @@ BANK_GDS = build/gds/vco_bank.gds
 BANK_SCHEMATIC = build/xschem/vco_bank.sch
 BANK_NETLIST = build/netlist/vco_bank.spice
 
-.PHONY: all build layout netlist views test signoff guard-ring clean
+.PHONY: all build layout netlist kit views test signoff guard-ring clean
 
 all: build
 
-build: layout netlist
+build: layout netlist kit
 
 # Bank layout
 layout: $(BANK_GDS)
@@ -29,6 +30,10 @@ netlist: $(BANK_NETLIST)
 $(BANK_NETLIST): $(BANK_PARAMS) bamboo_tank/bank.py bamboo_tank/templates/vco_bank.sch.j2
 	$(PYTHON) -m bamboo_tank emit --bank $(BANK_PARAMS) --out $(BANK_SCHEMATIC) --netlist $@
 
+# Kit tables
+kit:
+	$(PYTHON) -m bamboo_tank.kit --out build/kit
+
 # Committed copies of generated views
 views:
 	$(PYTHON) -m bamboo_tank emit --bank $(BANK_PARAMS) --out design/vco_bank.sch
@@ -37,7 +42,7 @@ views:
 guard-ring: $(BANK_GDS)
 	$(PYTHON) layout/check_guard_ring.py $(BANK_GDS) --cell vco_bank
 
-test:
+test: build
 	$(PYTHON) -m pytest -s tests
 
 signoff: build guard-ring

@@ -5,9 +5,9 @@ import sys
 
 from bamboo_tank import bank
 from bamboo_tank.params import ParamsError
+from bamboo_tank.spec import SpecError, read_spec
 
 UNBUILT = {
-    "size": "solves the tank and core over tt, ss and ff",
     "bands": "prints the predicted sub-bands of a sizing",
     "verify": "runs the benches of a sizing",
 }
@@ -18,6 +18,14 @@ def command_layout(arguments):
     print(f"layout: building {arguments.out} from {arguments.bank}")
     bank.build_layout(arguments.bank, arguments.out)
     return 0
+
+
+def command_size(arguments):
+    """Read the specification; the solver is still to come."""
+    specification = read_spec(arguments.spec)
+    print(f"size: read {arguments.spec}, kit {specification.kit}")
+    print("size: the sizing solver is not built yet; see signoff/pending", file=sys.stderr)
+    return 2
 
 
 def command_emit(arguments):
@@ -54,6 +62,12 @@ def main(argv=None):
     emit.add_argument("--netlist", help="xschem netlist to write")
     emit.set_defaults(run=command_emit)
 
+    # Sizing
+    size = commands.add_parser("size", help="solve the tank and core over tt, ss and ff (solver not built yet)")
+    size.add_argument("spec", help="specification, such as specs/cdr_clock.toml")
+    size.add_argument("--extracted", help="extracted netlist (not built yet)")
+    size.set_defaults(run=command_size)
+
     # Commands still to come
     for name, purpose in UNBUILT.items():
         parser_unbuilt = commands.add_parser(name, help=f"{purpose} (not built yet)")
@@ -63,7 +77,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (ParamsError, bank.BuildError) as error:
+    except (ParamsError, SpecError, bank.BuildError) as error:
         print(f"{arguments.command}: {error}", file=sys.stderr)
         return 2
 

@@ -1,8 +1,9 @@
 # Bank parameter file reader
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from bamboo_tank.tomlfile import load_toml
 
 
 class ParamsError(Exception):
@@ -51,12 +52,7 @@ def _number(table, section, key, kind):
 def read_bank_params(path):
     """Read and check design/vco_bank.toml."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise ParamsError(f"cannot read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ParamsError(f"{path} is not TOML: {error}") from None
+    table = load_toml(path, ParamsError)
 
     # Check sections and keys
     unknown = set(table) - set(SECTIONS)

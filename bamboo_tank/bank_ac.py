@@ -1,0 +1,178 @@
+# Bank capacitance per code
+
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from bamboo_tank import equations, kit
+
+# Bias of the bank bench
+VDD = 1.2
+OFF_LEVEL = 0.8
+NETS = ("outp", "outn", "d0p", "d0n", "d1p", "d1n", "g0", "g1", "gb0", "gb1", "vss")
+# Nets at AC ground in a differential drive
+QUIET = ("g0", "g1", "gb0", "gb1", "vss", "other")
+
+
+class BankAcError(Exception):
+    """A bank run or netlist that cannot be measured."""
+
+
+@dataclass(frozen=True)
+class Wiring:
+    """Extracted wiring capacitance of one side, in F."""
+    tank: float
+    c1_parallel: float
+    c2_parallel: float
+    node: tuple
+
+
+def base_net(name, ports):
+    """The schematic net of an extracted net fragment, or other for an inner net."""
+    base = name.lower().split("__")[0]
+    if base in ports:
+        return base
+    # Inner nets of devices, such as a resistor's body, sit near AC ground
+    return "other" if re.fullmatch(r"net_[0-9a-z_]+", base) else None
+
+
+def read_wiring(path):
+    """Wiring capacitance of the p side of an extracted bank netlist."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BankAcError(f"cannot read {path}: {error.strerror}") from None
+    if not re.search(r"^\.subckt\s+vco_bank\b", text, re.MULTILINE | re.IGNORECASE):
+        raise BankAcError(f"{path} holds no .subckt vco_bank")
+    pairs = {}
+    count = 0
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line[:1].lower() == "c":
+            continue
+        fields = line.split()
+        if len(fields) < 4:
+            raise BankAcError(f"{path} line {number} is not a capacitor: {line.strip()}")
+        try:
+            value = float(fields[3])
+        except ValueError:
+            raise BankAcError(f"{path} line {number} has no value in farads: {line.strip()}") from None
+        first, second = base_net(fields[1], NETS), base_net(fields[2], NETS)
+        if first is None or second is None:
+            raise BankAcError(f"{path} line {number} joins a net outside the bank's nets: {line.strip()}")
+        if first != second:
+            key = tuple(sorted((first, second)))
+            pairs[key] = pairs.get(key, 0.0) + value
+        count += 1
+    if count == 0:
+        raise BankAcError(f"{path} holds no wiring capacitors")
+
+    def between(a, b):
+        return pairs.get(tuple(sorted((a, b))), 0.0)
+
+    # Gather each node's capacitance to AC ground, antiphase nodes counted twice
+    def to_ground(net, skip):
+        total = sum(between(net, quiet) for quiet in QUIET)
+        partner = net[:-1] + ("n" if net.endswith("p") else "p")
+        total += 2 * between(net, partner)
+        others = [name for name in NETS if name not in QUIET + (net, partner) + skip]
+        total += sum(between(net, other) for other in others)
+        return total
+
+    tank = to_ground("outp", ("d0p", "d1p"))
+    return Wiring(tank, between("outp", "d0p"), between("outp", "d1p"),
+                  (to_ground("d0p", ("outp",)), to_ground("d1p", ("outp",))))
+
+
+def deck(netlist_path, corner, params):
+    """One ac deck with the bank in each code and its two switches alone."""
+    lines = [f"Bank per code at {corner.name}", f".lib '{{models}}/cornerMOSlv.lib' {corner.mos}",
+             f".lib '{{models}}/cornerCAP.lib' {corner.cap}", f".lib '{{models}}/cornerRES.lib' {corner.res}",
+             f".temp {corner.temp_c}", f".include '{Path(netlist_path).resolve()}'"]
+    vectors = []
+    # Drive the bank differentially in each code
+    for code in range(4):
+        bit0, bit1 = equations.bank_code_bits(code)
+        gates = [VDD if bit0 else 0.0, 0.0 if bit0 else OFF_LEVEL, VDD if bit1 else 0.0, 0.0 if bit1 else OFF_LEVEL]
+        lines += [f"vp{code} p{code} 0 dc {VDD} ac 0.5 0", f"vn{code} n{code} 0 dc {VDD} ac 0.5 180",
+                  f"vg0{code} g0{code} 0 dc {gates[0]}", f"vb0{code} b0{code} 0 dc {gates[1]}",
+                  f"vg1{code} g1{code} 0 dc {gates[2]}", f"vb1{code} b1{code} 0 dc {gates[3]}",
+                  f"xbank{code} p{code} n{code} g0{code} b0{code} g1{code} b1{code} 0 vco_bank"]
+        vectors.append(f"i(vp{code})")
+    # Measure each switch alone, on and off
+    for bit, item in enumerate(params.bits):
+        size = f"w={item.switch_w_um:g}u l={item.switch_l_um:g}u ng={item.switch_fingers}"
+        for state, gate, channel in (("on", VDD, 0.0), ("off", 0.0, OFF_LEVEL)):
+            name = f"s{bit}{state}"
+            lines += [f"vd{name} d{name} 0 dc {channel} ac 1", f"vs{name} s{name} 0 dc {channel}",
+                      f"vg{name} g{name} 0 dc {gate}", f"x{name} d{name} g{name} s{name} 0 sg13_lv_nmos {size}"]
+            vectors.append(f"i(vd{name})")
+    # Measure one unit alone
+    lines += ["vunit unit 0 dc 0 ac 1", f"xunit unit 0 cap_cmim w={params.unit_w_um:g}u l={params.unit_l_um:g}u"]
+    vectors.append("i(vunit)")
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
+              f"wrdata op.txt {' '.join(vectors)}", f"ac lin 1 {kit.FREQUENCY_HZ:g} {kit.FREQUENCY_HZ:g}",
+              f"wrdata ac.txt {' '.join(vectors)}", ".endc", ".end", ""]
+    return "\n".join(lines), vectors
+
+
+def measure(netlist_path, corner_name, params, folder):
+    """Per-side bank capacitance of each code, and the parts that the equations take."""
+    corner = kit.CORNER_BY_NAME.get(corner_name)
+    if corner is None:
+        raise BankAcError(f"unknown corner {corner_name}")
+    found = kit.kit_folder()
+    text, vectors = deck(netlist_path, corner, params)
+    text = text.replace("{models}", str(found / "libs.tech/ngspice/models"))
+    try:
+        _, ac = kit.run_deck(folder, text, vectors, found)
+    except kit.KitError as error:
+        raise BankAcError(str(error)) from None
+    omega = kit.OMEGA
+    # Turn source currents into admittances
+    admittance = {name: -value for name, value in ac.items()}
+    codes = [admittance[f"i(vp{code})"].imag / (0.5 * omega) for code in range(4)]
+    switches = []
+    for bit in range(2):
+        on, off = admittance[f"i(vds{bit}on)"], admittance[f"i(vds{bit}off)"]
+        switches.append({"r_on": 1 / on.real, "c_off": off.imag / omega})
+    unit = admittance["i(vunit)"].imag / omega
+    return {"codes": codes, "switches": switches, "unit": unit}
+
+
+def predict(measured, params, wiring):
+    """Per-side capacitance of each code from equations (3) and (4) and the wiring."""
+    unit = measured["unit"]
+    c1 = params.bits[0].units_per_side * unit + wiring.c1_parallel
+    c2 = params.bits[1].units_per_side * unit + wiring.c2_parallel
+    # Take each switch as one side sees it, half its on-resistance to the virtual ground
+    c_off = tuple(measured["switches"][bit]["c_off"] + wiring.node[bit] for bit in range(2))
+    r_on = tuple(measured["switches"][bit]["r_on"] / 2 for bit in range(2))
+    return [wiring.tank + equations.bank_capacitance_for_code(c1, c2, code, c_off, r_on, kit.OMEGA)
+            for code in range(4)]
+
+
+def main(argv=None):
+    from bamboo_tank.params import read_bank_params
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 4:
+        print("usage: python -m bamboo_tank.bank_ac NETLIST PARAMS CORNER FOLDER", file=sys.stderr)
+        return 2
+    netlist, params_path, corner, folder = argv
+    try:
+        params = read_bank_params(params_path)
+        wiring = read_wiring(netlist)
+        measured = measure(netlist, corner, params, folder)
+    except (BankAcError, kit.KitError) as error:
+        print(f"bank_ac: {error}", file=sys.stderr)
+        return 2
+    predicted = predict(measured, params, wiring)
+    for code, (simulated, equation) in enumerate(zip(measured["codes"], predicted)):
+        print(f"code {code}: ac {simulated * 1e15:.2f} fF, equations {equation * 1e15:.2f} fF, "
+              f"difference {100 * (equation / simulated - 1):+.2f} %")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
