@@ -1,0 +1,127 @@
+Models and kit tables
+=====================
+
+This page describes the models that the sizing will stand on. They are the
+specification reader, the tank equations, the spiral model and the kit tables.
+Each is checked once against a hand calculation or a second simulation in the
+test suite, and the tables below give the figures of those tests.
+
+Specification
+-------------
+
+specs/cdr_clock.toml holds the clock oscillator's specification. Each limit is
+written once and names the row of signoff/vco_core.limits.toml that it matches.
+You check a specification file, and compare it with the sign-off limits, with::
+
+   python -m bamboo_tank.spec specs/cdr_clock.toml --limits signoff/vco_core.limits.toml
+
+The reader refuses a missing file, a file that is not TOML, an unknown or
+missing key, a value of the wrong type or out of its range, and any kit other
+than ihp-sg13g2. It prints one message and exits with status 2, and it writes
+nothing. ``bamboo-tank size`` reads the specification the same way.
+
+The buffer's input load of 20 fF on each tank node is an estimate until the
+buffer is drawn.
+
+Equations
+---------
+
+bamboo_tank/equations.py holds the equations in sympy and evaluates them with
+numpy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Function
+     - Equation
+   * - ``inductance_switch_off``, ``inductance_switch_on``
+     - the dual-band paper, section 2.1, equations (1) and (2), with the coupling M between L1 and L2
+   * - ``bank_capacitance``
+     - the dual-band paper, section 2.2, equations (3) and (4), with the switch's off capacitance and on-resistance
+   * - ``large_signal_capacitance``
+     - the first-harmonic average of a C-V table over a sinusoidal swing
+   * - ``tank_swing``, ``loop_gain``
+     - (2/pi) I R_p and gm R_p
+   * - ``leeson``
+     - the GaAs paper, section 1.2, with 2FkT/P_s and the tank Q
+   * - ``figure_of_merit``
+     - FoM and tuning-range FoM of the dual-band paper's table note
+
+With the switch off, one side of the spiral is L1 + L2 + 2M at low frequency.
+With it on, the shorted L2 carries induced current and the side is L1 - M^2/L2.
+For a switch between the two taps, or between the two sides of the bank, you
+pass half its on-resistance and twice its drain-source capacitance, because
+the middle of the switch is a virtual ground.
+
+Spiral model
+------------
+
+bamboo_tank/spiral.py models the center-tapped octagonal spiral. L comes from
+the modified Wheeler expression, the coupling between L1 and L2 from the
+inductances of the whole spiral and of its two parts, the series R from the
+TopMetal2 sheet resistance with its skin depth and temperature, and the oxide
+capacitance from the metal area. ``python -m bamboo_tank.spiral`` writes it as
+a SPICE subcircuit with the ports outp, outn, tapp, tapn, vdd and vss, for
+benches only.
+
+Kit tables
+----------
+
+``make kit`` runs short ngspice characterisations of the kit devices at tt, ss
+and ff into build/kit. tests/cases/kit holds a copy for the tests.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Contents
+   * - varactor_cv.csv
+     - small-signal capacitance of a 10 um by 0.5 um inversion-mode varactor against gate and tuning voltage
+   * - switches.csv
+     - on-resistance and off capacitances of sg13_lv_nmos bank switches and sg13_lv_pmos inductor switches against width
+   * - pair.csv
+     - current, gm and capacitances of a pair device against width
+   * - cmim.csv
+     - capacitance of two cap_cmim sizes
+
+Use the column cdrain_ff for a switch's off capacitance. It is the whole drain
+capacitance with the gate at ground, which is about three times the junction
+alone.
+
+Comparisons
+-----------
+
+The figures come from ``make test``. Each test prints both figures and their
+difference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparison
+     - Figures
+     - Tolerance
+   * - FoM and tuning-range FoM against the dual-band paper's table
+     - differences of +0.27, -0.04, +0.04 and -0.37 dB
+     - 0.5 dB
+   * - spiral L, R and C against a hand calculation
+     - within 0.003 %
+     - 1 %
+   * - equation (1) against an ac run of the spiral with a 600 um sg13_lv_pmos switch
+     - +2.4 % off, +2.1 % on
+     - 3 %
+   * - equations (3) and (4) against an ac run of the extracted vco_bank
+     - -1.6 % to +3.1 % over the four codes at tt, ss and ff
+     - 4 %
+   * - large-signal varactor capacitance against a hand calculation
+     - within 0.0003 fF
+     - exact for a linear curve
+   * - Kvco of one sub-band as the swing falls from 0.5 to 0.36 V
+     - rises by 31.9 %
+     - at least 15 %
+   * - corner factors of the varactor and pair against cap_cmim
+     - MOS capacitance falls at ss and rises at ff, cap_cmim the other way
+     - sense only
+
+Equation (1) reads about 2.4 % low when only the switch's capacitance sits on
+the taps. Folding the spiral's own oxide capacitance into it brings the
+difference under 0.7 %, so the sizing adds that capacitance to the switch's.
