@@ -1,18 +1,16 @@
 # Bank capacitance per code
 
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from bamboo_tank import equations, kit
+from bamboo_tank.extracted import ExtractedError, node_total, wiring_pairs
 
 # Bias of the bank bench
 VDD = 1.2
 OFF_LEVEL = 0.8
 NETS = ("outp", "outn", "d0p", "d0n", "d1p", "d1n", "g0", "g1", "gb0", "gb1", "vss")
-# Nets at AC ground in a differential drive
-QUIET = ("g0", "g1", "gb0", "gb1", "vss", "other")
 
 
 class BankAcError(Exception):
@@ -28,61 +26,20 @@ class Wiring:
     node: tuple
 
 
-def base_net(name, ports):
-    """The schematic net of an extracted net fragment, or other for an inner net."""
-    base = name.lower().split("__")[0]
-    if base in ports:
-        return base
-    # Inner nets of devices, such as a resistor's body, sit near AC ground
-    return "other" if re.fullmatch(r"net_[0-9a-z_]+", base) else None
-
-
 def read_wiring(path):
     """Wiring capacitance of the p side of an extracted bank netlist."""
-    path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise BankAcError(f"cannot read {path}: {error.strerror}") from None
-    if not re.search(r"^\.subckt\s+vco_bank\b", text, re.MULTILINE | re.IGNORECASE):
-        raise BankAcError(f"{path} holds no .subckt vco_bank")
-    pairs = {}
-    count = 0
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line[:1].lower() == "c":
-            continue
-        fields = line.split()
-        if len(fields) < 4:
-            raise BankAcError(f"{path} line {number} is not a capacitor: {line.strip()}")
-        try:
-            value = float(fields[3])
-        except ValueError:
-            raise BankAcError(f"{path} line {number} has no value in farads: {line.strip()}") from None
-        first, second = base_net(fields[1], NETS), base_net(fields[2], NETS)
-        if first is None or second is None:
-            raise BankAcError(f"{path} line {number} joins a net outside the bank's nets: {line.strip()}")
-        if first != second:
-            key = tuple(sorted((first, second)))
-            pairs[key] = pairs.get(key, 0.0) + value
-        count += 1
-    if count == 0:
-        raise BankAcError(f"{path} holds no wiring capacitors")
+        pairs = wiring_pairs(path, "vco_bank", NETS)
+    except ExtractedError as error:
+        raise BankAcError(str(error)) from None
 
     def between(a, b):
         return pairs.get(tuple(sorted((a, b))), 0.0)
 
-    # Gather each node's capacitance to AC ground, antiphase nodes counted twice
-    def to_ground(net, skip):
-        total = sum(between(net, quiet) for quiet in QUIET)
-        partner = net[:-1] + ("n" if net.endswith("p") else "p")
-        total += 2 * between(net, partner)
-        others = [name for name in NETS if name not in QUIET + (net, partner) + skip]
-        total += sum(between(net, other) for other in others)
-        return total
-
-    tank = to_ground("outp", ("d0p", "d1p"))
+    # Count the plates' own nets apart, as they sit in parallel with the units
+    tank = node_total(pairs, "outp", "outn", shared=("d0p", "d1p"))
     return Wiring(tank, between("outp", "d0p"), between("outp", "d1p"),
-                  (to_ground("d0p", ("outp",)), to_ground("d1p", ("outp",))))
+                  (node_total(pairs, "d0p", "d0n", shared=("outp",)), node_total(pairs, "d1p", "d1n", shared=("outp",))))
 
 
 def deck(netlist_path, corner, params):

@@ -1,5 +1,6 @@
 # Bank parameter file reader
 
+import json
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -38,6 +39,19 @@ SECTIONS = {
 }
 
 
+def read_sizing_bank(path):
+    """The bank object of a sizing.json."""
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise ParamsError(f"cannot read {path}: {error.strerror}") from None
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ParamsError(f"{path} is not JSON: {error}") from None
+    if not isinstance(data, dict) or not isinstance(data.get("bank"), dict):
+        raise ParamsError(f"{path} has no bank object")
+    return data["bank"]
+
+
 def _number(table, section, key, kind):
     value = table[section][key]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -50,9 +64,12 @@ def _number(table, section, key, kind):
 
 
 def read_bank_params(path):
-    """Read and check design/vco_bank.toml."""
+    """Read and check the bank's sizes, from a TOML file or the bank of a sizing.json."""
     path = Path(path)
-    table = load_toml(path, ParamsError)
+    if path.suffix == ".json":
+        table = read_sizing_bank(path)
+    else:
+        table = load_toml(path, ParamsError)
 
     # Check sections and keys
     unknown = set(table) - set(SECTIONS)

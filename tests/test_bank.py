@@ -166,3 +166,26 @@ def test_emit_refuses_garbled_params(tmp_path, capsys):
 def test_module_entry_runs():
     result = subprocess.run([sys.executable, "-m", "bamboo_tank", "size"], capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 2
+
+
+# Bank from a sizing
+
+def test_bank_from_sizing_json(tmp_path):
+    print("params: the bank object of a sizing.json")
+    import json
+    import tomllib
+    table = tomllib.loads(CLEAN.read_text())
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps({"generated": "test", "bank": table}))
+    assert read_bank_params(path) == read_bank_params(CLEAN)
+
+
+@pytest.mark.parametrize("text, message", [("{", "not JSON"), ("[]", "no bank object"),
+                                           ('{"bank": 3}', "no bank object"),
+                                           ('{"bank": {"unit": {"w_um": 4.7}}}', "lacks l_um")])
+def test_bad_sizing_json_fails(tmp_path, text, message):
+    print(f"params: sizing.json, {message}")
+    path = tmp_path / "sizing.json"
+    path.write_text(text)
+    with pytest.raises(ParamsError, match=message):
+        read_bank_params(path)

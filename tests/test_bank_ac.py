@@ -31,7 +31,7 @@ def test_wiring_of_small_case():
 @pytest.mark.parametrize("old, new, message", [
     ("Cw5 d0p__c1 vss 5e-15", "Cw5 d0p__c1 vss five", "no value"),
     ("Cw5 d0p__c1 vss 5e-15", "Cw5 d0p__c1", "not a capacitor"),
-    ("Cw5 d0p__c1 vss 5e-15", "Cw5 d0p__c1 stranger 5e-15", "outside the bank"),
+    ("Cw5 d0p__c1 vss 5e-15", "Cw5 d0p__c1 stranger 5e-15", "outside the cell"),
     (".subckt vco_bank", ".subckt other_bank", "no .subckt vco_bank"),
 ])
 def test_garbled_netlist_fails(tmp_path, old, new, message):
