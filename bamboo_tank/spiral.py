@@ -34,6 +34,9 @@ METAL_THICKNESS = 3.0e-6
 # The layered ITF stack in series gives the same 3.233 aF/um2 as the Magic areacap of metal7 to the substrate.
 OXIDE_THICKNESS = 11.23e-6
 OXIDE_PERMITTIVITY = 4.1
+# Fringe capacitance of each TopMetal2 edge to the substrate in F per um, from the default variant of
+# the same Magic rules ("defaultperimeter allm7 metal7 31.175", in aF/um). It is about twice the area part.
+PERIMETER_CAPACITANCE = 31.175e-18
 
 # Geometry limits
 MIN_SECTION_TURNS = 1.0
@@ -202,12 +205,13 @@ def spiral_elements(geometry, frequency, temperature):
     outer_length = section_length_um(outer, width, spacing, tap_turns) / 2
     inner_length = section_length_um(inner_section_diameter, width, spacing, inner_turns) / 2
 
-    # Oxide capacitance of half of each section
+    # Oxide capacitance of half of each section, area and both edges
     per_area = EPSILON0 * OXIDE_PERMITTIVITY / OXIDE_THICKNESS * 1e-12
     return SpiralElements(
         l1=outer_section / 2, l2=inner_section / 2, mutual=mutual / 2,
         r1=per_square * outer_length / width, r2=per_square * inner_length / width,
-        c1=per_area * outer_length * width, c2=per_area * inner_length * width)
+        c1=(per_area * width + 2 * PERIMETER_CAPACITANCE) * outer_length,
+        c2=(per_area * width + 2 * PERIMETER_CAPACITANCE) * inner_length)
 
 
 def geometry_arguments(geometry):

@@ -60,7 +60,7 @@ bamboo_tank/spiral.py models the center-tapped octagonal spiral. L comes from
 the modified Wheeler expression, the coupling between L1 and L2 from the
 inductances of the whole spiral and of its two parts, the series R from the
 TopMetal2 sheet resistance with its skin depth and temperature, and the oxide
-capacitance from the metal area. ``python -m bamboo_tank.spiral`` writes it as
+capacitance from the metal area and the fringe of both edges. ``python -m bamboo_tank.spiral`` writes it as
 a SPICE subcircuit with the ports outp, outn, tapp, tapn, vdd and vss, for
 benches only.
 
@@ -107,7 +107,7 @@ difference.
      - within 0.003 %
      - 1 %
    * - equation (1) against an ac run of the spiral with a 600 um sg13_lv_pmos switch
-     - +2.4 % off, +2.1 % on
+     - +0.003 % off, +0.65 % on, with the spiral's own capacitance folded in
      - 3 %
    * - equations (3) and (4) against an ac run of the extracted vco_bank
      - -1.6 % to +3.1 % over the four codes at tt, ss and ff
@@ -122,6 +122,7 @@ difference.
      - MOS capacitance falls at ss and rises at ff, cap_cmim the other way
      - sense only
 
-Equation (1) reads about 2.4 % low when only the switch's capacitance sits on
-the taps. Folding the spiral's own oxide capacitance into it brings the
+Equation (1) reads 7.3 % low with the switch off and 4.9 % low with it on
+when only the switch's capacitance sits on the taps. That case stays in the
+test as a listed miss. Folding the spiral's own capacitance into it brings the
 difference under 0.7 %, so the sizing adds that capacitance to the switch's.

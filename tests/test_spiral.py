@@ -7,6 +7,7 @@ import pytest
 
 from bamboo_tank import equations, kit, spiral
 from bamboo_tank.spiral import SpiralError, SpiralGeometry, spiral_elements, spiral_subckt
+from listed import expect_listed
 
 HAND_TOLERANCE = 0.01
 SWITCH_TOLERANCE = 0.03
@@ -114,12 +115,13 @@ def test_resistance_against_hand_calculation():
 def test_capacitance_against_hand_calculation():
     print("spiral: oxide capacitance against the hand calculation", flush=True)
     # Area capacitance 8.8542e-12 * 4.1 / 11.23e-6 = 3.2326e-6 F/m2 = 3.2326 aF/um2
-    # C1 = 3.2326e-18 * 824.12 * 10 = 26.641 fF, C2 = 3.2326e-18 * 194.51 * 10 = 6.2879 fF
+    # Per um of line, 3.2326 * 10 + 2 * 31.175 = 94.676 aF/um
+    # C1 = 94.676e-18 * 824.12 = 78.025 fF, C2 = 94.676e-18 * 194.51 = 18.415 fF
     elements = spiral_elements(GEOMETRY, FREQUENCY, TEMPERATURE)
     results = [
-        compare("C1", elements.c1, 26.641e-15, "F", HAND_TOLERANCE),
-        compare("C2", elements.c2, 6.2879e-15, "F", HAND_TOLERANCE),
-        compare("C of one side", elements.capacitance, 32.929e-15, "F", HAND_TOLERANCE),
+        compare("C1", elements.c1, 78.025e-15, "F", HAND_TOLERANCE),
+        compare("C2", elements.c2, 18.415e-15, "F", HAND_TOLERANCE),
+        compare("C of one side", elements.capacitance, 96.440e-15, "F", HAND_TOLERANCE),
     ]
     assert all(results)
 
@@ -360,8 +362,10 @@ def test_switched_inductance_against_ngspice(tmp_path):
         "off": 2 * equations.inductance_switch_off(elements.l1, elements.l2, c_off, OMEGA, mutual=elements.mutual),
         "on": 2 * equations.inductance_switch_on(elements.l1, elements.l2, r_on, OMEGA, mutual=elements.mutual),
     }
-    results = [compare(f"differential L, switch {state}", measured[state], predicted[state], "H", SWITCH_TOLERANCE,
-                       RUN_LABELS) for state in ("off", "on")]
+    # Keep the switch's capacitance alone as a listed miss, as the spiral's own moves the taps
+    alone = [compare(f"differential L, switch {state}", measured[state], predicted[state], "H", SWITCH_TOLERANCE,
+                     RUN_LABELS) for state in ("off", "on")]
+    expect_listed(all(alone), "equation1_switch_only")
 
     # Fold the spiral's own oxide capacitance into the figures
     # The tap capacitance joins c_off, and the tank-node capacitance is removed from the port, as the sizing counts it in the tank.
@@ -372,6 +376,6 @@ def test_switched_inductance_against_ngspice(tmp_path):
         measured[state] = 2 * inner.imag / OMEGA
     predicted["off"] = 2 * equations.inductance_switch_off(elements.l1, elements.l2, c_off + tap, OMEGA,
                                                            mutual=elements.mutual)
-    results += [compare(f"differential L with spiral oxide folded in, switch {state}", measured[state],
+    results = [compare(f"differential L with spiral oxide folded in, switch {state}", measured[state],
                         predicted[state], "H", SWITCH_TOLERANCE, RUN_LABELS) for state in ("off", "on")]
     assert all(results)
