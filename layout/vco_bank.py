@@ -223,7 +223,10 @@ def main():
 
     # Place the switches right of the array
     switch_x = columns * px + 8.0
-    switch_y = {"0": middle + 2.25, "1": middle - 3.75}
+    # Stack bit 1 below bit 0, clear of its gate bar and of bit 0's Metal1 bar
+    height1 = params["switch"][1][0] / params["switch"][1][2]
+    switch_y = {"0": middle + 2.25}
+    switch_y["1"] = switch_y["0"] - 0.55 - 1.0 - 0.68 - height1
     drops = {"c1p": columns * px + 2.0, "c2p": columns * px + 3.2,
              "c2n": columns * px + 4.4, "c1n": columns * px + 5.6}
     switches = {}
