@@ -42,6 +42,11 @@ def read_waveforms(path):
             raise WaveformError(f"{path} line {number} holds a value that is not finite")
         for name, value in zip(names, values):
             columns[name].append(value)
+    # Refuse time that stands still or runs back, as in a file joined onto itself
+    times = columns["time"]
+    for index in range(1, len(times)):
+        if times[index] <= times[index - 1]:
+            raise WaveformError(f"{path} time does not rise at line {index + 2}")
     return columns
 
 

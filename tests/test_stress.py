@@ -93,6 +93,7 @@ def test_file_round_trip(tmp_path):
     (lambda text: text + "1.0 2.0\n", "fields"),
     (lambda text: text + " ".join(["x"] * len(NAMES)) + "\n", "not numbers"),
     (lambda text: text + " ".join(["nan"] * len(NAMES)) + "\n", "not finite"),
+    (lambda text: text + "\n".join(text.splitlines()[1:]) + "\n", "time does not rise"),
 ])
 def test_garbled_file_fails(tmp_path, damage, message):
     print(f"stress: garbled file, {message}")

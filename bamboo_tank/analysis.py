@@ -1,0 +1,390 @@
+# Bench analysis
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from bamboo_tank.spec import SpecError, read_spec
+from bamboo_tank.stress import WaveformError, column, read_waveforms
+
+DEFAULT_SPEC = "specs/cdr_clock.toml"
+CODES = 8
+# Codes of each inductor state, for the spacing row
+INDUCTOR_STATES = ((0, 1, 2, 3), (4, 5, 6, 7))
+# Whole cycles that one frequency needs
+LEAST_CYCLES = 20
+# With 20 samples a cycle, linear interpolation puts a crossing within 1e-4 of a period
+LEAST_SAMPLES_PER_CYCLE = 20
+# Samples that one peak-to-peak window needs
+LEAST_WINDOW_SAMPLES = 50
+# Largest distance of vtune from its level in a measurement window
+VTUNE_TOLERANCE_V = 1e-3
+
+
+class AnalysisError(WaveformError):
+    """A waveform that holds no decided figure."""
+
+
+# Waveform columns
+
+def signal_arrays(columns, *nets):
+    """Time and the named node voltages as arrays, with time checked to run forward."""
+    time = np.asarray(columns["time"], dtype=float)
+    if time.size < 2:
+        raise AnalysisError(f"the waveforms hold {time.size} samples")
+    backward = np.nonzero(np.diff(time) < 0)[0]
+    if backward.size:
+        raise AnalysisError(f"time runs backward after sample {backward[0] + 1}")
+    return (time, *(np.asarray(column(columns, net), dtype=float) for net in nets))
+
+
+def supply_current(columns, source):
+    """Current of a voltage source, by i(source) or source#branch."""
+    for name in (f"i({source})", f"{source}#branch"):
+        if name in columns:
+            return np.asarray(columns[name], dtype=float)
+    raise AnalysisError(f"the waveforms lack i({source})")
+
+
+def inside(time, start, stop):
+    """Indices of the samples from start to stop."""
+    return np.nonzero((time >= start) & (time <= stop))[0]
+
+
+def reach(time, stop, what):
+    """Fail when the waveform ends before stop."""
+    if time[-1] < stop * (1 - 1e-9):
+        raise AnalysisError(f"the waveform ends at {time[-1] * 1e9:g} ns, before {what} at {stop * 1e9:g} ns")
+
+
+def nanoseconds(start, stop):
+    return f"{start * 1e9:g} to {stop * 1e9:g} ns"
+
+
+# Crossings and extremes
+
+def rising_crossings(time, signal, start, stop):
+    """Times where signal rises through zero from start to stop, linear between samples."""
+    index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    share = -signal[index] / (signal[index + 1] - signal[index])
+    times = time[index] + share * (time[index + 1] - time[index])
+    return times[(times >= start) & (times <= stop)]
+
+
+def frequency(time, signal, start, stop, where="the waveform"):
+    """Mean frequency over the whole cycles from start to stop, in Hz."""
+    crossings = rising_crossings(time, signal, start, stop)
+    span = nanoseconds(start, stop)
+    if crossings.size == 0:
+        raise AnalysisError(f"{where} never crosses zero from {span}")
+    cycles = crossings.size - 1
+    if cycles < LEAST_CYCLES:
+        raise AnalysisError(f"{where} has only {cycles} whole cycles from {span}, at least {LEAST_CYCLES} needed")
+    period = (crossings[-1] - crossings[0]) / cycles
+
+    # Check the sampling over the counted cycles
+    first = max(np.searchsorted(time, crossings[0]) - 1, 0)
+    last = np.searchsorted(time, crossings[-1])
+    largest = np.max(np.diff(time[first:last + 1]))
+    if largest > period / LEAST_SAMPLES_PER_CYCLE:
+        raise AnalysisError(f"{where} has a sample step of {largest * 1e12:.3g} ps from {span}, "
+                            f"more than 1/{LEAST_SAMPLES_PER_CYCLE} of its {period * 1e12:.4g} ps period")
+    return 1.0 / period
+
+
+def vertex(time, signal, index):
+    """Extreme values of the parabolas through samples index and their neighbours."""
+    index = np.atleast_1d(np.asarray(index))
+    values = signal[index].astype(float)
+    times = time[index].astype(float)
+    middle = (index > 0) & (index < time.size - 1)
+    k = index[middle]
+    before, after = time[k - 1] - time[k], time[k + 1] - time[k]
+    usable = (before < 0) & (after > 0)
+    k, before, after = k[usable], before[usable], after[usable]
+    slope_before = (signal[k - 1] - signal[k]) / before
+    slope_after = (signal[k + 1] - signal[k]) / after
+    curve = (slope_after - slope_before) / (after - before)
+    tilt = slope_before - curve * before
+
+    # Keep each vertex between the neighbours
+    with np.errstate(divide="ignore", invalid="ignore"):
+        offset = np.where(curve != 0, -tilt / (2 * curve), 0.0)
+    offset = np.clip(offset, before, after)
+    positions = np.nonzero(middle)[0][usable]
+    values[positions] = signal[k] + tilt * offset + curve * offset ** 2
+    times[positions] = time[k] + offset
+    return times, values
+
+
+def extremes(time, signal, start, stop, where="the waveform"):
+    """Highest and lowest value from start to stop, each refined by a parabola."""
+    window = inside(time, start, stop)
+    if window.size < LEAST_WINDOW_SAMPLES:
+        raise AnalysisError(f"{where} has only {window.size} samples from {nanoseconds(start, stop)}, "
+                            f"at least {LEAST_WINDOW_SAMPLES} needed")
+    high = window[np.argmax(signal[window])]
+    low = window[np.argmin(signal[window])]
+    return vertex(time, signal, high)[1][0], vertex(time, signal, low)[1][0]
+
+
+def peak_to_peak(time, signal, start, stop, where="the waveform"):
+    high, low = extremes(time, signal, start, stop, where)
+    return high - low
+
+
+def window_average(time, signal, start, stop):
+    """Mean of a signal from start to stop, linear between samples."""
+    window = inside(time, start, stop)
+    grid = np.concatenate(([start], time[window], [stop]))
+    values = np.interp(grid, time, signal)
+    return np.trapezoid(values, grid) / (stop - start)
+
+
+# Bands staircase
+
+@dataclass(frozen=True)
+class Level:
+    """One vtune level of the staircase, in V and s."""
+    vtune: float
+    start: float
+    stop: float
+
+
+def staircase(levels, first, hold):
+    """The schedule of levels held in turn for hold seconds each from first."""
+    return tuple(Level(float(vtune), first + index * hold, first + (index + 1) * hold)
+                 for index, vtune in enumerate(levels))
+
+
+@dataclass(frozen=True)
+class Band:
+    """One sub-band: frequencies in Hz at each vtune level in V, and swings in V peak-to-peak."""
+    code: int
+    vtune: tuple
+    frequencies: tuple
+    outp_pp: float
+    outn_pp: float
+
+    @property
+    def low(self):
+        return self.frequencies[0]
+
+    @property
+    def high(self):
+        return self.frequencies[-1]
+
+    @property
+    def centre(self):
+        return (self.low + self.high) / 2
+
+    @property
+    def width(self):
+        return self.high - self.low
+
+    @property
+    def kvco(self):
+        """Largest slope between adjacent levels, in Hz/V."""
+        return max(abs(f1 - f0) / (v1 - v0) for v0, v1, f0, f1 in zip(
+            self.vtune, self.vtune[1:], self.frequencies, self.frequencies[1:]))
+
+
+def measure_band(code, columns, schedule, settle):
+    """The sub-band of one code from its staircase transient."""
+    where = f"code {code}"
+    if len(schedule) < 2:
+        raise AnalysisError(f"{where}: the staircase needs at least two levels")
+    if any(b.vtune <= a.vtune for a, b in zip(schedule, schedule[1:])):
+        raise AnalysisError(f"{where}: the staircase levels must rise")
+    if any(settle >= level.stop - level.start for level in schedule):
+        raise AnalysisError(f"{where}: the settle time {settle * 1e9:g} ns leaves no measurement window")
+    try:
+        time, outp, outn, vtune = signal_arrays(columns, "outp", "outn", "vtune")
+    except WaveformError as error:
+        raise AnalysisError(f"{where}: {error}") from None
+    reach(time, schedule[-1].stop, f"vtune {schedule[-1].vtune:g} V ends")
+    differential = outp - outn
+
+    # Count each level after it settles
+    frequencies = []
+    for level in schedule:
+        start, stop = level.start + settle, level.stop
+        here = f"{where} at vtune {level.vtune:g} V"
+        window = inside(time, start, stop)
+        distance = np.max(np.abs(vtune[window] - level.vtune)) if window.size else np.inf
+        if distance > VTUNE_TOLERANCE_V:
+            raise AnalysisError(f"{here}: v(vtune) is {distance * 1e3:.3g} mV off its level from "
+                                f"{nanoseconds(start, stop)}, so the schedule does not match the deck")
+        frequencies.append(frequency(time, differential, start, stop, here))
+
+    # Measure the swing in the last window
+    last = schedule[-1]
+    outp_pp = peak_to_peak(time, outp, last.start + settle, last.stop, f"{where} v(outp)")
+    outn_pp = peak_to_peak(time, outn, last.start + settle, last.stop, f"{where} v(outn)")
+    band = Band(code, tuple(level.vtune for level in schedule), tuple(frequencies), outp_pp, outn_pp)
+    if band.high <= band.low:
+        raise AnalysisError(f"{where}: the frequency at {last.vtune:g} V, {band.high / 1e9:.6g} GHz, "
+                            f"is not above that at {schedule[0].vtune:g} V, {band.low / 1e9:.6g} GHz")
+    return band
+
+
+def overlaps(bands):
+    """Overlap of each two sub-bands adjacent in frequency, as a share of the wider one, in %."""
+    ordered = sorted(bands, key=lambda band: band.centre)
+    found = []
+    for lower, upper in zip(ordered, ordered[1:]):
+        shared = min(lower.high, upper.high) - max(lower.low, upper.low)
+        found.append((lower.code, upper.code, 100 * shared / max(lower.width, upper.width)))
+    return found
+
+
+def spacing_deviations(bands):
+    """Deviation of each capacitor-code step between centres from the mean step of its inductor state, in %."""
+    centres = {band.code: band.centre for band in bands}
+    found = []
+    for codes in INDUCTOR_STATES:
+        steps = [centres[b] - centres[a] for a, b in zip(codes, codes[1:])]
+        mean = sum(steps) / len(steps)
+        if mean <= 0:
+            raise AnalysisError(f"the sub-band centres of codes {codes[0]} to {codes[-1]} do not rise with the code")
+        found += [(a, b, 100 * abs(step - mean) / mean) for a, b, step in zip(codes, codes[1:], steps)]
+    return found
+
+
+def band_figures(bands):
+    """The rows of the bands bench, in GHz, % and MHz/V."""
+    codes = sorted(band.code for band in bands)
+    if codes != list(range(CODES)):
+        raise AnalysisError(f"the bands bench needs codes 0 to {CODES - 1} once each, not {codes}")
+    return {
+        "fmin_ghz": min(band.low for band in bands) / 1e9,
+        "fmax_ghz": max(band.high for band in bands) / 1e9,
+        "overlap_min_pct": min(share for _, _, share in overlaps(bands)),
+        "spacing_dev_pct": max(deviation for _, _, deviation in spacing_deviations(bands)),
+        "kvco_max_mhz_per_v": max(band.kvco for band in bands) / 1e6,
+    }
+
+
+def code_figures(band):
+    """Edges, Kvco and swing of one sub-band, as printed."""
+    return {
+        f"code{band.code}_low_ghz": band.low / 1e9,
+        f"code{band.code}_high_ghz": band.high / 1e9,
+        f"code{band.code}_kvco_mhz_per_v": band.kvco / 1e6,
+        f"code{band.code}_outp_pp_v": band.outp_pp,
+        f"code{band.code}_outn_pp_v": band.outn_pp,
+    }
+
+
+# Command line
+
+def resolve(name):
+    """A waveform path, relative to $SIGNOFF_DIR."""
+    path = Path(name)
+    return path if path.is_absolute() else Path(os.environ.get("SIGNOFF_DIR", ".")) / path
+
+
+def run_bands(arguments, specification):
+    schedule = staircase(specification.vtune.levels_v, arguments.first, arguments.hold)
+    bands = []
+    for code, name in enumerate(arguments.waveforms):
+        columns = read_waveforms(resolve(name))
+        try:
+            band = measure_band(code, columns, schedule, arguments.settle)
+        except WaveformError as error:
+            raise AnalysisError(f"{name}: {error}") from None
+        print(f"bands: code {code} from {name}: {band.low / 1e9:.6g} to {band.high / 1e9:.6g} GHz, "
+              f"Kvco {band.kvco / 1e6:.4g} MHz/V", file=sys.stderr)
+        bands.append(band)
+    figures = band_figures(bands)
+    for band in bands:
+        figures.update(code_figures(band))
+    return figures
+
+
+def run_startup(arguments, specification):
+    # Import here, as the start-up module imports this one
+    from bamboo_tank.analysis_startup import Timing, measure_startup, startup_figures
+
+    timing = Timing(arguments.enable_at, arguments.disable_at, specification.startup.after_enable_ns * 1e-9)
+    runs = []
+    for name in arguments.waveforms:
+        run = measure_startup(name, read_waveforms(resolve(name)), timing, arguments.supply, arguments.stress)
+        print(f"startup: {name}: {run.vpp:.4g} Vpp at {timing.after_enable * 1e9:g} ns, "
+              f"{run.idd * 1e3:.4g} mA, loop gain {run.loop_gain:.4g}, stress {run.stress:.4g} V", file=sys.stderr)
+        runs.append(run)
+    return startup_figures(runs)
+
+
+def seconds(text):
+    """A time in s that is finite and not negative."""
+    value = float(text)
+    if not math.isfinite(value) or value < 0:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a time in s")
+    return value
+
+
+def node_pair(text):
+    """Two node names given as A:B."""
+    names = text.split(":")
+    if len(names) != 2 or not all(names):
+        raise argparse.ArgumentTypeError(f"{text!r} is not two nodes given as A:B")
+    return tuple(names)
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python -m bamboo_tank.analysis", description="Analysis of the core's benches")
+    top.add_argument("--spec", default=DEFAULT_SPEC, help="specification with the vtune levels and the start-up time")
+    commands = top.add_subparsers(dest="bench", required=True)
+
+    # Bands staircase
+    bands = commands.add_parser("bands", help="sub-bands from one staircase transient per code")
+    bands.add_argument("--first", type=seconds, required=True, help="start of the first level, in s")
+    bands.add_argument("--hold", type=seconds, required=True, help="time each level is held, in s")
+    bands.add_argument("--settle", type=seconds, required=True, help="time left out at the start of each level, in s")
+    bands.add_argument("waveforms", nargs=CODES,
+                       help="wrdata files of codes 0 to 7, with v(outp), v(outn) and v(vtune)")
+    bands.set_defaults(run=run_bands)
+
+    # Start-up runs
+    startup = commands.add_parser("startup", help="start-up figures, worst over the runs")
+    startup.add_argument("--enable-at", type=seconds, required=True, help="time en rises, in s")
+    startup.add_argument("--disable-at", type=seconds, required=True, help="time en falls, in s")
+    startup.add_argument("--supply", required=True, help="voltage source whose current feeds the core")
+    startup.add_argument("--stress", type=node_pair, action="append", required=True,
+                         help="two nodes A:B whose voltage difference counts as device stress")
+    startup.add_argument("waveforms", nargs="+",
+                         help="wrdata files of the runs, with v(outp), v(outn), v(en), the supply current "
+                              "and the stress nodes")
+    startup.set_defaults(run=run_startup)
+    return top
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        arguments = parser().parse_args(argv)
+    except SystemExit as stop:
+        return 2 if stop.code else 0
+    try:
+        specification = read_spec(arguments.spec)
+    except SpecError as error:
+        print(f"{arguments.bench}: {error}", file=sys.stderr)
+        return 2
+    try:
+        figures = arguments.run(arguments, specification)
+    except WaveformError as error:
+        print(f"{arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
