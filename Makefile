@@ -6,16 +6,18 @@ KIT = $(PDK_ROOT)/$(PDK)
 export KLAYOUT_PATH = $(KIT)/libs.tech/klayout
 export PYTHONPATH := $(CURDIR)
 
-BANK_PARAMS = design/vco_bank.toml
+SPEC = specs/cdr_clock.toml
+SIZING = build/sizing.json
+BANK_PARAMS = design/sizing.json
 BANK_GDS = build/gds/vco_bank.gds
 BANK_SCHEMATIC = build/xschem/vco_bank.sch
 BANK_NETLIST = build/netlist/vco_bank.spice
 
-.PHONY: all build layout netlist kit views test signoff guard-ring clean
+.PHONY: all build layout netlist kit sizing bands views test signoff guard-ring clean
 
 all: build
 
-build: layout netlist kit
+build: layout netlist kit sizing bands
 
 # Bank layout
 layout: $(BANK_GDS)
@@ -34,8 +36,16 @@ $(BANK_NETLIST): $(BANK_PARAMS) bamboo_tank/bank.py bamboo_tank/templates/vco_ba
 kit:
 	$(PYTHON) -m bamboo_tank.kit --out build/kit
 
+# Sizing over the corners
+sizing: kit
+	$(PYTHON) -m bamboo_tank size $(SPEC) --out $(SIZING)
+
+bands: sizing
+	$(PYTHON) -m bamboo_tank bands $(SIZING)
+
 # Committed copies of generated views
-views:
+views: kit
+	$(PYTHON) -m bamboo_tank size $(SPEC) --out design/sizing.json
 	$(PYTHON) -m bamboo_tank emit --bank $(BANK_PARAMS) --out design/vco_bank.sch
 
 # Own layout checks

@@ -1,16 +1,26 @@
 # Command line
 
-import argparse
-import sys
+import os
 
-from bamboo_tank import bank
-from bamboo_tank.params import ParamsError
-from bamboo_tank.spec import SpecError, read_spec
+# The solver's arrays are small, so a second BLAS thread only contends for the core.
+# This must come before numpy loads.
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
+import argparse  # noqa: E402
+import sys  # noqa: E402
+from pathlib import Path  # noqa: E402
+
+from bamboo_tank import bank  # noqa: E402
+from bamboo_tank.params import ParamsError  # noqa: E402
+from bamboo_tank.spec import SpecError, read_spec  # noqa: E402
 
 UNBUILT = {
-    "bands": "prints the predicted sub-bands of a sizing",
     "verify": "runs the benches of a sizing",
 }
+DEFAULT_SIZING = "build/sizing.json"
+DEFAULT_KIT = "build/kit"
+DEFAULT_PLOT = "build/bands.png"
 
 
 def command_layout(arguments):
@@ -20,12 +30,85 @@ def command_layout(arguments):
     return 0
 
 
+def size_command_line(arguments):
+    """The command that rebuilds a sizing, for its generated line."""
+    words = ["bamboo-tank", "size", arguments.spec]
+    if arguments.extracted:
+        words += ["--extracted", arguments.extracted]
+    if arguments.kit != DEFAULT_KIT:
+        words += ["--kit", arguments.kit]
+    # Leave the output path out, so that copies written to other places stay equal
+    return " ".join(words)
+
+
 def command_size(arguments):
-    """Read the specification; the solver is still to come."""
+    """Solve the tank and core over the specification's corners and write sizing.json."""
+    from bamboo_tank import sizing, tank
+
     specification = read_spec(arguments.spec)
-    print(f"size: read {arguments.spec}, kit {specification.kit}")
-    print("size: the sizing solver is not built yet; see signoff/pending", file=sys.stderr)
-    return 2
+    print(f"size: read {arguments.spec}, kit {specification.kit}", flush=True)
+
+    # Take the wiring from an extracted netlist
+    wiring, source = tank.Wiring(), "estimate"
+    if arguments.extracted:
+        try:
+            from bamboo_tank.extracted import ExtractedError, read_node_capacitance
+        except ImportError as error:
+            print(f"size: --extracted needs bamboo_tank.extracted: {error}", file=sys.stderr)
+            return 2
+        try:
+            figures = read_node_capacitance(arguments.extracted)
+        except ExtractedError as error:
+            print(f"size: {error}", file=sys.stderr)
+            return 2
+        source = arguments.extracted
+        wiring = tank.Wiring(tank=figures["tank"], tap=figures["tap"], tune=figures["tune"], source=source)
+        print(f"size: wiring from {source}: tank {figures['tank'] * 1e15:.3f} fF, tap {figures['tap'] * 1e15:.3f} fF, "
+              f"tune {figures['tune'] * 1e15:.3f} fF on each side", flush=True)
+    else:
+        print(f"size: wiring estimate: tank {wiring.tank * 1e15:.1f} fF, tap {wiring.tap * 1e15:.1f} fF, "
+              f"tune {wiring.tune * 1e15:.1f} fF on each side", flush=True)
+
+    # Solve and write
+    try:
+        model, solution, corners = sizing.size(specification, arguments.kit, wiring,
+                                               log=lambda line: print(line, flush=True))
+    except tank.TankError as error:
+        print(f"size: {error}", file=sys.stderr)
+        return 2
+    document = sizing.sizing_document(specification, model, solution, corners, size_command_line(arguments),
+                                      arguments.kit, source)
+    out = Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(sizing.dumps(document))
+    sizing.read_sizing(out)
+    print(f"size: wrote {out}")
+
+    # Report the rows
+    for line in sizing.row_lines(document):
+        print(f"size: {line}")
+    budget_c2, deviation = sizing.minimax_spacing()
+    print(f"size: minimax spacing of the plan's first budget is {deviation:.2f} % with C2 = {budget_c2 * 1e15:.1f} fF")
+    if document["misses"]:
+        print(f"size: no point meets every row; {len(document['misses'])} rows miss, and {out} holds the best point")
+    else:
+        print("size: every row meets its limit at every corner")
+    return 0
+
+
+def command_bands(arguments):
+    """Print the predicted sub-bands of a sizing and plot them."""
+    from bamboo_tank import bands, sizing
+
+    try:
+        document = sizing.read_sizing(arguments.sizing)
+    except sizing.SizingError as error:
+        print(f"bands: {error}", file=sys.stderr)
+        return 2
+    print("\n".join(bands.lines(document)))
+    plot = bands.plot(document, arguments.png)
+    print(f"bands: wrote {plot}")
+    return 0
 
 
 def command_emit(arguments):
@@ -50,7 +133,7 @@ def main(argv=None):
 
     # Bank layout
     layout = commands.add_parser("layout", help="build the capacitor bank layout")
-    layout.add_argument("--bank", default="design/vco_bank.toml", help="bank parameter file")
+    layout.add_argument("--bank", default="design/sizing.json", help="bank parameter file")
     layout.add_argument("--out", default="build/gds/vco_bank.gds", help="GDS to write")
     layout.set_defaults(run=command_layout)
 
@@ -63,10 +146,18 @@ def main(argv=None):
     emit.set_defaults(run=command_emit)
 
     # Sizing
-    size = commands.add_parser("size", help="solve the tank and core over tt, ss and ff (solver not built yet)")
+    size = commands.add_parser("size", help="solve the tank and core over the specification's corners")
     size.add_argument("spec", help="specification, such as specs/cdr_clock.toml")
-    size.add_argument("--extracted", help="extracted netlist (not built yet)")
+    size.add_argument("--extracted", help="extracted netlist of vco_core, whose wiring replaces the estimate")
+    size.add_argument("--kit", default=DEFAULT_KIT, help="folder of the kit tables")
+    size.add_argument("--out", default=DEFAULT_SIZING, help="sizing.json to write")
     size.set_defaults(run=command_size)
+
+    # Predicted sub-bands
+    bands_parser = commands.add_parser("bands", help="print and plot the predicted sub-bands of a sizing")
+    bands_parser.add_argument("sizing", help="sizing.json")
+    bands_parser.add_argument("--png", default=DEFAULT_PLOT, help="plot to write")
+    bands_parser.set_defaults(run=command_bands)
 
     # Commands still to come
     for name, purpose in UNBUILT.items():

@@ -30,6 +30,9 @@ class BankParams:
     pitch_y_um: float
 
 
+# Narrowest switch finger the nmos PCell draws, in nm
+FINGER_MIN_NM = 150
+
 SECTIONS = {
     "unit": {"w_um", "l_um"},
     "bit0": {"units_per_side", "switch_w_um", "switch_l_um", "switch_fingers"},
@@ -91,6 +94,11 @@ def read_bank_params(path):
     for index, bit in enumerate(bits):
         if bit.units_per_side % 2:
             raise ParamsError(f"[bit{index}] units_per_side must be even for a common-centroid row")
+        # Keep each finger on the kit's 5 nm drawing grid
+        finger_nm = bit.switch_w_um / bit.switch_fingers * 1000
+        if abs(finger_nm - round(finger_nm / 5) * 5) > 1e-6 or finger_nm < FINGER_MIN_NM:
+            raise ParamsError(f"[bit{index}] switch fingers of {finger_nm / 1000:g} um are not a multiple of "
+                              f"0.005 um of at least {FINGER_MIN_NM / 1000:g} um")
     return BankParams(
         _number(table, "unit", "w_um", float), _number(table, "unit", "l_um", float), bits,
         _number(table, "bias", "w_um", float), _number(table, "bias", "l_um", float),

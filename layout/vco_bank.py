@@ -144,7 +144,7 @@ def draw_resistor(draw, layout, x_right, y, width, length):
 
 
 def main():
-    params = read_params(globals().get("params", "design/vco_bank.toml"))
+    params = read_params(globals().get("params", "design/sizing.json"))
     out = globals().get("out", "build/gds/vco_bank.gds")
 
     layout = pya.Layout()

@@ -40,6 +40,8 @@ def test_clean_params_read():
     ("w_um = 0.5", "w_um = 0.0", "positive"),
     ("w_um = 0.5", "w_um = -0.5", "positive"),
     ("switch_fingers = 13", "switch_fingers = 13.5", "whole count"),
+    ("switch_fingers = 13", "switch_fingers = 7", "not a multiple of 0.005"),
+    ("switch_w_um = 26.0", "switch_w_um = 1.3", "of at least 0.15"),
     ("switch_w_um = 26.0", 'switch_w_um = "26"', "not a number"),
     ("switch_w_um = 26.0", "switch_w_um = true", "not a number"),
     ("pitch_x_um = 6.9\n", "pitch_x_um = 6.9\npitch_z_um = 1.0\n", "unknown key"),
@@ -96,8 +98,8 @@ def test_centroid_of_absent_unit_fails():
 
 def test_committed_schematic_is_current():
     print("schematic: design/vco_bank.sch against its parameters")
-    params = read_bank_params(ROOT / "design" / "vco_bank.toml")
-    text = bank.render_schematic(params, "design/vco_bank.toml", "bamboo-tank emit --bank design/vco_bank.toml")
+    params = read_bank_params(ROOT / "design" / "sizing.json")
+    text = bank.render_schematic(params, "design/sizing.json", "bamboo-tank emit --bank design/sizing.json")
     assert (ROOT / "design" / "vco_bank.sch").read_text() == text
 
 
@@ -140,7 +142,7 @@ def test_netlist_of_missing_schematic_fails(tmp_path):
 
 # Command line
 
-@pytest.mark.parametrize("arguments", [["size", "specs/cdr_clock.toml"], ["bands", "x"], ["verify"]])
+@pytest.mark.parametrize("arguments", [["verify"], ["emit", "design/sizing.json"]])
 def test_unbuilt_commands_exit_2(arguments, capsys, monkeypatch):
     print(f"cli: {arguments[0]} is not built yet")
     monkeypatch.chdir(ROOT)

@@ -69,7 +69,7 @@ def extracted():
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_equations_against_extracted_bank(extracted, corner, tmp_path):
     print(f"bank ac: equations (3) and (4) against the extracted bank at {corner}")
-    params = read_bank_params(ROOT / "design" / "vco_bank.toml")
+    params = read_bank_params(ROOT / "design" / "sizing.json")
     wiring = bank_ac.read_wiring(extracted)
     measured = bank_ac.measure(extracted, corner, params, tmp_path / corner)
     predicted = bank_ac.predict(measured, params, wiring)

@@ -10,6 +10,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from bamboo_tank.params import read_bank_params
+
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "layout" / "check_guard_ring.py"
 KIT = "ihp-sg13g2"
@@ -52,7 +54,7 @@ def bank(tmp_path_factory):
     out = tmp_path_factory.mktemp("bank") / "vco_bank.gds"
     say(f"building the bank into {out}")
     result = subprocess.run(
-        [klayout, "-zz", "-rd", "params=design/vco_bank.toml", "-rd", f"out={out}",
+        [klayout, "-zz", "-rd", "params=design/sizing.json", "-rd", f"out={out}",
          "-r", "layout/vco_bank.py"],
         cwd=ROOT, env=dict(os.environ, KLAYOUT_PATH=str(kit)),
         capture_output=True, text=True, timeout=600,
@@ -159,7 +161,11 @@ def test_clean_bank_passes(bank, under):
     output = "\n".join(lines)
     assert "tie region is 1 polygon with 1 hole" in output
     assert "contacts on the ring" in output
-    assert "devices inside the ring: gate 39, MIM 42, PolyRes 4" in output
+    # Expect one gate for each switch finger, the array's units and four resistors
+    params = read_bank_params(ROOT / "design" / "sizing.json")
+    gates = sum(bit.switch_fingers for bit in params.bits)
+    units = 3 * (2 * sum(bit.units_per_side for bit in params.bits) + 2)
+    assert f"devices inside the ring: gate {gates}, MIM {units}, PolyRes 4" in output
 
 
 def test_clean_bank_passes_without_cell_name(bank):

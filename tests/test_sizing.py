@@ -1,0 +1,371 @@
+# Sizing solver and sizing.json
+
+import itertools
+import json
+import math
+import re
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bamboo_tank import analysis, cli, params, sizing
+from bamboo_tank.sizing import SizingError, margin, read_sizing, worst
+from bamboo_tank.spec import Limit, read_spec
+from bamboo_tank.tank import TankError
+from listed import expect_listed
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "specs" / "cdr_clock.toml"
+KIT = ROOT / "tests" / "cases" / "kit"
+CASES = ROOT / "tests" / "cases" / "sizing"
+COMMITTED = ROOT / "design" / "sizing.json"
+EXTRACTED = ROOT / "tests" / "cases" / "extracted" / "small.spice"
+GARBLED_SPEC = ROOT / "tests" / "cases" / "spec" / "garbled.toml"
+
+# Just past a limit, relative to the solved value
+NUDGE = 1e-6
+
+# The line of each row's limit in specs/cdr_clock.toml
+LIMIT_LINES = {
+    "coverage_low": "fmin", "coverage_high": "fmax", "overlap": "overlap", "spacing": "spacing", "kvco": "kvco",
+    "core_current": "core_current", "startup_gain": "loop_gain", "device_stress": "device_stress",
+}
+
+
+def command(out):
+    return f"bamboo-tank size {SPEC.relative_to(ROOT)} --kit {KIT.relative_to(ROOT)} --out {out}"
+
+
+@pytest.fixture(scope="module")
+def solved():
+    print("sizing: solving specs/cdr_clock.toml with the kit tables of tests/cases/kit", flush=True)
+    spec = read_spec(SPEC)
+    model, solution, corners = sizing.size(spec, KIT, log=lambda line: print(line, flush=True))
+    document = sizing.sizing_document(spec, model, solution, corners, command("solved.json"), KIT, "estimate")
+    return spec, model, solution, corners, document
+
+
+# Rows of the solved point
+
+def test_rows_of_the_solved_point(solved):
+    *_, document = solved
+    for line in sizing.row_lines(document):
+        print(f"sizing: {line}")
+    for row in document["rows"]:
+        expect_listed(row["meets"], f"sizing_{row['row']}")
+
+
+def test_solved_point_on_the_layout_grid(solved):
+    *_, document = solved
+    print("sizing: widths on 0.01 um, bias on 5 mV, counts whole")
+    for value in (document["spiral"]["outer_diameter_um"], document["inductor_switch"]["w_um"],
+                  document["bank"]["bit0"]["switch_w_um"], document["bank"]["bit1"]["switch_w_um"],
+                  document["varactor"]["unit_w_um"], document["varactor"]["coupling"]["w_um"], document["pair"]["w_um"]):
+        assert abs(value * 100 - round(value * 100)) < 1e-6
+    assert abs(document["varactor"]["gate_bias_v"] * 200 - round(document["varactor"]["gate_bias_v"] * 200)) < 1e-6
+    assert document["spiral"]["tap_turns"] * 8 == int(document["spiral"]["tap_turns"] * 8)
+    for bit in ("bit0", "bit1"):
+        assert isinstance(document["bank"][bit]["units_per_side"], int)
+        assert document["bank"][bit]["units_per_side"] % 2 == 0
+
+
+def test_figures_equal_the_bench_analysis(solved):
+    *_, corners, document = solved
+    print("sizing: corner figures against bamboo_tank.analysis.band_figures on the same frequencies")
+    levels = tuple(document["vtune_v"])
+    for corner in corners:
+        bands = [analysis.Band(code["code"], levels, tuple(code["frequency"]), 1.0, 1.0) for code in corner["codes"]]
+        bench = analysis.band_figures(bands)
+        for key, value in bench.items():
+            print(f"sizing: {corner['name']} {key}: sizing {corner['rows'][key]:.6f}, analysis {value:.6f}")
+            assert corner["rows"][key] == pytest.approx(value, rel=1e-12, abs=1e-12)
+
+
+# Limits
+
+def spec_copy(tmp_path, row, value):
+    """specs/cdr_clock.toml with one row's limit set to value."""
+    key = LIMIT_LINES[row]
+    text = SPEC.read_text()
+    pattern = re.compile(rf"^({key} = \{{ (?:min|max) = )([-0-9.e+]+)", re.MULTILINE)
+    assert len(pattern.findall(text)) == 1, f"no single limit line for {key}"
+    text = pattern.sub(lambda match: match.group(1) + repr(float(value)), text)
+    if row == "startup_gain":
+        # The reader keeps the target at or above the row's limit, so it moves along
+        text = re.sub(r"^loop_gain_target = .*$", f"loop_gain_target = {max(2.5, float(value))!r}", text,
+                      flags=re.MULTILINE)
+    path = tmp_path / f"{row}_{value!r}.toml"
+    path.write_text(text)
+    return read_spec(path)
+
+
+@pytest.mark.parametrize("row", list(sizing.ROW_FIGURES))
+def test_spec_just_past_each_limit_flips_the_margin(solved, tmp_path, row):
+    spec, _, _, corners, _ = solved
+    figure = sizing.ROW_FIGURES[row]
+    limit = spec.row(row)
+    worst_corner, least = worst({corner["name"]: corner["margins"][row] for corner in corners})
+    value = next(corner["rows"][figure] for corner in corners if corner["name"] == worst_corner)
+    # A max row meets a limit just above its value and misses one just below
+    meets_at = value * (1 + NUDGE) if limit.sense == "max" else value * (1 - NUDGE)
+    misses_at = value * (1 - NUDGE) if limit.sense == "max" else value * (1 + NUDGE)
+    for limit_value, meets in ((meets_at, True), (misses_at, False)):
+        changed = spec_copy(tmp_path, row, limit_value)
+        margins = {corner["name"]: sizing.row_margins(changed, corner["rows"])[row] for corner in corners}
+        name, result = worst(margins)
+        print(f"sizing: {row} {figure} {value:.9g} at {worst_corner}, limit {limit.sense} {limit_value:.9g}: "
+              f"margin {result:+.3g} at {name}")
+        assert (result >= 0) == meets
+        assert name == worst_corner
+
+
+@pytest.mark.parametrize("sense, value, expected", [
+    ("max", 3.9, 0.025), ("max", 4.1, -0.025), ("min", 4.1, 0.025), ("min", 3.9, -0.025)])
+def test_margin_sense_both_ways(sense, value, expected):
+    limit = Limit("x", sense, 4.0, "mA", ("core_current",), False)
+    print(f"sizing: {value} against {sense} 4.0 gives {margin(value, limit):+.4f}")
+    assert margin(value, limit) == pytest.approx(expected)
+
+
+# Worst corner
+
+@pytest.mark.parametrize("margins, expected", [
+    ({"tt": 0.10, "ss": -0.02, "ff": 0.05}, ("ss", -0.02)),
+    ({"ff": 0.05, "ss": -0.02, "tt": 0.10}, ("ss", -0.02)),
+    ({"tt": -0.03, "ss": 0.01}, ("tt", -0.03)),
+    ({"ss": 0.01, "tt": -0.03}, ("tt", -0.03)),
+    ({"tt": 0.02, "ss": 0.02}, ("tt", 0.02)),
+])
+def test_worst_picks_the_least_in_both_orders(margins, expected):
+    print(f"sizing: worst of {margins} is {worst(margins)}")
+    assert worst(margins) == expected
+
+
+def test_worst_counts_a_missing_figure_as_worst():
+    name, value = worst({"tt": 0.1, "ss": float("nan"), "ff": -0.5})
+    print(f"sizing: a NaN margin at {name} is the worst")
+    assert name == "ss" and math.isnan(value)
+    with pytest.raises(ValueError):
+        worst({})
+
+
+# Band figures
+
+@pytest.mark.parametrize("first, second", [((4.0e9, 4.3e9), (4.2e9, 4.4e9)), ((4.2e9, 4.4e9), (4.0e9, 4.3e9))])
+def test_overlap_in_both_orders(first, second):
+    value = float(sizing.overlap_pct(first, second))
+    print(f"sizing: overlap of {first} and {second} is {value:.4f} %, hand 33.3333 %")
+    assert value == pytest.approx(100 * 0.1 / 0.3)
+
+
+def test_gap_gives_negative_overlap():
+    value = float(sizing.overlap_pct((4.0e9, 4.2e9), (4.25e9, 4.5e9)))
+    print(f"sizing: a 50 MHz gap gives {value:.4f} %")
+    assert value == pytest.approx(-100 * 0.05 / 0.25)
+
+
+def test_spacing_against_hand():
+    value = float(sizing.spacing_pct(np.array([1.0, 2.0, 3.5, 4.0])))
+    print(f"sizing: steps 1, 1.5 and 0.5 about a mean of 1 deviate by {value:.4f} %")
+    assert value == pytest.approx(50.0)
+
+
+def test_kvco_picks_the_steepest_step_in_both_orders():
+    levels = np.array([0.0, 0.1, 0.2, 0.3])
+    for frequency in ([5.0e9, 5.01e9, 5.05e9, 5.06e9], [5.0e9, 5.04e9, 5.05e9, 5.06e9]):
+        value = float(sizing.kvco(np.array(frequency), levels))
+        print(f"sizing: Kvco of {frequency} is {value / 1e6:.1f} MHz/V")
+        assert value == pytest.approx(400e6)
+
+
+# First budget
+
+def test_minimax_spacing_on_the_first_budget():
+    c2, deviation = sizing.minimax_spacing()
+    doubled = float(np.max(sizing.spacing_pct(sizing.budget_centres(sizing.FIRST_BUDGET, 2 * 65e-15))))
+    print(f"sizing: first budget minimax spacing {deviation:.2f} % with C2 = {c2 * 1e15:.1f} fF; "
+          f"{doubled:.2f} % with C2 = 2 C1; the design review gives about 13 %")
+    assert 0 < deviation < doubled
+    assert 12.0 <= deviation <= 14.0
+
+
+# Decoder search
+
+def test_decoder_search_against_every_table(solved):
+    spec, model, solution, _, _ = solved
+    print("sizing: decoder search with three counts per code against all 6561 tables", flush=True)
+    options = np.array([4, 6, 7])
+    point = solution.point
+    figures = model.figures(point, tuning_units=np.broadcast_to(options, (8, 3)), exact=False)
+    choice, least = sizing.Options(spec, figures, model.levels).best()
+    best = None
+    for table in itertools.product(range(3), repeat=8):
+        index = np.array(table)
+        picked = replace(figures, **{name: getattr(figures, name)[:, np.arange(8), index][:, :, None, :]
+                                     for name in ("frequency", "capacitance", "inductance", "series_resistance",
+                                                  "r_parallel", "swing", "gate_swing", "loop_gain", "tail_current",
+                                                  "core_current", "stress")})
+        value = float(np.min(sizing.margin_vector(spec, picked, model.levels)))
+        if best is None or value > best[0]:
+            best = (value, table)
+    print(f"sizing: search {least:+.6f} with {choice}, every table {best[0]:+.6f} with {best[1]}")
+    assert least == pytest.approx(best[0], abs=1e-12)
+
+
+# Command line
+
+def run(arguments, capsys):
+    status = cli.main(arguments)
+    captured = capsys.readouterr()
+    print(captured.out, end="")
+    print(captured.err, end="")
+    return status, captured.out, captured.err
+
+
+def test_size_command_rebuilds_byte_equal(solved, tmp_path, capsys):
+    *_, document = solved
+    out = tmp_path / "solved.json"
+    arguments = ["size", str(SPEC), "--kit", str(KIT), "--out", str(out)]
+    status, printed, _ = run(arguments, capsys)
+    assert status == 0 and "minimax spacing of the plan's first budget" in printed
+    first = out.read_bytes()
+    status, _, _ = run(arguments, capsys)
+    assert status == 0
+    print(f"sizing: two runs wrote {len(first)} and {len(out.read_bytes())} bytes")
+    assert out.read_bytes() == first
+    # The solve of the fixture gives the same document but for the paths as given
+    rebuilt = json.loads(first)
+    expected = json.loads(sizing.dumps(document))
+    for key in ("generated", "specification", "kit_tables"):
+        assert rebuilt.pop(key) and expected.pop(key)
+    assert rebuilt == expected
+    read_sizing(out)
+
+
+def test_committed_sizing_is_current(solved):
+    *_, document = solved
+    print(f"sizing: {COMMITTED.relative_to(ROOT)} against a rebuild from tests/cases/kit")
+    committed = json.loads(COMMITTED.read_text())
+    assert committed["generated"] == "Generated by bamboo-tank size specs/cdr_clock.toml, do not edit."
+    rebuilt = json.loads(sizing.dumps(document))
+    for key in ("generated", "specification", "kit_tables"):
+        rebuilt.pop(key)
+        committed.pop(key)
+    differing = sorted(key for key in rebuilt if rebuilt[key] != committed.get(key))
+    assert not differing, (f"design/sizing.json differs in {differing}; rebuild it with "
+                           "make views")
+
+
+def test_garbled_spec_exits_2(capsys):
+    status, _, error = run(["size", str(GARBLED_SPEC), "--out", "/dev/null"], capsys)
+    assert status == 2 and "is not TOML" in error
+
+
+def test_missing_spec_exits_2(tmp_path, capsys):
+    status, _, error = run(["size", str(tmp_path / "none.toml")], capsys)
+    assert status == 2 and "cannot read" in error
+
+
+def test_wrong_kit_exits_2(tmp_path, capsys):
+    path = tmp_path / "nokit.toml"
+    path.write_text(SPEC.read_text().replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
+    status, _, error = run(["size", str(path)], capsys)
+    assert status == 2 and "kit 'nokit' is not supported" in error
+
+
+def test_impossible_spec_exits_2(tmp_path, capsys):
+    path = tmp_path / "crossed.toml"
+    path.write_text(SPEC.read_text().replace("fmin = { max = 4.5", "fmin = { max = 6.5"))
+    status, _, error = run(["size", str(path)], capsys)
+    assert status == 2 and "fmin" in error
+
+
+def test_missing_kit_tables_exit_2(tmp_path, capsys):
+    status, _, error = run(["size", str(SPEC), "--kit", str(tmp_path), "--out", str(tmp_path / "s.json")], capsys)
+    assert status == 2 and "cannot read" in error and not (tmp_path / "s.json").exists()
+
+
+def test_size_with_extracted_wiring(tmp_path, capsys):
+    out = tmp_path / "extracted.json"
+    status, printed, _ = run(["size", str(SPEC), "--kit", str(KIT), "--extracted", str(EXTRACTED), "--out", str(out)],
+                             capsys)
+    assert status == 0
+    document = read_sizing(out)
+    wiring = document["wiring"]
+    print(f"sizing: wiring from {wiring['source']}: tank {wiring['tank_ff']} fF, tap {wiring['tap_ff']} fF, "
+          f"tune {wiring['tune_ff']} fF")
+    assert wiring["source"] == str(EXTRACTED)
+    assert (wiring["tank_ff"], wiring["tap_ff"], wiring["tune_ff"]) == pytest.approx((6.6, 3.1, 2.3))
+    assert f"--extracted {EXTRACTED}" in document["generated"]
+
+
+def test_garbled_extracted_exits_2(tmp_path, capsys):
+    path = tmp_path / "garbled.spice"
+    path.write_text(EXTRACTED.read_text().replace("Cw0 outp__a1 vss 4e-15", "Cw0 outp__a1 vss four"))
+    status, _, error = run(["size", str(SPEC), "--kit", str(KIT), "--extracted", str(path),
+                            "--out", str(tmp_path / "s.json")], capsys)
+    assert status == 2 and "no value in farads" in error
+
+
+# Reader
+
+def test_committed_sizing_reads():
+    document = read_sizing(COMMITTED)
+    print(f"sizing: {COMMITTED.relative_to(ROOT)} reads, least margin {100 * document['least_margin']:+.2f} %")
+
+
+def test_bank_object_follows_the_bank_schema():
+    bank = params.read_bank_params(COMMITTED)
+    print(f"sizing: bank of {COMMITTED.relative_to(ROOT)}: {bank}")
+    assert (bank.unit_w_um, bank.unit_l_um) == (4.7, 4.7)
+    assert (bank.bias_w_um, bank.bias_l_um) == (0.5, 40.0)
+    assert (bank.pitch_x_um, bank.pitch_y_um) == (6.9, 13.4)
+
+
+def test_missing_sizing_fails(tmp_path):
+    with pytest.raises(SizingError, match="cannot read"):
+        read_sizing(tmp_path / "none.json")
+
+
+def test_garbled_sizing_fails():
+    with pytest.raises(SizingError, match=r"is not JSON: .* at line \d+ column \d+"):
+        read_sizing(CASES / "garbled.json")
+
+
+def broken(change):
+    document = json.loads(COMMITTED.read_text())
+    change(document)
+    return document
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda document: document.pop("corners"), "lacks corners"),
+    (lambda document: document["bank"]["bit0"].pop("switch_w_um"), "bank.bit0 lacks switch_w_um"),
+    (lambda document: document["bank"]["bit1"].update(units_per_side=5), "must be even"),
+    (lambda document: document["bank"]["bit1"].update(colour=1), "unknown key colour"),
+    (lambda document: document["bank"]["unit"].update(w_um="wide"), "is not a finite number"),
+    (lambda document: document["corners"][0]["codes"].pop(), "must hold 8 codes"),
+    (lambda document: document["corners"][1]["codes"][3]["swing_v"].pop(), "swing_v must be a list of 13"),
+    (lambda document: document["corners"][2]["figures"].pop("kvco_max_mhz_per_v"), "lacks kvco_max_mhz_per_v"),
+    (lambda document: document["rows"].reverse(), "rows must list"),
+    (lambda document: document.update(generated="written elsewhere"), "generated does not name"),
+    (lambda document: document.update(format="other"), "format is"),
+])
+def test_incomplete_sizing_fails(tmp_path, change, message):
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(broken(change)))
+    with pytest.raises(SizingError, match=message) as caught:
+        read_sizing(path)
+    print(f"sizing: {caught.value}")
+
+
+def test_solver_fails_without_a_start_it_can_evaluate(solved, monkeypatch):
+    spec, model, *_ = solved
+    print("sizing: a start whose spiral has no room for its turns")
+    monkeypatch.setattr(sizing, "STARTS", (dict(sizing.STARTS[0], outer_diameter_um=120.0),))
+    monkeypatch.setattr(sizing, "SPIRAL_WIDTH_UM", 14.0)
+    monkeypatch.setattr(sizing, "SPIRAL_SPACING_UM", 4.0)
+    with pytest.raises(TankError, match="no starting point"):
+        sizing.Solver(spec, model, log=print).solve()

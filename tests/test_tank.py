@@ -1,0 +1,360 @@
+# Tank model
+
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import integrate
+
+from bamboo_tank import kit, tank
+from bamboo_tank.equations import large_signal_capacitance
+from bamboo_tank.kit import read_table
+from bamboo_tank.spec import read_spec
+from bamboo_tank.spiral import SpiralGeometry, spiral_elements
+from bamboo_tank.tank import TankError, TankModel, TankPoint, Varactor, read_kit
+from bamboo_tank.varactor import read_cv_table
+from listed import expect_listed
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "specs" / "cdr_clock.toml"
+KIT = ROOT / "tests" / "cases" / "kit"
+FEMTO = 1e-15
+
+# Comparison tolerances
+HAND_TOLERANCE = 1e-3
+CLOSED_FORM_TOLERANCE = 1e-9
+GRID_TOLERANCE = 2e-4
+
+# A point near the solved one, held here so that the tests do not follow the solver
+POINT = TankPoint(
+    spiral=SpiralGeometry(190.0, 10.0, 2.1, 5, 3.875), c1_units=2, c2_units=4, bit0_switch_w_um=25.0,
+    bit1_switch_w_um=75.0, inductor_switch_w_um=750.0,
+    varactor=Varactor(unit_w_um=3.2, segments=3, coupling_side_um=14.0, gate_bias_v=0.8,
+                      tuning_units=(7, 6, 6, 6, 6, 6, 6, 6)),
+    pair_w_um=130.0, tail_ratio=10.0, high_band_leg_ratio=48.0)
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return read_spec(SPEC)
+
+
+@pytest.fixture(scope="module")
+def model(spec):
+    print("tank: reading the kit tables of tests/cases/kit", flush=True)
+    return TankModel(spec, read_kit(KIT, spec))
+
+
+@pytest.fixture(scope="module")
+def exact(model):
+    print("tank: exact figures of the test point", flush=True)
+    return model.figures(POINT, exact=True)
+
+
+def compare(name, model_value, hand_value, tolerance, unit=""):
+    """Print both figures and their difference, and whether they agree within tolerance."""
+    difference = model_value - hand_value
+    relative = difference / hand_value
+    passed = abs(relative) <= tolerance
+    print(f"tank comparison {name}: model {model_value:.6g}{unit}, hand {hand_value:.6g}{unit}, "
+          f"difference {difference:+.4g}{unit} ({100 * relative:+.5f} %), tolerance {100 * tolerance:g} %, "
+          f"{'pass' if passed else 'MISS'}", flush=True)
+    return passed
+
+
+# Hand calculation of one code
+
+def interpolated(rows, width, column, **match):
+    """A table column at width, linear between the two table widths round it."""
+    chosen = sorted((row for row in rows if all(row[key] == value for key, value in match.items())),
+                    key=lambda row: row["w_um"])
+    for low, high in zip(chosen, chosen[1:]):
+        if low["w_um"] <= width <= high["w_um"]:
+            share = (width - low["w_um"]) / (high["w_um"] - low["w_um"])
+            return low[column] + share * (high[column] - low[column])
+    raise AssertionError(f"{width} um is not inside the table")
+
+
+def quadrature(vgate, column, bias, amplitude):
+    """(2/pi) integral of C(bias + amplitude cos t) sin^2 t over 0 to pi, by numerical quadrature."""
+    def integrand(angle):
+        return np.interp(bias + amplitude * math.cos(angle), vgate, column) * math.sin(angle) ** 2
+    # Break the integral where the swing crosses a table point
+    inside = [math.acos((value - bias) / amplitude) for value in vgate if abs(value - bias) < amplitude]
+    value, _ = integrate.quad(integrand, 0.0, math.pi, points=inside or None, limit=200, epsabs=1e-22, epsrel=1e-12)
+    return 2.0 / math.pi * value
+
+
+def hand_code(spec, code, corner_name, level):
+    """f, R_p, swing and loop gain of one code, corner and vtune level, step by step."""
+    pair = read_table(KIT / "pair.csv", "pair")
+    switches = read_table(KIT / "switches.csv", "switches")
+    cmim = read_table(KIT / "cmim.csv", "cmim")
+    curve = read_cv_table(KIT / "varactor_cv.csv").curve(corner_name, kit.CORNER_BY_NAME[corner_name].temp_c)
+    corner = next(item for item in spec.corners if item.name == corner_name)
+    temperature, vdd = corner.temp_c, corner.vdd_v
+    high_band, bank_code = code >= 4, code % 4
+    where = {"corner": corner_name}
+    print(f"hand: code {code} at {corner_name}, vtune {spec.vtune.levels_v[level]} V", flush=True)
+
+    # Devices
+    pair_capacitance = (interpolated(pair, POINT.pair_w_um, "cgg_ff", **where)
+                        + interpolated(pair, POINT.pair_w_um, "cdd_ff", **where)) * FEMTO
+    table_current = interpolated(pair, POINT.pair_w_um, "id_ma", **where) * 1e-3
+    table_gm = interpolated(pair, POINT.pair_w_um, "gm_ms", **where) * 1e-3
+
+    def switch(device, state, width):
+        conductance = interpolated([{**row, "g": 1 / row["ron_ohm"]} for row in switches], width, "g",
+                                   device=device, state=state, **where)
+        capacitance = (interpolated(switches, width, "cdrain_ff", device=device, state=state, **where)
+                       + interpolated(switches, width, "cds_ff", device=device, state=state, **where))
+        return capacitance * FEMTO, 1 / conductance
+
+    tap_switch, _ = switch("sg13_lv_pmos", "off", POINT.inductor_switch_w_um)
+    _, inductor_switch_on = switch("sg13_lv_pmos", "on", POINT.inductor_switch_w_um)
+    bit0_off, _ = switch("sg13_lv_nmos", "off", POINT.bit0_switch_w_um)
+    _, bit0_on = switch("sg13_lv_nmos", "on", POINT.bit0_switch_w_um)
+    bit1_off, _ = switch("sg13_lv_nmos", "off", POINT.bit1_switch_w_um)
+    _, bit1_on = switch("sg13_lv_nmos", "on", POINT.bit1_switch_w_um)
+    units = {row["w_um"]: row["c_ff"] * FEMTO for row in cmim if row["corner"] == corner_name}
+    # A square cap_cmim is area a + perimeter p, solved from the two table sizes
+    perimeter = (units[10.0] / 100.0 - units[4.7] / 4.7 ** 2) / (4 / 10.0 - 4 / 4.7)
+    area = units[10.0] / 100.0 - 4 * perimeter / 10.0
+    side = POINT.varactor.coupling_side_um
+    coupling = area * side ** 2 + perimeter * 4 * side
+    plate = (7.136 * side ** 2 + 27.527 * 4 * side) * 1e-18
+    # rppd of 0.5 um by 40 um with its 0.86 um heads and 35 ohm um contacts
+    bias_resistance = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}[corner.res] * 40.0 / 0.506 + 2 * 35.0 / 0.5
+    bias_end = (90.0 * 0.5 * 40.86 * 0.5 + 25.0 * (40.86 + 0.5)) * 1e-18
+    print(f"hand: pair {pair_capacitance / FEMTO:.3f} fF, inductor switch {inductor_switch_on:.4f} ohm on and "
+          f"{tap_switch / FEMTO:.3f} fF off, coupling {coupling / FEMTO:.3f} fF, bias rppd {bias_resistance:.1f} ohm",
+          flush=True)
+
+    # Bank bits, wiring and tail
+    c1 = POINT.c1_units * units[4.7] + 1.0 * FEMTO
+    c2 = POINT.c2_units * units[4.7] + 1.7 * FEMTO
+    bits = [(c1, bit0_off + 27.9 * FEMTO, bit0_on / 2), (c2, bit1_off + 39.8 * FEMTO, bit1_on / 2)]
+    bit_on = (bank_code & 1 == 0, bank_code & 2 == 0)
+    reference = spec.ibias.current_ua * 1e-6 * (temperature + 273.15) / (spec.ibias.at_temp_c + 273.15)
+    tail = reference * (POINT.tail_ratio + (POINT.high_band_leg_ratio if high_band else 0))
+    vtune = spec.vtune.levels_v[level]
+    tuned_units = POINT.varactor.tuning_units[code]
+    parked_units = 7 - tuned_units
+    scale = POINT.varactor.unit_w_um / 10.0
+
+    # Passes to convergence
+    frequency, swing, gate_node = 5e9, 0.5, 0.0
+    for _ in range(60):
+        omega = 2 * math.pi * frequency
+        elements = spiral_elements(POINT.spiral, frequency, temperature)
+        l1, l2, mutual = elements.l1, elements.l2, elements.mutual
+        if high_band:
+            # L2 shunted by R2 and half the switch, with M between L1 and L2
+            loop = inductor_switch_on / 2 + elements.r2
+            branch = (loop - 1j * omega * mutual) / (loop + 1j * omega * l2)
+            impedance = 1j * omega * (l1 + mutual) + 1j * omega * (l2 + mutual) * branch
+            inductance = impedance.imag / omega
+            resistance = elements.r1 + impedance.real
+        else:
+            tap = tap_switch + elements.c2 + 10.0 * FEMTO
+            admittance = 1j * omega * tap
+            branch = (1 - 1j * omega * mutual * admittance) / (1 + 1j * omega * l2 * admittance)
+            impedance = 1j * omega * (l1 + mutual) + 1j * omega * (l2 + mutual) * branch
+            inductance = impedance.imag / omega
+            resistance = elements.r1 + elements.r2
+        bank, bank_conductance = 0.0, 0.0
+        for (capacitance, off, on), state in zip(bits, bit_on):
+            if state:
+                admittance = 1 / (1 / (1j * omega * capacitance) + on)
+                bank += admittance.imag / omega
+                bank_conductance += admittance.real
+            else:
+                bank += capacitance * off / (capacitance + off)
+        gate_swing = swing * coupling / (coupling + gate_node)
+        tuned = quadrature(curve.vgate, curve.column(vtune), POINT.varactor.gate_bias_v, gate_swing)
+        parked = quadrature(curve.vgate, curve.column(vdd), POINT.varactor.gate_bias_v, gate_swing)
+        gate_node = (tuned_units * tuned + parked_units * parked) * scale + bias_end
+        varactor = coupling * gate_node / (coupling + gate_node)
+        capacitance = (pair_capacitance + spec.load.buffer_input_ff * FEMTO + elements.c1 + 16.1 * FEMTO + plate
+                       + bank + varactor)
+        conductance = (resistance / (omega * inductance) ** 2 + bank_conductance
+                       + omega ** 2 * varactor ** 2 / (2 * math.pi * 5e9 * 30.0 * gate_node)
+                       + (coupling / (coupling + gate_node)) ** 2 / bias_resistance)
+        r_parallel = 1 / conductance
+        frequency = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+        swing = min(2 / math.pi * tail * r_parallel, vdd - 0.3)
+    thermal = 8.617333262e-5 * (temperature + 273.15)
+    gm = min(table_gm * math.sqrt(tail / 2 / table_current), tail / 2 / (1.3 * thermal))
+    return {"frequency": frequency, "r_parallel": r_parallel, "swing": swing, "loop_gain": gm * r_parallel}
+
+
+@pytest.mark.parametrize("code, corner, level", [(5, "tt", 6), (0, "ss", 0)])
+def test_hand_calculation_of_one_code(spec, model, exact, code, corner, level):
+    hand = hand_code(spec, code, corner, level)
+    index = [item.name for item in model.corners].index(corner)
+    figures = {"frequency": exact.frequency, "r_parallel": exact.r_parallel, "swing": exact.swing,
+               "loop_gain": exact.loop_gain}
+    passed = True
+    for name, unit in (("frequency", " Hz"), ("r_parallel", " ohm"), ("swing", " V"), ("loop_gain", "")):
+        value = float(figures[name][index, code, 0, level])
+        passed &= compare(f"{name} of code {code} at {corner}", value, hand[name], HAND_TOLERANCE, unit)
+    expect_listed(passed, "tank_hand_calculation")
+
+
+# Large-signal varactor
+
+def test_closed_form_equals_equations():
+    print("tank: closed-form large-signal table against equations.large_signal_capacitance")
+    table = read_cv_table(KIT / "varactor_cv.csv")
+    worst = 0.0
+    for curve in table.curves.values():
+        for bias in (0.6, 0.8, 0.95):
+            for amplitude in (0.05, 0.3, 0.55):
+                for level in (0, 3, 6, 12):
+                    column = curve.capacitance[level]
+                    reference = large_signal_capacitance(curve.vgate, column, bias, amplitude)
+                    value = tank.large_signal_table(curve.vgate, column[None, :], bias, amplitude)[0]
+                    worst = max(worst, abs(value / reference - 1))
+    print(f"tank: largest relative difference {worst:.3g} over 108 points, tolerance {CLOSED_FORM_TOLERANCE:g}")
+    assert worst <= CLOSED_FORM_TOLERANCE
+
+
+def test_closed_form_is_nan_past_the_table():
+    print("tank: a swing just past the C-V table's 0 V gives no figure")
+    curve = read_cv_table(KIT / "varactor_cv.csv").curve("tt", 27)
+    column = curve.capacitance[6][None, :]
+    assert np.isfinite(tank.large_signal_table(curve.vgate, column, 0.6, 0.6)[0])
+    assert np.isnan(tank.large_signal_table(curve.vgate, column, 0.6, 0.6001)[0])
+    assert np.isnan(tank.large_signal_table(curve.vgate, column, 1.5, 0.5001)[0])
+
+
+def test_fast_figures_against_exact(model, exact):
+    print("tank: the solver's grid figures against the exact ones at the test point")
+    fast = model.figures(POINT, exact=False)
+    for name in ("frequency", "swing", "r_parallel"):
+        value = getattr(fast, name)
+        reference = getattr(exact, name)
+        worst = float(np.max(np.abs(value / reference - 1)))
+        print(f"tank: {name} differs by at most {100 * worst:.4f} %, tolerance {100 * GRID_TOLERANCE:g} %")
+        assert worst <= GRID_TOLERANCE
+
+
+def test_exact_passes_converge(exact):
+    print(f"tank: the last exact pass moved the frequency by {exact.change:.3g}")
+    assert exact.change < 1e-6
+
+
+# Kit tables
+
+def test_cmim_fit_returns_the_table_sizes(model):
+    for corner in model.corners:
+        for side in tank.CMIM_TABLE_UM:
+            value = tank.cmim_capacitance(corner.cmim, side)
+            print(f"tank: cap_cmim {side} um at {corner.name}: fit {value / FEMTO:.4f} fF, "
+                  f"table {corner.cmim[side] / FEMTO:.4f} fF")
+            assert value == pytest.approx(corner.cmim[side], rel=1e-12)
+
+
+@pytest.mark.parametrize("device, state, inside, past", [
+    ("sg13_lv_pmos", "on", 1600.0, 1600.01), ("sg13_lv_pmos", "off", 100.0, 99.99),
+    ("sg13_lv_nmos", "on", 160.0, 160.01), ("sg13_lv_nmos", "off", 5.0, 4.99)])
+def test_switch_width_just_past_the_table_fails(model, device, state, inside, past):
+    corner = model.corners[0]
+    print(f"tank: {device} {state} at {inside} um reads, at {past} um fails")
+    capacitance, resistance = tank.switch_figures(corner, device, state, inside)
+    assert capacitance > 0 and resistance > 0
+    with pytest.raises(TankError, match="outside the kit table"):
+        tank.switch_figures(corner, device, state, past)
+
+
+@pytest.mark.parametrize("inside, past", [(25.0, 24.99), (200.0, 200.01)])
+def test_pair_width_just_past_the_table_fails(model, inside, past):
+    print(f"tank: pair at {inside} um reads, at {past} um fails")
+    tank.pair_figures(model.corners[0], inside)
+    with pytest.raises(TankError, match="pair width"):
+        tank.pair_figures(model.corners[0], past)
+
+
+def test_switch_resistance_interpolates_conductance(model):
+    corner = model.corners[0]
+    _, low = tank.switch_figures(corner, "sg13_lv_pmos", "on", 400.0)
+    _, high = tank.switch_figures(corner, "sg13_lv_pmos", "on", 800.0)
+    _, middle = tank.switch_figures(corner, "sg13_lv_pmos", "on", 600.0)
+    hand = 1 / ((1 / low + 1 / high) / 2)
+    print(f"tank: 600 um on-resistance {middle:.5f} ohm, hand {hand:.5f} ohm")
+    assert middle == pytest.approx(hand, rel=1e-12)
+
+
+def test_missing_kit_folder_fails(spec, tmp_path):
+    print("tank: a folder without kit tables")
+    with pytest.raises(TankError, match="cannot read"):
+        read_kit(tmp_path / "none", spec)
+
+
+def test_garbled_kit_table_fails(spec, tmp_path):
+    print("tank: a pair table with a word for a number")
+    for path in KIT.iterdir():
+        shutil.copy(path, tmp_path / path.name)
+    text = (tmp_path / "pair.csv").read_text().replace("15.9439", "many")
+    (tmp_path / "pair.csv").write_text(text)
+    with pytest.raises(TankError, match="not a number"):
+        read_kit(tmp_path, spec)
+
+
+def test_corner_not_characterised_fails(tmp_path):
+    print("tank: a specification corner at a temperature the kit tables do not hold")
+    text = SPEC.read_text().replace("temp_c = 125", "temp_c = 100")
+    path = tmp_path / "spec.toml"
+    path.write_text(text)
+    with pytest.raises(TankError, match="not one of the characterised kit corners"):
+        read_kit(KIT, read_spec(path))
+
+
+# Swing and tail
+
+def test_swing_stops_at_the_supply_cap(model):
+    print("tank: a tail far above need holds the swing at vdd less the tail node")
+    strong = model.figures(TankPoint(**{**POINT.__dict__, "tail_ratio": 80.0, "high_band_leg_ratio": 80.0}),
+                           exact=False)
+    vdd = model.corners[0].vdd_v
+    print(f"tank: largest swing {np.max(strong.swing):.6f} V, cap {vdd - tank.TAIL_NODE_V:.6f} V")
+    assert np.max(strong.swing) == pytest.approx(vdd - tank.TAIL_NODE_V, abs=1e-12)
+    assert np.max(model.figures(POINT, exact=False).swing) < vdd - tank.TAIL_NODE_V
+
+
+def test_core_current_counts_tail_reference_and_decoder(spec, exact):
+    reference = spec.ibias.at(125) * 1e-6
+    hand = (POINT.tail_ratio + POINT.high_band_leg_ratio + 1) * reference + 0.1e-3
+    value = float(exact.core_current[1, 7, 0, 0])
+    print(f"tank: code 7 core current at ss {value * 1e3:.5f} mA, hand {hand * 1e3:.5f} mA")
+    assert value == pytest.approx(hand, rel=1e-12)
+
+
+def test_kvco_rises_as_the_swing_falls(model):
+    print("tank: Kvco of code 0 at ss as the tail falls")
+    figures = {}
+    for ratio in (POINT.tail_ratio, POINT.tail_ratio * 0.72):
+        result = model.figures(TankPoint(**{**POINT.__dict__, "tail_ratio": ratio}), exact=False)
+        frequency = result.frequency[1, 0, 0]
+        figures[ratio] = (float(np.min(result.swing[1, 0, 0])), float(np.max(np.abs(np.diff(frequency)))) / 0.1)
+    (high_swing, high_kvco), (low_swing, low_kvco) = figures.values()
+    print(f"tank: swing {high_swing:.3f} V gives {high_kvco / 1e6:.1f} MHz/V, "
+          f"swing {low_swing:.3f} V gives {low_kvco / 1e6:.1f} MHz/V")
+    assert low_swing < high_swing and low_kvco > high_kvco
+
+
+def test_gate_swing_past_the_table_fails_exactly(model):
+    print("tank: a gate bias of 0.5 V under a full swing leaves the C-V table")
+    point = TankPoint(**{**POINT.__dict__, "tail_ratio": 80.0, "high_band_leg_ratio": 80.0,
+                         "varactor": Varactor(3.2, 3, 40.0, 0.5, POINT.varactor.tuning_units)})
+    with pytest.raises(TankError, match="leaves the C-V table"):
+        model.figures(point, exact=True)
+
+
+def test_decoder_units_past_the_segments_fail(model):
+    print("tank: eight units on vtune with three segments")
+    with pytest.raises(TankError, match="units on vtune"):
+        model.figures(POINT, tuning_units=np.full((8, 1), 8), exact=False)
+    model.figures(POINT, tuning_units=np.full((8, 1), 7), exact=False)
