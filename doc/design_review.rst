@@ -49,9 +49,10 @@ Findings of the design review
      - Size every code at every corner with its own swing and C-V table. A
        tail mirror from the temperature-proportional ibias, with a high-band
        leg, holds at least 0.5 V on each side in the worst code at ss.
-     - Step 3, a unit test that the predicted Kvco rises by at least 15 % as
-       the swing falls from 0.5 to 0.36 V. Steps 4 and 6, swing and Kvco of
-       codes 0, 4 and 7 from the bands bench within 5 % of the prediction.
+     - tests/test_equations.py, where the predicted Kvco rises by 31.9 % as
+       the swing falls from 0.5 to 0.36 V. The sizing takes every code's swing
+       at every corner. Steps 4 and 6, swing and Kvco from the bands bench
+       within 5 % of the prediction.
    * - 2
      - The plan moved MOS capacitance with cap_cmim, but the kit moves it the
        other way at ss and ff. A sizing that met every row under that model
@@ -60,8 +61,9 @@ Findings of the design review
      - Take corner factors from kit runs of the pair, varactor and switches
        at each corner's temperature. Print the prediction at all three
        corners. Take no fixed capacitance from cap_cmim.
-     - Step 2, the kit characterisation. Steps 3 and 6, the bands command at
-       ss and ff beside the bands bench at the same corners.
+     - tests/test_kit.py asserts the senses from the kit tables, and the
+       sizing solves tt, ss and ff at once. Step 6, the bands bench at ss and
+       ff beside the prediction.
    * - 3
      - The fault pair_w_quartered cannot fail the start-up row, because a
        quartered pair keeps a loop gain of 1.4 to 1.6. A kick applied before
@@ -93,8 +95,9 @@ Findings of the design review
      - High
      - ``size --extracted`` reads the node capacitances of the extracted
        netlist and solves again.
-     - Step 5, predicted edges within 0.1 % of ngspice on the extracted
-       netlist at tt.
+     - tests/test_sizing.py runs ``size --extracted`` on a small committed
+       netlist. Step 5, predicted edges within 0.1 % of ngspice on the
+       extracted core at tt.
    * - 6
      - The Leeson prefactor FkT/(2 P_s) of the GaAs paper (section 1.2) holds
        with the loaded Q of a reflective oscillator. With this tank's Q it
@@ -119,23 +122,24 @@ Findings of the design review
        swing.
      - Medium
      - Use binary-weighted segments that the decoder selects code by code.
-     - Step 3, the bands command prints the margin of every row with the
-       chosen weights.
+     - The sizing solves three binary segments and the decoder table, and
+       tests/test_sizing.py checks the decoder search against every table.
    * - 9
      - Even spacing has no exact solution, because codes 0 to 1 and 2 to 3
        take the same C1 step at different total capacitance. A root-finding
        solve reports no solution.
      - Medium
      - Make spacing a minimax term of the sizing.
-     - Step 3, a unit test that size returns the minimax spacing on the first
-       budget and prints its deviation.
+     - tests/test_sizing.py holds the minimax spacing of the first budget at
+       13.21 %, which ``bamboo-tank size`` prints.
    * - 10
      - The limits appear both in the specification and in the sign-off
        limits, and the two could drift apart without an error.
      - Low
      - A test holds the rows of the specification equal to the sign-off
        limits.
-     - Step 2, that test with a case that changes one limit and must fail.
+     - tests/test_spec.py, with a case for each limit that changes it and
+       must fail.
    * - 11
      - A noise analysis of the oscillating core sits at an unstable operating
        point and gives no device noise. The CI budget also left out the noise
@@ -173,8 +177,9 @@ section Capacitor bank.
      - The off state is L1 + L2 + 2M and the on state is L1 - M^2/L2. The
        spiral model, equation (1) of the dual-band paper (section 2.1) and
        the sizing take M from the spiral geometry.
-     - Step 2, the spiral model, then step 3. Pending row
-       ``bamboo-tank:spiral_coupling``.
+     - tests/test_equations.py gives 1.78 and 0.91 nH for the case's figures,
+       and tests/test_spiral.py compares equation (1) with coupling against
+       ngspice. The sizing takes M from the spiral geometry.
    * - 2
      - At vtune = 0 the direct-coupled varactor has 1.2 V plus a swing of at
        least 0.5 V on its gate over a channel at 0 V. That is 1.7 V against
@@ -184,7 +189,9 @@ section Capacitor bank.
      - The varactor gate, AC coupled and biased below VDD through rppd, is
        the baseline of characterisation and sizing. Its coupling capacitors
        and bias resistors enter the budgets.
-     - Steps 2 and 3. Pending row ``bamboo-tank:varactor_coupling``.
+     - The sizing takes the AC-coupled varactor and keeps its gate 0.1 V
+       inside the limit. Step 4 draws it. Pending row
+       ``bamboo-tank:varactor_coupling``.
    * - 3
      - The noise bench leaves out the mirror's reference device. Its noise
        reaches the tail multiplied by the mirror ratio of about 51 in power,
@@ -208,11 +215,11 @@ section Capacitor bank.
        is past the 1.5 V limit of bank_stress.
      - High
      - Drive the complement of an off bit to 0.8 V. The worst switch is then
-       the on one, at 1.27 V at ss. The decoder must drive this level
+       the on one, at 1.26 V at ss. The decoder must drive this level
        (pending row ``bamboo-tank:decoder_off_level``).
      - The row bank_stress on the extracted bank at tt, ss and ff, which
        passes in signoff run. The fault bank_off_level_vdd puts the
-       complement back at VDD and fails spec:bank_stress at 1.62 V (ss).
+       complement back at VDD and fails spec:bank_stress at 1.58 V (ss).
 
 Checks that held
 ----------------

@@ -16,8 +16,8 @@ the rppd, so the switch joins the two capacitors into one series pair across the
 tank. When a bit is off, its gate is at 0 and its switch nodes sit at the off
 level, which reverse-biases the junctions and keeps the off capacitance low.
 
-The sizes come from design/vco_bank.toml, whose header says how they were
-chosen. The sizing tool will write that file once it is built.
+The sizes come from the bank object of design/sizing.json, which
+``bamboo-tank size`` writes. doc/sizing.rst gives the solved point.
 
 Ports
 -----
@@ -81,7 +81,7 @@ by xschem with the kit's rc file.
      - ``bamboo-tank layout``
    * - schematic
      - build/xschem/vco_bank.sch
-     - ``bamboo-tank emit --bank design/vco_bank.toml``
+     - ``bamboo-tank emit --bank design/sizing.json``
    * - netlist for LVS
      - build/netlist/vco_bank.spice
      - xschem, from the schematic
@@ -89,8 +89,9 @@ by xschem with the kit's rc file.
      - design/vco_bank.sch
      - ``make views``
 
-After you change design/vco_bank.toml or the template, run ``make views`` and
-commit design/vco_bank.sch. Sign-off compares it with the one it builds.
+After you solve again or change the template, run ``make views`` and commit
+design/sizing.json and design/vco_bank.sch. Sign-off compares them with the ones
+it builds.
 
 Layout
 ------
@@ -140,24 +141,22 @@ ss and ff. The row bank_stress is the project's own. It holds the largest
 gate-to-drain voltage of an on or off switch, and the drain-source voltage of an
 off one, to at most 1.5 V under a tank swing of 0.6 V on each side.
 
-The figures below are from the clean-clone CI run of ``bash .ci/run`` on the
-commit that added this page, except the tt and ff stress figures, which are
-from ``signoff sim signoff/vco_core.toml bank_stress --corner tt`` and
-``--corner ff``.
+The figures below are from a clean-clone run of ``bash .ci/run`` on the commit
+that first built the bank from design/sizing.json.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-   * - area inside the layout's bounding box
-     - 5917.7 um2
+   * - area of the layout's bounding box
+     - 5799.7 um2
    * - extracted wiring capacitance
-     - 124 fF
-   * - bank_stress at tt, ss, ff
-     - 1.2597, 1.2703, 1.2522 V
-   * - off gate-to-drain at tt with the off level at vdd
-     - 1.6097 V
+     - 128 fF
+   * - bank_stress, worst of tt, ss and ff
+     - 1.2641 V at ss, the three corners from 1.2487 to 1.2641 V
+   * - bank_stress with the off level at vdd (the fault bank_off_level_vdd)
+     - 1.5784 V at ss, the three corners from 1.5534 to 1.5784 V
 
 Two planted faults keep the bank honest. cmim_spacing_cut sets the unit pitch
 below the kit's MIM spacing and must fail drc. bank_off_level_vdd puts the off

@@ -4,14 +4,14 @@ bamboo-tank sizes switched-tank LC VCOs on IHP SG13G2 low-voltage CMOS. Its firs
 
 ## Release status
 
-Nothing is signed off yet. The capacitor bank vco_bank is built and passes drc, lvs and pex in `signoff run signoff/vco_core.toml`, together with the project's own row bank_stress. The run ends SIGNOFF OPEN, because the core, its benches and most rows of the specification are not built yet. signoff/pending lists every row, part and fault still open, each with its reason.
+Nothing is signed off yet. The capacitor bank vco_bank is built from the solved sizing and passes drc, lvs and pex in `signoff run signoff/vco_core.toml`, together with the project's own row bank_stress. `bamboo-tank size` meets every row of the specification in its model at tt, ss and ff, but the core's schematic, benches and layout are not built yet, so no row of the core is measured. The run ends SIGNOFF OPEN. signoff/pending lists every row, part and fault still open, each with its reason.
 
 ## What you need
 
 | Need | Where it comes from |
 |---|---|
 | Python 3.11 with venv | the machine |
-| numpy, scipy, sympy, jinja2, pytest, klayout | PyPI, installed by the commands below |
+| numpy, scipy, sympy, jinja2, matplotlib, pytest, klayout | PyPI, installed by the commands below |
 | KLayout, xschem, ngspice, Magic, Netgen | the machine's EDA tools on PATH |
 | IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` |
 | `signoff` | the machine's sign-off command |
@@ -43,8 +43,8 @@ xschem needs the folder `~/.xschem` before it runs. CI runs `bash .ci/run`, whic
 | `bamboo-tank layout [--bank FILE] [--out GDS]` | builds the bank layout with the KLayout generator | built |
 | `bamboo-tank emit --bank FILE [--out SCH] [--netlist SPICE]` | writes the bank's xschem schematic and its netlist | built |
 | `bamboo-tank emit sizing.json` | writes the core's views from a sizing | not built yet |
-| `bamboo-tank size SPEC` | reads the specification, then solves the tank and core over the corners | reader built, solver not built yet |
-| `bamboo-tank bands sizing.json` | prints the predicted sub-bands | not built yet |
+| `bamboo-tank size SPEC [--extracted FILE] [--out FILE]` | solves the tank and core over the corners into sizing.json | built |
+| `bamboo-tank bands sizing.json` | prints the predicted sub-bands and writes build/bands.png | built |
 | `bamboo-tank verify` | runs the benches of a sizing | not built yet |
 
 A command that is not built yet exits with status 2 and says so.
@@ -62,11 +62,12 @@ The models that the sizing will use have their own entry points.
 
 | Target | What it builds or runs |
 |---|---|
-| `make build` | build/gds/vco_bank.gds, build/xschem/vco_bank.sch, build/netlist/vco_bank.spice and the kit tables in build/kit |
+| `make build` | the kit tables in build/kit, build/sizing.json, build/bands.png, and the bank's layout, schematic and netlist |
 | `make layout` | the bank layout only |
-| `make views` | design/vco_bank.sch, the committed copy of the bank schematic |
+| `make views` | design/sizing.json and design/vco_bank.sch, the committed copies |
 | `make guard-ring` | the project's guard-ring check on the built bank |
 | `make kit` | the kit tables only |
+| `make sizing`, `make bands` | build/sizing.json, and its sub-bands with build/bands.png |
 | `make test` | the build, then the test suite |
 | `make signoff` | the build, the guard-ring check and `signoff run signoff/vco_core.toml` |
 
@@ -89,6 +90,8 @@ The models that the sizing will use have their own entry points.
 | signoff/pending | open rows, parts and faults |
 | tests/faults | planted faults, one patch each |
 | doc/vco_bank.rst | the bank's user guide |
+| doc/models.rst | the specification reader, equations, spiral model and kit tables |
+| doc/sizing.rst | the sizing model, its solved point and margins |
 | doc/design_review.rst | the project's review table |
 
 Built files go to build/ and are never committed.
