@@ -3,22 +3,14 @@
 import json
 from pathlib import Path
 
-
-from bamboo_tank import bands, cli
+from bamboo_tank import bands
 from bamboo_tank.sizing import ROW_FIGURES, read_sizing
+from clirun import run
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "design" / "sizing.json"
 GARBLED = ROOT / "tests" / "cases" / "sizing" / "garbled.json"
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
-
-
-def run(arguments, capsys):
-    status = cli.main(arguments)
-    captured = capsys.readouterr()
-    print(captured.out, end="")
-    print(captured.err, end="")
-    return status, captured.out, captured.err
 
 
 def test_bands_prints_every_sub_band_and_margin(tmp_path, capsys):

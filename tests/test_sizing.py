@@ -10,10 +10,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bamboo_tank import analysis, cli, params, sizing
+from bamboo_tank import analysis, params, sizing
 from bamboo_tank.sizing import SizingError, margin, read_sizing, worst
 from bamboo_tank.spec import Limit, read_spec
 from bamboo_tank.tank import TankError
+from clirun import run
 from listed import expect_listed
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -215,14 +216,6 @@ def test_decoder_search_against_every_table(solved):
 
 
 # Command line
-
-def run(arguments, capsys):
-    status = cli.main(arguments)
-    captured = capsys.readouterr()
-    print(captured.out, end="")
-    print(captured.err, end="")
-    return status, captured.out, captured.err
-
 
 def test_size_command_rebuilds_byte_equal(solved, tmp_path, capsys):
     *_, document = solved
