@@ -13,11 +13,11 @@ BANK_GDS = build/gds/vco_bank.gds
 BANK_SCHEMATIC = build/xschem/vco_bank.sch
 BANK_NETLIST = build/netlist/vco_bank.spice
 
-.PHONY: all build layout netlist kit sizing bands views test signoff guard-ring clean
+.PHONY: all build layout netlist kit sizing bands emit views test signoff sim-core guard-ring clean
 
 all: build
 
-build: layout netlist kit sizing bands
+build: layout netlist kit sizing bands emit
 
 # Bank layout
 layout: $(BANK_GDS)
@@ -43,10 +43,15 @@ sizing: kit
 bands: sizing
 	$(PYTHON) -m bamboo_tank bands $(SIZING)
 
+# Core schematic, netlist and benches
+emit:
+	$(PYTHON) -m bamboo_tank emit $(BANK_PARAMS) --out build/xschem --netlist build/netlist/vco_core.spice --benches build/benches
+
 # Committed copies of generated views
 views: kit
 	$(PYTHON) -m bamboo_tank size $(SPEC) --out design/sizing.json
 	$(PYTHON) -m bamboo_tank emit --bank $(BANK_PARAMS) --out design/vco_bank.sch
+	$(PYTHON) -m bamboo_tank emit $(BANK_PARAMS) --out design
 
 # Own layout checks
 guard-ring: $(BANK_GDS)
@@ -57,6 +62,11 @@ test: build
 
 signoff: build guard-ring
 	signoff run signoff/vco_core.toml
+
+# Core benches at tt on the schematic, outside CI
+sim-core: build
+	signoff sim signoff/vco_core_benches.toml bands --corner tt --schematic --samples 0
+	signoff sim signoff/vco_core_benches.toml startup --corner tt --schematic --samples 0
 
 clean:
 	rm -rf build

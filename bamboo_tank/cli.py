@@ -51,11 +51,7 @@ def command_size(arguments):
     # Take the wiring from an extracted netlist
     wiring, source = tank.Wiring(), "estimate"
     if arguments.extracted:
-        try:
-            from bamboo_tank.extracted import ExtractedError, read_node_capacitance
-        except ImportError as error:
-            print(f"size: --extracted needs bamboo_tank.extracted: {error}", file=sys.stderr)
-            return 2
+        from bamboo_tank.extracted import ExtractedError, read_node_capacitance
         try:
             figures = read_node_capacitance(arguments.extracted)
         except ExtractedError as error:
@@ -112,18 +108,32 @@ def command_bands(arguments):
 
 
 def command_emit(arguments):
-    """Write the bank schematic and its netlist."""
-    if arguments.sizing:
-        print("emit: views from a sizing are not built yet; see signoff/pending", file=sys.stderr)
+    """Write the bank's or the core's schematic, netlist and benches."""
+    if arguments.bank:
+        schematic = bank.write_schematic(arguments.bank, arguments.out or "build/xschem/vco_bank.sch")
+        print(f"emit: wrote {schematic}")
+        if arguments.netlist:
+            netlist = bank.netlist_schematic(schematic, arguments.netlist)
+            print(f"emit: wrote {netlist}")
+        return 0
+    if not arguments.sizing:
+        print("emit: give a sizing.json or --bank PARAMS", file=sys.stderr)
         return 2
-    if not arguments.bank:
-        print("emit: give --bank PARAMS", file=sys.stderr)
+    from bamboo_tank import benches, core
+    from bamboo_tank.sizing import SizingError
+    folder = Path(arguments.out or "build/xschem")
+    try:
+        written = core.emit_core(arguments.sizing, folder)
+        print(f"emit: wrote {', '.join(str(path) for path in written)}")
+        if arguments.netlist:
+            netlist = core.netlist_core(folder / "vco_core.sch", arguments.netlist)
+            print(f"emit: wrote {netlist}")
+        if arguments.benches:
+            benches.render_benches(arguments.sizing, arguments.spec, arguments.benches)
+            print(f"emit: wrote the benches into {arguments.benches}")
+    except (SizingError, benches.BenchError) as error:
+        print(f"emit: {error}", file=sys.stderr)
         return 2
-    schematic = bank.write_schematic(arguments.bank, arguments.out)
-    print(f"emit: wrote {schematic}")
-    if arguments.netlist:
-        netlist = bank.netlist_schematic(schematic, arguments.netlist)
-        print(f"emit: wrote {netlist}")
     return 0
 
 
@@ -139,10 +149,12 @@ def main(argv=None):
 
     # Schematic views
     emit = commands.add_parser("emit", help="write schematics and netlists")
-    emit.add_argument("sizing", nargs="?", help="sizing.json (not built yet)")
-    emit.add_argument("--bank", help="bank parameter file")
-    emit.add_argument("--out", default="build/xschem/vco_bank.sch", help="schematic to write")
+    emit.add_argument("sizing", nargs="?", help="sizing.json of the core")
+    emit.add_argument("--bank", help="write only the bank, from this parameter file or sizing.json")
+    emit.add_argument("--out", help="folder of the core's views, or the bank's schematic")
     emit.add_argument("--netlist", help="xschem netlist to write")
+    emit.add_argument("--benches", help="folder to render the benches into")
+    emit.add_argument("--spec", default="specs/cdr_clock.toml", help="specification for the benches")
     emit.set_defaults(run=command_emit)
 
     # Sizing

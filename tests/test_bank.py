@@ -142,7 +142,7 @@ def test_netlist_of_missing_schematic_fails(tmp_path):
 
 # Command line
 
-@pytest.mark.parametrize("arguments", [["verify"], ["emit", "design/sizing.json"]])
+@pytest.mark.parametrize("arguments", [["verify"]])
 def test_unbuilt_commands_exit_2(arguments, capsys, monkeypatch):
     print(f"cli: {arguments[0]} is not built yet")
     monkeypatch.chdir(ROOT)
@@ -191,3 +191,12 @@ def test_bad_sizing_json_fails(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(ParamsError, match=message):
         read_bank_params(path)
+
+
+def test_emit_refuses_garbled_sizing(tmp_path, capsys):
+    print("cli: emit on a garbled sizing.json")
+    path = tmp_path / "sizing.json"
+    path.write_text("{")
+    assert cli.main(["emit", str(path), "--out", str(tmp_path / "views")]) == 2
+    assert "not JSON" in capsys.readouterr().err
+    assert not (tmp_path / "views" / "vco_core.sch").exists()

@@ -1,0 +1,71 @@
+Core benches
+============
+
+Design
+------
+
+Two benches judge the VCO core, bands and startup. ``make emit`` renders both
+from one template each into build/benches, as plain ngspice decks for signoff
+and as netlists with CACE placeholders. Each bench loads the spiral model of
+the sizing between outp, outn, tapp, tapn and vdd, the buffer's input
+capacitance on each tank node, and ibias as a current proportional to absolute
+temperature drawn from the measured supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Prints
+   * - bands
+     - one transient per code, vtune held at 13 levels from 0 to 1.2 V
+     - fmin_ghz, fmax_ghz, overlap_min_pct, spacing_dev_pct, kvco_max_mhz_per_v, and each code's edges, Kvco and swing
+   * - startup
+     - each code at vtune 0 and 1.2 V, started only by a fixed-seed noise current, en rising at 5 ns and falling at 35 ns
+     - vpp_min_v, idd_max_ma, loop_gain_min, stress_max_v
+
+bamboo_tank/analysis.py and bamboo_tank/analysis_startup.py measure the
+waveforms that the decks write.
+
+Running the benches
+-------------------
+
+You run both benches at tt on the core's schematic with ``make sim-core``. It
+calls ``signoff sim`` on signoff/vco_core_benches.toml, which adds the two
+benches to the sign-off configuration. CI does not run them yet, because one
+corner takes about 9 minutes for bands and 8 minutes for startup with the
+2 ps step, and the mismatch samples and the faults would run them many times
+more.
+
+First figures
+-------------
+
+These figures are from ``signoff sim signoff/vco_core_benches.toml bands
+--corner tt --schematic --samples 0`` on the commit that added this page.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure at tt
+     - Limit
+   * - coverage_low
+     - 4.339 GHz
+     - at most 4.5 GHz
+   * - coverage_high
+     - 5.998 GHz
+     - at least 6.0 GHz
+   * - overlap
+     - 7.83 %
+     - at least 10 %
+   * - spacing
+     - 16.67 %
+     - at most 25 %
+   * - kvco
+     - 390.7 MHz/V
+     - at most 400 MHz/V
+
+The start-up bench gave no figure at tt. Its analysis refused the runs because
+the swing still moved by 3.9 % in the 5 ns before en falls, which matches the
+slow settling of the tail mirror. signoff/pending lists both misses and the
+start-up bench.
