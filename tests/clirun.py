@@ -10,3 +10,12 @@ def run(arguments, capsys):
     print(captured.out, end="")
     print(captured.err, end="")
     return status, captured.out, captured.err
+
+
+def printed(text):
+    """The figures of a command's output."""
+    figures = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures

@@ -19,6 +19,7 @@ from bamboo_tank.analysis import (AnalysisError, Band, band_figures, frequency, 
 from bamboo_tank.analysis_startup import Timing, measure_startup, startup_figures
 from bamboo_tank.spec import read_spec
 from bamboo_tank.stress import WaveformError, read_waveforms
+from clirun import printed
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC_PATH = ROOT / "specs" / "cdr_clock.toml"
@@ -667,15 +668,6 @@ def bands_arguments(names=None):
     names = names or [f"bands_code{code}.txt" for code in range(analysis.CODES)]
     return ["--spec", str(SPEC_PATH), "bands", "--first", str(FIRST), "--hold", str(HOLD),
             "--settle", str(SETTLE), *names]
-
-
-def printed(text):
-    """The figures of a command's output."""
-    figures = {}
-    for line in text.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
 
 
 def test_bands_command(bands_folder, monkeypatch, capsys):

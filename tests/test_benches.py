@@ -19,6 +19,7 @@ from bamboo_tank.analysis_startup import Timing, measure_startup
 from bamboo_tank.benches import BenchError, bench_settings, render_benches, render_deck
 from bamboo_tank.spiral import spiral_elements
 from bamboo_tank.stress import read_waveforms
+from clirun import printed
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "design" / "sizing.json"
@@ -45,15 +46,6 @@ def compare(name, measured, reference, tolerance, unit, key, relative=False):
     print(f"compare {name}: measured {measured:.6f}{unit}, reference {reference:.6f}{unit}, "
           f"difference {difference:+.6f}{unit}, tolerance {shown}: {'ok' if passed else 'MISS'}")
     expect_listed(passed, key)
-
-
-def printed(text):
-    """The figures of a command's output."""
-    figures = {}
-    for line in text.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
 
 
 def run_deck(text, folder, name):
@@ -187,7 +179,7 @@ def test_noise_current_against_a_hand_calculation():
     capacitance, resistance = code["capacitance_ff"][0] * 1e-15, code["r_parallel_ohm"][0]
     # 0.1 mV squared equals 2 sigma^2 10 ps R / C
     hand = np.sqrt(1e-8 * capacitance / (2 * 10e-12 * resistance))
-    print(f"noise: {SETTINGS.noise_amps * 1e6:.6f} uA against {hand * 1e6:.6f} uA by hand "
+    print(f"noise: {SETTINGS.noise_amps * 1e6:.6f} uA against {hand * 1e6:.6f} uA from the hand calculation "
           f"for {capacitance * 1e15:g} fF and {resistance:g} ohm")
     assert SETTINGS.noise_amps == pytest.approx(hand, rel=1e-12)
 
