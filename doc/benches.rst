@@ -65,6 +65,14 @@ These figures are from ``signoff sim signoff/vco_core_benches.toml bands
      - 390.7 MHz/V
      - at most 400 MHz/V
 
+Against what ``bamboo-tank size`` predicted at tt, the bands bench reads the
+low band's edges 0.1 to 2.0 % higher and the high band's 1.3 to 2.2 % lower. In
+the high band the swing reaches 0.83 to 0.98 V on each side, above the 0.9 V at
+which the model stops it, and Kvco comes out 17 to 21 % lower. In code 3 the
+swing is 0.70 V against a predicted 0.83 to 0.90 V, and Kvco is 17 % higher.
+These differences exceed the 5 % that the prediction check allows, so the
+sizing model of the swing is the next thing to mend.
+
 The start-up bench gave no figure at tt. Its analysis refused the runs because
 the swing still moved by 3.9 % in the 5 ns before en falls, which matches the
 slow settling of the tail mirror. signoff/pending lists both misses and the
