@@ -21,11 +21,11 @@ PINS = dict(bank.PINS, sg13_lv_pmos=[("D", 20, 30), ("G", -20, 0), ("S", 20, -30
 BANK_PIN_PITCH = 20
 
 # Mirror unit device
-# Each unit carries ibias / reference_units, 25 uA at tt. At 4 um by 1 um it sits in moderate
-# inversion with its gate at about 0.43 V at tt, and the tail stays saturated down to about
-# 0.3 V on its drain at every corner.
-MIRROR_UNIT_W_UM = 4.0
-MIRROR_L_UM = 1.0
+# Each unit carries ibias / reference_units, 25 uA at tt. The unit is 2 um by 0.5 um, the
+# same W/L as a 4 um by 1 um unit but a quarter of its gate, because ibias alone charges the
+# mirror gate and the larger unit let the tail settle only about 24 ns after en.
+MIRROR_UNIT_W_UM = 2.0
+MIRROR_L_UM = 0.5
 MIRROR_UNIT_FINGERS = 1
 
 # Switches of the bias and tuning paths

@@ -41,7 +41,9 @@ First figures
 -------------
 
 These figures are from ``signoff sim signoff/vco_core_benches.toml bands
---corner tt --schematic --samples 0`` on the commit that added this page.
+--corner tt --schematic --samples 0``, run on the core with its first tail
+mirror unit of 4 um by 1 um, before the change that the start-up figures
+below describe.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +75,32 @@ swing is 0.70 V against a predicted 0.83 to 0.90 V, and Kvco is 17 % higher.
 These differences exceed the 5 % that the prediction check allows, so the
 sizing model of the swing is the next thing to mend.
 
-The start-up bench gave no figure at tt. Its analysis refused the runs because
-the swing still moved by 3.9 % in the 5 ns before en falls, which matches the
-slow settling of the tail mirror. signoff/pending lists both misses and the
-start-up bench.
+The start-up figures are from ``signoff sim signoff/vco_core_benches.toml
+startup --corner tt --schematic --samples 0``, run after the tail mirror's unit
+device was cut to a quarter of its gate so that the tail settles sooner. With
+the first unit the analysis refused every run, because the swing still moved by
+3.9 % in the 5 ns before en fell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure at tt
+     - Limit
+   * - startup
+     - 2.373 Vpp, code 0 at vtune 0
+     - at least 0.6 V
+   * - core_current
+     - 2.550 mA, code 4 at vtune 0
+     - at most 4.0 mA
+   * - startup_gain
+     - 3.841, code 4 at vtune 0
+     - at least 2.0
+   * - device_stress
+     - 1.978 V, code 7 at vtune 1.2 V
+     - at most 1.5 V, a stretch row
+
+The high band swings so far that the stretch row device_stress misses. The
+sizing caps the swing at 0.9 V on each side, but the core reaches 0.98 V, so
+the next sizing must hold the high band's tail current lower. signoff/pending
+lists the misses and the benches' time.

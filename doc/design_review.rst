@@ -215,8 +215,8 @@ section Capacitor bank.
        is past the 1.5 V limit of bank_stress.
      - High
      - Drive the complement of an off bit to 0.8 V. The worst switch is then
-       the on one, at 1.26 V at ss. The decoder must drive this level
-       (pending row ``bamboo-tank:decoder_off_level``).
+       the on one, at 1.26 V at ss. The core's decoder makes that level from
+       an rppd divider, and tests/test_core.py reads 0.800 V at tt, ss and ff.
      - The row bank_stress on the extracted bank at tt, ss and ff, which
        passes in signoff run. The fault bank_off_level_vdd puts the
        complement back at VDD and fails spec:bank_stress at 1.58 V (ss).
