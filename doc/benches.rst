@@ -40,10 +40,9 @@ more.
 First figures
 -------------
 
-These figures are from ``signoff sim signoff/vco_core_benches.toml bands
---corner tt --schematic --samples 0``, run on the core with its first tail
-mirror unit of 4 um by 1 um, before the change that the start-up figures
-below describe.
+The figures below come from ``signoff sim signoff/vco_core_benches.toml bands
+--corner tt --schematic --samples 0`` and the same command for startup, on the
+commit that added them to this page.
 
 .. list-table::
    :header-rows: 1
@@ -52,34 +51,32 @@ below describe.
      - Figure at tt
      - Limit
    * - coverage_low
-     - 4.339 GHz
+     - 4.341 GHz
      - at most 4.5 GHz
    * - coverage_high
-     - 5.998 GHz
+     - 6.030 GHz
      - at least 6.0 GHz
    * - overlap
-     - 7.83 %
+     - 6.18 %, codes 6 and 7
      - at least 10 %
    * - spacing
-     - 16.67 %
+     - 16.74 %
      - at most 25 %
    * - kvco
-     - 390.7 MHz/V
+     - 393.3 MHz/V
      - at most 400 MHz/V
 
 Against what ``bamboo-tank size`` predicted at tt, the bands bench reads the
-low band's edges 0.1 to 2.0 % higher and the high band's 1.3 to 2.2 % lower. In
+low band's edges 0.2 to 2.1 % higher and the high band's 0.8 to 1.9 % lower. In
 the high band the swing reaches 0.83 to 0.98 V on each side, above the 0.9 V at
-which the model stops it, and Kvco comes out 17 to 21 % lower. In code 3 the
-swing is 0.70 V against a predicted 0.83 to 0.90 V, and Kvco is 17 % higher.
+which the model stops it, and Kvco comes out 19 to 22 % lower. In code 3 the
+swing is 0.70 V against a predicted 0.83 to 0.90 V, and Kvco is 18 % higher.
 These differences exceed the 5 % that the prediction check allows, so the
 sizing model of the swing is the next thing to mend.
 
-The start-up figures are from ``signoff sim signoff/vco_core_benches.toml
-startup --corner tt --schematic --samples 0``, run after the tail mirror's unit
-device was cut to a quarter of its gate so that the tail settles sooner. With
-the first unit the analysis refused every run, because the swing still moved by
-3.9 % in the 5 ns before en fell.
+The tail mirror's unit device was cut to a quarter of its gate so that the tail
+settles sooner. With the first unit the start-up analysis refused every run,
+because the swing still moved by 3.9 % in the 5 ns before en fell.
 
 .. list-table::
    :header-rows: 1
