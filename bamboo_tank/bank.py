@@ -66,24 +66,31 @@ def bank_devices(params):
     return devices
 
 
+def place_devices(devices, pins_of, columns, row_pitch, symbol_of=lambda symbol: symbol):
+    """Devices on a grid, each pin tied to its net by a label, for a schematic template."""
+    placed = []
+    label = 0
+    for index, device in enumerate(devices):
+        x, y = 200 * (index % columns), row_pitch * (index // columns)
+        pins = []
+        for pin, dx, dy in pins_of[device["symbol"]]:
+            label += 1
+            pins.append({"x": x + dx, "y": y + dy, "flip": 0 if dx < 0 else 1,
+                         "net": device["nets"][pin], "index": label})
+        properties = " ".join([f"name={device['name']}"] + [f"{key}={value}" for key, value
+                                                            in device["properties"].items()])
+        placed.append({"symbol": symbol_of(device["symbol"]), "x": x, "y": y, "properties": properties,
+                       "pins": pins})
+    return placed
+
+
 def render_schematic(params, source, command):
     """The bank's xschem schematic as text."""
     environment = Environment(loader=PackageLoader("bamboo_tank", "templates"),
                               undefined=StrictUndefined, keep_trailing_newline=True)
     template = environment.get_template("vco_bank.sch.j2")
     ports = [{"name": name, "x": -200, "y": 60 * index} for index, name in enumerate(PORTS)]
-    placed = []
-    label = 0
-    for index, device in enumerate(bank_devices(params)):
-        x, y = 200 * (index % 8), 200 * (index // 8)
-        pins = []
-        for pin, dx, dy in PINS[device["symbol"]]:
-            label += 1
-            pins.append({"x": x + dx, "y": y + dy, "flip": 0 if dx < 0 else 1,
-                         "net": device["nets"][pin], "index": label})
-        properties = " ".join([f"name={device['name']}"] + [f"{key}={value}" for key, value
-                                                            in device["properties"].items()])
-        placed.append({"symbol": device["symbol"], "x": x, "y": y, "properties": properties, "pins": pins})
+    placed = place_devices(bank_devices(params), PINS, columns=8, row_pitch=200)
     return template.render(ports=ports, devices=placed, source=source, command=command)
 
 

@@ -356,19 +356,10 @@ def bank_pins():
 def render_schematic(document, source, command):
     """The core's xschem schematic as text."""
     sizes = core_sizes(document)
-    placed = []
-    label = 0
-    pins_of = dict(PINS, vco_bank=bank_pins())
-    for index, device in enumerate(core_schematic(sizes, None)):
-        x, y = 200 * (index % 10), 300 * (index // 10)
-        pins = []
-        for pin, dx, dy in pins_of[device["symbol"]]:
-            label += 1
-            pins.append({"x": x + dx, "y": y + dy, "flip": 0 if dx < 0 else 1,
-                         "net": device["nets"][pin], "index": label})
-        words = [f"name={device['name']}"] + [f"{key}={value}" for key, value in device["properties"].items()]
-        symbol = "vco_bank.sym" if device["symbol"] == "vco_bank" else f"sg13g2_pr/{device['symbol']}.sym"
-        placed.append({"symbol": symbol, "x": x, "y": y, "properties": " ".join(words), "pins": pins})
+    # Take the bank through its own symbol and every other device from the kit
+    placed = bank.place_devices(
+        core_schematic(sizes, None), dict(PINS, vco_bank=bank_pins()), columns=10, row_pitch=300,
+        symbol_of=lambda symbol: "vco_bank.sym" if symbol == "vco_bank" else f"sg13g2_pr/{symbol}.sym")
     ports = [{"name": name, "x": -200, "y": 60 * index} for index, name in enumerate(PORTS)]
     return environment().get_template("vco_core.sch.j2").render(
         ports=ports, devices=placed, source=source, command=command)
