@@ -63,10 +63,10 @@ test: build
 signoff: build guard-ring
 	signoff run signoff/vco_core.toml
 
-# Core benches at tt on the schematic, outside CI
+# Core benches at tt, ss and ff on the schematic, outside CI
 sim-core: build
-	signoff sim signoff/vco_core_benches.toml bands --corner tt --schematic --samples 0
-	signoff sim signoff/vco_core_benches.toml startup --corner tt --schematic --samples 0
+	signoff sim signoff/vco_core_benches.toml bands --schematic --samples 0
+	signoff sim signoff/vco_core_benches.toml startup --schematic --samples 0
 
 clean:
 	rm -rf build

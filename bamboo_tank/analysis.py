@@ -164,12 +164,14 @@ def staircase(levels, first, hold):
 
 @dataclass(frozen=True)
 class Band:
-    """One sub-band: frequencies in Hz at each vtune level in V, and swings in V peak-to-peak."""
+    """One sub-band: frequencies in Hz at each vtune level in V, swings in V peak-to-peak, and the
+    least ibias headroom in V."""
     code: int
     vtune: tuple
     frequencies: tuple
     outp_pp: float
     outn_pp: float
+    headroom: float
 
     @property
     def low(self):
@@ -204,14 +206,14 @@ def measure_band(code, columns, schedule, settle):
     if any(settle >= level.stop - level.start for level in schedule):
         raise AnalysisError(f"{where}: the settle time {settle * 1e9:g} ns leaves no measurement window")
     try:
-        time, outp, outn, vtune = signal_arrays(columns, "outp", "outn", "vtune")
+        time, outp, outn, vtune, supply, ibias = signal_arrays(columns, "outp", "outn", "vtune", "vdd", "ibias")
     except WaveformError as error:
         raise AnalysisError(f"{where}: {error}") from None
     reach(time, schedule[-1].stop, f"vtune {schedule[-1].vtune:g} V ends")
     differential = outp - outn
 
     # Count each level after it settles
-    frequencies = []
+    frequencies, headroom = [], math.inf
     for level in schedule:
         start, stop = level.start + settle, level.stop
         here = f"{where} at vtune {level.vtune:g} V"
@@ -221,12 +223,13 @@ def measure_band(code, columns, schedule, settle):
             raise AnalysisError(f"{here}: v(vtune) is {distance * 1e3:.3g} mV off its level from "
                                 f"{nanoseconds(start, stop)}, so the schedule does not match the deck")
         frequencies.append(frequency(time, differential, start, stop, here))
+        headroom = min(headroom, float(np.min(supply[window] - ibias[window])))
 
     # Measure the swing in the last window
     last = schedule[-1]
     outp_pp = peak_to_peak(time, outp, last.start + settle, last.stop, f"{where} v(outp)")
     outn_pp = peak_to_peak(time, outn, last.start + settle, last.stop, f"{where} v(outn)")
-    band = Band(code, tuple(level.vtune for level in schedule), tuple(frequencies), outp_pp, outn_pp)
+    band = Band(code, tuple(level.vtune for level in schedule), tuple(frequencies), outp_pp, outn_pp, headroom)
     if band.high <= band.low:
         raise AnalysisError(f"{where}: the frequency at {last.vtune:g} V, {band.high / 1e9:.6g} GHz, "
                             f"is not above that at {schedule[0].vtune:g} V, {band.low / 1e9:.6g} GHz")
@@ -267,6 +270,7 @@ def band_figures(bands):
         "overlap_min_pct": min(share for _, _, share in overlaps(bands)),
         "spacing_dev_pct": max(deviation for _, _, deviation in spacing_deviations(bands)),
         "kvco_max_mhz_per_v": max(band.kvco for band in bands) / 1e6,
+        "ibias_headroom_v": min(band.headroom for band in bands),
     }
 
 
@@ -311,14 +315,65 @@ def run_startup(arguments, specification):
     # Import here, as the start-up module imports this one
     from bamboo_tank.analysis_startup import Timing, measure_startup, startup_figures
 
-    timing = Timing(arguments.enable_at, arguments.disable_at, specification.startup.after_enable_ns * 1e-9)
+    timing = Timing(arguments.enable_at, specification.startup.after_enable_ns * 1e-9, arguments.disable_at)
+    if len(arguments.waveforms) % 2:
+        raise AnalysisError(f"the start-up runs come in pairs, en rising and settled, not {len(arguments.waveforms)} files")
     runs = []
-    for name in arguments.waveforms:
-        run = measure_startup(name, read_waveforms(resolve(name)), timing, arguments.supply, arguments.stress)
+    for enable_name, settled_name in zip(arguments.waveforms[::2], arguments.waveforms[1::2]):
+        name = enable_name.removesuffix(".txt").removesuffix("_enable")
+        run = measure_startup(name, read_waveforms(resolve(enable_name)), read_waveforms(resolve(settled_name)),
+                              timing, arguments.supply, arguments.stress)
         print(f"startup: {name}: {run.vpp:.4g} Vpp at {timing.after_enable * 1e9:g} ns, "
-              f"{run.idd * 1e3:.4g} mA, loop gain {run.loop_gain:.4g}, stress {run.stress:.4g} V", file=sys.stderr)
+              f"{run.idd * 1e3:.4g} mA, loop gain {run.loop_gain:.4g}, stress {run.stress:.4g} V, "
+              f"ibias headroom {run.headroom:.4g} V", file=sys.stderr)
         runs.append(run)
     return startup_figures(runs)
+
+
+def run_tuning(arguments, specification):
+    # Import here, as the tuning module imports this one
+    from bamboo_tank.analysis_tuning import lowest_pole, read_response, response_of, tuning_figures
+
+    runs = {}
+    for name in arguments.waveforms:
+        frequency, responses = read_response(resolve(name))
+        runs[name] = (frequency, response_of(responses, arguments.net, name))
+        pole, misfit = lowest_pole(*runs[name], name)
+        print(f"tuning: {name}: lowest pole {pole / 1e6:.4g} MHz, misfit {100 * misfit:.3g} %", file=sys.stderr)
+    pole, name = tuning_figures(runs)
+    print(f"tuning: lowest pole over the runs in {name}", file=sys.stderr)
+    return {"tuning_pole_mhz": pole}
+
+
+def complete(arguments, specification):
+    """Fill what the decks of --sizing take, where it is not given, and fail on what is still missing."""
+    # Import here, as the deck module reads the sizing
+    from bamboo_tank import benches
+
+    defaults = {}
+    if arguments.sizing is not None:
+        try:
+            settings = benches.bench_settings(arguments.sizing, arguments.spec)
+        except benches.BenchError as error:
+            raise AnalysisError(str(error)) from None
+        if arguments.bench == "bands":
+            defaults = {"first": benches.BANDS_FIRST_S, "hold": benches.BANDS_HOLD_S,
+                        "settle": benches.BANDS_SETTLE_S, "waveforms": benches.bands_files()}
+        elif arguments.bench == "startup":
+            enable_at, _, disable_at, _ = benches.startup_times(specification)
+            defaults = {"enable_at": enable_at, "disable_at": disable_at, "supply": benches.SUPPLY,
+                        "stress": list(settings.stress_pairs), "waveforms": benches.startup_files(specification)}
+        else:
+            defaults = {"waveforms": benches.tuning_files()}
+    for name, value in defaults.items():
+        if getattr(arguments, name) in (None, []):
+            setattr(arguments, name, value)
+    missing = [name for name, value in vars(arguments).items() if value is None and name != "sizing"]
+    if missing or not arguments.waveforms:
+        shown = ", ".join(f"--{name.replace('_', '-')}" for name in missing + ([] if arguments.waveforms else ["waveforms"]))
+        raise AnalysisError(f"give {shown}, or --sizing")
+    if arguments.bench == "bands" and len(arguments.waveforms) != CODES:
+        raise AnalysisError(f"the bands bench takes {CODES} waveform files, one per code, not {len(arguments.waveforms)}")
 
 
 def seconds(text):
@@ -340,28 +395,37 @@ def node_pair(text):
 def parser():
     top = argparse.ArgumentParser(prog="python -m bamboo_tank.analysis", description="Analysis of the core's benches")
     top.add_argument("--spec", default=DEFAULT_SPEC, help="specification with the vtune levels and the start-up time")
+    top.add_argument("--sizing", help="sizing.json whose decks wrote the waveforms, which gives the schedule, "
+                                      "files and stress pairs that are not given")
     commands = top.add_subparsers(dest="bench", required=True)
 
     # Bands staircase
     bands = commands.add_parser("bands", help="sub-bands from one staircase transient per code")
-    bands.add_argument("--first", type=seconds, required=True, help="start of the first level, in s")
-    bands.add_argument("--hold", type=seconds, required=True, help="time each level is held, in s")
-    bands.add_argument("--settle", type=seconds, required=True, help="time left out at the start of each level, in s")
-    bands.add_argument("waveforms", nargs=CODES,
+    bands.add_argument("--first", type=seconds, help="start of the first level, in s")
+    bands.add_argument("--hold", type=seconds, help="time each level is held, in s")
+    bands.add_argument("--settle", type=seconds, help="time left out at the start of each level, in s")
+    bands.add_argument("waveforms", nargs="*",
                        help="wrdata files of codes 0 to 7, with v(outp), v(outn) and v(vtune)")
     bands.set_defaults(run=run_bands)
 
     # Start-up runs
     startup = commands.add_parser("startup", help="start-up figures, worst over the runs")
-    startup.add_argument("--enable-at", type=seconds, required=True, help="time en rises, in s")
-    startup.add_argument("--disable-at", type=seconds, required=True, help="time en falls, in s")
-    startup.add_argument("--supply", required=True, help="voltage source whose current feeds the core")
-    startup.add_argument("--stress", type=node_pair, action="append", required=True,
+    startup.add_argument("--enable-at", type=seconds, help="time en rises in the en-rising runs, in s")
+    startup.add_argument("--disable-at", type=seconds, help="time en falls in the settled runs, in s")
+    startup.add_argument("--supply", help="voltage source whose current feeds the core")
+    startup.add_argument("--stress", type=node_pair, action="append",
                          help="two nodes A:B whose voltage difference counts as device stress")
-    startup.add_argument("waveforms", nargs="+",
-                         help="wrdata files of the runs, with v(outp), v(outn), v(en), the supply current "
+    startup.add_argument("waveforms", nargs="*",
+                         help="wrdata files of the runs in pairs, each case's en-rising run with v(outp), v(outn) "
+                              "and v(en), then its settled run with those, v(vdd), v(ibias), the supply current "
                               "and the stress nodes")
     startup.set_defaults(run=run_startup)
+
+    # Tuning path
+    tuning = commands.add_parser("tuning", help="lowest pole of the path from vtune to a varactor gate")
+    tuning.add_argument("--net", default="xdut.varactor_gate_p", help="varactor gate net of the ac runs")
+    tuning.add_argument("waveforms", nargs="*", help="ac wrdata files of the runs, with the gate's response")
+    tuning.set_defaults(run=run_tuning)
     return top
 
 
@@ -374,6 +438,11 @@ def main(argv=None):
     try:
         specification = read_spec(arguments.spec)
     except SpecError as error:
+        print(f"{arguments.bench}: {error}", file=sys.stderr)
+        return 2
+    try:
+        complete(arguments, specification)
+    except AnalysisError as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 2
     try:

@@ -16,16 +16,18 @@ STEADY_WINDOW_S = 5e-9
 STEADY_TOLERANCE = 0.02
 # Noise window that ends when en rises
 NOISE_WINDOW_S = 1e-9
-# Growth is fitted from 10 times the starting noise, where fresh noise no longer steers the
-# envelope, to a tenth of the final swing, above which the pair compresses and the growth slows.
-GROWTH_FLOOR = 10.0
+# Growth is fitted from twice the first half-cycle peak, which the settled run's small kick
+# leaves, to a tenth of the final swing, above which the pair compresses and the growth slows.
+# The tank starts balanced with the tail up and no noise, so the envelope is exponential from
+# the second half cycle on. At a loop gain of 16 it spans that range in four half cycles.
+GROWTH_FLOOR = 2.0
 GROWTH_CEILING = 0.1
 # Ring-down is fitted from 50 % to 5 % of the final swing, which keeps the cycles
 # in which the tail turns off out of the fit
 RINGDOWN_TOP = 0.5
 RINGDOWN_BOTTOM = 0.05
-# Half-cycle peaks that one envelope fit needs
-LEAST_FIT_PEAKS = 5
+# Half-cycle peaks that one envelope fit needs, which the noiseless kick lets be few
+LEAST_FIT_PEAKS = 3
 # Samples that the noise window needs
 LEAST_NOISE_SAMPLES = 50
 # Largest distance of an en edge from its given time
@@ -34,15 +36,19 @@ EDGE_TOLERANCE_S = 0.1e-9
 
 @dataclass(frozen=True)
 class Timing:
-    """Times of one start-up run, in s."""
+    """Times of the two runs of one start-up case, in s.
+
+    In the en-rising run en rises at enable_at, and the swing is read after_enable later. The
+    settled run starts from the operating point with en high, and en falls at disable_at.
+    """
     enable_at: float
-    disable_at: float
     after_enable: float
+    disable_at: float
 
 
 @dataclass(frozen=True)
 class Run:
-    """Figures of one start-up run: V, A, 1/s and V."""
+    """Figures of one start-up case: V, A, 1/s, 1/s, V and V."""
     name: str
     vpp: float
     idd: float
@@ -50,6 +56,7 @@ class Run:
     decay_rate: float
     stress: float
     stress_nodes: tuple
+    headroom: float
 
     @property
     def loop_gain(self):
@@ -85,15 +92,17 @@ def log_slope(times, peaks, where):
     return np.polyfit(times - times[0], np.log(peaks), 1)[0]
 
 
-def enable_edges(time, enable, timing, where):
-    """Fail unless en rises and falls once each, at the given times."""
+def enable_edges(time, enable, rises, falls, where):
+    """Fail unless en rises at each time of rises and falls at each of falls, and at no other time."""
     threshold = 0.5 * np.max(enable)
-    rising = rising_crossings(time, enable - threshold, time[0], time[-1])
-    falling = rising_crossings(time, threshold - enable, time[0], time[-1])
-    for edges, given, sense in ((rising, timing.enable_at, "rises"), (falling, timing.disable_at, "falls")):
-        if edges.size != 1 or abs(edges[0] - given) > EDGE_TOLERANCE_S:
-            found = "at " + ", ".join(f"{edge * 1e9:g}" for edge in edges) + " ns" if edges.size else "never"
-            raise AnalysisError(f"{where}: en {sense} {found}, not once at {given * 1e9:g} ns")
+    if threshold <= 0:
+        raise AnalysisError(f"{where}: en never rises above 0 V")
+    for given, signal, sense in ((rises, enable - threshold, "rises"), (falls, threshold - enable, "falls")):
+        edges = rising_crossings(time, signal, time[0], time[-1])
+        found = "at " + ", ".join(f"{edge * 1e9:g}" for edge in edges) + " ns" if edges.size else "never"
+        wanted = " and ".join(f"{value * 1e9:g}" for value in given)
+        if edges.size != len(given) or np.any(np.abs(edges - np.array(given)) > EDGE_TOLERANCE_S):
+            raise AnalysisError(f"{where}: en {sense} {found}, " + (f"not once at {wanted} ns" if given else "not never"))
 
 
 def steady_swing(time, differential, start, stop, where):
@@ -122,13 +131,16 @@ def starting_noise(time, differential, enable_at, where):
     return noise
 
 
-def growth_rate(time, differential, timing, noise, final, where):
-    """Envelope growth rate with en high, in 1/s."""
-    floor, ceiling = GROWTH_FLOOR * noise, GROWTH_CEILING * final
+def growth_rate(time, differential, timing, final, where):
+    """Envelope growth rate of the settled run, with en and the tail current up from its start, in 1/s."""
+    times, peaks = half_cycle_peaks(time, differential, time[0], timing.disable_at)
+    if times.size == 0:
+        raise AnalysisError(f"{where}: the tank does not ring before en falls")
+    start = peaks[0]
+    floor, ceiling = GROWTH_FLOOR * start, GROWTH_CEILING * final
     if ceiling <= 2 * floor:
-        raise AnalysisError(f"{where}: the final swing of {final * 1e3:.4g} mV is too close to the starting "
-                            f"noise of {noise * 1e3:.4g} mV to fit a growth")
-    times, peaks = half_cycle_peaks(time, differential, timing.enable_at, timing.disable_at)
+        raise AnalysisError(f"{where}: the final swing of {final * 1e3:.4g} mV is too close to the start "
+                            f"of {start * 1e3:.4g} mV to fit a growth")
 
     # Fit from the last peak under the floor to the first over the ceiling
     above = np.nonzero(peaks >= ceiling)[0]
@@ -159,14 +171,32 @@ def decay_rate(time, differential, timing, final, where):
     return rate
 
 
-def measure_startup(name, columns, timing, supply, stress_pairs):
-    """Start-up figures of one run with en rising at enable_at and falling at disable_at."""
-    where = name
+def measure_enable(name, columns, timing):
+    """Swing after en rises of the en-rising run, which the starting noise alone must start, in V."""
+    where = f"{name} en rising"
+    try:
+        time, outp, outn, enable = signal_arrays(columns, "outp", "outn", "en")
+    except WaveformError as error:
+        raise AnalysisError(f"{where}: {error}") from None
+    differential = outp - outn
+    swing_end = timing.enable_at + timing.after_enable
+    if timing.enable_at - NOISE_WINDOW_S < time[0]:
+        raise AnalysisError(f"{where}: en must rise at least {NOISE_WINDOW_S * 1e9:g} ns after the waveform starts")
+    enable_edges(time, enable, [timing.enable_at], [], where)
+    reach(time, swing_end, "the swing window ends")
+    starting_noise(time, differential, timing.enable_at, where)
+    return peak_to_peak(time, differential, swing_end - SWING_WINDOW_S, swing_end, f"{where} swing window")
+
+
+def measure_settled(name, columns, timing, supply, stress_pairs):
+    """Current, stress, ibias headroom and envelope rates of the settled run."""
+    where = f"{name} settled"
     if not stress_pairs:
         raise AnalysisError(f"{where}: the stress figure needs at least one node pair")
     nodes = sorted({node for pair in stress_pairs for node in pair})
     try:
-        time, outp, outn, enable, *others = signal_arrays(columns, "outp", "outn", "en", *nodes)
+        time, outp, outn, enable, vdd, ibias, *others = signal_arrays(columns, "outp", "outn", "en", "vdd", "ibias",
+                                                                     *nodes)
         current = supply_current(columns, supply)
     except WaveformError as error:
         raise AnalysisError(f"{where}: {error}") from None
@@ -174,19 +204,13 @@ def measure_startup(name, columns, timing, supply, stress_pairs):
     differential = outp - outn
 
     # Check the schedule
-    swing_end = timing.enable_at + timing.after_enable
     steady_stop = timing.disable_at - EDGE_TOLERANCE_S
     steady_start = steady_stop - STEADY_WINDOW_S
-    if timing.enable_at - NOISE_WINDOW_S < time[0]:
-        raise AnalysisError(f"{where}: en must rise at least {NOISE_WINDOW_S * 1e9:g} ns after the waveform starts")
-    if swing_end > steady_start:
-        raise AnalysisError(f"{where}: en must stay high {STEADY_WINDOW_S * 1e9:g} ns beyond the swing window, "
-                            f"so it cannot fall at {timing.disable_at * 1e9:g} ns")
+    if steady_start <= time[0]:
+        raise AnalysisError(f"{where}: en must stay high {STEADY_WINDOW_S * 1e9:g} ns, so it cannot fall "
+                            f"at {timing.disable_at * 1e9:g} ns")
+    enable_edges(time, enable, [], [timing.disable_at], where)
     reach(time, timing.disable_at, "en falls")
-    enable_edges(time, enable, timing, where)
-
-    # Swing after enable
-    vpp = peak_to_peak(time, differential, swing_end - SWING_WINDOW_S, swing_end, f"{where} swing window")
     final = steady_swing(time, differential, steady_start, steady_stop, where)
 
     # Average the supply current over whole cycles
@@ -203,11 +227,22 @@ def measure_startup(name, columns, timing, supply, stress_pairs):
         if max(high, -low) > stress:
             stress, stress_nodes = max(high, -low), (first, second)
 
+    # Headroom of the ibias pin below the supply
+    window = inside(time, steady_start, steady_stop)
+    headroom = float(np.min(vdd[window] - ibias[window]))
+
     # Envelope rates
-    noise = starting_noise(time, differential, timing.enable_at, where)
-    growth = growth_rate(time, differential, timing, noise, final, where)
+    growth = growth_rate(time, differential, timing, final, where)
     decay = decay_rate(time, differential, timing, final, where)
-    return Run(name, vpp, idd, growth, decay, stress, stress_nodes)
+    return idd, stress, stress_nodes, headroom, growth, decay
+
+
+def measure_startup(name, enable_columns, settled_columns, timing, supply, stress_pairs):
+    """Start-up figures of one case from its en-rising and its settled run."""
+    vpp = measure_enable(name, enable_columns, timing)
+    idd, stress, stress_nodes, headroom, growth, decay = measure_settled(
+        name, settled_columns, timing, supply, stress_pairs)
+    return Run(name, vpp, idd, growth, decay, stress, stress_nodes, headroom)
 
 
 def startup_figures(runs):
@@ -219,4 +254,5 @@ def startup_figures(runs):
         "idd_max_ma": max(run.idd for run in runs) * 1e3,
         "loop_gain_min": min(run.loop_gain for run in runs),
         "stress_max_v": max(run.stress for run in runs),
+        "ibias_headroom_v": min(run.headroom for run in runs),
     }

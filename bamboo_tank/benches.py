@@ -14,7 +14,7 @@ from bamboo_tank.spec import SpecError, read_spec
 from bamboo_tank.spiral import SpiralError, SpiralGeometry, check_geometry, spiral_elements, spiral_subckt
 
 COMMAND = "python -m bamboo_tank.benches"
-BENCHES = ("bands", "startup")
+BENCHES = ("bands", "startup", "bias", "tuning")
 FLAVOURS = ("signoff", "standalone", "cace")
 CODES = tuple(range(8))
 SUPPLY = "vvdd"
@@ -35,6 +35,11 @@ SPIRAL_RESISTORS = ("r1p", "r2p", "r1n", "r2n")
 # with 2 ps, and the analysis needs at least 20 samples a cycle.
 STEP_S = 2e-12
 
+# Reference mirror of the benches
+# A kit PMOS mirror, as the chip's bias generator has, feeds the ibias pin. Its 100 um by 1 um
+# devices need about 0.15 V across the output at the largest reference current.
+REFERENCE_MIRROR = {"w": "100u", "l": "1u", "fingers": 10}
+
 # Starting noise
 # A differential current of white samples, each held NOISE_STEP_S, gives about NOISE_TARGET_V rms
 # across a tank of the sizing's lowest code at tt.
@@ -43,20 +48,37 @@ NOISE_TARGET_V = 1e-4
 NOISE_SEED = 1
 
 # Bands staircase
-# The first level waits for the oscillation to build up from the noise. Each later level needs
-# 20 whole cycles after its settle time, which a 5.5 ns window gives down to 4.0 GHz.
-BANDS_FIRST_S = 20e-9
-BANDS_HOLD_S = 6.5e-9
-BANDS_SETTLE_S = 1e-9
+# A differential kick starts each code near its steady swing. A vtune step couples onto the
+# varactor gates, which settle through the gate bias with a time constant of about 2.5 ns at
+# ss, so each level is counted from 8 ns after its step, over 20 or more whole cycles.
+BANDS_FIRST_S = 15e-9
+BANDS_HOLD_S = 13e-9
+BANDS_SETTLE_S = 8e-9
 VTUNE_STEP_S = 50e-12
+KICK_AMPS = 1e-3
+KICK_S = 200e-12
 
 # Start-up schedule
-# The noise has 5 ns to fill the tank before en rises. en stays high 10 ns beyond the 20 ns
-# swing window, for the steady window, and the tank rings down for 10 ns after en falls.
+# The en-rising run gives the noise 5 ns to fill the tank before en rises, and ends just
+# after the swing window 20 ns later. The settled run starts from the operating point with
+# en high and no noise, so the tail current is settled while a small kick grows, and en falls
+# after a steady window so that the tank rings down.
 ENABLE_AT_S = 5e-9
-ENABLE_HIGH_S = 30e-9
+SWING_MARGIN_S = 0.2e-9
+DISABLE_AT_S = 20e-9
 RINGDOWN_S = 10e-9
 EDGE_S = 20e-12
+# The settled run's kick leaves about 0.3 mV across the tank
+SETTLED_KICK_AMPS = 1e-6
+SETTLED_KICK_S = 100e-12
+
+# Tuning path
+# An ac run from vtune to a varactor gate about each code's operating point, from well below
+# the recovery loop's bandwidth to well below the tank, at a few vtune levels.
+TUNING_LEVELS_MV = (0, 300, 600, 900, 1200)
+TUNING_START_HZ = 1e4
+TUNING_STOP_HZ = 1e9
+TUNING_POINTS_PER_DECADE = 40
 
 
 class BenchError(Exception):
@@ -219,10 +241,10 @@ def bands_stop(spec):
     return BANDS_FIRST_S + spec.vtune.levels * BANDS_HOLD_S
 
 
-def startup_times():
-    """en rise, en fall and the end of the run, in s."""
-    disable_at = ENABLE_AT_S + ENABLE_HIGH_S
-    return ENABLE_AT_S, disable_at, disable_at + RINGDOWN_S
+def startup_times(spec):
+    """en rise and end of the en-rising run, and en fall and end of the settled run, in s."""
+    enable_stop = ENABLE_AT_S + spec.startup.after_enable_ns * 1e-9 + SWING_MARGIN_S
+    return ENABLE_AT_S, enable_stop, DISABLE_AT_S, DISABLE_AT_S + RINGDOWN_S
 
 
 def startup_vtune_mv(spec):
@@ -233,7 +255,12 @@ def startup_vectors(settings):
     nodes = []
     for pair in settings.stress_pairs:
         nodes += [node for node in pair if node not in nodes and node not in ("outp", "outn")]
-    return ["v(outp)", "v(outn)", "v(en)", f"i({SUPPLY})"] + [f"v({node})" for node in nodes]
+    return (["v(outp)", "v(outn)", "v(en)", f"i({SUPPLY})", "v(vdd)", "v(ibias)"]
+            + [f"v({node})" for node in nodes])
+
+
+BANDS_VECTORS = ["v(outp)", "v(outn)", "v(vtune)", "v(vdd)", "v(ibias)"]
+ENABLE_VECTORS = ["v(outp)", "v(outn)", "v(en)"]
 
 
 def environment():
@@ -241,25 +268,23 @@ def environment():
                        keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
 
 
-def render_deck(bench, settings, spiral, flavour="signoff", corner=None, core=None, codes=CODES,
-                levels=None, noise_scale=1.0, command=None):
-    """The text of one bench deck.
+def deck_values(settings, spiral, flavour="signoff", corner=None, core=None, codes=CODES, noise_scale=1.0,
+                command=None):
+    """What every bench template takes.
 
     flavour signoff leaves models, temperature, supply and cells to signoff; standalone adds
     them for one corner of the specification and includes core; cace leaves them to CACE.
     """
-    if bench not in BENCHES:
-        raise BenchError(f"no bench {bench!r}, only {', '.join(BENCHES)}")
     if flavour not in FLAVOURS:
         raise BenchError(f"no flavour {flavour!r}, only {', '.join(FLAVOURS)}")
     spec = settings.spec
-    levels = list(spec.vtune.levels_v if levels is None else levels)
     values = {
         "command": command or f"{COMMAND} {settings.sizing_path} {settings.spec_path}",
         "flavour": flavour, "spiral": spiral, "codes": list(codes), "step": f"{STEP_S:g}",
-        "buffer_input": f"{spec.load.buffer_input_ff:g}f",
+        "buffer_input": f"{spec.load.buffer_input_ff:g}f", "mirror": REFERENCE_MIRROR,
         "ibias_amps": f"{spec.ibias.current_ua * 1e-6:.6g}", "ibias_kelvin": f"{spec.ibias.at_temp_c + 273.15:.6g}",
         "noise_amps": f"{settings.noise_amps * noise_scale:.6g}", "noise_step": f"{NOISE_STEP_S:g}",
+        "corner": None, "core": None, "seed": None, "models": None, "osdi": [],
     }
     if flavour == "standalone":
         if corner is None or core is None:
@@ -268,42 +293,65 @@ def render_deck(bench, settings, spiral, flavour="signoff", corner=None, core=No
         values.update(corner=corner, core=core, seed=NOISE_SEED, models=root / "models",
                       osdi=[root / "osdi" / name for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi",
                                                               "mosvar.osdi")])
+    return values
+
+
+def render_deck(bench, settings, spiral, flavour="signoff", corner=None, core=None, codes=CODES,
+                levels=None, noise_scale=1.0, command=None):
+    """The text of one bench deck.
+
+    levels are the vtune levels in V, of the staircase for bands and of the runs for startup.
+    """
+    if bench not in BENCHES:
+        raise BenchError(f"no bench {bench!r}, only {', '.join(BENCHES)}")
+    values = deck_values(settings, spiral, flavour, corner, core, codes, noise_scale, command)
+    spec = settings.spec
+    if bench == "startup":
+        vtune_mv = startup_vtune_mv(spec) if levels is None else [round(level * 1000) for level in levels]
+    levels = list(spec.vtune.levels_v if levels is None else levels)
     if bench == "bands":
-        values.update(levels=levels, staircase=staircase(levels, BANDS_FIRST_S, BANDS_HOLD_S),
-                      stop=f"{BANDS_FIRST_S + len(levels) * BANDS_HOLD_S:g}", hold_ns=f"{BANDS_HOLD_S * 1e9:g}",
-                      first_ns=f"{BANDS_FIRST_S * 1e9:g}", settle_ns=f"{BANDS_SETTLE_S * 1e9:g}")
-    else:
-        enable_at, disable_at, stop = startup_times()
-        values.update(vtune_mv=startup_vtune_mv(spec), vectors=startup_vectors(settings),
-                      enable_at=f"{enable_at:g}", enable_end=f"{enable_at + EDGE_S:g}",
-                      disable_at=f"{disable_at:g}", disable_end=f"{disable_at + EDGE_S:g}", stop=f"{stop:g}",
-                      enable_ns=f"{enable_at * 1e9:g}", disable_ns=f"{disable_at * 1e9:g}", stop_ns=f"{stop * 1e9:g}")
+        values.update(staircase=staircase(levels, BANDS_FIRST_S, BANDS_HOLD_S), vectors=BANDS_VECTORS,
+                      stop=f"{BANDS_FIRST_S + len(levels) * BANDS_HOLD_S:g}", edge=f"{EDGE_S:g}",
+                      kick_amps=f"{KICK_AMPS:g}", kick_end=f"{EDGE_S + KICK_S:g}", kick_fall=f"{2 * EDGE_S + KICK_S:g}")
+    elif bench == "startup":
+        enable_at, enable_stop, disable_at, settled_stop = startup_times(spec)
+        values.update(vtune_mv=vtune_mv, vectors=startup_vectors(settings),
+                      enable_vectors=ENABLE_VECTORS, enable_at=f"{enable_at:g}",
+                      enable_end=f"{enable_at + EDGE_S:g}", enable_stop=f"{enable_stop:g}",
+                      disable_at=f"{disable_at:g}", disable_end=f"{disable_at + EDGE_S:g}",
+                      settled_stop=f"{settled_stop:g}", edge=f"{EDGE_S:g}", kick_amps=f"{SETTLED_KICK_AMPS:g}",
+                      kick_end=f"{EDGE_S + SETTLED_KICK_S:g}", kick_fall=f"{2 * EDGE_S + SETTLED_KICK_S:g}")
+    elif bench == "tuning":
+        values.update(vtune_mv=list(TUNING_LEVELS_MV), points_per_decade=TUNING_POINTS_PER_DECADE,
+                      ac_start=f"{TUNING_START_HZ:g}", ac_stop=f"{TUNING_STOP_HZ:g}")
     return environment().get_template(f"bench_{bench}.sp.j2").render(**values)
 
 
 # Post scripts
+
+def tuning_files(codes=CODES):
+    return [f"tuning_code{code}_vtune{level}mv.txt" for code in codes for level in TUNING_LEVELS_MV]
+
 
 def bands_files(codes=CODES):
     return [f"bands_code{code}.txt" for code in codes]
 
 
 def startup_files(spec, codes=CODES):
-    return [f"startup_code{code}_vtune{level}mv.txt" for code in codes for level in startup_vtune_mv(spec)]
+    """The waveform files of the start-up bench, the en-rising and the settled run of each case."""
+    return [f"startup_code{code}_vtune{level}mv_{run}.txt" for code in codes for level in startup_vtune_mv(spec)
+            for run in ("enable", "settled")]
 
 
 def post_command(bench, settings, python="python3"):
-    """The post script of a bench, run from the project's root."""
-    head = [python, "-m", "bamboo_tank.analysis", "--spec", settings.spec_path, bench]
-    if bench == "bands":
-        words = head + ["--first", f"{BANDS_FIRST_S:g}", "--hold", f"{BANDS_HOLD_S:g}",
-                        "--settle", f"{BANDS_SETTLE_S:g}", *bands_files()]
-    else:
-        enable_at, disable_at, _ = startup_times()
-        words = head + ["--enable-at", f"{enable_at:g}", "--disable-at", f"{disable_at:g}", "--supply", SUPPLY]
-        for first, second in settings.stress_pairs:
-            words += ["--stress", f"{first}:{second}"]
-        words += startup_files(settings.spec)
-    return " ".join(words)
+    """The post script of a bench, run from the project's root, or None for a bench that prints its own figures.
+
+    The analysis takes the schedule, files and stress pairs of the decks from the sizing.
+    """
+    if bench == "bias":
+        return None
+    return " ".join([python, "-m", "bamboo_tank.analysis", "--spec", settings.spec_path,
+                     "--sizing", settings.sizing_path, bench])
 
 
 # Rendering
@@ -340,7 +388,8 @@ def main(argv=None):
     for path in written:
         print(f"benches: wrote {path}")
     for bench in BENCHES:
-        print(f"benches: post of {bench}: {post_command(bench, settings)}")
+        post = post_command(bench, settings)
+        print(f"benches: post of {bench}: {post}" if post else f"benches: {bench} prints its figures itself")
     return 0
 
 

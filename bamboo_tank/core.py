@@ -10,6 +10,7 @@ from jinja2 import Environment, PackageLoader, StrictUndefined
 from bamboo_tank import bank
 from bamboo_tank.bank import BuildError
 from bamboo_tank.sizing import SizingError, read_sizing
+from bamboo_tank.tank import DIVIDER_TOLERANCE_V, divider_units
 
 PORTS = ["outp", "outn", "tapp", "tapn", "vtune", "code0", "code1", "code2", "en", "ibias", "vdd", "vss"]
 BANK_PORTS = bank.PORTS
@@ -29,7 +30,11 @@ MIRROR_L_UM = 0.5
 MIRROR_UNIT_FINGERS = 1
 
 # Switches of the bias and tuning paths
+# The enable pass device carries ibias onto the mirror gate at about 0.55 V, so its gate
+# drive at ss, 125 C and 1.14 V is little more than 0.1 V above threshold. At 10 um it drops
+# about 0.13 V there, where a 2 um device needed the ibias pin above VDD.
 LEG_SWITCH = {"w_um": 100.0, "l_um": 0.13, "fingers": 20}
+ENABLE_PASS = {"w_um": 10.0, "l_um": 0.13, "fingers": 2}
 ENABLE_SWITCH = {"w_um": 2.0, "l_um": 0.13, "fingers": 1}
 TUNING_SWITCH_NMOS = {"w_um": 2.0, "l_um": 0.13, "fingers": 1}
 TUNING_SWITCH_PMOS = {"w_um": 4.0, "l_um": 0.13, "fingers": 1}
@@ -40,10 +45,8 @@ LOGIC_NMOS = {"w_um": 1.0, "l_um": 0.13, "fingers": 1}
 LOGIC_PMOS = {"w_um": 2.0, "l_um": 0.13, "fingers": 1}
 
 # Bias dividers
-# Both rails come from series rppd units of the bias resistor's size, so their ratio holds
-# over the corners. A tap lands within half the sizing's 5 mV grid of its aim.
-DIVIDER_TOLERANCE_V = 0.0025
-DIVIDER_MOST_UNITS = 40
+# Both come from series rppd units of one size, so their ratio holds over the corners. The
+# off level uses the bank's bias resistor, and the varactor gate bias the sizing's own unit.
 OFF_LEVEL_V = 0.8
 DECOUPLING_SIDE_UM = 20.0
 
@@ -143,20 +146,21 @@ def core_sizes(document):
     if gate_bias >= VDD:
         raise SizingError(f"varactor.gate_bias_v must lie below {VDD} V: {gate_bias!r}")
     sizes["gate_bias_v"] = gate_bias
+
+    # Take the gate-bias divider, whose tap must land on the gate bias
+    divider = _field(varactor, "gate_divider", "varactor")
+    where = "varactor.gate_divider"
+    units = (_positive(divider, "units_above", where, whole=True), _positive(divider, "units_below", where, whole=True))
+    tap = VDD * units[1] / sum(units)
+    if abs(tap - gate_bias) > DIVIDER_TOLERANCE_V:
+        raise SizingError(f"{where} of {units[0]} units above and {units[1]} below taps {tap:.4f} V, "
+                          f"not the gate bias of {gate_bias} V")
+    sizes["gate_divider"] = {"units": units, "w_um": _positive(divider, "w_um", where),
+                             "l_um": _positive(divider, "l_um", where)}
+    bank_bias = _field(_field(document, "bank", "the sizing"), "bias", "bank")
+    sizes["bank_bias"] = {"w_um": _positive(bank_bias, "w_um", "bank.bias"),
+                          "l_um": _positive(bank_bias, "l_um", "bank.bias")}
     return sizes
-
-
-# Dividers
-
-def divider_units(target_v, supply_v=VDD, tolerance_v=DIVIDER_TOLERANCE_V, most=DIVIDER_MOST_UNITS):
-    """Units above and below the tap of the smallest equal-unit divider that lands on target_v."""
-    if not 0 < target_v < supply_v:
-        raise BuildError(f"a divider tap of {target_v!r} V lies outside 0 to {supply_v} V")
-    for total in range(2, most + 1):
-        below = round(target_v / supply_v * total)
-        if 0 < below < total and abs(supply_v * below / total - target_v) <= tolerance_v:
-            return total - below, below
-    raise BuildError(f"no divider of at most {most} units lands within {tolerance_v * 1000:g} mV of {target_v} V")
 
 
 # Decoder logic
@@ -256,7 +260,7 @@ def core_schematic(sizes, bank_size):
 
     # Enable
     schematic.inverter("ENABLE", "en", "enable_b")
-    schematic.nmos("MENABLE", "ibias", "en", "mirror_gate", ENABLE_SWITCH)
+    schematic.nmos("MENABLE", "ibias", "en", "mirror_gate", ENABLE_PASS)
     schematic.nmos("MSTEER", "ibias", "enable_b", "vss", ENABLE_SWITCH)
     schematic.nmos("MGATEOFF", "mirror_gate", "enable_b", "vss", ENABLE_SWITCH)
 
@@ -266,7 +270,7 @@ def core_schematic(sizes, bank_size):
     schematic.inverter("HIGHBAND", "switch_gate", "high_band")
 
     # Bank gates and complements at the off level
-    schematic.divider("OFFLEVEL", "off_level", divider_units(OFF_LEVEL_V), sizes["bias_resistor"])
+    schematic.divider("OFFLEVEL", "off_level", divider_units(OFF_LEVEL_V), sizes["bank_bias"])
     schematic.capacitor("COFFLEVEL", "off_level", "vss", DECOUPLING_SIDE_UM, DECOUPLING_SIDE_UM)
     for bit in range(2):
         schematic.inverter(f"GATE{bit}", f"code{bit}", f"g{bit}")
@@ -274,9 +278,9 @@ def core_schematic(sizes, bank_size):
     schematic.devices.append({"symbol": "vco_bank", "name": "xbank", "properties": {},
                               "nets": dict(zip(BANK_PORTS, BANK_PORTS)), "size": bank_size})
 
-    # Varactor gate bias
-    schematic.divider("GATEBIAS", "gate_bias", divider_units(sizes["gate_bias_v"]), sizes["bias_resistor"])
-    schematic.capacitor("CGATEBIAS", "gate_bias", "vss", DECOUPLING_SIDE_UM, DECOUPLING_SIDE_UM)
+    # Varactor gate bias, without a decoupling capacitor, which would add a slow pole
+    divider = sizes["gate_divider"]
+    schematic.divider("GATEBIAS", "gate_bias", divider["units"], {"w_um": divider["w_um"], "l_um": divider["l_um"]})
 
     # Varactor, coupled and biased on each side
     coupling = sizes["coupling"]

@@ -58,16 +58,34 @@ def cmim_capacitance(cmim, side_um):
     return area * side_um ** 2 + perimeter * 4 * side_um
 
 
-# Varactor gate bias resistor, rppd as in the bank, from the rppd subcircuit of
-# resistors_mod.lib and the sheet resistance of each res corner in cornerRES.lib
-BIAS_W_UM = 0.5
-BIAS_L_UM = 40.0
+# rppd, from the rppd subcircuit of resistors_mod.lib and the sheet resistance of each res
+# corner in cornerRES.lib
 RPPD_SHEET = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}
 RPPD_WIDTH_OFFSET_UM = 0.006
 RPPD_HEAD_UM = 0.86
 RPPD_CONTACT_OHM_UM = 35.0
 RPPD_AREA_AF_PER_UM2 = 90.0
 RPPD_PERIMETER_AF_PER_UM = 25.0
+RPPD_LEAST_L_UM = 0.5
+RPPD_GRID_UM = 0.01
+
+# Bank bias resistor, which also makes the bank's off-level divider
+BIAS_W_UM = 0.5
+BIAS_L_UM = 40.0
+
+# Varactor gate bias
+# A vtune step couples onto the varactor gates in common mode, which then settle through the
+# bias resistor and the gate-bias divider. The recovery loop needs that pole above 50 MHz,
+# so both stay low: the resistor loads the tank with share^2 / R, and the divider draws
+# VDD a (1 - a) / R_thevenin for a tap at a VDD. The solver holds the pole above the aim.
+VARACTOR_BIAS_W_UM = 0.5
+VARACTOR_BIAS_L_UM = 5.6
+GATE_DIVIDER_W_UM = 2.0
+GATE_DIVIDER_THEVENIN_OHM = 1000.0
+TUNING_POLE_AIM_HZ = 60e6
+# A divider tap lands within half the sizing's 5 mV grid of its aim
+DIVIDER_TOLERANCE_V = 0.0025
+DIVIDER_MOST_UNITS = 40
 
 # Varactor loss
 # The C-V table holds no loss. A Q of 30 at 5 GHz is taken for the inversion-mode varactor
@@ -221,17 +239,59 @@ def transconductance(corner, width_um, current):
     return np.minimum(strong, current / (SLOPE_FACTOR * thermal))
 
 
-def rppd_resistance(res_corner):
-    """Resistance of the varactor bias rppd, in ohm."""
-    width = BIAS_W_UM + RPPD_WIDTH_OFFSET_UM
-    return RPPD_SHEET[res_corner] * BIAS_L_UM / width + 2 * RPPD_CONTACT_OHM_UM / BIAS_W_UM
+def rppd_resistance(res_corner, width_um=VARACTOR_BIAS_W_UM, length_um=VARACTOR_BIAS_L_UM):
+    """Resistance of an rppd, by default the varactor bias resistor, in ohm."""
+    width = width_um + RPPD_WIDTH_OFFSET_UM
+    return RPPD_SHEET[res_corner] * length_um / width + 2 * RPPD_CONTACT_OHM_UM / width_um
 
 
-def rppd_end_capacitance():
-    """Capacitance to substrate at one end of the bias rppd, in F."""
-    area = 0.5 * (BIAS_L_UM + RPPD_HEAD_UM) * BIAS_W_UM
-    perimeter = BIAS_L_UM + RPPD_HEAD_UM + BIAS_W_UM
+def rppd_end_capacitance(width_um=VARACTOR_BIAS_W_UM, length_um=VARACTOR_BIAS_L_UM):
+    """Capacitance to substrate at one end of an rppd, by default the varactor bias resistor, in F."""
+    area = 0.5 * (length_um + RPPD_HEAD_UM) * width_um
+    perimeter = length_um + RPPD_HEAD_UM + width_um
     return (RPPD_AREA_AF_PER_UM2 * area + RPPD_PERIMETER_AF_PER_UM * perimeter) * 1e-18
+
+
+def divider_units(target_v, supply_v=1.2, tolerance_v=DIVIDER_TOLERANCE_V, most=DIVIDER_MOST_UNITS):
+    """Units above and below the tap of the smallest equal-unit divider that lands on target_v."""
+    if not 0 < target_v < supply_v:
+        raise TankError(f"a divider tap of {target_v!r} V lies outside 0 to {supply_v} V")
+    for total in range(2, most + 1):
+        below = round(target_v / supply_v * total)
+        if 0 < below < total and abs(supply_v * below / total - target_v) <= tolerance_v:
+            return total - below, below
+    raise TankError(f"no divider of at most {most} units lands within {tolerance_v * 1000:g} mV of {target_v} V")
+
+
+@dataclass(frozen=True)
+class Divider:
+    """An equal-unit rppd divider: units above and below its tap, and the unit's size."""
+    above: int
+    below: int
+    w_um: float
+    l_um: float
+
+    def unit(self, res_corner):
+        return rppd_resistance(res_corner, self.w_um, self.l_um)
+
+    def thevenin(self, res_corner):
+        """Resistance seen from the tap, in ohm."""
+        return self.unit(res_corner) * self.above * self.below / (self.above + self.below)
+
+    def current(self, res_corner, supply_v):
+        """Current from the supply, in A."""
+        return supply_v / (self.unit(res_corner) * (self.above + self.below))
+
+
+def gate_divider(gate_bias_v, supply_v=1.2):
+    """The varactor gate-bias divider, its unit long enough for the aimed Thevenin resistance at typ."""
+    above, below = divider_units(gate_bias_v, supply_v)
+    unit = GATE_DIVIDER_THEVENIN_OHM * (above + below) / (above * below)
+    # Solve the unit length from the rppd model at typ
+    contacts = 2 * RPPD_CONTACT_OHM_UM / GATE_DIVIDER_W_UM
+    length = (unit - contacts) * (GATE_DIVIDER_W_UM + RPPD_WIDTH_OFFSET_UM) / RPPD_SHEET["typ"]
+    length = max(round(round(length / RPPD_GRID_UM) * RPPD_GRID_UM, 6), RPPD_LEAST_L_UM)
+    return Divider(above, below, GATE_DIVIDER_W_UM, length)
 
 
 def _columns(rows, *names):
@@ -398,6 +458,7 @@ class TankFigures:
     tail_current: np.ndarray
     core_current: np.ndarray
     stress: np.ndarray
+    tuning_pole: np.ndarray
     gate_limit: np.ndarray
     levels: np.ndarray
     corner_names: tuple
@@ -423,6 +484,7 @@ class Fixed:
     coupling: np.ndarray
     gate_parasitic: float
     bias_resistance: np.ndarray
+    bias_path: np.ndarray
     width_scale: float
     tail_current: np.ndarray
     core_current: np.ndarray
@@ -485,7 +547,15 @@ class TankModel:
         reference = np.array([corner.ibias for corner in corners])[:, None]
         ratio = point.tail_ratio + point.high_band_leg_ratio * HIGH_BAND
         tail = reference * ratio[None, :]
-        core = tail + reference + DECODER_CURRENT
+        try:
+            divider = gate_divider(point.varactor.gate_bias_v)
+        except TankError as error:
+            raise TankError(f"gate bias: {error}") from None
+        divider_current = np.array([divider.current(corner.res, corner.vdd_v) for corner in corners])[:, None]
+        core = tail + reference + DECODER_CURRENT + divider_current
+
+        # Take both gates in common mode through their resistors and the divider
+        bias_path = array("bias_resistance") + 2 * np.array([divider.thevenin(corner.res) for corner in corners])
         gain = np.array([transconductance(corner, point.pair_w_um, tail[index] / 2)
                          for index, corner in enumerate(corners)])
         return Fixed(
@@ -495,6 +565,7 @@ class TankModel:
             tap_capacitance=array("tap"), switch_resistance=array("switch"), fixed_capacitance=fixed_capacitance,
             c1=array("c1"), c2=array("c2"), bank_off=array("bank_off"), bank_on=array("bank_on"),
             coupling=array("coupling"), gate_parasitic=rppd_end_capacitance(), bias_resistance=array("bias_resistance"),
+            bias_path=bias_path,
             width_scale=point.varactor.unit_w_um / VARACTOR_TABLE_W_UM, tail_current=tail, core_current=core,
             transconductance=gain, swing_cap=np.array([corner.vdd_v - TAIL_NODE_V for corner in corners]),
             parts=parts)
@@ -697,11 +768,13 @@ class TankModel:
         gate_swing = swing * coupling / (coupling + gate_node)
         loop_gain = fixed.transconductance[:, :, None, None] * r_parallel
         stress = self._stress(point, gate_swing, tuning_units)
+        tuning_pole = 1.0 / (2 * np.pi * column(fixed.bias_path) * (coupling + gate_node))
         return TankFigures(
             frequency=frequency, capacitance=capacitance, inductance=inductance, series_resistance=resistance,
             r_parallel=r_parallel, swing=swing, gate_swing=gate_swing, loop_gain=loop_gain,
             tail_current=np.broadcast_to(fixed.tail_current[:, :, None, None], shape),
             core_current=np.broadcast_to(fixed.core_current[:, :, None, None], shape), stress=stress,
+            tuning_pole=tuning_pole,
             gate_limit=self.gate_limit(varactor.gate_bias_v), levels=self.levels, corner_names=tuple(corner.name for corner in self.corners),
             tuning_units=tuning_units, change=change)
 

@@ -1,18 +1,18 @@
 Design review
 =============
 
-This page is the project's table of the faults found in the plan of the
-switched-tank VCO core, and of what the project does about each. The first
-table takes the design review of the plan finding by finding. The second table
-holds five more cases from a second review of the plan. Each row gives the
-failing case, its severity, the fix, and the test or build step that checks
-the fix.
+This page is the project's table of the faults found in the switched-tank VCO
+core, and of what the project does about each. The first table takes the
+design review of the plan finding by finding. The second table holds five more
+cases from a second review of the plan, and the third the cases of a review of
+the built core. Each row gives the failing case, its severity, the fix, and the
+test or build step that checks the fix.
 
-So far only the capacitor bank cell vco_bank is built, as step 1 of the build
-order in the plan. Where the last column names a row or a fault that exists,
-``signoff run signoff/vco_core.toml`` checks it. Where it names a step of the
-build order, the check is built in that step. Until then the part it needs
-stays listed in ``signoff/pending`` under its ``bamboo-tank:`` row.
+The capacitor bank, the core's schematic and its benches are built. Where the
+last column names a row or a fault that exists, ``signoff run
+signoff/vco_core.toml`` checks it. Where it names a step of the build order,
+the check is built in that step. Until then the part it needs stays listed in
+``signoff/pending`` under its ``bamboo-tank:`` row.
 
 Severity
 --------
@@ -220,6 +220,78 @@ section Capacitor bank.
      - The row bank_stress on the extracted bank at tt, ss and ff, which
        passes in signoff run. The fault bank_off_level_vdd puts the
        complement back at VDD and fails spec:bank_stress at 1.58 V (ss).
+
+Cases of the review of the built core
+-------------------------------------
+
+The emitted core of the first sizing was reviewed with ngspice runs of the
+kit's models, and its bands and start-up benches were run at ss and ff beside
+the tt figures. Cases 12 to 14 are fixed in the core and its benches. Case 15
+is a fault of the sizing model and stays open until step 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or step
+   * - 12
+     - The 2 um enable pass device between the ibias pin and the mirror gate
+       cannot carry ibias at ss. The benches' ideal source drove the pin to
+       2.76 V at 1.2 V and 3.75 V at 1.14 V (125 C). With a PMOS mirror
+       output instead, the tail fell from 3.154 to 2.392 mA in code 7.
+     - High
+     - The pass device is 10 um. Every bench feeds ibias from a kit PMOS
+       mirror output, driven by the temperature-proportional reference, and
+       prints ibias_headroom_v.
+     - The project's row ibias_headroom on the bias bench, at least 0.2 V at
+       tt, ss and ff at 1.14, 1.2 and 1.26 V, reads 0.457 V at ss and 1.14 V.
+       The fault enable_pass_narrow puts the 2 um device back and fails the
+       row at 0.063 V. tests/test_benches.py holds the decks to feeding ibias
+       through the mirror alone.
+   * - 13
+     - The varactor gate bias was a divider of 163 kohm Thevenin into about
+       1.3 pF, and each gate reached it through 20.7 kohm. The staircase read
+       the 1.2 V edge of code 7 at tt 17 MHz low, and a pole near 0.7 MHz lay
+       in the recovery loop's tuning path.
+     - High
+     - The divider's units are sized for 1 kohm Thevenin at tt, with no
+       decoupling capacitor, and each gate reaches it through 3.0 kohm. The
+       sizing models the extra tank loss and the divider's current, and holds
+       the tuning pole above 60 MHz. The staircase holds each level 13 ns and
+       counts it from 8 ns after its step.
+     - The project's row tuning_pole on the tuning bench, at least 50 MHz,
+       reads 61.0 MHz at ss. The fault gate_bias_high_impedance draws the
+       first core's divider again and fails the row at 1.23 MHz.
+       ``python -m bamboo_tank.reference staircase`` puts the staircase of
+       codes 0 and 7 at tt within 0.09 MHz and 0.07 % of fixed-vtune runs
+       (doc/benches.rst).
+   * - 14
+     - The startup_gain fit ran while the tail carried 0.32 to 1.33 mA of its
+       2.48 mA, and read 3.54 where the loop gain was about 7.
+     - Medium
+     - Each case runs twice. The en-rising run gives the 20 ns swing. The
+       settled run starts from the operating point with en high and a small
+       kick, so the growth is fitted with the tail settled, and then rings
+       down.
+     - tests/test_reference.py holds the bench's loop gain of code 4 at vtune
+       0 at tt within 10 % of the loop gain that the tank admittance gives
+       about the balanced point (6.741 against 6.577).
+   * - 15
+     - The sizing printed device_stress 1.375 V as met, because its figure
+       covered the varactor alone and its swing cap was VDD - 0.3 V. The pair
+       reached 1.91 to 2.07 V, and the swing 1.02 V on each side in code 7 at
+       ss. The bank bench drives only 0.6 V.
+     - High
+     - The swing cap follows from the pair's and the bank switches' limits,
+       the stress figure covers them, the tail is set per inductor state, and
+       bank_stress is driven at the largest predicted swing.
+     - Step 5. The start-up bench reads 1.943 V at ss on the present core,
+       listed as ``bamboo-tank:stretch_device_stress``, and
+       ``bamboo-tank:bank_stress_swing`` stays open.
 
 Checks that held
 ----------------

@@ -39,8 +39,18 @@ steps, as the bands bench measures them.
      - gate AC-coupled to the tank node through one square cap_cmim and biased
        through rppd, large-signal capacitance of the corner's C-V table over the gate
        swing, in series with the coupling capacitor
+   * - gate bias
+     - an equal-unit rppd divider of 1 kohm Thevenin at tt, without a decoupling
+       capacitor, and an rppd from it to each gate; the bias resistor loads the tank
+       with share^2 / R, where share is the coupling's share of the gate swing
+   * - tuning pole
+     - 1 / (2 pi (R_bias + 2 R_thevenin) (C_coupling + C_gate)), the common-mode
+       settling of both gates after a vtune step
    * - tail
      - the mirror ratio times ibias, plus the high-band leg in codes 4 to 7
+   * - core current
+     - the tail, ibias, 0.1 mA for the decoder and the off level, and the gate-bias
+       divider's current at the corner
    * - swing
      - (2/pi) I_tail R_p, capped at vdd less the tail node
    * - loop gain
@@ -82,8 +92,8 @@ them under ``assumptions`` and ``wiring``.
    * - tail node
      - 0.3 V, so the swing stops at 0.9 V
      - the source bias of the kit's pair runs
-   * - decoder and bias current
-     - 0.1 mA, added to the tail and ibias
+   * - decoder and off-level current
+     - 0.1 mA, added to the tail, ibias and the gate-bias divider
      - the plan's budget
    * - gm in weak inversion
      - at most I / (1.3 kT/q)
@@ -91,9 +101,14 @@ them under ``assumptions`` and ``wiring``.
    * - coupling bottom plate
      - 7.136 aF/um2 and 27.527 aF/um of Metal5
      - the kit's Magic extraction rules, default variant
-   * - bias rppd
-     - 0.5 um by 40 um, about 20.7 kohm at tt, with 1.95 fF at the gate end
+   * - varactor bias rppd
+     - 0.5 um by 5.6 um, about 3.0 kohm at tt, with 0.32 fF at the gate end
      - the rppd subcircuit and cornerRES.lib of the kit
+   * - gate-bias divider
+     - units 2 um wide, long enough for 1 kohm Thevenin at tt and at least
+       0.5 um, about 0.26 mA at tt
+     - the rppd subcircuit and cornerRES.lib of the kit, and the kit's least
+       rppd length (Rppd.e)
    * - tank wiring
      - 16.1 fF per side
      - the extracted vco_bank
@@ -150,7 +165,10 @@ sizing names that corner. The solver raises the least margin over every row and
 corner. It aims at the loop gain target of 2.5 for startup_gain and holds the
 varactor's gate-to-channel voltage 0.1 V inside the device_stress limit, while
 sizing.json reports both rows against their limits. device_stress counts the
-varactor only here, as the start-up bench measures the pair.
+varactor only here, as the start-up bench measures the pair. The solver also
+holds the tuning pole above 60 MHz, 10 MHz inside the 50 MHz of the project's
+row tuning_pole, and sizing.json gives the pole of each corner under
+``figures.tuning_pole_mhz``.
 
 The solver
 ----------
@@ -190,23 +208,25 @@ tables of ``make kit``.
    * - Part
      - Size
    * - spiral
-     - 210.45 um outer diameter, 5 turns, tap at 4.0 turns, L1 1.851 nH, L2 0.111 nH, M 0.147 nH per side
+     - 200.29 um outer diameter, 5 turns, tap at 4.0 turns, L1 1.679 nH, L2 0.097 nH, M 0.121 nH per side
    * - inductor switch
-     - sg13_lv_pmos 1598.58 um by 0.13 um, 321 fingers
+     - sg13_lv_pmos 1588.62 um by 0.13 um, 319 fingers
    * - bank bit 0
-     - 2 units per side, sg13_lv_nmos 34.23 um, 7 fingers
+     - 2 units per side, sg13_lv_nmos 23.0 um, 5 fingers
    * - bank bit 1
-     - 4 units per side, sg13_lv_nmos 98.7 um, 21 fingers
+     - 4 units per side, sg13_lv_nmos 75.48 um, 17 fingers
    * - varactor
-     - segments of 3.74, 7.48, 14.96 um by 0.5 um, gate bias 0.79 V
+     - segments of 5.14, 10.28, 20.56 um by 0.5 um, gate bias 0.825 V
+   * - gate-bias divider
+     - 5 units above and 11 below, each 2 um by 1.97 um, 998 ohm Thevenin and 0.258 mA at tt
    * - coupling capacitor
-     - cap_cmim 12.47 um square, 235.2466 fF at tt
+     - cap_cmim 12.54 um square, 237.8838 fF at tt
    * - decoder
-     - units on vtune in codes 0 to 7: 7, 6, 6, 6, 7, 6, 6, 6
+     - units on vtune in codes 0 to 7: 7, 5, 5, 5, 4, 5, 5, 5
    * - pair
-     - sg13_lv_nmos 69.86 um by 0.13 um, 14 fingers
+     - sg13_lv_nmos 91.2 um by 0.13 um, 20 fingers
    * - tail
-     - mirror ratio 10 and high-band leg 39, so 0.50 mA and 2.45 mA at tt
+     - mirror ratio 16.5 and high-band leg 37, so 0.825 mA and 2.675 mA at tt
 
 The margins at each corner, from the same command, are these, in percent.
 
@@ -218,40 +238,41 @@ The margins at each corner, from the same command, are these, in percent.
      - ss
      - ff
    * - coverage_low
-     - +3.70
-     - +4.92
-     - +2.44
+     - +2.41
+     - +3.51
+     - +1.25
    * - coverage_high
-     - +2.07
-     - +1.84
-     - +2.10
-   * - overlap
-     - +110.76
-     - +3.32
-     - +1.66
-   * - spacing
-     - +56.90
-     - +51.10
-     - +64.06
-   * - kvco
      - +1.50
-     - +2.88
-     - +1.57
+     - +1.44
+     - +1.34
+   * - overlap
+     - +88.15
+     - +3.02
+     - +1.03
+   * - spacing
+     - +29.30
+     - +25.55
+     - +32.65
+   * - kvco
+     - +3.46
+     - +3.79
+     - +0.98
    * - core_current
-     - +35.00
-     - +14.59
-     - +48.95
+     - +22.92
+     - +1.20
+     - +37.50
    * - startup_gain
-     - +267.35
-     - +170.15
-     - +368.46
+     - +294.85
+     - +194.39
+     - +395.24
    * - device_stress
-     - +10.39
-     - +8.31
-     - +12.93
+     - +10.77
+     - +8.61
+     - +13.14
 
 Every row meets its limit at every corner in the model, with a least margin of
-+1.50 %. These figures are at each row's worst corner.
++0.98 %. The tuning pole reads 67.9, 60.7 and 76.5 MHz at tt, ss and ff. These
+figures are at each row's worst corner.
 
 .. list-table::
    :header-rows: 1
@@ -262,49 +283,50 @@ Every row meets its limit at every corner in the model, with a least margin of
      - Corner
      - Margin
    * - coverage_low
-     - 4.39038 GHz
+     - 4.44395 GHz
      - max 4.5
      - ff
-     - +2.44 %
+     - +1.25 %
    * - coverage_high
-     - 6.11024 GHz
+     - 6.08053 GHz
      - min 6
-     - ss
-     - +1.84 %
+     - ff
+     - +1.34 %
    * - overlap
-     - 10.1656 %
+     - 10.1028 %
      - min 10
      - ff
-     - +1.66 %
+     - +1.03 %
    * - spacing
-     - 12.2255 %
+     - 18.6115 %
      - max 25
      - ss
-     - +51.10 %
+     - +25.55 %
    * - kvco
-     - 393.98 MHz/V
+     - 396.08 MHz/V
      - max 400
-     - tt
-     - +1.50 %
+     - ff
+     - +0.98 %
    * - core_current
-     - 3.41626 mA
+     - 3.95216 mA
      - max 4
      - ss
-     - +14.59 %
+     - +1.20 %
    * - startup_gain
-     - 5.40297 
+     - 5.88785
      - min 2
      - ss
-     - +170.15 %
+     - +194.39 %
    * - device_stress
-     - 1.37537 V
+     - 1.37081 V
      - max 1.5
      - ss
-     - +8.31 %
+     - +8.61 %
 
-The inductor switch ends at 1598.58 um, at the top of its search range and of
-the kit's switch table (1600 um). The margins are those of the model. The benches
-of the core, which come with ``bamboo-tank emit``, have still to confirm them.
+The inductor switch ends at 1588.62 um, near the top of its search range and of
+the kit's switch table (1600 um). The margins are those of the model. The
+benches of the core read the high band lower and miss coverage_high, overlap
+and kvco (doc/benches.rst).
 
 Extracted wiring
 ----------------

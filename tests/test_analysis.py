@@ -38,9 +38,10 @@ LAG = 0.1e-9
 
 # Start-up runs
 ENABLE_AT = 2e-9
-DISABLE_AT = 40e-9
-STOP = 52e-9
-TIMING = Timing(ENABLE_AT, DISABLE_AT, SPEC.startup.after_enable_ns * 1e-9)
+ENABLE_STOP = 22.5e-9
+DISABLE_AT = 20e-9
+STOP = 32e-9
+TIMING = Timing(ENABLE_AT, SPEC.startup.after_enable_ns * 1e-9, DISABLE_AT)
 STRESS = [("outp", "tail"), ("xcore.drain", "xcore.source")]
 
 
@@ -94,7 +95,8 @@ def staircase_columns(low, amplitude=0.5, hold=HOLD, stop=None, shape=curve):
     rate = shape(vtune, low)
     phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum((rate[1:] + rate[:-1]) / 2 * np.diff(time))))
     return {"time": time, "v(outp)": 0.9 + amplitude * np.sin(phase),
-            "v(outn)": 0.9 - amplitude * np.sin(phase), "v(vtune)": vtune}
+            "v(outn)": 0.9 - amplitude * np.sin(phase), "v(vtune)": vtune,
+            "v(vdd)": np.full_like(time, 1.2), "v(ibias)": 0.6 + 0.01 * np.sin(phase) ** 2}
 
 
 def known_kvco(low):
@@ -113,7 +115,7 @@ def band(code, low_ghz, high_ghz, steepest=None):
         steps = np.concatenate(([first], (high - low - first) * spans[1:] / sum(spans[1:])))
     frequencies = low + np.concatenate(([0.0], np.cumsum(steps)))
     frequencies[-1] = high
-    return Band(code, LEVELS, tuple(frequencies), 1.0, 1.0)
+    return Band(code, LEVELS, tuple(frequencies), 1.0, 1.0, 0.6)
 
 
 def base_edges():
@@ -420,7 +422,15 @@ def test_kvco_of_the_steepest_step_at_either_end(end):
     if end == "top":
         steps = steps[::-1]
     frequencies = 5.0 * GIGA + np.concatenate(([0.0], np.cumsum(steps)))
-    assert Band(2, LEVELS, tuple(frequencies), 1.0, 1.0).kvco / MEGA == pytest.approx(400.0)
+    assert Band(2, LEVELS, tuple(frequencies), 1.0, 1.0, 0.6).kvco / MEGA == pytest.approx(400.0)
+
+
+@pytest.mark.parametrize("first, last", [(0.25, 0.5), (0.5, 0.25)])
+def test_least_ibias_headroom_in_code_0_or_7(first, last):
+    print(f"bands: ibias headroom {first} V in code 0 and {last} V in code 7")
+    bands = bands_of(base_edges())
+    bands[0], bands[7] = replace(bands[0], headroom=first), replace(bands[7], headroom=last)
+    assert band_figures(bands)["ibias_headroom_v"] == 0.25
 
 
 def test_missing_code_fails():
@@ -440,27 +450,39 @@ def test_centres_falling_with_the_code_fail():
 
 # Synthetic start-up
 
-def startup_columns(loop_gain=2.5, decay=1.6e9, final=1.0, noise=0.14e-3, kick=None, idd=3e-3,
-                    drain=0.7, stop=STOP, frequency_hz=5e9, enable_at=ENABLE_AT):
-    """A run whose differential envelope grows at (loop_gain - 1) decay after en and rings down at decay.
+def bent(time, start, growth, final, origin):
+    """An envelope that grows at growth from start at origin and bends over into final.
 
-    Before en rises the tank holds a small sine of amplitude noise. The growth starts from kick,
-    which is the same noise unless given, and bends over into the final amplitude.
+    The norm of order 4 keeps it within 3e-5 of exponential up to a tenth of final.
     """
+    # Let a start of zero stay at zero
+    with np.errstate(divide="ignore"):
+        linear = np.log(start) + growth * (time - origin)
+    return np.exp(linear - 0.25 * np.logaddexp(0.0, 4 * (linear - np.log(final))))
+
+
+def enable_columns(final=1.0, noise=0.14e-3, loop_gain=2.5, decay=1.6e9, stop=ENABLE_STOP, frequency_hz=5e9,
+                   enable_at=ENABLE_AT):
+    """An en-rising run: a small sine of amplitude noise before en rises, then growth into final."""
     time = np.arange(0.0, stop + 0.5e-12, 1e-12)
-    growth = (loop_gain - 1) * decay
-    start = noise if kick is None else kick
-    on = (time >= enable_at) & (time < DISABLE_AT)
-
-    # Bend the growth over with a norm of order 4, which keeps it within 3e-5 of exponential up to a tenth of final
-    def bent(at):
-        linear = np.log(start) + growth * (at - enable_at)
-        return np.exp(linear - 0.25 * np.logaddexp(0.0, 4 * (linear - np.log(final))))
-
+    on = time >= enable_at
     envelope = np.full_like(time, noise)
-    envelope[on] = bent(time[on])
-    off = time >= DISABLE_AT
-    envelope[off] = bent(DISABLE_AT) * np.exp(-decay * (time[off] - DISABLE_AT))
+    envelope[on] = bent(time[on], noise, (loop_gain - 1) * decay, final, enable_at)
+    differential = envelope * np.sin(2 * np.pi * frequency_hz * time)
+    return {"time": time, "v(outp)": 1.2 + differential / 2, "v(outn)": 1.2 - differential / 2,
+            "v(en)": np.where(on, 1.2, 0.0)}
+
+
+def settled_columns(loop_gain=2.5, decay=1.6e9, final=1.0, kick=0.3e-3, idd=3e-3, drain=0.7, headroom=0.6,
+                    stop=STOP, frequency_hz=5e9, disable_at=DISABLE_AT):
+    """A settled run: en high from the start, growth at (loop_gain - 1) decay from kick, and a ring-down
+    at decay after en falls."""
+    time = np.arange(0.0, stop + 0.5e-12, 1e-12)
+    on = time < disable_at
+    envelope = np.empty_like(time)
+    envelope[on] = bent(time[on], kick, (loop_gain - 1) * decay, final, 0.0)
+    top = bent(np.array([disable_at]), kick, (loop_gain - 1) * decay, final, 0.0)[0]
+    envelope[~on] = top * np.exp(-decay * (time[~on] - disable_at))
     differential = envelope * np.sin(2 * np.pi * frequency_hz * time)
     carrier = np.sin(2 * np.pi * frequency_hz * time)
     return {
@@ -469,36 +491,40 @@ def startup_columns(loop_gain=2.5, decay=1.6e9, final=1.0, noise=0.14e-3, kick=N
         "v(outn)": 1.2 - differential / 2,
         "v(en)": np.where(on, 1.2, 0.0),
         "i(vdd)": np.where(on, -idd * (1 + 0.2 * np.cos(4 * np.pi * frequency_hz * time)), 0.0),
+        "v(vdd)": np.full_like(time, 1.2),
+        "v(ibias)": 1.2 - headroom + 0.01 * carrier ** 2,
         "v(tail)": np.full_like(time, 0.3),
         "v(xcore.drain)": 0.6 + drain * carrier * np.minimum(envelope / final, 1.0),
         "v(xcore.source)": np.zeros_like(time),
     }
 
 
-def measure(columns, name="run"):
-    return measure_startup(name, columns, TIMING, "vdd", STRESS)
+def measure(settled=None, enable=None, name="run", timing=TIMING, stress=STRESS):
+    return measure_startup(name, enable_columns() if enable is None else enable,
+                           settled_columns() if settled is None else settled, timing, "vdd", stress)
 
 
 def test_loop_gain_of_known_rates():
     print("startup: envelope growing at 2.4e9/s and ringing down at 1.6e9/s, loop gain 2.5")
-    run = measure(startup_columns())
+    run = measure()
     compare("loop gain", run.loop_gain, 2.5, 0.02 * 2.5, "", "analysis_loop_gain_synthetic")
     assert run.vpp == pytest.approx(2.0, abs=1e-4)
     assert run.idd == pytest.approx(3e-3, rel=1e-6)
     assert run.stress == pytest.approx(1.4, abs=1e-4)
     assert run.stress_nodes == ("outp", "tail")
+    assert run.headroom == pytest.approx(0.59, abs=1e-6)
 
 
-@pytest.mark.parametrize("loop_gain, decay", [(1.5, 1.2e9), (4.0, 2.5e9)])
+@pytest.mark.parametrize("loop_gain, decay", [(1.5, 1.2e9), (4.0, 2.5e9), (7.0, 1.8e9)])
 def test_loop_gain_of_other_rates(loop_gain, decay):
     print(f"startup: loop gain {loop_gain} with ring-down {decay:g}/s")
-    run = measure(startup_columns(loop_gain=loop_gain, decay=decay))
+    run = measure(settled_columns(loop_gain=loop_gain, decay=decay))
     compare(f"loop gain {loop_gain}", run.loop_gain, loop_gain, 0.02 * loop_gain, "", "analysis_loop_gain_synthetic")
 
 
 def test_loop_gain_with_sample_noise():
     print("startup: loop gain 2.5 with 20 uV rms of white noise on every sample, seed 7")
-    columns = startup_columns()
+    columns = settled_columns()
     noise = np.random.default_rng(7).normal(0.0, 20e-6, columns["time"].size)
     columns["v(outp)"] = columns["v(outp)"] + noise / 2
     columns["v(outn)"] = columns["v(outn)"] - noise / 2
@@ -506,33 +532,55 @@ def test_loop_gain_with_sample_noise():
     compare("loop gain with noise", run.loop_gain, 2.5, 0.02 * 2.5, "", "analysis_loop_gain_synthetic")
 
 
+def test_swing_comes_from_the_en_rising_run():
+    print("startup: a settled run of 1 V and an en-rising run of 0.4 V, which sets vpp")
+    run = measure(settled_columns(final=1.0), enable_columns(final=0.4))
+    assert run.vpp == pytest.approx(0.8, abs=1e-4)
+
+
 @pytest.mark.parametrize("row, figure, build, margin", [
-    ("startup", "vpp_min_v", lambda value: startup_columns(final=value / 2), 0.01),
-    ("core_current", "idd_max_ma", lambda value: startup_columns(idd=value * 1e-3), 0.01),
-    ("startup_gain", "loop_gain_min", lambda value: startup_columns(loop_gain=value), 0.02),
-    ("device_stress", "stress_max_v", lambda value: startup_columns(drain=value - 0.6), 0.01),
+    ("startup", "vpp_min_v", lambda value: (None, enable_columns(final=value / 2)), 0.01),
+    ("core_current", "idd_max_ma", lambda value: (settled_columns(idd=value * 1e-3), None), 0.01),
+    ("startup_gain", "loop_gain_min", lambda value: (settled_columns(loop_gain=value), None), 0.02),
+    ("device_stress", "stress_max_v", lambda value: (settled_columns(drain=value - 0.6), None), 0.01),
 ])
 @pytest.mark.parametrize("side", ["inside", "past"])
 def test_startup_row_just_inside_and_past_its_limit(row, figure, build, margin, side):
     limit = SPEC.row(row)
     sign = 1 if (limit.sense == "max") == (side == "past") else -1
     target = limit.value + sign * margin
-    value = startup_figures([measure(build(target))])[figure]
+    value = startup_figures([measure(*build(target))])[figure]
     print(f"startup: {figure} set to {target:g} against {limit}, prints {value:.6g}")
     assert value == pytest.approx(target, rel=2e-3)
     assert holds(row, value) == (side == "inside")
 
 
+@pytest.mark.parametrize("side, headroom", [("inside", 0.201), ("past", 0.199)])
+def test_ibias_headroom_just_inside_and_past_its_row(side, headroom):
+    # The row of the project's own in signoff/vco_core.toml holds it at 0.2 V or more
+    value = startup_figures([measure(settled_columns(headroom=headroom + 0.01))])["ibias_headroom_v"]
+    print(f"startup: ibias headroom set to {headroom:g} V, prints {value:.6g} V, {side} 0.2 V")
+    assert value == pytest.approx(headroom, abs=1e-6)
+    assert (value >= 0.2) == (side == "inside")
+
+
 @pytest.mark.parametrize("figure, worse, better, read", [
-    ("vpp_min_v", {"final": 0.4}, {"final": 0.5}, 0.8),
-    ("idd_max_ma", {"idd": 3.6e-3}, {"idd": 3.2e-3}, 3.6),
-    ("loop_gain_min", {"loop_gain": 2.2}, {"loop_gain": 2.6}, 2.2),
-    ("stress_max_v", {"drain": 0.95}, {"drain": 0.85}, 1.55),
+    ("vpp_min_v", (None, {"final": 0.4}), (None, {"final": 0.5}), 0.8),
+    ("idd_max_ma", ({"idd": 3.6e-3}, None), ({"idd": 3.2e-3}, None), 3.6),
+    ("loop_gain_min", ({"loop_gain": 2.2}, None), ({"loop_gain": 2.6}, None), 2.2),
+    ("stress_max_v", ({"drain": 0.95}, None), ({"drain": 0.85}, None), 1.55),
+    ("ibias_headroom_v", ({"headroom": 0.3}, None), ({"headroom": 0.5}, None), 0.29),
 ])
 @pytest.mark.parametrize("order", ["first", "last"])
 def test_worst_run_first_or_last(figure, worse, better, read, order):
     print(f"startup: the worst {figure} in the {order} of two runs")
-    runs = [measure(startup_columns(**worse), "worse"), measure(startup_columns(**better), "better")]
+
+    def run(name, changes):
+        settled, enable = changes
+        return measure(settled_columns(**settled) if settled else None,
+                       enable_columns(**enable) if enable else None, name)
+
+    runs = [run("worse", worse), run("better", better)]
     if order == "last":
         runs.reverse()
     assert startup_figures(runs)[figure] == pytest.approx(read, rel=5e-3)
@@ -543,46 +591,57 @@ def test_worst_run_first_or_last(figure, worse, better, read, order):
 def test_worst_stress_pair_in_either_order(drain, worst, order):
     print(f"startup: stress pairs {order}, drain swing {drain} V, worst {worst[0]}:{worst[1]}")
     pairs = STRESS if order == "listed" else [(second, first) for first, second in reversed(STRESS)]
-    run = measure_startup("run", startup_columns(drain=drain), TIMING, "vdd", pairs)
+    run = measure(settled_columns(drain=drain), stress=pairs)
     assert run.stress == pytest.approx(max(1.4, 0.6 + drain), abs=1e-4)
     assert set(run.stress_nodes) == set(worst)
 
 
-@pytest.mark.parametrize("change, message", [
-    (dict(noise=0.0, kick=0.14e-3), "holds no noise before en rises"),
-    (dict(loop_gain=1.0), "too close to the starting noise"),
-    (dict(loop_gain=1.25, decay=0.5e9), "is not steady"),
-    (dict(stop=DISABLE_AT + 0.5e-9), "does not ring down to 5 %"),
-    (dict(enable_at=3e-9), "en rises at 2.9995 ns, not once at 2 ns"),
-    (dict(idd=-3e-3), "does not flow into the core"),
-    (dict(loop_gain=31.0, decay=1e9), "too few half-cycle peaks to fit"),
-    (dict(stop=DISABLE_AT - 1e-9), "before en falls"),
+@pytest.mark.parametrize("settled, enable, message", [
+    (None, dict(noise=0.0), "holds no noise before en rises"),
+    (dict(loop_gain=1.0), None, "too close to the start"),
+    (dict(loop_gain=1.25, decay=0.5e9), None, "is not steady"),
+    (dict(stop=DISABLE_AT + 0.5e-9), None, "does not ring down to 5 %"),
+    (None, dict(enable_at=3e-9), "en rises at 2.9995 ns, not once at 2 ns"),
+    (dict(disable_at=21e-9), None, "en falls at 20.9995 ns, not once at 20 ns"),
+    (dict(idd=-3e-3), None, "does not flow into the core"),
+    (dict(loop_gain=14.0, decay=1.2e9), None, "too few half-cycle peaks to fit"),
+    (dict(loop_gain=25.0, decay=1.6e9), None, "too close to the start"),
+    (dict(stop=DISABLE_AT - 1e-9), None, "en falls never, not once at 20 ns"),
+    (None, dict(stop=ENABLE_AT + 19e-9), "before the swing window ends"),
 ])
-def test_startup_that_cannot_be_measured_fails(change, message):
+def test_startup_that_cannot_be_measured_fails(settled, enable, message):
     print(f"startup: {message}")
     with pytest.raises(AnalysisError, match=re.escape(message)):
-        measure(startup_columns(**change))
+        measure(settled_columns(**settled) if settled else None, enable_columns(**enable) if enable else None)
+
+
+def test_en_that_rises_in_the_settled_run_fails():
+    print("startup: a settled run whose en starts low and rises")
+    columns = settled_columns()
+    columns["v(en)"] = np.where(columns["time"] < 1e-9, 0.0, columns["v(en)"])
+    with pytest.raises(AnalysisError, match="settled: en rises at .* not never"):
+        measure(columns)
 
 
 @pytest.mark.parametrize("timing, message", [
-    (replace(TIMING, disable_at=22e-9), "must stay high"),
+    (replace(TIMING, disable_at=5e-9), "must stay high"),
     (replace(TIMING, enable_at=0.5e-9), "at least 1 ns after the waveform starts"),
 ])
 def test_schedule_without_room_for_the_windows_fails(timing, message):
     print(f"startup: en at {timing.enable_at * 1e9:g} and {timing.disable_at * 1e9:g} ns, {message}")
     with pytest.raises(AnalysisError, match=message):
-        measure_startup("run", startup_columns(), timing, "vdd", STRESS)
+        measure(timing=timing)
 
 
 @pytest.mark.parametrize("late, fails", [(0.09e-9, False), (0.11e-9, True)])
 def test_en_edge_tolerance(late, fails):
     print(f"startup: en rises {late * 1e9:g} ns late, which {'fails' if fails else 'passes'}")
-    columns = startup_columns(enable_at=ENABLE_AT + late)
+    columns = enable_columns(enable_at=ENABLE_AT + late)
     if fails:
         with pytest.raises(AnalysisError, match="not once at 2 ns"):
-            measure(columns)
+            measure(enable=columns)
     else:
-        assert measure(columns).loop_gain == pytest.approx(2.5, rel=1e-3)
+        assert measure(enable=columns).loop_gain == pytest.approx(2.5, rel=1e-3)
 
 
 @pytest.mark.parametrize("drift, fails", [(0.018, False), (0.022, True)])
@@ -598,13 +657,13 @@ def test_steady_tolerance(drift, fails):
         assert analysis_startup.steady_swing(time, signal, 0.0, 5e-9, "run") == pytest.approx(1.0, abs=2e-3)
 
 
-@pytest.mark.parametrize("peaks, fails", [(4, True), (5, False)])
+@pytest.mark.parametrize("peaks, fails", [(2, True), (3, False)])
 def test_least_fit_peaks(peaks, fails):
     print(f"startup: an envelope fit over {peaks} peaks {'fails' if fails else 'passes'}")
     times = np.arange(peaks) * 100e-12
     values = 1e-3 * np.exp(2e9 * times)
     if fails:
-        with pytest.raises(AnalysisError, match=f"too few half-cycle peaks to fit, {peaks} where 5"):
+        with pytest.raises(AnalysisError, match=f"too few half-cycle peaks to fit, {peaks} where 3"):
             analysis_startup.log_slope(times, values, "run: the growth")
     else:
         assert analysis_startup.log_slope(times, values, "run: the growth") == pytest.approx(2e9)
@@ -625,8 +684,8 @@ def test_least_noise_samples(samples, fails):
 
 
 def test_flat_run_fails():
-    print("startup: a run in which the tank never moves")
-    columns = startup_columns()
+    print("startup: a settled run in which the tank never moves")
+    columns = settled_columns()
     columns["v(outp)"] = columns["v(outn)"] = np.full_like(columns["time"], 1.2)
     with pytest.raises(AnalysisError, match="so the core does not oscillate"):
         measure(columns)
@@ -635,13 +694,13 @@ def test_flat_run_fails():
 def test_run_without_stress_pairs_fails():
     print("startup: no stress node pairs")
     with pytest.raises(AnalysisError, match="at least one node pair"):
-        measure_startup("run", startup_columns(), TIMING, "vdd", [])
+        measure(stress=[])
 
 
-@pytest.mark.parametrize("missing", ["v(en)", "i(vdd)", "v(xcore.source)"])
+@pytest.mark.parametrize("missing", ["v(en)", "i(vdd)", "v(xcore.source)", "v(ibias)", "v(vdd)"])
 def test_startup_missing_column_fails(missing):
-    print(f"startup: waveforms without {missing}")
-    columns = startup_columns()
+    print(f"startup: settled waveforms without {missing}")
+    columns = settled_columns()
     del columns[missing]
     with pytest.raises(WaveformError, match=re.escape(f"lack {missing}")):
         measure(columns)
@@ -683,7 +742,8 @@ def test_bands_command(bands_folder, monkeypatch, capsys):
     assert figures["spacing_dev_pct"] == pytest.approx(0.0, abs=0.01)
     assert figures["kvco_max_mhz_per_v"] == pytest.approx(known_kvco(low) / MEGA, rel=1e-4)
     assert figures["code7_outp_pp_v"] == pytest.approx(1.0, abs=1e-4)
-    assert len(figures) == 5 + 5 * analysis.CODES
+    assert figures["ibias_headroom_v"] == pytest.approx(0.59, abs=1e-5)
+    assert len(figures) == 6 + 5 * analysis.CODES
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -691,10 +751,10 @@ def test_bands_command(bands_folder, monkeypatch, capsys):
     (lambda text: "", "is empty"),
     (lambda text: text.replace("time", "tame", 1), "no time column"),
     (lambda text: text.replace("v(vtune)", "v(vtun)", 1), "lack v(vtune)"),
-    (lambda text: text[:-20], "fields, not 4"),
+    (lambda text: text[:-20], "fields, not 6"),
     (lambda text: "\n".join(text.splitlines()[:-2000]) + "\n", "the waveform ends at"),
-    (lambda text: text + "1 2 x 4\n", "not numbers"),
-    (lambda text: text + "1 2 inf 4\n", "not finite"),
+    (lambda text: text + "1 2 x 4 5 6\n", "not numbers"),
+    (lambda text: text + "1 2 inf 4 5 6\n", "not finite"),
     (lambda text: text + "\n".join(text.splitlines()[1:4]) + "\n", "time does not rise"),
 ])
 def test_bands_command_on_a_bad_file_fails(bands_folder, tmp_path, monkeypatch, capsys, damage, message):
@@ -767,40 +827,58 @@ def startup_arguments(names, stress=STRESS):
     return arguments + names
 
 
+RUN_FILES = ["run0_enable.txt", "run0_settled.txt", "run1_enable.txt", "run1_settled.txt"]
+
+
 def test_startup_command(tmp_path, monkeypatch, capsys):
-    report(capsys, "startup command: two runs, the second the worse")
-    write(tmp_path / "run0.txt", startup_columns(final=0.5, idd=3.2e-3, loop_gain=2.6))
-    write(tmp_path / "run1.txt", startup_columns(final=0.45, idd=3.4e-3, loop_gain=2.3, drain=0.9))
+    report(capsys, "startup command: two cases, the second the worse")
+    write(tmp_path / "run0_enable.txt", enable_columns(final=0.5))
+    write(tmp_path / "run0_settled.txt", settled_columns(idd=3.2e-3, loop_gain=2.6, headroom=0.5))
+    write(tmp_path / "run1_enable.txt", enable_columns(final=0.45))
+    write(tmp_path / "run1_settled.txt", settled_columns(idd=3.4e-3, loop_gain=2.3, drain=0.9, headroom=0.4))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert analysis.main(startup_arguments(["run0.txt", "run1.txt"])) == 0
+    assert analysis.main(startup_arguments(RUN_FILES)) == 0
     figures = printed(capsys.readouterr().out)
-    assert list(figures) == ["vpp_min_v", "idd_max_ma", "loop_gain_min", "stress_max_v"]
+    assert list(figures) == ["vpp_min_v", "idd_max_ma", "loop_gain_min", "stress_max_v", "ibias_headroom_v"]
     assert figures["vpp_min_v"] == pytest.approx(0.9, abs=1e-4)
     assert figures["idd_max_ma"] == pytest.approx(3.4, rel=1e-5)
     assert figures["loop_gain_min"] == pytest.approx(2.3, rel=2e-3)
     assert figures["stress_max_v"] == pytest.approx(1.5, abs=1e-4)
+    assert figures["ibias_headroom_v"] == pytest.approx(0.39, abs=1e-5)
+
+
+def test_startup_command_with_an_odd_file_count_fails(tmp_path, monkeypatch, capsys):
+    report(capsys, "startup command: three files, which are no pairs")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert analysis.main(startup_arguments(RUN_FILES[:3])) == 1
+    output = capsys.readouterr()
+    assert output.out == "" and "come in pairs" in output.err
 
 
 @pytest.fixture(scope="module")
-def startup_text(tmp_path_factory):
-    """The text of one clean start-up run."""
-    return write(tmp_path_factory.mktemp("startup") / "run.txt", startup_columns()).read_text()
+def startup_texts(tmp_path_factory):
+    """The texts of one clean case, its en-rising run and its settled run."""
+    folder = tmp_path_factory.mktemp("startup")
+    return (write(folder / "enable.txt", enable_columns()).read_text(),
+            write(folder / "settled.txt", settled_columns()).read_text())
 
 
 @pytest.mark.parametrize("damage, message", [
     (None, "cannot read"),
     (lambda text: text.replace("i(vdd)", "i(vcc)", 1), "lack i(vdd)"),
     (lambda text: text.replace("v(en)", "v(enable)", 1), "lack v(en)"),
-    (lambda text: text[:-30], "fields, not 8"),
+    (lambda text: text[:-30], "fields, not 10"),
     (lambda text: "\n".join(text.splitlines()[:-11000]) + "\n", "does not ring down"),
 ])
-def test_startup_command_on_a_bad_file_fails(startup_text, tmp_path, monkeypatch, capsys, damage, message):
-    report(capsys, f"startup command: second run, {message}")
-    (tmp_path / "run0.txt").write_text(startup_text)
+def test_startup_command_on_a_bad_file_fails(startup_texts, tmp_path, monkeypatch, capsys, damage, message):
+    report(capsys, f"startup command: second settled run, {message}")
+    enable, settled = startup_texts
+    for name in RUN_FILES[:3]:
+        (tmp_path / name).write_text(enable if "enable" in name else settled)
     if damage is not None:
-        (tmp_path / "run1.txt").write_text(damage(startup_text))
+        (tmp_path / RUN_FILES[3]).write_text(damage(settled))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert analysis.main(startup_arguments(["run0.txt", "run1.txt"])) == 1
+    assert analysis.main(startup_arguments(RUN_FILES)) == 1
     output = capsys.readouterr()
     assert output.out == ""
     assert message in output.err.splitlines()[-1]
@@ -809,7 +887,7 @@ def test_startup_command_on_a_bad_file_fails(startup_text, tmp_path, monkeypatch
 # ngspice ideal tank
 
 def test_startup_of_an_ngspice_ideal_tank(tmp_path):
-    print("startup: ngspice run of tests/cases/analysis/ideal_tank_startup.sp, loop gain 2.5 and 3 mA")
+    print("startup: ngspice runs of tests/cases/analysis/ideal_tank_startup.sp, loop gain 2.5 and 3 mA")
     deck = shutil.copy(CASES / "ideal_tank_startup.sp", tmp_path)
     result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=tmp_path, capture_output=True, text=True,
                             timeout=300)
@@ -817,7 +895,7 @@ def test_startup_of_an_ngspice_ideal_tank(tmp_path):
 
     # Run the command as a bench's post script does
     def command(enable_at):
-        arguments = startup_arguments(["ideal_tank_startup.txt"], [("outp", "tail")])
+        arguments = startup_arguments(["ideal_tank_enable.txt", "ideal_tank_settled.txt"], [("outp", "tail")])
         arguments[arguments.index("--enable-at") + 1] = str(enable_at)
         return subprocess.run([sys.executable, "-m", "bamboo_tank.analysis", *arguments], cwd=ROOT,
                               capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
@@ -829,9 +907,10 @@ def test_startup_of_an_ngspice_ideal_tank(tmp_path):
     figures = printed(result.stdout)
     compare("ngspice loop gain", figures["loop_gain_min"], 2.5, 0.02 * 2.5, "", "analysis_loop_gain_ngspice")
     assert figures["idd_max_ma"] == pytest.approx(3.0, rel=1e-4)
+    assert figures["ibias_headroom_v"] == pytest.approx(0.6, abs=1e-9)
 
     # Read the stress from the samples of the steady window
-    columns = read_waveforms(tmp_path / "ideal_tank_startup.txt")
+    columns = read_waveforms(tmp_path / "ideal_tank_settled.txt")
     stop = DISABLE_AT - analysis_startup.EDGE_TOLERANCE_S
     steady = [value for time, value in zip(columns["time"], columns["v(outp)"])
               if stop - analysis_startup.STEADY_WINDOW_S <= time <= stop]
@@ -842,4 +921,4 @@ def test_startup_of_an_ngspice_ideal_tank(tmp_path):
     print(result.stderr.strip())
     assert (result.returncode, result.stdout) == (1, "")
     assert result.stderr.strip().splitlines()[-1] == (
-        "startup: ideal_tank_startup.txt: en rises at 2.005 ns, not once at 3 ns")
+        "startup: ideal_tank en rising: en rises at 2.005 ns, not once at 3 ns")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from bamboo_tank import bank, core, kit
+from bamboo_tank import bank, benches, core, kit
 from bamboo_tank.bank import BuildError
 from bamboo_tank.sizing import SizingError, read_sizing
 
@@ -115,6 +115,10 @@ def edited(tmp_path, change):
     ("segment -1", lambda d: d["varactor"]["decoder"][2].update(segments_on_vtune=[-1]), "segments 0 to 2"),
     ("gate bias at vdd", lambda d: d["varactor"].update(gate_bias_v=1.2), "below 1.2 V"),
     ("no coupling", lambda d: d["varactor"].pop("coupling"), "varactor lacks coupling"),
+    ("a divider that taps elsewhere", lambda d: d["varactor"]["gate_divider"].update(units_above=6),
+     "taps 0.7765 V, not the gate bias"),
+    ("a divider of half units", lambda d: d["varactor"]["gate_divider"].update(units_below=10.5),
+     "units_below must be a whole count"),
 ])
 def test_bad_sizing_fields_fail(tmp_path, label, change, message):
     print(f"sizing: {label}")
@@ -130,16 +134,6 @@ def test_divider_lands_within_tolerance():
     above, below = core.divider_units(0.79)
     print(f"divider: 0.79 V from {above} units above and {below} below, {1.2 * below / (above + below):.4f} V")
     assert abs(1.2 * below / (above + below) - 0.79) <= core.DIVIDER_TOLERANCE_V
-
-
-def test_divider_just_past_tolerance_fails():
-    print("divider: a tap that no small divider reaches")
-    # 0.79 V needs 35 units, so a limit of 34 is just too few
-    with pytest.raises(BuildError, match="no divider"):
-        core.divider_units(0.79, most=34)
-    assert core.divider_units(0.79, most=35) == (12, 23)
-    with pytest.raises(BuildError, match="outside"):
-        core.divider_units(1.2)
 
 
 @pytest.mark.parametrize("codes", [[0, 4], [1, 2, 3, 5, 6, 7], [7], [0, 3, 5, 6], [0, 1, 2, 3]])
@@ -268,25 +262,43 @@ def test_netlist_matches_sizing(netlists, sizing):
         assert words[1:4] == [f"varactor_gate_{side}", "gate_bias", "vss"]
         assert size_of(words)[:2] == (resistor["w_um"], resistor["l_um"])
 
+    # Gate-bias divider without a decoupling capacitor, and the off level from bank bias units
+    divider = varactor["gate_divider"]
+    units = [words for name, words in found.items() if name.startswith("xrgatebias")]
+    assert len(units) == divider["units_above"] + divider["units_below"]
+    assert {size_of(words)[:2] for words in units} == {(divider["w_um"], divider["l_um"])}
+    assert not any("gate_bias" in words[1:3] for name, words in found.items() if models[name] == "cap_cmim")
+    offlevel = [words for name, words in found.items() if name.startswith("xrofflevel")]
+    assert {size_of(words)[:2] for words in offlevel} == {(sizing["bank"]["bias"]["w_um"], sizing["bank"]["bias"]["l_um"])}
+
+    # Enable pass device
+    assert found["xmenable"][1:5] == ["ibias", "en", "mirror_gate", "vss"]
+    assert size_of(found["xmenable"]) == (core.ENABLE_PASS["w_um"], core.ENABLE_PASS["l_um"],
+                                          core.ENABLE_PASS["fingers"])
+
     # Count each kind
     counts = {}
     for model in models.values():
         counts[model] = counts.get(model, 0) + 1
-    above, below = core.divider_units(varactor["gate_bias_v"])
     off_above, off_below = core.divider_units(core.OFF_LEVEL_V)
     print(f"netlist: {counts}")
-    assert counts["rppd"] == 2 + above + below + off_above + off_below
-    assert counts["cap_cmim"] == 4
+    assert counts["rppd"] == 2 + divider["units_above"] + divider["units_below"] + off_above + off_below
+    assert counts["cap_cmim"] == 3
     assert counts["vco_bank"] == 1
     assert sum(1 for name in found if name.startswith("xmvaractor")) == 2 * len(varactor["segments"])
 
 
 # DC bench
 
-def bench_case(name, code, enable, ibias_a):
-    """Source and instance lines of one core in the bench."""
+def mirror_device(drain, gate):
+    mirror = benches.REFERENCE_MIRROR
+    return f"xm{drain} {drain} {gate} vdd vdd sg13_lv_pmos w={mirror['w']} l={mirror['l']} ng={mirror['fingers']} m=1"
+
+
+def bench_case(name, code, enable):
+    """Source and instance lines of one core in the bench, fed from the bench's PMOS mirror."""
     bits = ["vdd" if code >> bit & 1 else "0" for bit in range(3)]
-    return [f"vp{name} vdd p{name} dc 0", f"vn{name} vdd n{name} dc 0", f"ib{name} vdd b{name} dc {ibias_a:g}",
+    return [f"vp{name} vdd p{name} dc 0", f"vn{name} vdd n{name} dc 0", mirror_device(f"b{name}", "reference"),
             f"x{name} p{name} n{name} vdd vdd vtune {' '.join(bits)} {'vdd' if enable else '0'} b{name} vdd 0 vco_core"]
 
 
@@ -301,10 +313,11 @@ def run_bench(netlists, corner_name, cases, segments, ibias_a, folder):
     lines = [f"Core decoder and tail at {corner.name}", f".lib '{models}/cornerMOSlv.lib' {corner.mos}",
              f".lib '{models}/cornerCAP.lib' {corner.cap}", f".lib '{models}/cornerRES.lib' {corner.res}",
              f".temp {corner.temp_c}", f".include '{netlists['bank']}'", f".include '{netlists['core']}'",
-             f"vdd vdd 0 dc {kit.VDD}", f"vtune vtune 0 dc {VTUNE_V}"]
+             f"vdd vdd 0 dc {kit.VDD}", f"vtune vtune 0 dc {VTUNE_V}",
+             f"ireference reference 0 dc {ibias_a:g}", mirror_device("reference", "reference")]
     vectors = []
     for name, code, enable in cases:
-        lines += bench_case(name, code, enable, ibias_a)
+        lines += bench_case(name, code, enable)
         vectors += [f"i(vp{name})", f"i(vn{name})"] + [f"v(x{name}.{node})" for node in CASE_NODES]
         vectors += [f"v(x{name}.{net})" for index in segments for net in (f"select{index}", f"tune{index}")]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",

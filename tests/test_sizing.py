@@ -77,8 +77,11 @@ def test_figures_equal_the_bench_analysis(solved):
     print("sizing: corner figures against bamboo_tank.analysis.band_figures on the same frequencies")
     levels = tuple(document["vtune_v"])
     for corner in corners:
-        bands = [analysis.Band(code["code"], levels, tuple(code["frequency"]), 1.0, 1.0) for code in corner["codes"]]
+        bands = [analysis.Band(code["code"], levels, tuple(code["frequency"]), 1.0, 1.0, 0.6)
+                 for code in corner["codes"]]
         bench = analysis.band_figures(bands)
+        # Leave out the bias figure, which the sizing does not predict
+        del bench["ibias_headroom_v"]
         for key, value in bench.items():
             print(f"sizing: {corner['name']} {key}: sizing {corner['rows'][key]:.6f}, analysis {value:.6f}")
             assert corner["rows"][key] == pytest.approx(value, rel=1e-12, abs=1e-12)

@@ -125,9 +125,12 @@ def hand_code(spec, code, corner_name, level):
     side = POINT.varactor.coupling_side_um
     coupling = area * side ** 2 + perimeter * 4 * side
     plate = (7.136 * side ** 2 + 27.527 * 4 * side) * 1e-18
-    # rppd of 0.5 um by 40 um with its 0.86 um heads and 35 ohm um contacts
-    bias_resistance = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}[corner.res] * 40.0 / 0.506 + 2 * 35.0 / 0.5
-    bias_end = (90.0 * 0.5 * 40.86 * 0.5 + 25.0 * (40.86 + 0.5)) * 1e-18
+    # Varactor bias rppd of 0.5 um by 5.6 um with its 0.86 um heads and 35 ohm um contacts
+    sheet = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}[corner.res]
+    bias_resistance = sheet * 5.6 / 0.506 + 2 * 35.0 / 0.5
+    bias_end = (90.0 * 0.5 * 6.46 * 0.5 + 25.0 * (6.46 + 0.5)) * 1e-18
+    # Gate-bias divider of the test point's 0.8 V, one unit above and two below, each 2 um by 11.3 um
+    thevenin = (sheet * 11.3 / 2.006 + 2 * 35.0 / 2.0) * 2 / 3
     print(f"hand: pair {pair_capacitance / FEMTO:.3f} fF, inductor switch {inductor_switch_on:.4f} ohm on and "
           f"{tap_switch / FEMTO:.3f} fF off, coupling {coupling / FEMTO:.3f} fF, bias rppd {bias_resistance:.1f} ohm",
           flush=True)
@@ -187,7 +190,9 @@ def hand_code(spec, code, corner_name, level):
         swing = min(2 / math.pi * tail * r_parallel, vdd - 0.3)
     thermal = 8.617333262e-5 * (temperature + 273.15)
     gm = min(table_gm * math.sqrt(tail / 2 / table_current), tail / 2 / (1.3 * thermal))
-    return {"frequency": frequency, "r_parallel": r_parallel, "swing": swing, "loop_gain": gm * r_parallel}
+    pole = 1 / (2 * math.pi * (bias_resistance + 2 * thevenin) * (coupling + gate_node))
+    return {"frequency": frequency, "r_parallel": r_parallel, "swing": swing, "loop_gain": gm * r_parallel,
+            "tuning_pole": pole}
 
 
 @pytest.mark.parametrize("code, corner, level", [(5, "tt", 6), (0, "ss", 0)])
@@ -195,9 +200,10 @@ def test_hand_calculation_of_one_code(spec, model, exact, code, corner, level):
     hand = hand_code(spec, code, corner, level)
     index = [item.name for item in model.corners].index(corner)
     figures = {"frequency": exact.frequency, "r_parallel": exact.r_parallel, "swing": exact.swing,
-               "loop_gain": exact.loop_gain}
+               "loop_gain": exact.loop_gain, "tuning_pole": exact.tuning_pole}
     passed = True
-    for name, unit in (("frequency", " Hz"), ("r_parallel", " ohm"), ("swing", " V"), ("loop_gain", "")):
+    for name, unit in (("frequency", " Hz"), ("r_parallel", " ohm"), ("swing", " V"), ("loop_gain", ""),
+                       ("tuning_pole", " Hz")):
         value = float(figures[name][index, code, 0, level])
         passed &= compare(f"{name} of code {code} at {corner}", value, hand[name], HAND_TOLERANCE, unit)
     expect_listed(passed, "tank_hand_calculation")
@@ -324,12 +330,46 @@ def test_swing_stops_at_the_supply_cap(model):
     assert np.max(model.figures(POINT, exact=False).swing) < vdd - tank.TAIL_NODE_V
 
 
-def test_core_current_counts_tail_reference_and_decoder(spec, exact):
+def test_core_current_counts_tail_reference_decoder_and_gate_divider(spec, exact):
     reference = spec.ibias.at(125) * 1e-6
-    hand = (POINT.tail_ratio + POINT.high_band_leg_ratio + 1) * reference + 0.1e-3
+    # Three gate-divider units of 2 um by 11.3 um at wcs
+    divider = 1.2 / (3 * (286.0 * 11.3 / 2.006 + 2 * 35.0 / 2.0))
+    hand = (POINT.tail_ratio + POINT.high_band_leg_ratio + 1) * reference + 0.1e-3 + divider
     value = float(exact.core_current[1, 7, 0, 0])
     print(f"tank: code 7 core current at ss {value * 1e3:.5f} mA, hand {hand * 1e3:.5f} mA")
     assert value == pytest.approx(hand, rel=1e-12)
+
+
+@pytest.mark.parametrize("bias, units, length", [(0.79, (12, 23), 0.71), (0.825, (5, 11), 1.97), (0.8, (1, 2), 11.3)])
+def test_gate_divider_against_a_hand_calculation(bias, units, length):
+    divider = tank.gate_divider(bias)
+    above, below = units
+    # Unit of 1000 ohm (above + below) / (above below) at 260 ohm/sq over 2.006 um, less 35 ohm of contacts
+    unit = 1000.0 * (above + below) / (above * below)
+    hand = round((unit - 35.0) * 2.006 / 260.0, 2)
+    print(f"tank: gate divider for {bias} V, {divider.above} above and {divider.below} below, units "
+          f"{divider.l_um} um long, hand {hand} um, Thevenin {divider.thevenin('typ'):.1f} ohm, "
+          f"{divider.current('typ', 1.2) * 1e3:.4f} mA")
+    assert (divider.above, divider.below) == units and divider.l_um == hand == length
+    assert divider.thevenin("typ") == pytest.approx(1000.0, rel=0.01)
+    assert divider.current("typ", 1.2) == pytest.approx(1.2 / ((above + below) * (260 * length / 2.006 + 35)))
+
+
+def test_gate_divider_unit_stops_at_the_least_rppd_length():
+    print("tank: a divider whose unit would be shorter than 0.5 um keeps 0.5 um")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(tank, "GATE_DIVIDER_THEVENIN_OHM", 100.0)
+        assert tank.gate_divider(0.79).l_um == tank.RPPD_LEAST_L_UM
+
+
+def test_divider_just_past_tolerance_fails():
+    print("tank: a tap that no small divider reaches")
+    # 0.79 V needs 35 units, so a limit of 34 is just too few
+    with pytest.raises(tank.TankError, match="no divider"):
+        tank.divider_units(0.79, most=34)
+    assert tank.divider_units(0.79, most=35) == (12, 23)
+    with pytest.raises(tank.TankError, match="outside"):
+        tank.divider_units(1.2)
 
 
 def test_kvco_rises_as_the_swing_falls(model):

@@ -38,9 +38,11 @@ rloss outp outn 3k
 * Inductor switch
 bswitch tapp tapn i=v(tapp,tapn)*(v(code2)>v(vdd)/2?10:1e-9)
 
-* Varactor gates, coupled from the tank onto a 0.79 V bias, and a tuning node
+* Varactor gates, coupled from the tank onto a 0.79 V bias, and a tuning node for each segment
 vgatebias gate_bias vss 0.79
 evaractorp varactor_gate_p gate_bias outp vdd 1
 evaractorn varactor_gate_n gate_bias outn vdd 1
 etune0 tune0 vss vtune vss 1
+etune1 tune1 vss vtune vss 1
+etune2 tune2 vss vtune vss 1
 .ends vco_core
