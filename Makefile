@@ -13,7 +13,7 @@ BANK_GDS = build/gds/vco_bank.gds
 BANK_SCHEMATIC = build/xschem/vco_bank.sch
 BANK_NETLIST = build/netlist/vco_bank.spice
 
-.PHONY: all build layout netlist kit sizing bands emit views test signoff sim-core guard-ring clean
+.PHONY: all build layout netlist kit sizing bands emit views test signoff guard-ring clean
 
 all: build
 
@@ -62,11 +62,6 @@ test: build
 
 signoff: build guard-ring
 	signoff run signoff/vco_core.toml
-
-# Core benches at tt, ss and ff on the schematic, outside CI
-sim-core: build
-	signoff sim signoff/vco_core_benches.toml bands --schematic --samples 0
-	signoff sim signoff/vco_core_benches.toml startup --schematic --samples 0
 
 clean:
 	rm -rf build

@@ -18,6 +18,15 @@ CODES = 8
 INDUCTOR_STATES = ((0, 1, 2, 3), (4, 5, 6, 7))
 # Whole cycles that one frequency needs
 LEAST_CYCLES = 20
+# Whole cycles that each of a level's three settling windows needs
+LEAST_WINDOW_CYCLES = 5
+# A level's frequency settles geometrically from window to window. Its settled value is
+# extrapolated from three windows where the ratio of their steps lies between 0 and this.
+# A last step within the windows' resolution is taken as settled, and so is one within
+# SETTLED_STEP_HZ that does not approach geometrically, as a slow drift of the bias does.
+MOST_SETTLING_RATIO = 0.8
+RESOLUTION_HZ = 20e3
+SETTLED_STEP_HZ = 150e3
 # With 20 samples a cycle, linear interpolation puts a crossing within 1e-4 of a period
 LEAST_SAMPLES_PER_CYCLE = 20
 # Samples that one peak-to-peak window needs
@@ -76,15 +85,15 @@ def rising_crossings(time, signal, start, stop):
     return times[(times >= start) & (times <= stop)]
 
 
-def frequency(time, signal, start, stop, where="the waveform"):
+def frequency(time, signal, start, stop, where="the waveform", least=LEAST_CYCLES):
     """Mean frequency over the whole cycles from start to stop, in Hz."""
     crossings = rising_crossings(time, signal, start, stop)
     span = nanoseconds(start, stop)
     if crossings.size == 0:
         raise AnalysisError(f"{where} never crosses zero from {span}")
     cycles = crossings.size - 1
-    if cycles < LEAST_CYCLES:
-        raise AnalysisError(f"{where} has only {cycles} whole cycles from {span}, at least {LEAST_CYCLES} needed")
+    if cycles < least:
+        raise AnalysisError(f"{where} has only {cycles} whole cycles from {span}, at least {least} needed")
     period = (crossings[-1] - crossings[0]) / cycles
 
     # Check the sampling over the counted cycles
@@ -95,6 +104,37 @@ def frequency(time, signal, start, stop, where="the waveform"):
         raise AnalysisError(f"{where} has a sample step of {largest * 1e12:.3g} ps from {span}, "
                             f"more than 1/{LEAST_SAMPLES_PER_CYCLE} of its {period * 1e12:.4g} ps period")
     return 1.0 / period
+
+
+def trapezoidal(frequency_hz, step):
+    """The frequency of a tank whose transient the trapezoidal rule read as frequency_hz at a fixed step.
+
+    The rule turns a resonance at omega into one at (2 / h) atan(omega h / 2), which reads
+    about (omega h)^2 / 12 low, 0.11 % at 6 GHz with a 3 ps step. A step of 0 leaves the
+    frequency as it is.
+    """
+    if step < 0 or not math.isfinite(step):
+        raise AnalysisError(f"a time step of {step!r} s cannot be corrected for")
+    if step == 0:
+        return frequency_hz
+    angle = math.pi * frequency_hz * step
+    if angle >= math.pi / 2:
+        raise AnalysisError(f"a step of {step * 1e12:g} ps is too coarse for {frequency_hz / 1e9:g} GHz")
+    return math.tan(angle) / (math.pi * step)
+
+
+def settled(first, second, third, where="the level"):
+    """The settled value of three successive window frequencies that approach it geometrically."""
+    early, late = second - first, third - second
+    if abs(late) <= RESOLUTION_HZ:
+        return third
+    ratio = late / early if early else math.inf
+    if 0 < ratio < MOST_SETTLING_RATIO:
+        return third + late * ratio / (1 - ratio)
+    if abs(late) <= SETTLED_STEP_HZ:
+        return third
+    raise AnalysisError(f"{where} moves by {early / 1e6:+.4g} and then {late / 1e6:+.4g} MHz over its windows, "
+                        f"so it does not settle geometrically")
 
 
 def vertex(time, signal, index):
@@ -196,8 +236,12 @@ class Band:
             self.vtune, self.vtune[1:], self.frequencies, self.frequencies[1:]))
 
 
-def measure_band(code, columns, schedule, settle):
-    """The sub-band of one code from its staircase transient."""
+def measure_band(code, columns, schedule, settle, step=0.0):
+    """The sub-band of one code from its staircase transient at a fixed time step in s.
+
+    Each level is counted over three equal windows from settle after its step, and its
+    settled frequency is extrapolated from them and corrected for the trapezoidal rule.
+    """
     where = f"code {code}"
     if len(schedule) < 2:
         raise AnalysisError(f"{where}: the staircase needs at least two levels")
@@ -222,7 +266,10 @@ def measure_band(code, columns, schedule, settle):
         if distance > VTUNE_TOLERANCE_V:
             raise AnalysisError(f"{here}: v(vtune) is {distance * 1e3:.3g} mV off its level from "
                                 f"{nanoseconds(start, stop)}, so the schedule does not match the deck")
-        frequencies.append(frequency(time, differential, start, stop, here))
+        width = (stop - start) / 3
+        windows = [frequency(time, differential, start + index * width, start + (index + 1) * width, here,
+                             LEAST_WINDOW_CYCLES) for index in range(3)]
+        frequencies.append(trapezoidal(settled(*windows, here), step))
         headroom = min(headroom, float(np.min(supply[window] - ibias[window])))
 
     # Measure the swing in the last window
@@ -299,7 +346,7 @@ def run_bands(arguments, specification):
     for code, name in enumerate(arguments.waveforms):
         columns = read_waveforms(resolve(name))
         try:
-            band = measure_band(code, columns, schedule, arguments.settle)
+            band = measure_band(code, columns, schedule, arguments.settle, arguments.step)
         except WaveformError as error:
             raise AnalysisError(f"{name}: {error}") from None
         print(f"bands: code {code} from {name}: {band.low / 1e9:.6g} to {band.high / 1e9:.6g} GHz, "
@@ -358,7 +405,8 @@ def complete(arguments, specification):
             raise AnalysisError(str(error)) from None
         if arguments.bench == "bands":
             defaults = {"first": benches.BANDS_FIRST_S, "hold": benches.BANDS_HOLD_S,
-                        "settle": benches.BANDS_SETTLE_S, "waveforms": benches.bands_files()}
+                        "settle": benches.BANDS_SETTLE_S, "step": benches.BANDS_STEP_S,
+                        "waveforms": benches.bands_files()}
         elif arguments.bench == "startup":
             enable_at, _, disable_at, _ = benches.startup_times(specification)
             defaults = {"enable_at": enable_at, "disable_at": disable_at, "supply": benches.SUPPLY,
@@ -404,6 +452,8 @@ def parser():
     bands.add_argument("--first", type=seconds, help="start of the first level, in s")
     bands.add_argument("--hold", type=seconds, help="time each level is held, in s")
     bands.add_argument("--settle", type=seconds, help="time left out at the start of each level, in s")
+    bands.add_argument("--step", type=seconds, help="fixed time step of the transient, in s, which the frequency "
+                                                   "is corrected for; 0 leaves it as read")
     bands.add_argument("waveforms", nargs="*",
                        help="wrdata files of codes 0 to 7, with v(outp), v(outn) and v(vtune)")
     bands.set_defaults(run=run_bands)

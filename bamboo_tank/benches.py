@@ -7,6 +7,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from jinja2 import Environment, PackageLoader, StrictUndefined
 
 from bamboo_tank.sizing import SizingError, read_sizing
@@ -30,10 +32,12 @@ SPIRAL_FREQUENCY = 5e9
 NOMINAL_TEMPERATURE_C = 27.0
 SPIRAL_RESISTORS = ("r1p", "r2p", "r1n", "r2n")
 
-# Time step of every transient
-# The trapezoidal rule shortens the period by about (omega h)^2 / 12, which is 0.05 % at 6 GHz
-# with 2 ps, and the analysis needs at least 20 samples a cycle.
-STEP_S = 2e-12
+# Time steps of the transients
+# The trapezoidal rule reads a tank's frequency about (omega h)^2 / 12 low, 0.11 % at 6 GHz
+# with 3 ps, which the bands analysis corrects. Start-up reads only envelopes and voltages,
+# which 6 ps gives within 0.3 % of 2 ps.
+BANDS_STEP_S = 3e-12
+STARTUP_STEP_S = 6e-12
 
 # Reference mirror of the benches
 # A kit PMOS mirror, as the chip's bias generator has, feeds the ibias pin. Its 100 um by 1 um
@@ -41,20 +45,24 @@ STEP_S = 2e-12
 REFERENCE_MIRROR = {"w": "100u", "l": "1u", "fingers": 10}
 
 # Starting noise
-# A differential current of white samples, each held NOISE_STEP_S, gives about NOISE_TARGET_V rms
-# across a tank of the sizing's lowest code at tt.
-NOISE_STEP_S = 10e-12
+# A differential current of white samples NOISE_STEP_S apart, drawn with a fixed seed, gives
+# about NOISE_TARGET_V rms across a tank of the sizing's lowest code at tt. It stops 3 ns after
+# en rises, where the swing is far above it, because every sample is a breakpoint that the
+# simulator steps to.
+NOISE_STEP_S = 20e-12
 NOISE_TARGET_V = 1e-4
 NOISE_SEED = 1
+NOISE_AFTER_ENABLE_S = 3e-9
 
 # Bands staircase
 # A differential kick starts each code near its steady swing. A vtune step couples onto the
 # varactor gates, which settle through the gate bias with a time constant of about 2.5 ns at
-# ss, so each level is counted from 8 ns after its step, over 20 or more whole cycles.
-BANDS_FIRST_S = 15e-9
-BANDS_HOLD_S = 13e-9
-BANDS_SETTLE_S = 8e-9
-VTUNE_STEP_S = 50e-12
+# ss. Each level is counted over three windows from 2 ns after its step, and the analysis
+# extrapolates the frequency that it settles to.
+BANDS_FIRST_S = 8e-9
+BANDS_HOLD_S = 6.5e-9
+BANDS_SETTLE_S = 2e-9
+VTUNE_STEP_S = 200e-12
 KICK_AMPS = 1e-3
 KICK_S = 200e-12
 
@@ -63,9 +71,9 @@ KICK_S = 200e-12
 # after the swing window 20 ns later. The settled run starts from the operating point with
 # en high and no noise, so the tail current is settled while a small kick grows, and en falls
 # after a steady window so that the tank rings down.
-ENABLE_AT_S = 5e-9
+ENABLE_AT_S = 3e-9
 SWING_MARGIN_S = 0.2e-9
-DISABLE_AT_S = 20e-9
+DISABLE_AT_S = 15e-9
 RINGDOWN_S = 10e-9
 EDGE_S = 20e-12
 # The settled run's kick leaves about 0.3 mV across the tank
@@ -112,8 +120,9 @@ def spiral_geometry(document):
 def noise_current(document):
     """Standard deviation of the noise samples, in A.
 
-    White samples held for a step ts give a one-sided density of 2 sigma^2 ts. Across a
-    differential tank of 2 R and C / 2 that is 2 sigma^2 ts R / C in V^2.
+    White samples a step ts apart give a one-sided density of 2 sigma^2 ts well below 1 / ts,
+    whether held or joined by straight lines. Across a differential tank of 2 R and C / 2 that
+    is 2 sigma^2 ts R / C in V^2.
     """
     corner = next((item for item in document["corners"] if item["name"] == "tt"), None)
     if corner is None:
@@ -247,6 +256,15 @@ def startup_times(spec):
     return ENABLE_AT_S, enable_stop, DISABLE_AT_S, DISABLE_AT_S + RINGDOWN_S
 
 
+def noise_points(amps, seed=NOISE_SEED):
+    """PWL points of the starting noise, white samples of a fixed seed joined by straight lines."""
+    stop = ENABLE_AT_S + NOISE_AFTER_ENABLE_S
+    count = int(round(stop / NOISE_STEP_S))
+    samples = np.random.default_rng(seed).normal(0.0, amps, count)
+    points = [f"{index * NOISE_STEP_S:.6g} {value:.5e}" for index, value in enumerate(samples)]
+    return " ".join(points + [f"{count * NOISE_STEP_S:.6g} 0"])
+
+
 def startup_vtune_mv(spec):
     return [round(spec.vtune.min_v * 1000), round(spec.vtune.max_v * 1000)]
 
@@ -280,7 +298,7 @@ def deck_values(settings, spiral, flavour="signoff", corner=None, core=None, cod
     spec = settings.spec
     values = {
         "command": command or f"{COMMAND} {settings.sizing_path} {settings.spec_path}",
-        "flavour": flavour, "spiral": spiral, "codes": list(codes), "step": f"{STEP_S:g}",
+        "flavour": flavour, "spiral": spiral, "codes": list(codes),
         "buffer_input": f"{spec.load.buffer_input_ff:g}f", "mirror": REFERENCE_MIRROR,
         "ibias_amps": f"{spec.ibias.current_ua * 1e-6:.6g}", "ibias_kelvin": f"{spec.ibias.at_temp_c + 273.15:.6g}",
         "noise_amps": f"{settings.noise_amps * noise_scale:.6g}", "noise_step": f"{NOISE_STEP_S:g}",
@@ -311,11 +329,13 @@ def render_deck(bench, settings, spiral, flavour="signoff", corner=None, core=No
     levels = list(spec.vtune.levels_v if levels is None else levels)
     if bench == "bands":
         values.update(staircase=staircase(levels, BANDS_FIRST_S, BANDS_HOLD_S), vectors=BANDS_VECTORS,
+                      step=f"{BANDS_STEP_S:g}",
                       stop=f"{BANDS_FIRST_S + len(levels) * BANDS_HOLD_S:g}", edge=f"{EDGE_S:g}",
                       kick_amps=f"{KICK_AMPS:g}", kick_end=f"{EDGE_S + KICK_S:g}", kick_fall=f"{2 * EDGE_S + KICK_S:g}")
     elif bench == "startup":
         enable_at, enable_stop, disable_at, settled_stop = startup_times(spec)
-        values.update(vtune_mv=vtune_mv, vectors=startup_vectors(settings),
+        values.update(vtune_mv=vtune_mv, vectors=startup_vectors(settings), step=f"{STARTUP_STEP_S:g}",
+                      noise_points=noise_points(settings.noise_amps * noise_scale),
                       enable_vectors=ENABLE_VECTORS, enable_at=f"{enable_at:g}",
                       enable_end=f"{enable_at + EDGE_S:g}", enable_stop=f"{enable_stop:g}",
                       disable_at=f"{disable_at:g}", disable_end=f"{disable_at + EDGE_S:g}",

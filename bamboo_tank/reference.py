@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from bamboo_tank import benches
-from bamboo_tank.analysis import AnalysisError, frequency, measure_band, signal_arrays, staircase
+from bamboo_tank.analysis import AnalysisError, frequency, measure_band, signal_arrays, staircase, trapezoidal
 from bamboo_tank.analysis_tuning import read_response, response_of
 from bamboo_tank.kit import KitError, log_problems, ngspice_path
 from bamboo_tank.stress import WaveformError, read_waveforms
@@ -24,7 +24,9 @@ LOOP_GAIN_STOP_HZ = 10e9
 LOOP_GAIN_POINTS = 4001
 
 # Fixed-vtune transients hold one level for this many staircase holds, and count the last
-FIXED_HOLDS = 3
+# FIXED_WINDOW_S, where the gates have settled for over ten time constants
+FIXED_HOLDS = 6
+FIXED_WINDOW_S = 10e-9
 # Levels that the staircase is compared at, besides the two of its steepest step
 COMPARED_LEVELS_V = (0.0, 0.6, 1.2)
 
@@ -32,6 +34,15 @@ COMPARED_LEVELS_V = (0.0, 0.6, 1.2)
 EDGE_TOLERANCE_HZ = 1e6
 KVCO_TOLERANCE = 0.01
 LOOP_GAIN_TOLERANCE = 0.10
+SWING_TOLERANCE = 0.01
+CHEAP_LOOP_GAIN_TOLERANCE = 0.02
+
+# The long benches of commit 471f929, which the cheaper ones are compared with once: the
+# staircase from 15 ns in holds of 13 ns counted from 8 ns after each step at 2 ps, and the
+# start-up runs with en rising at 5 ns and falling at 20 ns at 2 ps
+LONG_BANDS = {"first": 15e-9, "hold": 13e-9, "settle": 8e-9, "step": 2e-12}
+LONG_ENABLE_AT_S = 5e-9
+LONG_DISABLE_AT_S = 20e-9
 
 
 class ReferenceError(Exception):
@@ -170,7 +181,8 @@ def run_staircase(setup, corner_name, code):
     run_ngspice(folder, "bands.sp", deck)
     schedule = staircase(setup.settings.spec.vtune.levels_v, benches.BANDS_FIRST_S, benches.BANDS_HOLD_S)
     try:
-        return measure_band(code, read_waveforms(folder / f"bands_code{code}.txt"), schedule, benches.BANDS_SETTLE_S)
+        return measure_band(code, read_waveforms(folder / f"bands_code{code}.txt"), schedule, benches.BANDS_SETTLE_S,
+                            benches.BANDS_STEP_S)
     except WaveformError as error:
         raise ReferenceError(f"{folder}: {error}") from None
 
@@ -185,8 +197,8 @@ def run_fixed(setup, corner_name, code, vtune):
     try:
         time, outp, outn = signal_arrays(read_waveforms(folder / f"bands_code{code}.txt"), "outp", "outn")
         stop = benches.BANDS_FIRST_S + FIXED_HOLDS * benches.BANDS_HOLD_S
-        return frequency(time, outp - outn, stop - benches.BANDS_HOLD_S + benches.BANDS_SETTLE_S, stop,
-                         f"code {code} at vtune {vtune:g} V")
+        counted = frequency(time, outp - outn, stop - FIXED_WINDOW_S, stop, f"code {code} at vtune {vtune:g} V")
+        return trapezoidal(counted, benches.BANDS_STEP_S)
     except WaveformError as error:
         raise ReferenceError(f"{folder}: {error}") from None
 
@@ -260,6 +272,70 @@ def compare_staircase(setup, corner_name, codes, jobs):
     return comparisons
 
 
+def cheap_comparisons(long_bands, cheap_bands, long_runs, cheap_runs):
+    """Each code's edges, Kvco and swing, and each start-up case's swing and loop gain, cheap against long."""
+    found = []
+    for code, (long, cheap) in enumerate(zip(long_bands, cheap_bands)):
+        for edge, name in ((0, "lower"), (-1, "upper")):
+            found.append(Comparison(f"code {code} {name} edge", cheap.frequencies[edge] / 1e6,
+                                    long.frequencies[edge] / 1e6, EDGE_TOLERANCE_HZ / 1e6, "MHz"))
+        found.append(Comparison(f"code {code} Kvco", cheap.kvco / 1e6, long.kvco / 1e6, KVCO_TOLERANCE, "MHz/V",
+                                relative=True))
+        found.append(Comparison(f"code {code} swing", cheap.outp_pp, long.outp_pp, SWING_TOLERANCE, "V",
+                                relative=True))
+    for name, long in long_runs.items():
+        if name not in cheap_runs:
+            raise ReferenceError(f"the cheap start-up runs lack {name}")
+        cheap = cheap_runs[name]
+        found.append(Comparison(f"{name} swing at 20 ns", cheap.vpp, long.vpp, SWING_TOLERANCE, "V", relative=True))
+        found.append(Comparison(f"{name} loop gain", cheap.loop_gain, long.loop_gain, CHEAP_LOOP_GAIN_TOLERANCE, "",
+                                relative=True))
+    return found
+
+
+def read_bands(folder, first, hold, settle, step, levels):
+    """The eight sub-bands of a bands run's folder."""
+    schedule = staircase(levels, first, hold)
+    try:
+        return [measure_band(code, read_waveforms(Path(folder) / name), schedule, settle, step)
+                for code, name in enumerate(benches.bands_files())]
+    except WaveformError as error:
+        raise ReferenceError(f"{folder}: {error}") from None
+
+
+def read_startup(folder, timing, settings):
+    """The start-up cases of a start-up run's folder, by case name."""
+    # Import here, as the start-up module imports the analysis
+    from bamboo_tank.analysis_startup import measure_startup
+
+    files = benches.startup_files(settings.spec)
+    runs = {}
+    try:
+        for enable, settled in zip(files[::2], files[1::2]):
+            name = enable.removesuffix("_enable.txt")
+            runs[name] = measure_startup(name, read_waveforms(Path(folder) / enable),
+                                         read_waveforms(Path(folder) / settled), timing, benches.SUPPLY,
+                                         settings.stress_pairs)
+    except WaveformError as error:
+        raise ReferenceError(f"{folder}: {error}") from None
+    return runs
+
+
+def compare_cheap(settings, long_bands, cheap_bands, long_startup, cheap_startup):
+    """The cheaper benches' figures against the long benches' on the waveforms of one corner's runs."""
+    from bamboo_tank.analysis_startup import Timing
+
+    levels = settings.spec.vtune.levels_v
+    after = settings.spec.startup.after_enable_ns * 1e-9
+    long = read_bands(long_bands, levels=levels, **LONG_BANDS)
+    cheap = read_bands(cheap_bands, benches.BANDS_FIRST_S, benches.BANDS_HOLD_S, benches.BANDS_SETTLE_S,
+                       benches.BANDS_STEP_S, levels)
+    enable_at, _, disable_at, _ = benches.startup_times(settings.spec)
+    long_runs = read_startup(long_startup, Timing(LONG_ENABLE_AT_S, after, LONG_DISABLE_AT_S), settings)
+    cheap_runs = read_startup(cheap_startup, Timing(enable_at, after, disable_at), settings)
+    return cheap_comparisons(long, cheap, long_runs, cheap_runs)
+
+
 # Command line
 
 def main(argv=None):
@@ -279,6 +355,10 @@ def main(argv=None):
     gain.add_argument("--bench", type=float, help="the start-up bench's loop gain of that case, to compare with")
     stair = commands.add_parser("staircase", help="the bands staircase against fixed-vtune transients")
     stair.add_argument("--codes", type=int, nargs="+", default=[0, 7])
+    cheap = commands.add_parser("cheap", help="the cheaper benches against the long ones, on the waveforms of "
+                                              "one corner's runs of each")
+    for name in ("long-bands", "cheap-bands", "long-startup", "cheap-startup"):
+        cheap.add_argument(f"--{name}", required=True, help=f"folder of the {name.replace('-', ' ')} run's waveforms")
     arguments = parser.parse_args(argv)
     try:
         settings = benches.bench_settings(arguments.sizing, arguments.spec)
@@ -297,8 +377,11 @@ def main(argv=None):
                   f"{arguments.corner}: {gain:.4f}")
             comparisons = ([Comparison(f"loop gain of code {arguments.code}", arguments.bench, gain,
                                        LOOP_GAIN_TOLERANCE, "", relative=True)] if arguments.bench is not None else [])
-        else:
+        elif arguments.what == "staircase":
             comparisons = compare_staircase(setup, arguments.corner, arguments.codes, arguments.jobs)
+        else:
+            comparisons = compare_cheap(settings, arguments.long_bands, arguments.cheap_bands,
+                                        arguments.long_startup, arguments.cheap_startup)
     except (ReferenceError, AnalysisError) as error:
         print(f"reference: {error}", file=sys.stderr)
         return 1

@@ -20,15 +20,15 @@ that needs more compliance at ibias than a real mirror gives fails its rows.
      - Runs
      - Prints
    * - bands
-     - one transient per code, started by a small differential kick, with vtune
-       held at 13 levels from 0 to 1.2 V
+     - one transient per code at a fixed 3 ps step, started by a small
+       differential kick, with vtune held at 13 levels from 0 to 1.2 V
      - fmin_ghz, fmax_ghz, overlap_min_pct, spacing_dev_pct,
        kvco_max_mhz_per_v, ibias_headroom_v, and each code's edges, Kvco and
        swing
    * - startup
-     - two transients for each code at vtune 0 and 1.2 V, en rising after a
-       fixed-seed noise start, and en high from the operating point with a
-       small kick and then falling
+     - two transients at a fixed 6 ps step for each code at vtune 0 and
+       1.2 V, en rising after a fixed-seed noise start, and en high from the
+       operating point with a small kick and then falling
      - vpp_min_v, idd_max_ma, loop_gain_min, stress_max_v, ibias_headroom_v
    * - bias
      - the operating point of each code with en high
@@ -40,17 +40,28 @@ that needs more compliance at ibias than a real mirror gives fails its rows.
 
 bamboo_tank/analysis.py, bamboo_tank/analysis_startup.py and
 bamboo_tank/analysis_tuning.py measure what the decks write. Each post script
-takes the schedule, the waveform files and the stress node pairs from the
-sizing, so a deck and its analysis cannot drift apart.
+takes the schedule, the time step, the waveform files and the stress node
+pairs from the sizing, so a deck and its analysis cannot drift apart.
 
 The bands staircase
 -------------------
 
 A vtune step couples onto the varactor gates in common mode, and the gates
 settle through their bias resistors and the gate-bias divider with a time
-constant of about 2.5 ns at ss. The bench therefore counts each level from
-8 ns after its step, over the 5 ns that remain of its 13 ns hold, which is
-at least 20 whole cycles. The first level starts 15 ns after the kick. The
+constant of about 2.5 ns at ss. Each level is held 6.5 ns. The analysis counts
+three windows of 1.5 ns from 2 ns after the step, and extrapolates the
+frequency that the level settles to from the geometric approach of the three,
+with the Aitken formula f3 + d2 r / (1 - r), where d2 is the last step and r
+the ratio of the last step to the first. A last step within 20 kHz is taken as
+settled, and so is one within 150 kHz that does not approach geometrically, as
+a slow drift of the bias does. Any other level fails the analysis. The first
+level starts 8 ns after the kick.
+
+The trapezoidal rule reads a tank's frequency low by about (omega h)^2 / 12,
+0.11 % at 6 GHz with the 3 ps step. The analysis corrects every level by the
+rule's own relation, f = tan(pi f_read h) / (pi h). An ideal LC tank of
+6.0155 GHz run at 3 ps in ngspice reads 6.43 MHz low, and 0.0004 MHz high after
+the correction (tests/test_analysis.py). The
 edges are the frequencies at 0 and 1.2 V, and Kvco is the largest slope over
 adjacent levels, as the rows define them.
 
@@ -58,25 +69,89 @@ The start-up runs
 -----------------
 
 The en-rising run starts from a differential noise current of about 0.1 mV
-rms across the tank, present before en rises at 5 ns, and gives the swing in
-the 1 ns window that ends 20 ns after en. The settled run starts from the
-operating point with en high, so the tail carries its full current while the
-envelope grows from a kick of about 0.3 mV. Its growth is fitted from twice
-the first half-cycle peak to a tenth of the final swing. The steady window of
-5 ns before en falls at 20 ns gives the supply current, the device stress and
-the ibias headroom, and the ring-down after en falls gives the decay rate. The
-loop gain is one plus the ratio of the growth rate to the decay rate.
+rms across the tank, white samples of a fixed seed 20 ps apart that stop 3 ns
+after en rises at 3 ns. The noise stops there because each sample is a
+breakpoint that the simulator steps to, and the swing is then far above it.
+The run gives the swing in the 1 ns window that ends 20 ns after en. The
+settled run starts from the operating point with en high and no noise, so
+the tail carries its full current while the envelope grows from a kick of
+about 0.3 mV. Its growth is fitted from twice the first half-cycle peak to a
+tenth of the final swing. The steady window of 5 ns before en falls at 15 ns
+gives the supply current, the device stress and the ibias headroom, and the
+ring-down over the 10 ns after en falls gives the decay rate. The loop gain is
+one plus the ratio of the growth rate to the decay rate.
 
 Running the benches
 -------------------
 
-The bias and tuning benches cost seconds, and ``signoff run
-signoff/vco_core.toml`` runs them at tt, ss and ff, with the bias bench also at
-1.14 and 1.26 V. You run bands and startup at the three corners on the core's
-schematic with ``make sim-core``. It calls ``signoff sim`` on
-signoff/vco_core_benches.toml, which adds the two benches to the sign-off
-configuration. CI does not run them yet, because one corner takes about 14 CPU
-minutes for bands and 11 for startup with the 2 ps step.
+``signoff run signoff/vco_core.toml`` runs all four benches at tt, ss and ff,
+startup_mismatch on 10 samples at tt, and the bench faults, on the core's
+schematic until the core has a layout. You run one bench while working with
+``signoff run signoff/vco_core.toml --only spec`` or with ``signoff sim
+signoff/vco_core.toml bands --corner tt --schematic --samples 0``.
+
+The cost counts in CPU minutes, as signoff runs corners, samples and faults
+side by side on every core. ``python benchmarks/bench_cpu.py`` prints the CPU
+time of each bench at tt on the schematic, and ``--whole`` adds a whole
+signoff run. The figures below are from that command on the commit that added
+this section, with the other cores of the machine busy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU at tt
+     - Runs in a signoff run
+   * - bands
+     - 267 s
+     - 9, at three corners and for the two C2 faults at three corners
+   * - startup
+     - 143 s
+     - 16, at three corners, 10 mismatch samples and the pair fault at three
+       corners
+   * - bias
+     - 6 s
+     - 9, and 9 more for its fault
+   * - tuning
+     - 11 s
+     - 3, and 3 more for its fault
+
+Cheaper benches against the long ones
+-------------------------------------
+
+The benches of commit 471f929 held each staircase level 13 ns and counted it
+from 8 ns after its step at 2 ps, and ran start-up at 2 ps with en rising at
+5 ns and falling at 20 ns. They took about 14 and 11 CPU minutes a corner.
+``python -m bamboo_tank.reference cheap`` compares the present benches with
+them on the waveforms of one corner's runs of each, with the present analysis
+on both. On the commit that added this section, the runs at tt of the long
+benches (``signoff sim`` on commit 471f929) and of the present ones (``python
+benchmarks/bench_cpu.py``) compared as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst difference over the codes or cases
+     - Tolerance
+   * - sub-band edges
+     - +0.880 MHz, the upper edge of code 0
+     - 1 MHz
+   * - Kvco
+     - -0.24 %, code 5
+     - 1 %
+   * - swing at 1.2 V of each code
+     - -0.16 %, code 0
+     - 1 %
+   * - start-up swing at 20 ns
+     - +0.31 %, code 0 at 1.2 V
+     - 1 %
+   * - start-up loop gain
+     - +1.22 %, code 4 at 1.2 V
+     - 2 %
+
+Read without the trapezoidal correction, as the long bench printed them, the
+2 ps levels lie 1.0 to 2.7 MHz lower.
 
 Comparisons with second simulations
 -----------------------------------
@@ -94,17 +169,20 @@ comes first.
      - Tolerance
    * - ``python -m bamboo_tank.reference staircase --codes 0 7``
      - the staircase's levels at 0, 0.6 and 1.2 V and its Kvco with transients
-       that hold vtune at one level for three holds, plus the two levels of
-       the steepest step
+       that hold vtune at one level for six holds and count the last 10 ns,
+       plus the two levels of the steepest step
      - 1 MHz, 1 %
    * - ``python -m bamboo_tank.reference loop-gain --code 4 --vtune 0 --bench G``
      - the start-up bench's loop gain G with one plus the ratio of the envelope
        rates that the tank admittance gives about the balanced point with en
        high and with en low
      - 10 %
+   * - ``python -m bamboo_tank.reference cheap --long-bands ... --cheap-bands ... --long-startup ... --cheap-startup ...``
+     - the present benches with the long ones, as above
+     - 1 MHz, 1 %, 1 %, 2 %
 
-The staircase comparison on the commit that added this section, at tt on
-design/sizing.json, read these figures.
+The staircase comparison at tt on design/sizing.json read these figures on
+the commit that added this section.
 
 .. list-table::
    :header-rows: 1
@@ -116,57 +194,57 @@ design/sizing.json, read these figures.
      - Difference
    * - 0
      - 0 V
-     - 4272.600 MHz
-     - 4272.597 MHz
-     - +0.003 MHz
+     - 4273.474 MHz
+     - 4273.406 MHz
+     - +0.068 MHz
    * - 0
      - 0.6 V
-     - 4419.764 MHz
-     - 4419.851 MHz
-     - -0.086 MHz
+     - 4420.605 MHz
+     - 4420.786 MHz
+     - -0.180 MHz
    * - 0
      - 1.2 V
-     - 4561.768 MHz
-     - 4561.769 MHz
-     - -0.001 MHz
+     - 4563.898 MHz
+     - 4563.916 MHz
+     - -0.018 MHz
    * - 0
      - Kvco, 0.6 to 0.7 V
-     - 390.89 MHz/V
-     - 390.63 MHz/V
-     - +0.07 %
+     - 390.28 MHz/V
+     - 389.94 MHz/V
+     - +0.09 %
    * - 7
      - 0 V
-     - 5567.759 MHz
-     - 5567.737 MHz
-     - +0.022 MHz
+     - 5569.700 MHz
+     - 5569.591 MHz
+     - +0.109 MHz
    * - 7
      - 0.6 V
-     - 5728.550 MHz
-     - 5728.557 MHz
-     - -0.007 MHz
+     - 5730.645 MHz
+     - 5730.662 MHz
+     - -0.017 MHz
    * - 7
      - 1.2 V
-     - 5901.562 MHz
-     - 5901.560 MHz
-     - +0.002 MHz
+     - 5903.839 MHz
+     - 5903.725 MHz
+     - +0.113 MHz
    * - 7
      - Kvco, 0.7 to 0.8 V
-     - 354.12 MHz/V
-     - 354.08 MHz/V
-     - +0.01 %
+     - 354.46 MHz/V
+     - 354.25 MHz/V
+     - +0.06 %
 
-tests/test_reference.py runs the loop-gain comparison on every test run, code 4
-at vtune 0 V at tt. On that commit the start-up bench read 6.741 against 6.577
-from the admittance, 2.5 % apart. The first core's bench read 3.54 in the same
-case while its tail was still settling.
+The long bench of commit 471f929 read the same comparison within 0.09 MHz and
+0.07 %. tests/test_reference.py runs the loop-gain comparison on every test
+run, code 4 at vtune 0 V at tt. On commit 471f929 the start-up bench read
+6.741 against 6.577 from the admittance, 2.5 % apart. The first core's bench
+read 3.54 in the same case while its tail was still settling.
 
 Figures at tt, ss and ff
 ------------------------
 
-These figures come from ``signoff sim signoff/vco_core_benches.toml bands
---schematic --samples 0`` and the same command for startup, and from
-``signoff run signoff/vco_core.toml`` for bias and tuning, all on the commit
-that added this section. They judge the core that design/sizing.json gives.
+These figures come from ``signoff run signoff/vco_core.toml`` on the commit
+that added this section, on the core's schematic. They judge the core that
+design/sizing.json gives.
 
 .. list-table::
    :header-rows: 1
@@ -177,51 +255,56 @@ that added this section. They judge the core that design/sizing.json gives.
      - ff
      - Limit
    * - coverage_low
-     - 4.2726 GHz
-     - 4.2458 GHz
-     - 4.3003 GHz
+     - 4.2735 GHz
+     - 4.2467 GHz
+     - 4.3012 GHz
      - at most 4.5 GHz
    * - coverage_high
-     - 5.9016 GHz
-     - 5.8969 GHz
-     - 5.8596 GHz
+     - 5.9038 GHz
+     - 5.8993 GHz
+     - 5.8617 GHz
      - at least 6.0 GHz
    * - overlap
-     - 16.34 %
-     - 6.28 %, codes 6 and 7
-     - 24.34 %
+     - 16.31 %
+     - 6.20 %, codes 6 and 7
+     - 24.36 %
      - at least 10 %
    * - spacing
-     - 18.64 %
-     - 18.36 %
-     - 18.79 %
+     - 18.68 %
+     - 18.41 %
+     - 18.78 %
      - at most 25 %
    * - kvco
-     - 396.9 MHz/V, code 3
-     - 350.8 MHz/V
-     - 458.3 MHz/V, code 3
+     - 396.2 MHz/V, code 3
+     - 350.0 MHz/V
+     - 459.8 MHz/V, code 3
      - at most 400 MHz/V
    * - startup
-     - 2.615 Vpp
-     - 2.709 Vpp
-     - 2.452 Vpp
+     - 2.623 Vpp
+     - 2.713 Vpp
+     - 2.453 Vpp
+     - at least 0.6 V
+   * - startup_mismatch
+     - 2.526 Vpp, the least of 10 samples
+     -
+     -
      - at least 0.6 V
    * - core_current
-     - 3.111 mA
-     - 3.834 mA
-     - 2.629 mA
+     - 3.110 mA
+     - 3.832 mA
+     - 2.628 mA
      - at most 4.0 mA
    * - startup_gain
-     - 6.741
-     - 5.682
-     - 8.034
+     - 6.770
+     - 5.659
+     - 8.066
      - at least 2.0
    * - device_stress
-     - 1.825 V
-     - 1.943 V
-     - 1.750 V
+     - 1.820 V
+     - 1.940 V
+     - 1.745 V
      - at most 1.5 V, a stretch row
-   * - ibias_headroom, at the corner's 1.2 V
+   * - ibias_headroom, at 1.2 V
      - 0.705 V
      - 0.601 V
      - 0.768 V
@@ -231,6 +314,12 @@ that added this section. They judge the core that design/sizing.json gives.
      - 61.0 MHz
      - 78.2 MHz
      - at least 50 MHz, the project's own
+
+coverage_high misses at every corner, overlap at ss and kvco at ff. The high
+band's upper edges read 2.7 to 3.9 % below what the sizing predicts, and the
+swing reaches 0.97 V on each side in code 7 at ss, which sets the device
+stress. Step 5 of the build order mends the sizing model and calibrates it on
+these benches. signoff/pending lists each miss with its figure and corner.
 
 At ss, 125 C and 1.14 V the bias bench reads an ibias headroom of 0.457 V. The
 first core, with its 2 um enable pass device, needed 2.76 V at the ibias pin
@@ -245,8 +334,40 @@ within 3 % of the bench. The first core's network read 0.67 MHz on the same
 bench in codes 0 and 7 at tt, and the fault gate_bias_high_impedance, which
 draws the divider that way again, reads 1.23 MHz at ss.
 
-coverage_high misses at every corner, overlap at ss and kvco at ff. The high
-band's upper edges read 2.7 to 3.9 % below what the sizing predicts, and the
-swing reaches 0.97 V on each side in code 7 at ss, which sets the device
-stress. Step 5 of the build order mends the sizing model and calibrates it on
-these benches. signoff/pending lists each miss with its figure and corner.
+Faults of the benches
+---------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Planted by
+     - Row it must fail
+     - On the commit that added this section
+   * - c2_halved_spacing
+     - tests/faults/c2_halved.patch, which halves C2 as the bank generators
+       read the sizing
+     - spacing
+     - caught at 143.2 % (ff)
+   * - c2_halved_coverage
+     - the same patch
+     - overlap
+     - not caught, as overlap misses without the fault too (6.20 % at ss);
+       the fault reads -1.75 % at ff
+   * - pair_w_quartered
+     - tests/faults/pair_w_quartered.patch, which quarters the pair's width as
+       the core schematic reads it
+     - startup_gain
+     - not caught, as the quartered pair keeps a loop gain of 3.86 at ss; the
+       sizing's pair gives 5.66 there, far above the 2.5 that it aims at
+   * - gate_bias_high_impedance
+     - tests/faults/gate_bias_high_impedance.patch
+     - tuning_pole
+     - caught at 1.23 MHz (ss)
+   * - enable_pass_narrow
+     - tests/faults/enable_pass_narrow.patch
+     - ibias_headroom
+     - caught at 0.063 V (ss, 1.14 V)
+
+signoff/pending lists the two faults that are not caught, each with its
+reason.

@@ -226,8 +226,8 @@ Cases of the review of the built core
 
 The emitted core of the first sizing was reviewed with ngspice runs of the
 kit's models, and its bands and start-up benches were run at ss and ff beside
-the tt figures. Cases 12 to 14 are fixed in the core and its benches. Case 15
-is a fault of the sizing model and stays open until step 5.
+the tt figures. Cases 12 to 14 and 17 are fixed in the core, its benches and
+CI. Case 15 is a fault of the sizing model and stays open until step 5.
 
 .. list-table::
    :header-rows: 1
@@ -292,6 +292,22 @@ is a fault of the sizing model and stays open until step 5.
      - Step 5. The start-up bench reads 1.943 V at ss on the present core,
        listed as ``bamboo-tank:stretch_device_stress``, and
        ``bamboo-tank:bank_stress_swing`` stays open.
+   * - 17
+     - One corner of the bands bench cost 8.4 CPU minutes and one of the
+       start-up bench 6.8, so three corners, 10 mismatch samples and the
+       three bench faults came to about 180 CPU minutes, where two cores
+       give 120 in an hour.
+     - High
+     - A budget of 110 CPU minutes for the whole of .ci/run, which prints the
+       CPU time of each step. The bands bench runs at 3 ps with 6.5 ns holds,
+       extrapolates each level's settling and corrects the trapezoidal rule's
+       frequency error. The start-up bench runs at 6 ps, its noise stops 3 ns
+       after en rises, and its settled run has none.
+     - ``python benchmarks/bench_cpu.py --whole`` read 267 s for bands and
+       143 s for startup at tt, and 91.8 CPU minutes for the whole signoff
+       run. ``python -m bamboo_tank.reference cheap`` holds the cheaper
+       benches within 1 MHz, 1 %, 1 % and 2 % of the long ones at tt
+       (doc/benches.rst).
 
 Checks that held
 ----------------

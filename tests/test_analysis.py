@@ -81,8 +81,12 @@ def curve(vtune, low):
     return low + 300 * MEGA * vtune + 60 * MEGA * np.sin(np.pi * vtune / 1.2)
 
 
-def staircase_columns(low, amplitude=0.5, hold=HOLD, stop=None, shape=curve):
-    """A staircase transient whose frequency follows shape() as vtune steps through LEVELS."""
+def staircase_columns(low, amplitude=0.5, hold=HOLD, stop=None, shape=curve, settling=None):
+    """A staircase transient whose frequency follows shape() as vtune steps through LEVELS.
+
+    With settling, the frequency follows vtune through a first-order lag of that time constant,
+    as the varactor gates settle after a vtune step.
+    """
     end = FIRST + len(LEVELS) * hold if stop is None else stop
     time = np.arange(0.0, end + STEP / 2, STEP)
     index = np.clip(np.floor((time - FIRST) / hold).astype(int), 0, len(LEVELS) - 1)
@@ -92,7 +96,8 @@ def staircase_columns(low, amplitude=0.5, hold=HOLD, stop=None, shape=curve):
 
     # Step vtune through a first-order lag, which the settle window leaves out
     vtune = levels[index] + (previous - levels[index]) * np.exp(-since / LAG)
-    rate = shape(vtune, low)
+    tuned = vtune if settling is None else levels[index] + (previous - levels[index]) * np.exp(-since / settling)
+    rate = shape(tuned, low)
     phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum((rate[1:] + rate[:-1]) / 2 * np.diff(time))))
     return {"time": time, "v(outp)": 0.9 + amplitude * np.sin(phase),
             "v(outn)": 0.9 - amplitude * np.sin(phase), "v(vtune)": vtune,
@@ -279,9 +284,111 @@ def test_falling_levels_fail():
 
 
 def test_short_measurement_window_fails():
-    print("staircase: a settle time that leaves fewer than 20 cycles")
-    with pytest.raises(AnalysisError, match="whole cycles"):
-        measure_band(0, staircase_columns(5.0 * GIGA), staircase(LEVELS, FIRST, HOLD), 2.5e-9)
+    print("staircase: a settle time that leaves windows of fewer than 5 cycles")
+    with pytest.raises(AnalysisError, match="at least 5 needed"):
+        measure_band(0, staircase_columns(5.0 * GIGA), staircase(LEVELS, FIRST, HOLD), 4.5e-9)
+
+
+def test_staircase_extrapolates_a_slow_settle():
+    print("staircase: every step settles with a 1.5 ns lag, which the windows from 1 ns leave unsettled")
+    low = 5.0 * GIGA
+    schedule = staircase(LEVELS, FIRST, HOLD)
+    columns = staircase_columns(low, settling=1.5e-9)
+    found = measure_band(3, columns, schedule, SETTLE)
+    expected = curve(LEVELS, low)
+    worst = max(abs(value - reference) for value, reference in zip(found.frequencies, expected))
+    # Count the last window alone, as a bench without the extrapolation would
+    time = columns["time"]
+    differential = columns["v(outp)"] - columns["v(outn)"]
+    last = [analysis.frequency(time, differential, level.stop - (HOLD - SETTLE) / 3, level.stop, least=5)
+            for level in schedule]
+    plain = max(abs(value - reference) for value, reference in zip(last, expected))
+    print(f"staircase: extrapolated levels within {worst / MEGA:.4f} MHz, the last window alone within "
+          f"{plain / MEGA:.3f} MHz")
+    compare("extrapolated level", worst / MEGA, 0.0, 0.1, " MHz", "analysis_staircase_settling")
+    assert plain > 1 * MEGA
+
+
+# Settling and the time step
+
+def geometric(final, first_step, ratio):
+    """Three window frequencies that approach final with steps first_step, first_step ratio."""
+    first = final - first_step / (1 - ratio)
+    return first, first + first_step, first + first_step * (1 + ratio)
+
+
+@pytest.mark.parametrize("step, ratio", [(-2e6, 0.5), (3e6, 0.3), (1e6, 0.79)])
+def test_settled_value_of_a_geometric_approach(step, ratio):
+    windows = geometric(5e9, step, ratio)
+    print(f"settling: windows {[round(value / MEGA, 4) for value in windows]} MHz approach 5000 MHz")
+    assert analysis.settled(*windows) == pytest.approx(5e9, abs=1.0)
+
+
+@pytest.mark.parametrize("ratio, fails", [(0.79, False), (0.81, True), (-0.5, True), (1.2, True)])
+def test_settling_ratio_just_inside_and_past_its_limit(ratio, fails):
+    windows = geometric(5e9, 1e6, 0.5)
+    windows = (windows[0], windows[1], windows[1] + 1e6 * ratio)
+    print(f"settling: a late step {ratio:g} times the early one, which {'fails' if fails else 'passes'}")
+    if fails:
+        with pytest.raises(AnalysisError, match="does not settle geometrically"):
+            analysis.settled(*windows)
+    else:
+        assert analysis.settled(*windows) == pytest.approx(windows[2] + 1e6 * ratio ** 2 / (1 - ratio))
+
+
+@pytest.mark.parametrize("late", [19e3, 21e3])
+def test_last_step_within_the_resolution(late):
+    print(f"settling: steps of 40 and then {late / 1e3:g} kHz, geometric, which "
+          f"{'stays' if late < 20e3 else 'is extrapolated'}")
+    windows = (5e9, 5e9 + 40e3, 5e9 + 40e3 + late)
+    value = analysis.settled(*windows)
+    assert value == (windows[2] if late < 20e3 else pytest.approx(windows[2] + late * (late / 40e3) / (1 - late / 40e3)))
+
+
+@pytest.mark.parametrize("late, fails", [(149e3, False), (151e3, True)])
+def test_small_late_step_is_taken_as_settled(late, fails):
+    print(f"settling: steps of 100 kHz and then {late / 1e3:g} kHz, which does not approach geometrically")
+    windows = (5e9, 5e9 + 100e3, 5e9 + 100e3 + late)
+    if fails:
+        with pytest.raises(AnalysisError, match="does not settle geometrically"):
+            analysis.settled(*windows)
+    else:
+        assert analysis.settled(*windows) == windows[2]
+
+
+def test_trapezoidal_correction_against_a_hand_calculation():
+    # A 6 GHz resonance read at a 3 ps step: tan(pi 6e9 3e-12) / (pi 3e-12)
+    read = 6e9
+    hand = np.tan(np.pi * 6e9 * 3e-12) / (np.pi * 3e-12)
+    value = analysis.trapezoidal(read, 3e-12)
+    print(f"step: 6 GHz read at 3 ps is {value / 1e9:.6f} GHz, hand {hand / 1e9:.6f} GHz, "
+          f"{100 * (value / read - 1):.4f} % above")
+    assert value == pytest.approx(hand, rel=1e-12)
+    assert value / read - 1 == pytest.approx((2 * np.pi * 6e9 * 3e-12) ** 2 / 12, rel=0.01)
+    assert analysis.trapezoidal(read, 0.0) == read
+
+
+@pytest.mark.parametrize("step, message", [(-1e-12, "cannot be corrected"), (100e-12, "too coarse")])
+def test_bad_step_fails(step, message):
+    with pytest.raises(AnalysisError, match=message):
+        analysis.trapezoidal(6e9, step)
+
+
+def test_trapezoidal_correction_against_an_ngspice_lc_tank(tmp_path):
+    print("step: ngspice run of tests/cases/analysis/lc_ring.sp at a fixed 3 ps step")
+    shutil.copy(CASES / "lc_ring.sp", tmp_path)
+    result = subprocess.run(["ngspice", "-b", "lc_ring.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    assert result.returncode == 0, result.stdout[-1000:]
+    columns = read_waveforms(tmp_path / "lc_ring.txt")
+    time, signal = np.array(columns["time"]), np.array(columns["v(top)"])
+    read = analysis.frequency(time, signal, 1e-9, 9e-9)
+    exact = 1 / (2 * np.pi * np.sqrt(1e-9 * 0.7e-12))
+    corrected = analysis.trapezoidal(read, 3e-12)
+    print(f"step: exact {exact / 1e9:.6f} GHz, read {read / 1e9:.6f} GHz ({(read - exact) / MEGA:+.3f} MHz), "
+          f"corrected {corrected / 1e9:.6f} GHz ({(corrected - exact) / MEGA:+.4f} MHz)")
+    assert abs(read - exact) > 3 * MEGA
+    assert corrected == pytest.approx(exact, abs=0.05 * MEGA)
 
 
 # Rows over the eight codes
@@ -726,7 +833,7 @@ def bands_folder(tmp_path_factory):
 def bands_arguments(names=None):
     names = names or [f"bands_code{code}.txt" for code in range(analysis.CODES)]
     return ["--spec", str(SPEC_PATH), "bands", "--first", str(FIRST), "--hold", str(HOLD),
-            "--settle", str(SETTLE), *names]
+            "--settle", str(SETTLE), "--step", "0", *names]
 
 
 def test_bands_command(bands_folder, monkeypatch, capsys):
@@ -738,9 +845,11 @@ def test_bands_command(bands_folder, monkeypatch, capsys):
     assert figures["fmin_ghz"] == pytest.approx(float(curve(0.0, low)) / GIGA, abs=1e-5)
     assert figures["fmax_ghz"] == pytest.approx(float(curve(1.2, top)) / GIGA, abs=1e-5)
     width = float(curve(1.2, low) - curve(0.0, low))
-    assert figures["overlap_min_pct"] == pytest.approx(100 * (width - 0.2 * GIGA) / width, abs=1e-3)
+    # Three windows of about eight cycles each read the overlap within a few thousandths of a percent
+    assert figures["overlap_min_pct"] == pytest.approx(100 * (width - 0.2 * GIGA) / width, abs=5e-3)
     assert figures["spacing_dev_pct"] == pytest.approx(0.0, abs=0.01)
-    assert figures["kvco_max_mhz_per_v"] == pytest.approx(known_kvco(low) / MEGA, rel=1e-4)
+    # Each level's last window of eight cycles reads it within about 5 kHz
+    assert figures["kvco_max_mhz_per_v"] == pytest.approx(known_kvco(low) / MEGA, rel=5e-4)
     assert figures["code7_outp_pp_v"] == pytest.approx(1.0, abs=1e-4)
     assert figures["ibias_headroom_v"] == pytest.approx(0.59, abs=1e-5)
     assert len(figures) == 6 + 5 * analysis.CODES

@@ -183,8 +183,8 @@ def test_noise_current_against_a_hand_calculation():
     document = json.loads(SIZING.read_text())
     code = next(corner for corner in document["corners"] if corner["name"] == "tt")["codes"][0]
     capacitance, resistance = code["capacitance_ff"][0] * 1e-15, code["r_parallel_ohm"][0]
-    # 0.1 mV squared equals 2 sigma^2 10 ps R / C
-    hand = np.sqrt(1e-8 * capacitance / (2 * 10e-12 * resistance))
+    # 0.1 mV squared equals 2 sigma^2 20 ps R / C
+    hand = np.sqrt(1e-8 * capacitance / (2 * 20e-12 * resistance))
     print(f"noise: {SETTINGS.noise_amps * 1e6:.6f} uA against {hand * 1e6:.6f} uA from the hand calculation "
           f"for {capacitance * 1e15:g} fF and {resistance:g} ohm")
     assert SETTINGS.noise_amps == pytest.approx(hand, rel=1e-12)
@@ -431,3 +431,15 @@ def test_bias_deck_prints_the_headroom_of_every_code(tmp_path):
     reference = SETTINGS.spec.ibias.at(CORNERS["ss"].temp_c) * 1e-6
     assert len(values) == len(benches.CODES)
     assert values == pytest.approx([1.2 - 4e3 * reference] * len(values), abs=0.01)
+
+
+def test_noise_points_of_a_fixed_seed():
+    points = benches.noise_points(1e-6).split()
+    times, values = [float(value) for value in points[::2]], [float(value) for value in points[1::2]]
+    stop = benches.ENABLE_AT_S + benches.NOISE_AFTER_ENABLE_S
+    print(f"noise: {len(values)} points to {times[-1] * 1e9:g} ns, rms {np.std(values[:-1]) * 1e6:.4f} uA of 1 uA")
+    assert times == pytest.approx([index * benches.NOISE_STEP_S for index in range(len(times))])
+    assert times[-1] == pytest.approx(stop) and values[-1] == 0.0
+    assert np.std(values[:-1]) == pytest.approx(1e-6, rel=0.1)
+    assert benches.noise_points(1e-6) == benches.noise_points(1e-6)
+    assert benches.noise_points(1e-6, seed=2) != benches.noise_points(1e-6)

@@ -168,3 +168,43 @@ def test_startup_loop_gain_against_the_tank_admittance(setup):
     comparison = Comparison("loop gain", run.loop_gain, admittance, reference.LOOP_GAIN_TOLERANCE, "", relative=True)
     print(f"reference: {comparison.line()}")
     expect_listed(comparison.passed, "reference_loop_gain")
+
+
+# Cheaper benches against the long ones
+
+def case(vpp, gain):
+    from bamboo_tank.analysis_startup import Run
+    return Run("case", vpp, 3e-3, (gain - 1) * 1e9, 1e9, 1.5, ("outp", "tail"), 0.6)
+
+
+@pytest.mark.parametrize("figure, change, passed", [
+    ("code 0 upper edge", {"edge": 0.99e6}, True), ("code 0 upper edge", {"edge": 1.01e6}, False),
+    ("code 0 swing", {"swing": 1.0099}, True), ("code 0 swing", {"swing": 1.0101}, False),
+    ("case swing at 20 ns", {"vpp": 0.9901}, True), ("case swing at 20 ns", {"vpp": 0.9899}, False),
+    ("case loop gain", {"gain": 1.0199}, True), ("case loop gain", {"gain": 1.0201}, False),
+])
+def test_cheap_tolerances(figure, change, passed):
+    # Make the first step the steepest, so that a moved upper edge leaves Kvco alone
+    frequencies = [FIXED[level] + (20e6 if level > 0 else 0.0) for level in LEVELS]
+    cheap_frequencies = list(frequencies)
+    cheap_frequencies[-1] += change.get("edge", 0.0)
+    long = Band(0, LEVELS, tuple(frequencies), 1.0, 1.0, 0.6)
+    cheap = Band(0, LEVELS, tuple(cheap_frequencies), change.get("swing", 1.0), 1.0, 0.6)
+    found = reference.cheap_comparisons([long], [cheap], {"case": case(2.0, 5.0)},
+                                        {"case": case(2.0 * change.get("vpp", 1.0), 5.0 * change.get("gain", 1.0))})
+    chosen = next(comparison for comparison in found if comparison.name == figure)
+    print(chosen.line())
+    assert chosen.passed == passed
+    assert all(comparison.passed for comparison in found if comparison.name != figure)
+
+
+def test_cheap_runs_without_a_case_fail():
+    long = Band(0, LEVELS, tuple(FIXED[level] for level in LEVELS), 1.0, 1.0, 0.6)
+    with pytest.raises(ReferenceError, match="lack case"):
+        reference.cheap_comparisons([long], [long], {"case": case(2.0, 5.0)}, {})
+
+
+def test_cheap_comparison_of_a_missing_folder_fails(tmp_path):
+    settings = benches.bench_settings(SIZING, SPEC)
+    with pytest.raises(ReferenceError, match="cannot read"):
+        reference.compare_cheap(settings, tmp_path / "long", tmp_path / "cheap", tmp_path / "a", tmp_path / "b")
