@@ -22,9 +22,11 @@ build: layout netlist kit sizing bands emit
 # Bank layout
 layout: $(BANK_GDS)
 
+# The kit's PCell library writes its preprocessed modules into the temporary folder under
+# fixed names, so each build gets its own, or two builds side by side read each other's.
 $(BANK_GDS): $(BANK_PARAMS) layout/vco_bank.py bamboo_tank/params.py
-	@mkdir -p $(dir $@)
-	klayout -zz -rd params=$(BANK_PARAMS) -rd out=$@ -r layout/vco_bank.py
+	@mkdir -p $(dir $@) build/tmp
+	TMPDIR=$(CURDIR)/build/tmp klayout -zz -rd params=$(BANK_PARAMS) -rd out=$@ -r layout/vco_bank.py
 
 # Bank schematic and netlist
 netlist: $(BANK_NETLIST)

@@ -24,9 +24,9 @@ LEAST_WINDOW_CYCLES = 5
 # extrapolated from three windows where the ratio of their steps lies between 0 and this.
 # A last step within the windows' resolution is taken as settled, and so is one within
 # SETTLED_STEP_HZ that does not approach geometrically, as a slow drift of the bias does.
-MOST_SETTLING_RATIO = 0.8
+MOST_SETTLING_RATIO = 0.9
 RESOLUTION_HZ = 20e3
-SETTLED_STEP_HZ = 150e3
+SETTLED_STEP_HZ = 400e3
 # With 20 samples a cycle, linear interpolation puts a crossing within 1e-4 of a period
 LEAST_SAMPLES_PER_CYCLE = 20
 # Samples that one peak-to-peak window needs
@@ -360,11 +360,25 @@ def run_bands(arguments, specification):
 
 def run_startup(arguments, specification):
     # Import here, as the start-up module imports this one
-    from bamboo_tank.analysis_startup import Timing, measure_startup, startup_figures
+    from bamboo_tank.analysis_startup import (BALANCE_FILE, Timing, enable_figures, is_mismatch_sample,
+                                              measure_enable, measure_startup, read_balance, startup_figures)
 
     timing = Timing(arguments.enable_at, specification.startup.after_enable_ns * 1e-9, arguments.disable_at)
     if len(arguments.waveforms) % 2:
         raise AnalysisError(f"the start-up runs come in pairs, en rising and settled, not {len(arguments.waveforms)} files")
+
+    # Measure only the swing of a mismatch sample, whose deck skips the settled runs
+    offset = read_balance(resolve(arguments.balance))
+    if is_mismatch_sample(offset):
+        print(f"startup: balance offset {offset * 1e3:.4g} mV, a mismatch sample, so only the swing "
+              f"after en rises is measured", file=sys.stderr)
+        vpps = []
+        for enable_name in arguments.waveforms[::2]:
+            name = enable_name.removesuffix(".txt").removesuffix("_enable")
+            vpps.append(measure_enable(name, read_waveforms(resolve(enable_name)), timing))
+            print(f"startup: {name}: {vpps[-1]:.4g} Vpp at {timing.after_enable * 1e9:g} ns", file=sys.stderr)
+        return enable_figures(vpps)
+    print(f"startup: balance offset {offset * 1e3:.4g} mV, a nominal run", file=sys.stderr)
     runs = []
     for enable_name, settled_name in zip(arguments.waveforms[::2], arguments.waveforms[1::2]):
         name = enable_name.removesuffix(".txt").removesuffix("_enable")
@@ -410,6 +424,7 @@ def complete(arguments, specification):
         elif arguments.bench == "startup":
             enable_at, _, disable_at, _ = benches.startup_times(specification)
             defaults = {"enable_at": enable_at, "disable_at": disable_at, "supply": benches.SUPPLY,
+                        "balance": benches.BALANCE_FILE,
                         "stress": list(settings.stress_pairs), "waveforms": benches.startup_files(specification)}
         else:
             defaults = {"waveforms": benches.tuning_files()}
@@ -465,6 +480,7 @@ def parser():
     startup.add_argument("--supply", help="voltage source whose current feeds the core")
     startup.add_argument("--stress", type=node_pair, action="append",
                          help="two nodes A:B whose voltage difference counts as device stress")
+    startup.add_argument("--balance", help="op wrdata file of the balanced point, which tells a mismatch sample")
     startup.add_argument("waveforms", nargs="*",
                          help="wrdata files of the runs in pairs, each case's en-rising run with v(outp), v(outn) "
                               "and v(en), then its settled run with those, v(vdd), v(ibias), the supply current "

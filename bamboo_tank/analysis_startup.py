@@ -2,6 +2,7 @@
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -32,6 +33,12 @@ LEAST_FIT_PEAKS = 3
 LEAST_NOISE_SAMPLES = 50
 # Largest distance of an en edge from its given time
 EDGE_TOLERANCE_S = 0.1e-9
+# Differential offset of the balanced point above which a run is a mismatch sample. The
+# spiral shorts the outputs at dc, so mismatch moves them apart by tens of uV only, while a
+# nominal core reads exactly 0 V at tt.
+BALANCE_OFFSET_V = 1e-9
+# File of the balanced point that the deck writes before its runs
+BALANCE_FILE = "startup_balance.txt"
 
 
 @dataclass(frozen=True)
@@ -243,6 +250,39 @@ def measure_startup(name, enable_columns, settled_columns, timing, supply, stres
     idd, stress, stress_nodes, headroom, growth, decay = measure_settled(
         name, settled_columns, timing, supply, stress_pairs)
     return Run(name, vpp, idd, growth, decay, stress, stress_nodes, headroom)
+
+
+def read_balance(path):
+    """Differential offset of the balanced point, v(outp) - v(outn), from the deck's op wrdata file."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise AnalysisError(f"cannot read {path}: {error.strerror}") from None
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise AnalysisError(f"{path} must hold a header and one row of equal length")
+    names = [name.lower() for name in lines[0]]
+    try:
+        values = dict(zip(names, (float(field) for field in lines[1])))
+    except ValueError:
+        raise AnalysisError(f"{path} holds a value that is not a number: {' '.join(lines[1])}") from None
+    if "v(outp)" not in values or "v(outn)" not in values:
+        raise AnalysisError(f"{path} lacks v(outp) or v(outn)")
+    offset = values["v(outp)"] - values["v(outn)"]
+    if not math.isfinite(offset):
+        raise AnalysisError(f"{path} holds a value that is not finite")
+    return offset
+
+
+def is_mismatch_sample(offset):
+    """Whether the balanced point's offset shows a mismatch sample, as the deck decides it."""
+    return abs(offset) > BALANCE_OFFSET_V
+
+
+def enable_figures(vpps):
+    """The row of a mismatch sample, the least swing after en rises, in V."""
+    if not vpps:
+        raise AnalysisError("the start-up bench needs at least one run")
+    return {"vpp_min_v": min(vpps)}
 
 
 def startup_figures(runs):

@@ -11,6 +11,7 @@ import numpy as np
 
 from jinja2 import Environment, PackageLoader, StrictUndefined
 
+from bamboo_tank.analysis_startup import BALANCE_FILE, BALANCE_OFFSET_V
 from bamboo_tank.sizing import SizingError, read_sizing
 from bamboo_tank.spec import SpecError, read_spec
 from bamboo_tank.spiral import SpiralError, SpiralGeometry, check_geometry, spiral_elements, spiral_subckt
@@ -340,7 +341,8 @@ def render_deck(bench, settings, spiral, flavour="signoff", corner=None, core=No
                       enable_end=f"{enable_at + EDGE_S:g}", enable_stop=f"{enable_stop:g}",
                       disable_at=f"{disable_at:g}", disable_end=f"{disable_at + EDGE_S:g}",
                       settled_stop=f"{settled_stop:g}", edge=f"{EDGE_S:g}", kick_amps=f"{SETTLED_KICK_AMPS:g}",
-                      kick_end=f"{EDGE_S + SETTLED_KICK_S:g}", kick_fall=f"{2 * EDGE_S + SETTLED_KICK_S:g}")
+                      kick_end=f"{EDGE_S + SETTLED_KICK_S:g}", kick_fall=f"{2 * EDGE_S + SETTLED_KICK_S:g}",
+                      balance_file=BALANCE_FILE, balance_offset=f"{BALANCE_OFFSET_V:g}")
     elif bench == "tuning":
         values.update(vtune_mv=list(TUNING_LEVELS_MV), points_per_decade=TUNING_POINTS_PER_DECADE,
                       ac_start=f"{TUNING_START_HZ:g}", ac_stop=f"{TUNING_STOP_HZ:g}")
@@ -376,8 +378,27 @@ def post_command(bench, settings, python="python3"):
 
 # Rendering
 
+def largest_swing(document):
+    """The largest swing on each side that a sizing predicts, rounded up to 10 mV, in V."""
+    try:
+        swings = [value for corner in document["corners"] for code in corner["codes"] for value in code["swing_v"]]
+    except (KeyError, TypeError) as error:
+        raise BenchError(f"sizing: the corners lack the swing of every code: {error}") from None
+    if not swings or not all(isinstance(value, (int, float)) and value > 0 for value in swings):
+        raise BenchError("sizing: the predicted swings are not all positive numbers")
+    return math.ceil(round(max(swings) * 100, 6)) / 100
+
+
+def render_bank_stress(document, command):
+    """The bank stress deck, driven at the largest predicted swing."""
+    from bamboo_tank.tank import BANK_OFF_LEVEL_V
+
+    return environment().get_template("bench_bank_stress.sp.j2").render(
+        command=command, swing=f"{largest_swing(document):g}", off_level=f"{BANK_OFF_LEVEL_V:g}")
+
+
 def render_benches(sizing_path, spec_path, out_folder):
-    """Write the signoff decks, their CACE netlists and the spiral model to out_folder."""
+    """Write the signoff decks, their CACE netlists, the bank stress deck and the spiral model to out_folder."""
     settings = bench_settings(sizing_path, spec_path)
     out = Path(out_folder)
     out.mkdir(parents=True, exist_ok=True)
@@ -385,6 +406,9 @@ def render_benches(sizing_path, spec_path, out_folder):
     spiral.write_text(spiral_model(settings))
     written = [spiral]
     command = f"{COMMAND} {sizing_path} {spec_path} {out_folder}"
+    bank = out / "bank_stress.sp"
+    bank.write_text(render_bank_stress(read_sizing(sizing_path), command))
+    written.append(bank)
     for bench in BENCHES:
         for flavour, name in (("signoff", f"{bench}.sp"), ("cace", f"{bench}_cace.spice")):
             path = out / name

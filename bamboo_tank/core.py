@@ -10,7 +10,7 @@ from jinja2 import Environment, PackageLoader, StrictUndefined
 from bamboo_tank import bank
 from bamboo_tank.bank import BuildError
 from bamboo_tank.sizing import SizingError, read_sizing
-from bamboo_tank.tank import DIVIDER_TOLERANCE_V, divider_units
+from bamboo_tank.tank import BANK_OFF_LEVEL_V, DIVIDER_TOLERANCE_V, divider_units
 
 PORTS = ["outp", "outn", "tapp", "tapn", "vtune", "code0", "code1", "code2", "en", "ibias", "vdd", "vss"]
 BANK_PORTS = bank.PORTS
@@ -47,7 +47,7 @@ LOGIC_PMOS = {"w_um": 2.0, "l_um": 0.13, "fingers": 1}
 # Bias dividers
 # Both come from series rppd units of one size, so their ratio holds over the corners. The
 # off level uses the bank's bias resistor, and the varactor gate bias the sizing's own unit.
-OFF_LEVEL_V = 0.8
+OFF_LEVEL_V = BANK_OFF_LEVEL_V
 DECOUPLING_SIDE_UM = 20.0
 
 # Checks of a simulated core

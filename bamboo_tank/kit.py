@@ -97,8 +97,9 @@ TABLES = {
                           ("corner", "temp_c", "device", "w_um", "l_um", "state", "ron_ohm", "cds_ff", "cjunction_ff",
                            "cdrain_ff"),
                           ("corner", "device", "w_um", "l_um", "state"), ("ron_ohm", "cjunction_ff", "cdrain_ff")),
-    "pair": TableKind("pair.csv", ("corner", "temp_c", "w_um", "l_um", "id_ma", "gm_ms", "cgg_ff", "cdd_ff"),
-                      ("corner", "w_um", "l_um"), ("id_ma", "gm_ms", "cgg_ff", "cdd_ff")),
+    "pair": TableKind("pair.csv", ("corner", "temp_c", "w_um", "l_um", "id_ma", "gm_ms", "gds_ms", "cgg_ff",
+                                   "cdd_ff"),
+                      ("corner", "w_um", "l_um"), ("id_ma", "gm_ms", "gds_ms", "cgg_ff", "cdd_ff")),
     "cmim": TableKind("cmim.csv", ("corner", "temp_c", "w_um", "l_um", "c_ff"), ("corner", "w_um", "l_um"), ("c_ff",)),
 }
 TEXT_COLUMNS = {"corner", "device", "state"}
@@ -251,6 +252,7 @@ def pair_rows(cells, op, ac):
         point = {key: value for key, value in gate_cell.point.items() if key != "driven"}
         rows.append({**point, "id_ma": -op[f"i(v{g}_d)"] * 1e3,
                      "gm_ms": admittance(ac, f"{g}_d").real * 1e3,
+                     "gds_ms": admittance(ac, f"{d}_d").real * 1e3,
                      "cgg_ff": farads_to_ff(admittance(ac, f"{g}_g").imag / OMEGA),
                      "cdd_ff": farads_to_ff(admittance(ac, f"{d}_d").imag / OMEGA)})
     return rows

@@ -35,8 +35,7 @@ RANGE_GUARD_V = 0.01
 # A margin that cannot be computed, such as a swing that leaves the C-V table
 FAILED = -10.0
 
-# Fixed spiral track
-SPIRAL_WIDTH_UM = 10.0
+# Fixed spiral spacing, the kit's least TopMetal2 spacing in its inductor PCells
 SPIRAL_SPACING_UM = 2.1
 
 # Bank parts that the sizing keeps
@@ -64,6 +63,7 @@ class Variable:
 # Search variables with their range, grid and first step
 VARIABLES = (
     Variable("outer_diameter_um", 120.0, 320.0, 0.01, 16.0),
+    Variable("spiral_width_um", 5.0, 20.0, 0.01, 2.0),
     Variable("turns", 3, 6, 1, 1),
     Variable("tap_turns", 1.0, 5.0, 0.125, 0.5),
     Variable("c1_units", 2, 8, 2, 2),
@@ -85,14 +85,19 @@ FINGERED = {"bit0_switch_w_um": kit.switch_fingers, "bit1_switch_w_um": kit.swit
 FINGER_GRID_UM = 0.01
 TAIL_REFERENCE_UNITS = 2
 
-# Fixed starting point
-# It lies near the point that the solver reaches, so that the smooth stage starts close.
-# Starts far from it end in other local optima, some of them a few percent worse.
+# Fixed starting points
+# The margins have several local optima, so the solver runs from each start in turn and keeps
+# the best. The second start, a six-turn spiral, ended 1.2 points above the first with the
+# lossy spiral model.
 STARTS = (
-    {"outer_diameter_um": 200.0, "turns": 5, "tap_turns": 3.5, "c1_units": 2, "c2_units": 4,
+    {"outer_diameter_um": 200.0, "spiral_width_um": 10.0, "turns": 5, "tap_turns": 3.5, "c1_units": 2, "c2_units": 4,
      "bit0_switch_w_um": 25.0, "bit1_switch_w_um": 75.0, "inductor_switch_w_um": 750.0,
      "varactor_unit_w_um": 3.2, "coupling_side_um": 14.0, "gate_bias_v": 0.8, "pair_w_um": 130.0,
      "tail_ratio": 10, "high_band_leg_ratio": 48},
+    {"outer_diameter_um": 200.0, "spiral_width_um": 8.0, "turns": 6, "tap_turns": 4.5, "c1_units": 2, "c2_units": 4,
+     "bit0_switch_w_um": 25.0, "bit1_switch_w_um": 75.0, "inductor_switch_w_um": 750.0,
+     "varactor_unit_w_um": 3.2, "coupling_side_um": 14.0, "gate_bias_v": 0.8, "pair_w_um": 150.0,
+     "tail_ratio": 16, "high_band_leg_ratio": 36},
 )
 
 
@@ -106,7 +111,7 @@ def point_from(values, tuning_units=None):
     total = 2 ** SEGMENTS - 1
     units = tuple(tuning_units) if tuning_units is not None else (total,) * len(CODES)
     return TankPoint(
-        spiral=SpiralGeometry(values["outer_diameter_um"], SPIRAL_WIDTH_UM, SPIRAL_SPACING_UM,
+        spiral=SpiralGeometry(values["outer_diameter_um"], values["spiral_width_um"], SPIRAL_SPACING_UM,
                               values["turns"], values["tap_turns"]),
         c1_units=values["c1_units"], c2_units=values["c2_units"],
         bit0_switch_w_um=values["bit0_switch_w_um"], bit1_switch_w_um=values["bit1_switch_w_um"],
@@ -125,6 +130,9 @@ def on_grid(variable, value):
     if variable.name in FINGERED:
         fingers = FINGERED[variable.name](value)
         value = round(round(value / fingers / FINGER_GRID_UM) * FINGER_GRID_UM * fingers, 6)
+        # Step back a finger's grid where rounding left the range
+        while value > variable.high:
+            value = round(value - FINGER_GRID_UM * fingers, 6)
     return int(value) if variable.name in WHOLE else value
 
 
@@ -223,6 +231,18 @@ def corner_figures(figures, levels, corner, tuning_units):
         "tuning_pole_mhz": float(np.min(figures.tuning_pole[corner])) / 1e6,
     }
     return rows, codes
+
+
+def swing_cap(spec, model, point):
+    """The largest swing on each side at each corner that keeps every device within the stress aim.
+
+    The pair sees 2A, and an off bank switch the off level plus k A from gate to drain and
+    2 k A from drain to source, where k is the share of the swing on its node.
+    """
+    aim = spec.stretch.device_stress.value - STRESS_HEADROOM_V
+    share = np.max(model.fixed(point).bank_share, axis=1)
+    return np.minimum.reduce([np.full(share.shape, aim / 2), (aim - tank.BANK_OFF_LEVEL_V) / share,
+                              aim / (2 * share)])
 
 
 def pole_margin(pole_hz):
@@ -639,8 +659,9 @@ def sizing_document(spec, model, solution, corners, command, kit_folder, wiring_
         "assumptions": {
             "varactor_q": tank.VARACTOR_Q,
             "varactor_q_frequency_ghz": rounded(tank.VARACTOR_Q_FREQUENCY / 1e9, 6),
-            "tail_node_v": tank.TAIL_NODE_V,
-            "swing_cap_v": {corner.name: rounded(corner.vdd_v - tank.TAIL_NODE_V, 6) for corner in model.corners},
+            "tail_floor_v": tank.TAIL_FLOOR_V,
+            "swing_cap_v": {corner.name: rounded(cap, 6) for corner, cap in zip(model.corners,
+                                                                                swing_cap(spec, model, point))},
             "decoder_and_bias_ma": rounded(tank.DECODER_CURRENT * 1e3, 6),
             "slope_factor": tank.SLOPE_FACTOR,
             "coupling_plate_ff": rounded(tank.plate_capacitance(point.varactor.coupling_side_um) / tank.FEMTO, 4),
@@ -652,7 +673,7 @@ def sizing_document(spec, model, solution, corners, command, kit_folder, wiring_
             "gate_divider_ma": {corner.name: rounded(divider.current(corner.res, corner.vdd_v) * 1e3, 5)
                                 for corner in model.corners},
             "tuning_pole_aim_mhz": rounded(tank.TUNING_POLE_AIM_HZ / 1e6, 3),
-            "pair_output_conductance": "left out, the pair table holds none",
+            "pair_output_conductance": "the pair table's gds at 0.9 V drain-source, in proportion to the drain current",
             "loop_gain_target": spec.startup.loop_gain_target,
             "stress_headroom_v": STRESS_HEADROOM_V,
         },
@@ -721,7 +742,7 @@ def sizing_document(spec, model, solution, corners, command, kit_folder, wiring_
                 "loop_gain": rounded(code["loop_gain"], 5),
                 "tail_ma": rounded(code["tail_current"] * 1e3, 5),
                 "core_current_ma": rounded(code["core_current"] * 1e3, 5),
-                "varactor_stress_v": rounded(code["stress"], 5),
+                "stress_v": rounded(code["stress"], 5),
             })
         document["corners"].append(entry)
     rows = summary_rows(spec, corners)
@@ -754,7 +775,7 @@ TOP_KEYS = ("format", "generated", "specification", "kit_tables", "vtune_v", "wi
             "misses")
 CODE_KEYS = ("code", "inductor_switch", "bank_bits_on", "tuning_units", "frequency_ghz", "capacitance_ff",
              "r_parallel_ohm", "swing_v", "lower_ghz", "upper_ghz", "centre_ghz", "kvco_mhz_per_v", "loop_gain",
-             "tail_ma", "core_current_ma", "varactor_stress_v")
+             "tail_ma", "core_current_ma", "stress_v")
 ROW_KEYS = ("row", "figure", "sense", "limit", "unit", "worst_corner", "value", "margin", "meets")
 
 
@@ -864,7 +885,7 @@ def check_document(document):
             for key in ("frequency_ghz", "capacitance_ff", "r_parallel_ohm", "swing_v"):
                 _numbers(code[key], len(levels), f"{where} {key}")
             for key in ("lower_ghz", "upper_ghz", "centre_ghz", "kvco_mhz_per_v", "loop_gain", "tail_ma",
-                        "core_current_ma", "varactor_stress_v"):
+                        "core_current_ma", "stress_v"):
                 _number(code[key], f"{where} {key}")
     rows = document["rows"]
     if not isinstance(rows, list) or [row.get("row") if isinstance(row, dict) else None for row in rows] != list(ROW_FIGURES):

@@ -38,6 +38,19 @@ OXIDE_PERMITTIVITY = 4.1
 # the same Magic rules ("defaultperimeter allm7 metal7 31.175", in aF/um). It is about twice the area part.
 PERIMETER_CAPACITANCE = 31.175e-18
 
+# Loss beyond the skin effect
+# The one-dimensional skin solution leaves out the current crowding at the edges and between
+# turns, and the spiral loses power into the substrate as well. The kit's openEMS example, a
+# TopMetal2 octagon of about 1.7 nH, reads Q 18.0 at 5 GHz and 19.4 at 6 GHz, where the skin
+# solution alone reads about 33 and 37. A factor on the series resistance and a substrate
+# conductance in proportion to the oxide capacitance, fitted to those two figures for a
+# 1.7 nH octagon of three 10 um turns by fit_loss(), bring the model to them.
+REFERENCE_Q = ((5e9, 18.0), (6e9, 19.4))
+REFERENCE_INDUCTANCE = 1.7e-9
+REFERENCE_TURNS = 3
+CROWDING_FACTOR = 1.5338
+SUBSTRATE_CONDUCTANCE_PER_FARAD = 5.3654e9
+
 # Geometry limits
 MIN_SECTION_TURNS = 1.0
 PORTS = ("outp", "outn", "tapp", "tapn", "vdd", "vss")
@@ -78,7 +91,11 @@ class SpiralGeometry:
 
 @dataclass(frozen=True)
 class SpiralElements:
-    """Lumped elements of one side, in H, ohm and F."""
+    """Lumped elements of one side, in H, ohm and F.
+
+    r_substrate is the substrate loss of the side, a resistance from the tank node to the
+    center tap.
+    """
     l1: float
     l2: float
     mutual: float
@@ -86,6 +103,7 @@ class SpiralElements:
     r2: float
     c1: float
     c2: float
+    r_substrate: float
 
     @property
     def coupling(self):
@@ -178,8 +196,9 @@ def skin_factor(thickness, depth):
     return ratio / 2 * (math.sinh(ratio) + math.sin(ratio)) / (math.cosh(ratio) - math.cos(ratio))
 
 
-def spiral_elements(geometry, frequency, temperature):
-    """L1, L2, M, R1, R2 and the oxide capacitance of each section on one side.
+def spiral_elements(geometry, frequency, temperature, crowding=CROWDING_FACTOR,
+                    substrate=SUBSTRATE_CONDUCTANCE_PER_FARAD):
+    """L1, L2, M, R1, R2, the oxide capacitance of each section and the substrate loss on one side.
 
     M comes from L_total = L1 + L2 + 2M, with L_total the Wheeler inductance of
     the whole spiral and L1 and L2 those of the outer and inner sections alone.
@@ -200,18 +219,70 @@ def spiral_elements(geometry, frequency, temperature):
         raise SpiralError(f"the sections give a coupling coefficient of {coupling:.4g}, outside the "
                           f"expression's range of 0 to 1")
 
-    # Series resistance of half of each section
-    per_square = sheet_resistance(temperature) * skin_factor(METAL_THICKNESS, skin_depth(frequency, temperature))
+    # Series resistance of half of each section, with the crowding beyond the skin effect
+    per_square = (sheet_resistance(temperature) * skin_factor(METAL_THICKNESS, skin_depth(frequency, temperature))
+                  * crowding)
     outer_length = section_length_um(outer, width, spacing, tap_turns) / 2
     inner_length = section_length_um(inner_section_diameter, width, spacing, inner_turns) / 2
 
     # Oxide capacitance of half of each section, area and both edges
     per_area = EPSILON0 * OXIDE_PERMITTIVITY / OXIDE_THICKNESS * 1e-12
+    c1 = (per_area * width + 2 * PERIMETER_CAPACITANCE) * outer_length
+    c2 = (per_area * width + 2 * PERIMETER_CAPACITANCE) * inner_length
     return SpiralElements(
         l1=outer_section / 2, l2=inner_section / 2, mutual=mutual / 2,
-        r1=per_square * outer_length / width, r2=per_square * inner_length / width,
-        c1=(per_area * width + 2 * PERIMETER_CAPACITANCE) * outer_length,
-        c2=(per_area * width + 2 * PERIMETER_CAPACITANCE) * inner_length)
+        r1=per_square * outer_length / width, r2=per_square * inner_length / width, c1=c1, c2=c2,
+        r_substrate=math.inf if substrate == 0 else 1.0 / (substrate * (c1 + c2)))
+
+
+def two_port_q(geometry, frequency, temperature=REFERENCE_TEMPERATURE_C, crowding=CROWDING_FACTOR,
+               substrate=SUBSTRATE_CONDUCTANCE_PER_FARAD):
+    """Q of the whole spiral driven end to end, and its inductance in H, with the tap left open.
+
+    The two sides' substrate resistances lie in series across the ports.
+    """
+    elements = spiral_elements(geometry, frequency, temperature, crowding, substrate)
+    inductance = 2 * (elements.l1 + elements.l2 + 2 * elements.mutual)
+    reactance = 2 * math.pi * frequency * inductance
+    loss = 2 * (elements.r1 + elements.r2) / reactance + reactance / (2 * elements.r_substrate)
+    return 1.0 / loss, inductance
+
+
+def reference_geometry(inductance=REFERENCE_INDUCTANCE, turns=REFERENCE_TURNS, width_um=10.0, spacing_um=2.1):
+    """The octagon of the given turns, width and spacing whose end-to-end inductance is inductance."""
+    low = 2 * turns * width_um + 2 * (turns - 1) * spacing_um + 1.0
+    high = 2000.0
+    # Bisect the outer diameter, as the inductance rises with it
+    for _ in range(100):
+        middle = (low + high) / 2
+        geometry = SpiralGeometry(middle, width_um, spacing_um, turns, turns / 2)
+        if two_port_q(geometry, REFERENCE_Q[0][0], crowding=1.0, substrate=0.0)[1] < inductance:
+            low = middle
+        else:
+            high = middle
+    return SpiralGeometry(round((low + high) / 2, 3), width_um, spacing_um, turns, turns / 2)
+
+
+def fit_loss(reference=REFERENCE_Q):
+    """The crowding factor and the substrate conductance per farad that give the reference Q figures.
+
+    1/Q = c R_skin / (omega L) + omega L / R_shunt is linear in c and 1 / R_shunt.
+    """
+    geometry = reference_geometry()
+    rows, values = [], []
+    for frequency, quality in reference:
+        skin_q, inductance = two_port_q(geometry, frequency, crowding=1.0, substrate=0.0)
+        reactance = 2 * math.pi * frequency * inductance
+        rows.append((1.0 / skin_q, reactance))
+        values.append(1.0 / quality)
+    (a1, b1), (a2, b2) = rows
+    determinant = a1 * b2 - a2 * b1
+    crowding = (values[0] * b2 - values[1] * b1) / determinant
+    shunt_conductance = (a1 * values[1] - a2 * values[0]) / determinant
+    elements = spiral_elements(geometry, reference[0][0], REFERENCE_TEMPERATURE_C, 1.0, 0.0)
+    # The two-port shunt is two sides' substrate resistances in series
+    substrate = shunt_conductance * 2 / (elements.c1 + elements.c2)
+    return crowding, substrate
 
 
 def geometry_arguments(geometry):
@@ -235,7 +306,7 @@ def spiral_subckt(geometry, frequency, temperature):
              "spacing": f"{geometry.spacing_um:g}", "turns": f"{geometry.turns:g}",
              "tap_turns": f"{geometry.tap_turns:g}"}
     values = {"l1": elements.l1, "l2": elements.l2, "r1": elements.r1, "r2": elements.r2,
-              "c1": elements.c1 / 2, "c2": elements.c2 / 2}
+              "c1": elements.c1 / 2, "c2": elements.c2 / 2, "r_substrate": elements.r_substrate}
     return environment.get_template("spiral.spice.j2").render(
         command=command, shape=shape, ports=" ".join(PORTS), frequency_ghz=f"{frequency / 1e9:g}",
         temperature=f"{temperature:g}", coupling=f"{elements.coupling:.6f}",

@@ -82,7 +82,7 @@ VARACTOR_BIAS_W_UM = 0.5
 VARACTOR_BIAS_L_UM = 5.6
 GATE_DIVIDER_W_UM = 2.0
 GATE_DIVIDER_THEVENIN_OHM = 1000.0
-TUNING_POLE_AIM_HZ = 60e6
+TUNING_POLE_AIM_HZ = 55e6
 # A divider tap lands within half the sizing's 5 mV grid of its aim
 DIVIDER_TOLERANCE_V = 0.0025
 DIVIDER_MOST_UNITS = 40
@@ -94,10 +94,15 @@ VARACTOR_Q = 30.0
 VARACTOR_Q_FREQUENCY = 5e9
 
 # Tail and swing
-# The swing on each side stops where the tank node meets the tail node, which the kit's pair
-# runs hold at 0.3 V.
-TAIL_NODE_V = kit.PAIR_BIAS["s"]
+# The swing on each side is (2/pi) I_tail R_p while the tank is current limited. R_p holds the
+# pair's output conductance at I_tail / 2, which scales with the current from the table's
+# bias. Near VDD - TAIL_FLOOR_V the on device's drain meets the tail node and the mirror leaves
+# saturation, so the swing bends over into that voltage limit, with a norm of order 4.
+TAIL_FLOOR_V = 0.2
+SWING_BEND = 4
 DECODER_CURRENT = 0.1e-3
+# An off bank bit has its drain and source at this level, which the core's decoder drives
+BANK_OFF_LEVEL_V = 0.8
 # gm follows sqrt(I) from the pair table, and never exceeds I / (n kT/q)
 SLOPE_FACTOR = 1.3
 
@@ -210,13 +215,14 @@ def _interpolate(widths, values, width, what):
 
 
 def pair_figures(corner, width_um):
-    """cgg + cdd in F, and id in A and gm in S at the table's bias, of one pair device."""
+    """cgg + cdd in F, and id in A and gm and gds in S at the table's bias, of one pair device."""
     table = corner.pair
     capacitance = (_interpolate(table["w_um"], table["cgg_ff"], width_um, "pair")
                    + _interpolate(table["w_um"], table["cdd_ff"], width_um, "pair")) * FEMTO
     current = _interpolate(table["w_um"], table["id_ma"], width_um, "pair") * 1e-3
     transconductance = _interpolate(table["w_um"], table["gm_ms"], width_um, "pair") * 1e-3
-    return capacitance, current, transconductance
+    output = _interpolate(table["w_um"], table["gds_ms"], width_um, "pair") * 1e-3
+    return capacitance, current, transconductance, output
 
 
 def switch_figures(corner, device, state, width_um):
@@ -233,10 +239,21 @@ def switch_figures(corner, device, state, width_um):
 
 def transconductance(corner, width_um, current):
     """gm of one pair device at current, from the table scaled as sqrt(I)."""
-    _, table_current, table_gm = pair_figures(corner, width_um)
+    _, table_current, table_gm, _ = pair_figures(corner, width_um)
     strong = table_gm * np.sqrt(current / table_current)
     thermal = BOLTZMANN_OVER_CHARGE * (corner.temp_c + 273.15)
     return np.minimum(strong, current / (SLOPE_FACTOR * thermal))
+
+
+def output_conductance(corner, width_um, current):
+    """gds of one pair device at current, from the table scaled in proportion to I."""
+    _, table_current, _, table_gds = pair_figures(corner, width_um)
+    return table_gds * current / table_current
+
+
+def bent_swing(current_limited, voltage_limit):
+    """The swing that bends over from the current-limited one into the voltage limit."""
+    return current_limited / (1 + (current_limited / voltage_limit) ** SWING_BEND) ** (1 / SWING_BEND)
 
 
 def rppd_resistance(res_corner, width_um=VARACTOR_BIAS_W_UM, length_um=VARACTOR_BIAS_L_UM):
@@ -329,7 +346,7 @@ def read_kit(folder, spec):
             raise TankError(str(error)) from None
         entry = CornerKit(corner.name, corner.temp_c, corner.vdd_v, corner.res, corner.cap,
                           spec.ibias.at(corner.temp_c) * MICRO,
-                          _columns(pair_rows, "w_um", "cgg_ff", "cdd_ff", "id_ma", "gm_ms"), switches, cmim, curve)
+                          _columns(pair_rows, "w_um", "cgg_ff", "cdd_ff", "id_ma", "gm_ms", "gds_ms"), switches, cmim, curve)
         # Tabulate the spiral's skin factor against frequency
         grid = frequency_grid()
         reference = spiral.skin_factor(spiral.METAL_THICKNESS, spiral.skin_depth(START_FREQUENCY, corner.temp_c))
@@ -485,11 +502,14 @@ class Fixed:
     gate_parasitic: float
     bias_resistance: np.ndarray
     bias_path: np.ndarray
+    substrate_conductance: np.ndarray
     width_scale: float
     tail_current: np.ndarray
     core_current: np.ndarray
     transconductance: np.ndarray
-    swing_cap: np.ndarray
+    output_conductance: np.ndarray
+    voltage_limit: np.ndarray
+    bank_share: np.ndarray
     parts: list
 
 
@@ -517,7 +537,7 @@ class TankModel:
                 elements = spiral_elements(point.spiral, START_FREQUENCY, corner.temp_c)
                 tap_switch, _ = switch_figures(corner, INDUCTOR_SWITCH, "off", point.inductor_switch_w_um)
                 _, switch_on = switch_figures(corner, INDUCTOR_SWITCH, "on", point.inductor_switch_w_um)
-                pair_capacitance, _, _ = pair_figures(corner, point.pair_w_um)
+                pair_capacitance, _, _, _ = pair_figures(corner, point.pair_w_um)
                 bank = [switch_figures(corner, BANK_SWITCH, state, width)
                         for width in (point.bit0_switch_w_um, point.bit1_switch_w_um) for state in ("off", "on")]
                 unit = corner.cmim[BANK_UNIT_UM]
@@ -537,6 +557,7 @@ class TankModel:
                     "bank_on": (bank[1][1] / 2, bank[3][1] / 2),
                     "coupling": coupling,
                     "bias_resistance": rppd_resistance(corner.res),
+                    "substrate_conductance": 1.0 / elements.r_substrate,
                 })
         except SpiralError as error:
             raise TankError(f"spiral: {error}") from None
@@ -558,6 +579,11 @@ class TankModel:
         bias_path = array("bias_resistance") + 2 * np.array([divider.thevenin(corner.res) for corner in corners])
         gain = np.array([transconductance(corner, point.pair_w_um, tail[index] / 2)
                          for index, corner in enumerate(corners)])
+        output = np.array([output_conductance(corner, point.pair_w_um, tail[index] / 2)
+                           for index, corner in enumerate(corners)])
+        # Take the share of the tank swing that reaches each bit's off switch
+        c_bits = np.stack([array("c1"), array("c2")], axis=1)
+        share = c_bits / (c_bits + array("bank_off"))
         return Fixed(
             l1=np.array([part["elements"].l1 for part in parts]), l2=np.array([part["elements"].l2 for part in parts]),
             mutual=np.array([part["elements"].mutual for part in parts]),
@@ -565,9 +591,10 @@ class TankModel:
             tap_capacitance=array("tap"), switch_resistance=array("switch"), fixed_capacitance=fixed_capacitance,
             c1=array("c1"), c2=array("c2"), bank_off=array("bank_off"), bank_on=array("bank_on"),
             coupling=array("coupling"), gate_parasitic=rppd_end_capacitance(), bias_resistance=array("bias_resistance"),
-            bias_path=bias_path,
+            bias_path=bias_path, substrate_conductance=array("substrate_conductance"),
             width_scale=point.varactor.unit_w_um / VARACTOR_TABLE_W_UM, tail_current=tail, core_current=core,
-            transconductance=gain, swing_cap=np.array([corner.vdd_v - TAIL_NODE_V for corner in corners]),
+            transconductance=gain, output_conductance=output,
+            voltage_limit=np.array([corner.vdd_v - TAIL_FLOOR_V for corner in corners]), bank_share=share,
             parts=parts)
 
     # Inductor and bank against frequency
@@ -752,22 +779,25 @@ class TankModel:
                 capacitance = column(fixed.fixed_capacitance) + bank + varactor_capacitance
                 omega = 2 * np.pi * frequency
                 # Add the losses in parallel
-                inductor_conductance = resistance / (omega * inductance) ** 2
+                inductor_conductance = resistance / (omega * inductance) ** 2 + column(fixed.substrate_conductance)
                 channel = 1.0 / (2 * np.pi * VARACTOR_Q_FREQUENCY * VARACTOR_Q * gate_node)
                 varactor_conductance = omega ** 2 * varactor_capacitance ** 2 * channel
                 share = coupling / (coupling + gate_node)
                 bias_conductance = share ** 2 / column(fixed.bias_resistance)
-                r_parallel = 1.0 / (inductor_conductance + bank_conductance + varactor_conductance + bias_conductance)
+                tank_conductance = inductor_conductance + bank_conductance + varactor_conductance + bias_conductance
+                pair_conductance = fixed.output_conductance[:, :, None, None]
+                r_parallel = 1.0 / (tank_conductance + pair_conductance)
                 new_frequency = 1.0 / (2 * np.pi * np.sqrt(inductance * capacitance))
                 tail = fixed.tail_current[:, :, None, None]
-                new_swing = np.minimum(2.0 / np.pi * tail * r_parallel, column(fixed.swing_cap))
+                new_swing = bent_swing(2.0 / np.pi * tail * r_parallel, column(fixed.voltage_limit))
                 change = float(np.nanmax(np.abs(new_frequency / frequency - 1)))
                 frequency, swing = new_frequency, new_swing
         except EquationError as error:
             raise TankError(str(error)) from None
         gate_swing = swing * coupling / (coupling + gate_node)
-        loop_gain = fixed.transconductance[:, :, None, None] * r_parallel
-        stress = self._stress(point, gate_swing, tuning_units)
+        # Take the loop gain as the start-up bench measures it, with the pair off in the ring-down
+        loop_gain = (fixed.transconductance[:, :, None, None] - pair_conductance) / tank_conductance
+        stress = self._stress(point, fixed, swing, gate_swing, tuning_units)
         tuning_pole = 1.0 / (2 * np.pi * column(fixed.bias_path) * (coupling + gate_node))
         return TankFigures(
             frequency=frequency, capacitance=capacitance, inductance=inductance, series_resistance=resistance,
@@ -778,7 +808,34 @@ class TankModel:
             gate_limit=self.gate_limit(varactor.gate_bias_v), levels=self.levels, corner_names=tuple(corner.name for corner in self.corners),
             tuning_units=tuning_units, change=change)
 
-    def _stress(self, point, gate_swing, tuning_units):
+    def _stress(self, point, fixed, swing, gate_swing, tuning_units):
+        """Largest voltage across a device of the pair, the bank or the varactor at each level.
+
+        The cross-coupled pair sees 2A from gate to drain, and about that from drain to source
+        where the on device pulls the tail down to VDD - A. An off bank switch has its drain and
+        source at the off level, and each takes the share k of the swing through its cap_cmim,
+        so it sees the off level plus k A from gate to drain and 2 k A from drain to source.
+        """
+        return np.maximum.reduce([self.pair_stress(swing), self.bank_stress(fixed, swing),
+                                  self.varactor_stress(point, gate_swing, tuning_units)])
+
+    @staticmethod
+    def pair_stress(swing):
+        return 2 * swing
+
+    @staticmethod
+    def bank_stress(fixed, swing):
+        """Largest stress of an off bank switch in the codes where that bit is off."""
+        stress = np.zeros_like(swing)
+        for bit in range(2):
+            share = fixed.bank_share[:, bit].reshape((-1,) + (1,) * (swing.ndim - 1))
+            off = np.array([not equations.bank_code_bits(bank)[bit] for _, bank in CODES])
+            off = off.reshape((1, -1) + (1,) * (swing.ndim - 2))
+            worst = np.maximum(BANK_OFF_LEVEL_V + share * swing, 2 * share * swing)
+            stress = np.maximum(stress, np.where(off, worst, 0.0))
+        return stress
+
+    def varactor_stress(self, point, gate_swing, tuning_units):
         """Largest gate-to-channel voltage of the varactor segments at each level."""
         bias = point.varactor.gate_bias_v
         levels = self.levels[None, None, None, :]

@@ -81,6 +81,15 @@ gives the supply current, the device stress and the ibias headroom, and the
 ring-down over the 10 ns after en falls gives the decay rate. The loop gain is
 one plus the ratio of the growth rate to the decay rate.
 
+Before its runs the deck finds the operating point with en high and writes
+v(outp) and v(outn) to startup_balance.txt. A nominal core is symmetric, and its
+two outputs read exactly equal at tt, ss and ff. Under mismatch they differ by
+9.8 to 106 uV over the 10 samples at tt, as the spiral shorts them at dc. The
+deck and the post script take a difference above 1 nV as a mismatch sample,
+which judges only startup_mismatch, so a sample runs the en-rising runs alone
+and prints only vpp_min_v. A nominal run whose settled runs are missing fails in
+the post script.
+
 Running the benches
 -------------------
 
@@ -107,8 +116,8 @@ this section, with the other cores of the machine busy.
      - 9, at three corners and for the two C2 faults at three corners
    * - startup
      - 143 s
-     - 16, at three corners, 10 mismatch samples and the pair fault at three
-       corners
+     - 6, at three corners and the pair fault at three corners, and 10
+       mismatch samples of the en-rising runs alone
    * - bias
      - 6 s
      - 9, and 9 more for its fault
@@ -243,8 +252,8 @@ Figures at tt, ss and ff
 ------------------------
 
 These figures come from ``signoff run signoff/vco_core.toml`` on the commit
-that added this section, on the core's schematic. They judge the core that
-design/sizing.json gives.
+that brought the spiral's loss into the sizing, on the core's schematic. They
+judge the core that design/sizing.json gives.
 
 .. list-table::
    :header-rows: 1
@@ -255,54 +264,54 @@ design/sizing.json gives.
      - ff
      - Limit
    * - coverage_low
-     - 4.2735 GHz
-     - 4.2467 GHz
-     - 4.3012 GHz
+     - 4.3951 GHz
+     - 4.3575 GHz
+     - 4.4214 GHz
      - at most 4.5 GHz
    * - coverage_high
-     - 5.9038 GHz
-     - 5.8993 GHz
-     - 5.8617 GHz
+     - 5.6571 GHz
+     - 5.6516 GHz
+     - 5.6251 GHz
      - at least 6.0 GHz
    * - overlap
-     - 16.31 %
-     - 6.20 %, codes 6 and 7
-     - 24.36 %
+     - 14.70 %
+     - -1.18 %, codes 6 and 7
+     - 26.33 %
      - at least 10 %
    * - spacing
-     - 18.68 %
-     - 18.41 %
-     - 18.78 %
+     - 15.92 %
+     - 12.47 %
+     - 14.17 %
      - at most 25 %
    * - kvco
-     - 396.2 MHz/V, code 3
-     - 350.0 MHz/V
-     - 459.8 MHz/V, code 3
+     - 449.1 MHz/V, code 2
+     - 257.5 MHz/V
+     - 838.0 MHz/V, code 2
      - at most 400 MHz/V
    * - startup
-     - 2.623 Vpp
-     - 2.713 Vpp
-     - 2.453 Vpp
+     - 2.427 Vpp
+     - 2.688 Vpp
+     - 2.135 Vpp
      - at least 0.6 V
    * - startup_mismatch
-     - 2.526 Vpp, the least of 10 samples
+     - 2.317 Vpp, the least of 10 samples
      -
      -
      - at least 0.6 V
    * - core_current
-     - 3.110 mA
-     - 3.832 mA
-     - 2.628 mA
+     - 3.264 mA
+     - 4.018 mA
+     - 2.768 mA
      - at most 4.0 mA
    * - startup_gain
-     - 6.770
-     - 5.659
-     - 8.066
+     - 6.208
+     - 5.682
+     - 6.142
      - at least 2.0
    * - device_stress
-     - 1.820 V
-     - 1.940 V
-     - 1.745 V
+     - 1.544 V
+     - 1.699 V
+     - 1.466 V
      - at most 1.5 V, a stretch row
    * - ibias_headroom, at 1.2 V
      - 0.705 V
@@ -310,16 +319,19 @@ design/sizing.json gives.
      - 0.768 V
      - at least 0.2 V, the project's own
    * - tuning_pole
-     - 69.1 MHz
-     - 61.0 MHz
-     - 78.2 MHz
+     - 68.9 MHz
+     - 58.4 MHz
+     - 81.5 MHz
      - at least 50 MHz, the project's own
 
-coverage_high misses at every corner, overlap at ss and kvco at ff. The high
-band's upper edges read 2.7 to 3.9 % below what the sizing predicts, and the
-swing reaches 0.97 V on each side in code 7 at ss, which sets the device
-stress. Step 5 of the build order mends the sizing model and calibrates it on
-these benches. signoff/pending lists each miss with its figure and corner.
+coverage_high misses at every corner, overlap at ss, kvco at tt and ff and
+core_current at ss. The bench reads the sub-band centres 2.3 to 4.8 % below
+what the sizing predicts and the swing up to 29 % above it, and the swing of
+0.84 V on each side in code 7 at ss sets the device stress. In code 2 at ff
+the bench reads 838 MHz/V from 0.6 to 0.7 V, where the level still drifts
+at the end of its hold, against 180 MHz/V from 0.7 to 0.8 V. doc/sizing.rst
+gives each code beside its prediction. signoff/pending lists each miss with
+its figure and corner.
 
 At ss, 125 C and 1.14 V the bias bench reads an ibias headroom of 0.457 V. The
 first core, with its 2 um enable pass device, needed 2.76 V at the ibias pin
@@ -329,10 +341,10 @@ which puts that device back, reads 0.063 V there with the PMOS mirror.
 The lowest pole of the tuning path lies in code 0 at vtune 0, where the
 varactor is largest. The sizing's figure for it, one over 2 pi times the bias
 resistor and twice the divider's Thevenin resistance times the coupling
-capacitor and the gate node, reads 67.9, 60.7 and 76.5 MHz at tt, ss and ff,
-within 3 % of the bench. The first core's network read 0.67 MHz on the same
+capacitor and the gate node, reads 67.9, 58.5 and 79.9 MHz at tt, ss and ff,
+within 2 % of the bench. The first core's network read 0.67 MHz on the same
 bench in codes 0 and 7 at tt, and the fault gate_bias_high_impedance, which
-draws the divider that way again, reads 1.23 MHz at ss.
+draws the divider that way again, reads 1.89 MHz at ss.
 
 Faults of the benches
 ---------------------
@@ -343,31 +355,36 @@ Faults of the benches
    * - Fault
      - Planted by
      - Row it must fail
-     - On the commit that added this section
+     - On the commit that brought the spiral's loss into the sizing
    * - c2_halved_spacing
      - tests/faults/c2_halved.patch, which halves C2 as the bank generators
        read the sizing
      - spacing
-     - caught at 143.2 % (ff)
+     - CI_PENDING
    * - c2_halved_coverage
      - the same patch
      - overlap
-     - not caught, as overlap misses without the fault too (6.20 % at ss);
-       the fault reads -1.75 % at ff
+     - not caught, as overlap misses without the fault too (-1.18 % at ss);
+       the fault reads -9.98 % at ff
    * - pair_w_quartered
      - tests/faults/pair_w_quartered.patch, which quarters the pair's width as
        the core schematic reads it
      - startup_gain
-     - not caught, as the quartered pair keeps a loop gain of 3.86 at ss; the
-       sizing's pair gives 5.66 there, far above the 2.5 that it aims at
+     - not caught, as the quartered pair keeps a loop gain of 4.06 at ss; the
+       clean pair reads 5.68 there, far above the 2.5 that the sizing aims at
    * - gate_bias_high_impedance
      - tests/faults/gate_bias_high_impedance.patch
      - tuning_pole
-     - caught at 1.23 MHz (ss)
+     - caught at 1.89 MHz (ss)
    * - enable_pass_narrow
      - tests/faults/enable_pass_narrow.patch
      - ibias_headroom
      - caught at 0.063 V (ss, 1.14 V)
+   * - bank_off_level_vdd
+     - tests/faults/bank_off_level_vdd.patch, which biases the drain and
+       source of an off bank switch at vdd
+     - bank_stress
+     - caught at 1.626 V (ss)
 
 signoff/pending lists the two faults that are not caught, each with its
 reason.

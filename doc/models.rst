@@ -60,9 +60,15 @@ bamboo_tank/spiral.py models the center-tapped octagonal spiral. L comes from
 the modified Wheeler expression, the coupling between L1 and L2 from the
 inductances of the whole spiral and of its two parts, the series R from the
 TopMetal2 sheet resistance with its skin depth and temperature, and the oxide
-capacitance from the metal area and the fringe of both edges. ``python -m bamboo_tank.spiral`` writes it as
-a SPICE subcircuit with the ports outp, outn, tapp, tapn, vdd and vss, for
-benches only.
+capacitance from the metal area and the fringe of both edges. Two terms add the
+loss that the skin effect leaves out. A crowding factor of 1.5338 multiplies the
+series R, and a substrate conductance of 5.3654e9 S per farad of oxide
+capacitance loads each tank node. ``bamboo_tank.spiral.fit_loss`` fits both to
+the Q of 18.0 at 5 GHz and 19.4 at 6 GHz that the kit's openEMS example, a
+TopMetal2 octagon of about 1.7 nH, gives, for an octagon of three 10 um turns of
+that inductance. The skin effect alone reads Q 32.8 and 37.4 there. ``python -m
+bamboo_tank.spiral`` writes the model as a SPICE subcircuit with the ports outp,
+outn, tapp, tapn, vdd and vss, for benches only.
 
 Kit tables
 ----------
@@ -104,8 +110,15 @@ difference.
      - differences of +0.27, -0.04, +0.04 and -0.37 dB
      - 0.5 dB
    * - spiral L, R and C against a hand calculation
-     - within 0.003 %
+     - within 0.005 %
      - 1 %
+   * - spiral substrate resistance against a hand calculation
+     - within 0.001 %
+     - 1 %
+   * - spiral Q of a 1.7 nH three-turn octagon against the kit's openEMS example,
+       to which the two loss terms are fitted
+     - 18.000 at 5 GHz and 19.400 at 6 GHz, against 18.0 and 19.4
+     - 0.1 %
    * - equation (1) against an ac run of the spiral with a 600 um sg13_lv_pmos switch
      - +0.003 % off, +0.65 % on, with the spiral's own capacitance folded in
      - 3 %

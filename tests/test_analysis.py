@@ -16,6 +16,7 @@ from listed import expect_listed
 from bamboo_tank import analysis, analysis_startup
 from bamboo_tank.analysis import (AnalysisError, Band, band_figures, frequency, measure_band, overlaps,
                                   spacing_deviations, staircase)
+from bamboo_tank import analysis_startup
 from bamboo_tank.analysis_startup import Timing, measure_startup, startup_figures
 from bamboo_tank.spec import read_spec
 from bamboo_tank.stress import WaveformError, read_waveforms
@@ -324,7 +325,7 @@ def test_settled_value_of_a_geometric_approach(step, ratio):
     assert analysis.settled(*windows) == pytest.approx(5e9, abs=1.0)
 
 
-@pytest.mark.parametrize("ratio, fails", [(0.79, False), (0.81, True), (-0.5, True), (1.2, True)])
+@pytest.mark.parametrize("ratio, fails", [(0.89, False), (0.91, True), (-0.5, True), (1.2, True)])
 def test_settling_ratio_just_inside_and_past_its_limit(ratio, fails):
     windows = geometric(5e9, 1e6, 0.5)
     windows = (windows[0], windows[1], windows[1] + 1e6 * ratio)
@@ -345,7 +346,7 @@ def test_last_step_within_the_resolution(late):
     assert value == (windows[2] if late < 20e3 else pytest.approx(windows[2] + late * (late / 40e3) / (1 - late / 40e3)))
 
 
-@pytest.mark.parametrize("late, fails", [(149e3, False), (151e3, True)])
+@pytest.mark.parametrize("late, fails", [(399e3, False), (401e3, True)])
 def test_small_late_step_is_taken_as_settled(late, fails):
     print(f"settling: steps of 100 kHz and then {late / 1e3:g} kHz, which does not approach geometrically")
     windows = (5e9, 5e9 + 100e3, 5e9 + 100e3 + late)
@@ -928,9 +929,19 @@ def test_command_with_a_wrong_kit_fails(tmp_path, capsys):
     assert output.out == "" and "nokit" in output.err
 
 
+BALANCE = "balance.txt"
+
+
+def write_balance(folder, offset=0.0, header="outp v(outp) v(outn)"):
+    """The deck's op wrdata file of the balanced point, with the given differential offset."""
+    path = Path(folder) / BALANCE
+    path.write_text(f"{header}\n1.198 {1.198 + offset:.12e} 1.198\n")
+    return path
+
+
 def startup_arguments(names, stress=STRESS):
     arguments = ["--spec", str(SPEC_PATH), "startup", "--enable-at", str(ENABLE_AT), "--disable-at", str(DISABLE_AT),
-                 "--supply", "vdd"]
+                 "--supply", "vdd", "--balance", BALANCE]
     for first, second in stress:
         arguments += ["--stress", f"{first}:{second}"]
     return arguments + names
@@ -941,6 +952,7 @@ RUN_FILES = ["run0_enable.txt", "run0_settled.txt", "run1_enable.txt", "run1_set
 
 def test_startup_command(tmp_path, monkeypatch, capsys):
     report(capsys, "startup command: two cases, the second the worse")
+    write_balance(tmp_path)
     write(tmp_path / "run0_enable.txt", enable_columns(final=0.5))
     write(tmp_path / "run0_settled.txt", settled_columns(idd=3.2e-3, loop_gain=2.6, headroom=0.5))
     write(tmp_path / "run1_enable.txt", enable_columns(final=0.45))
@@ -954,6 +966,58 @@ def test_startup_command(tmp_path, monkeypatch, capsys):
     assert figures["loop_gain_min"] == pytest.approx(2.3, rel=2e-3)
     assert figures["stress_max_v"] == pytest.approx(1.5, abs=1e-4)
     assert figures["ibias_headroom_v"] == pytest.approx(0.39, abs=1e-5)
+
+
+@pytest.mark.parametrize("offset, sample", [(0.9e-9, False), (1.1e-9, True), (-1.1e-9, True), (-0.9e-9, False)])
+def test_balance_offset_just_inside_and_past_its_limit(offset, sample):
+    print(f"startup: balance offset {offset:g} V is {'a mismatch sample' if sample else 'a nominal run'}")
+    assert analysis_startup.is_mismatch_sample(offset) is sample
+
+
+@pytest.mark.parametrize("finals", [(0.5, 0.45), (0.45, 0.5)])
+def test_mismatch_sample_reads_the_swing_alone(tmp_path, monkeypatch, capsys, finals):
+    report(capsys, f"startup command: a mismatch sample without settled runs, swings {finals}")
+    write_balance(tmp_path, 2e-5)
+    for index, final in enumerate(finals):
+        write(tmp_path / f"run{index}_enable.txt", enable_columns(final=final))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert analysis.main(startup_arguments(RUN_FILES)) == 0
+    output = capsys.readouterr()
+    figures = printed(output.out)
+    assert list(figures) == ["vpp_min_v"]
+    assert figures["vpp_min_v"] == pytest.approx(0.9, abs=1e-4)
+    assert "a mismatch sample" in output.err
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read"),
+    ("outp v(outp) v(outn)\n1.198 1.198 nan-ish\n", "not a number"),
+    ("outp v(outp) v(outm)\n1.198 1.198 1.198\n", "lacks v(outp) or v(outn)"),
+    ("outp v(outp) v(outn)\n", "one row"),
+    ("outp v(outp) v(outn)\n1.198 inf 1.198\n", "not finite"),
+])
+def test_bad_balance_file_fails(tmp_path, monkeypatch, capsys, text, message):
+    report(capsys, f"startup command: balance file that {message}")
+    if text is not None:
+        (tmp_path / BALANCE).write_text(text)
+    for index in range(2):
+        write(tmp_path / f"run{index}_enable.txt", enable_columns())
+        write(tmp_path / f"run{index}_settled.txt", settled_columns())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert analysis.main(startup_arguments(RUN_FILES)) == 1
+    output = capsys.readouterr()
+    assert output.out == "" and message in output.err
+
+
+def test_nominal_run_without_settled_runs_fails(tmp_path, monkeypatch, capsys):
+    report(capsys, "startup command: a nominal balance, but no settled runs")
+    write_balance(tmp_path, 0.0)
+    for index in range(2):
+        write(tmp_path / f"run{index}_enable.txt", enable_columns())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert analysis.main(startup_arguments(RUN_FILES)) == 1
+    output = capsys.readouterr()
+    assert output.out == "" and "cannot read" in output.err
 
 
 def test_startup_command_with_an_odd_file_count_fails(tmp_path, monkeypatch, capsys):
@@ -981,6 +1045,7 @@ def startup_texts(tmp_path_factory):
 ])
 def test_startup_command_on_a_bad_file_fails(startup_texts, tmp_path, monkeypatch, capsys, damage, message):
     report(capsys, f"startup command: second settled run, {message}")
+    write_balance(tmp_path)
     enable, settled = startup_texts
     for name in RUN_FILES[:3]:
         (tmp_path / name).write_text(enable if "enable" in name else settled)
@@ -1001,6 +1066,7 @@ def test_startup_of_an_ngspice_ideal_tank(tmp_path):
     result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=tmp_path, capture_output=True, text=True,
                             timeout=300)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    write_balance(tmp_path)
 
     # Run the command as a bench's post script does
     def command(enable_at):

@@ -116,7 +116,7 @@ def edited(tmp_path, change):
     ("gate bias at vdd", lambda d: d["varactor"].update(gate_bias_v=1.2), "below 1.2 V"),
     ("no coupling", lambda d: d["varactor"].pop("coupling"), "varactor lacks coupling"),
     ("a divider that taps elsewhere", lambda d: d["varactor"]["gate_divider"].update(units_above=6),
-     "taps 0.7765 V, not the gate bias"),
+     "V, not the gate bias of"),
     ("a divider of half units", lambda d: d["varactor"]["gate_divider"].update(units_below=10.5),
      "units_below must be a whole count"),
 ])

@@ -250,13 +250,15 @@ def test_switch_rows_of_a_resistor_and_two_capacitors():
 
 
 def test_pair_rows_of_known_currents():
-    print("kit: pair rows of 5 mA, 20 mS, 40 fF gate and 15 fF drain")
+    print("kit: pair rows of 5 mA, 20 mS, 1.5 mS output conductance, 40 fF gate and 15 fF drain")
     cells = [kit.Cell("a", "", "", "", [], [], [], {"w_um": 25.0, "l_um": 0.13, "driven": "g"}),
              kit.Cell("b", "", "", "", [], [], [], {"driven": "d"})]
     omega = kit.OMEGA
-    ac = {"i(va_d)": -(20e-3 - 1j * omega * 5e-15), "i(va_g)": -1j * omega * 40e-15, "i(vb_d)": -1j * omega * 15e-15}
+    ac = {"i(va_d)": -(20e-3 - 1j * omega * 5e-15), "i(va_g)": -1j * omega * 40e-15,
+          "i(vb_d)": -(1.5e-3 + 1j * omega * 15e-15)}
     row = kit.pair_rows(cells, {"i(va_d)": -5e-3}, ac)[0]
-    assert (row["id_ma"], row["gm_ms"]) == (pytest.approx(5.0), pytest.approx(20.0))
+    assert (row["id_ma"], row["gm_ms"], row["gds_ms"]) == (pytest.approx(5.0), pytest.approx(20.0),
+                                                           pytest.approx(1.5))
     assert (row["cgg_ff"], row["cdd_ff"]) == (pytest.approx(40.0), pytest.approx(15.0))
 
 

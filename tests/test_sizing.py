@@ -360,8 +360,7 @@ def test_incomplete_sizing_fails(tmp_path, change, message):
 def test_solver_fails_without_a_start_it_can_evaluate(solved, monkeypatch):
     spec, model, *_ = solved
     print("sizing: a start whose spiral has no room for its turns")
-    monkeypatch.setattr(sizing, "STARTS", (dict(sizing.STARTS[0], outer_diameter_um=120.0),))
-    monkeypatch.setattr(sizing, "SPIRAL_WIDTH_UM", 14.0)
+    monkeypatch.setattr(sizing, "STARTS", (dict(sizing.STARTS[0], outer_diameter_um=120.0, spiral_width_um=14.0),))
     monkeypatch.setattr(sizing, "SPIRAL_SPACING_UM", 4.0)
     with pytest.raises(TankError, match="no starting point"):
         sizing.Solver(spec, model, log=print).solve()

@@ -6,6 +6,7 @@ import re
 import pytest
 
 from bamboo_tank import equations, kit, spiral
+from bamboo_tank import spiral
 from bamboo_tank.spiral import SpiralError, SpiralGeometry, spiral_elements, spiral_subckt
 from listed import expect_listed
 
@@ -96,18 +97,20 @@ def test_resistance_against_hand_calculation():
     # sinh x = 5.0398, sin x = 0.73208, cosh x = 5.1381, cos x = -0.68122
     # F = x/2 (sinh x + sin x) / (cosh x - cos x) = 1.1601 * 5.7719 / 5.8193 = 1.1507
     # R1 = 0.011 * 1.1507 * 824.12 / 10 = 1.0431 ohm, R2 = 0.011 * 1.1507 * 194.51 / 10 = 0.24620 ohm
+    # With the crowding factor of 1.5338, R1 = 1.5999 ohm and R2 = 0.37762 ohm
     # At 125 C
     # sheet 0.011 * (1 + 0.0039 * 98) = 0.015204 ohm, delta = 1.2930 * sqrt(1.3822) = 1.5201 um, x = 1.9735
     # sinh x = 3.5285, sin x = 0.91999, cosh x = 3.6675, cos x = -0.39193
     # F = 0.98676 * 4.4485 / 4.0594 = 1.0813
     # R1 = 0.015204 * 1.0813 * 824.12 / 10 = 1.3549 ohm, R2 = 0.015204 * 1.0813 * 194.51 / 10 = 0.31980 ohm
+    # With the crowding factor, R1 = 2.0781 ohm and R2 = 0.49051 ohm
     typical = spiral_elements(GEOMETRY, FREQUENCY, 27.0)
     hot = spiral_elements(GEOMETRY, FREQUENCY, 125.0)
     results = [
-        compare("R1 at 27 C", typical.r1, 1.0431, "ohm", HAND_TOLERANCE),
-        compare("R2 at 27 C", typical.r2, 0.24620, "ohm", HAND_TOLERANCE),
-        compare("R1 at 125 C", hot.r1, 1.3549, "ohm", HAND_TOLERANCE),
-        compare("R2 at 125 C", hot.r2, 0.31980, "ohm", HAND_TOLERANCE),
+        compare("R1 at 27 C", typical.r1, 1.5999, "ohm", HAND_TOLERANCE),
+        compare("R2 at 27 C", typical.r2, 0.37762, "ohm", HAND_TOLERANCE),
+        compare("R1 at 125 C", hot.r1, 2.0781, "ohm", HAND_TOLERANCE),
+        compare("R2 at 125 C", hot.r2, 0.49051, "ohm", HAND_TOLERANCE),
     ]
     assert all(results)
 
@@ -182,6 +185,34 @@ def test_kit_folder_rejects_wrong_kit(monkeypatch):
 
 # Subcircuit
 
+def test_substrate_resistance_against_hand_calculation():
+    # 1 / (5.3654e9 S/F * (78.025 + 18.415) fF) = 1932.6 ohm, with the oxide capacitance of the hand calculation above
+    elements = spiral_elements(GEOMETRY, FREQUENCY, 27.0)
+    print(f"spiral: substrate resistance {elements.r_substrate:.2f} ohm against 1932.6 ohm", flush=True)
+    assert compare("substrate resistance", elements.r_substrate, 1932.6, "ohm", HAND_TOLERANCE)
+
+
+def test_loss_fit_reproduces_its_constants():
+    crowding, substrate = spiral.fit_loss()
+    print(f"spiral: fit gives crowding {crowding:.6f} and {substrate:.6e} S/F, against the constants "
+          f"{spiral.CROWDING_FACTOR} and {spiral.SUBSTRATE_CONDUCTANCE_PER_FARAD:.6e}", flush=True)
+    assert crowding == pytest.approx(spiral.CROWDING_FACTOR, rel=1e-4)
+    assert substrate == pytest.approx(spiral.SUBSTRATE_CONDUCTANCE_PER_FARAD, rel=1e-4)
+
+
+@pytest.mark.parametrize("frequency, published", spiral.REFERENCE_Q)
+def test_reference_octagon_against_the_field_solver(frequency, published):
+    geometry = spiral.reference_geometry()
+    quality, inductance = spiral.two_port_q(geometry, frequency)
+    skin_only, _ = spiral.two_port_q(geometry, frequency, crowding=1.0, substrate=0.0)
+    print(f"spiral: {inductance * 1e9:.4f} nH octagon of {geometry.outer_diameter_um:g} um at {frequency / 1e9:g} GHz, "
+          f"Q {quality:.3f} against {published} from the kit's openEMS example, {skin_only:.2f} with the skin "
+          f"effect alone", flush=True)
+    assert inductance == pytest.approx(spiral.REFERENCE_INDUCTANCE, rel=1e-4)
+    assert quality == pytest.approx(published, rel=1e-3)
+    assert skin_only > 1.6 * published
+
+
 def test_subckt_ports_and_elements():
     print("spiral: subcircuit text", flush=True)
     elements = spiral_elements(GEOMETRY, FREQUENCY, TEMPERATURE)
@@ -199,7 +230,8 @@ def test_subckt_ports_and_elements():
             f"l2{side}": [tap, f"l2{side}_end", elements.l2], f"r2{side}": [f"l2{side}_end", "vdd", elements.r2],
             f"c1{side}_tank": [tank, "vss", elements.c1 / 2], f"c1{side}_tap": [tap, "vss", elements.c1 / 2],
             f"c2{side}_tap": [tap, "vss", elements.c2 / 2], f"c2{side}_vdd": ["vdd", "vss", elements.c2 / 2],
-            f"k{side}": [f"l1{side}", f"l2{side}", elements.coupling]})
+            f"k{side}": [f"l1{side}", f"l2{side}", elements.coupling],
+            f"rsub{side}": [tank, "vdd", elements.r_substrate]})
     assert sorted(cards) == sorted(expected)
     for name, (first, second, value) in expected.items():
         assert cards[name][:2] == [first, second], name

@@ -104,6 +104,7 @@ def hand_code(spec, code, corner_name, level):
                         + interpolated(pair, POINT.pair_w_um, "cdd_ff", **where)) * FEMTO
     table_current = interpolated(pair, POINT.pair_w_um, "id_ma", **where) * 1e-3
     table_gm = interpolated(pair, POINT.pair_w_um, "gm_ms", **where) * 1e-3
+    table_gds = interpolated(pair, POINT.pair_w_um, "gds_ms", **where) * 1e-3
 
     def switch(device, state, width):
         conductance = interpolated([{**row, "g": 1 / row["ron_ohm"]} for row in switches], width, "g",
@@ -182,16 +183,21 @@ def hand_code(spec, code, corner_name, level):
         varactor = coupling * gate_node / (coupling + gate_node)
         capacitance = (pair_capacitance + spec.load.buffer_input_ff * FEMTO + elements.c1 + 16.1 * FEMTO + plate
                        + bank + varactor)
-        conductance = (resistance / (omega * inductance) ** 2 + bank_conductance
+        # Spiral series loss and substrate loss, bank, varactor and bias resistor
+        conductance = (resistance / (omega * inductance) ** 2 + 1 / elements.r_substrate + bank_conductance
                        + omega ** 2 * varactor ** 2 / (2 * math.pi * 5e9 * 30.0 * gate_node)
                        + (coupling / (coupling + gate_node)) ** 2 / bias_resistance)
-        r_parallel = 1 / conductance
+        # The pair's output conductance at half the tail, in proportion to the table's current
+        output = table_gds * tail / 2 / table_current
+        r_parallel = 1 / (conductance + output)
         frequency = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
-        swing = min(2 / math.pi * tail * r_parallel, vdd - 0.3)
+        # Bend the current-limited swing into vdd less the 0.2 V tail floor
+        current_limited = 2 / math.pi * tail * r_parallel
+        swing = current_limited / (1 + (current_limited / (vdd - 0.2)) ** 4) ** 0.25
     thermal = 8.617333262e-5 * (temperature + 273.15)
     gm = min(table_gm * math.sqrt(tail / 2 / table_current), tail / 2 / (1.3 * thermal))
     pole = 1 / (2 * math.pi * (bias_resistance + 2 * thevenin) * (coupling + gate_node))
-    return {"frequency": frequency, "r_parallel": r_parallel, "swing": swing, "loop_gain": gm * r_parallel,
+    return {"frequency": frequency, "r_parallel": r_parallel, "swing": swing, "loop_gain": (gm - output) / conductance,
             "tuning_pole": pole}
 
 
@@ -320,14 +326,43 @@ def test_corner_not_characterised_fails(tmp_path):
 
 # Swing and tail
 
-def test_swing_stops_at_the_supply_cap(model):
-    print("tank: a tail far above need holds the swing at vdd less the tail node")
+def test_swing_bends_into_the_voltage_limit(model):
+    print("tank: a tail far above need holds the swing below vdd less the tail floor")
     strong = model.figures(TankPoint(**{**POINT.__dict__, "tail_ratio": 80.0, "high_band_leg_ratio": 80.0}),
                            exact=False)
-    vdd = model.corners[0].vdd_v
-    print(f"tank: largest swing {np.max(strong.swing):.6f} V, cap {vdd - tank.TAIL_NODE_V:.6f} V")
-    assert np.max(strong.swing) == pytest.approx(vdd - tank.TAIL_NODE_V, abs=1e-12)
-    assert np.max(model.figures(POINT, exact=False).swing) < vdd - tank.TAIL_NODE_V
+    limit = model.corners[0].vdd_v - tank.TAIL_FLOOR_V
+    print(f"tank: largest swing {np.max(strong.swing):.6f} V, voltage limit {limit:.6f} V")
+    assert limit * 0.9 < np.max(strong.swing) < limit
+    assert np.max(model.figures(POINT, exact=False).swing) < limit
+
+
+@pytest.mark.parametrize("ratio, bent", [(0.5, 0.49248), (1.0, 0.84090), (3.0, 0.99694)])
+def test_bent_swing_against_a_hand_calculation(ratio, bent):
+    # x / (1 + x^4)^(1/4) at x = 0.5, 1 and 3 is 0.5 / 1.01527, 1 / 1.18921 and 3 / 3.00922
+    value = tank.bent_swing(ratio * 1.0, 1.0)
+    print(f"tank: a current-limited swing of {ratio} times the voltage limit bends to {value:.5f} of it")
+    assert value == pytest.approx(bent, abs=1e-5)
+
+
+def test_stress_counts_the_pair_and_the_bank(model):
+    figures = model.figures(POINT, exact=True)
+    fixed = model.fixed(POINT)
+    swing = figures.swing
+    # The pair sees 2A, and an off bit's switch the off level plus k A, or 2 k A from drain to source
+    pair = 2 * swing
+    bits = np.array([[not tank.equations.bank_code_bits(bank)[bit] for _, bank in tank.CODES] for bit in range(2)])
+    worst_bank = np.zeros_like(swing)
+    for bit in range(2):
+        off = bits[bit][None, :, None, None]
+        k = fixed.bank_share[:, bit][:, None, None, None]
+        worst_bank = np.maximum(worst_bank, np.where(off, np.maximum(0.8 + k * swing, 2 * k * swing), 0.0))
+    expected = np.maximum(np.maximum(pair, worst_bank), model.varactor_stress(POINT, figures.gate_swing,
+                                                                              figures.tuning_units))
+    print(f"tank: stress from {np.min(figures.stress):.4f} to {np.max(figures.stress):.4f} V, the pair's 2A at "
+          f"most {np.max(pair):.4f} V, the bank's at most {np.max(worst_bank):.4f} V, shares "
+          f"{fixed.bank_share[0]}")
+    assert np.allclose(figures.stress, expected, rtol=0, atol=1e-12)
+    assert np.all(fixed.bank_share > 0.5) and np.all(fixed.bank_share < 1)
 
 
 def test_core_current_counts_tail_reference_decoder_and_gate_divider(spec, exact):

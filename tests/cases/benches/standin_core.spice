@@ -10,7 +10,7 @@
 * The inner nets carry the names of the core schematic that the stress pairs probe.
 
 .subckt vco_core outp outn tapp tapn vtune code0 code1 code2 en ibias vdd vss
-.param cfixed=300f c1=60f c2=120f cvaractor=45f steering=6 mirror=10
+.param cfixed=300f c1=60f c2=120f cvaractor=45f steering=12 mirror=10
 
 * Reference branch, sensed for the mirror
 vsense ibias reference 0
