@@ -360,7 +360,7 @@ Faults of the benches
      - tests/faults/c2_halved.patch, which halves C2 as the bank generators
        read the sizing
      - spacing
-     - CI_PENDING
+     - caught at 157.1 % (ff)
    * - c2_halved_coverage
      - the same patch
      - overlap
