@@ -7,6 +7,8 @@ export KLAYOUT_PATH = $(KIT)/libs.tech/klayout
 export PYTHONPATH := $(CURDIR)
 
 SPEC = specs/cdr_clock.toml
+# Bench figures that the sizing is calibrated on, and the sizing whose core they ran
+CALIBRATION = --calibrate tests/cases/calibration/bands_values.csv --benched tests/cases/calibration/sizing.json
 SIZING = build/sizing.json
 BANK_PARAMS = design/sizing.json
 BANK_GDS = build/gds/vco_bank.gds
@@ -40,7 +42,7 @@ kit:
 
 # Sizing over the corners
 sizing: kit
-	$(PYTHON) -m bamboo_tank size $(SPEC) --out $(SIZING)
+	$(PYTHON) -m bamboo_tank size $(SPEC) $(CALIBRATION) --out $(SIZING)
 
 bands: sizing
 	$(PYTHON) -m bamboo_tank bands $(SIZING)
@@ -51,7 +53,7 @@ emit:
 
 # Committed copies of generated views
 views: kit
-	$(PYTHON) -m bamboo_tank size $(SPEC) --out design/sizing.json
+	$(PYTHON) -m bamboo_tank size $(SPEC) $(CALIBRATION) --out design/sizing.json
 	$(PYTHON) -m bamboo_tank emit --bank $(BANK_PARAMS) --out design/vco_bank.sch
 	$(PYTHON) -m bamboo_tank emit $(BANK_PARAMS) --out design
 

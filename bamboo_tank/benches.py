@@ -271,11 +271,15 @@ def startup_vtune_mv(spec):
 
 
 def startup_vectors(settings):
-    nodes = []
+    """The vectors of the settled run, each once, with the stress nodes after the fixed ones.
+
+    A varactor segment that no code puts on vtune has its channel on vdd, which the fixed
+    vectors hold already.
+    """
+    vectors = ["v(outp)", "v(outn)", "v(en)", f"i({SUPPLY})", "v(vdd)", "v(ibias)"]
     for pair in settings.stress_pairs:
-        nodes += [node for node in pair if node not in nodes and node not in ("outp", "outn")]
-    return (["v(outp)", "v(outn)", "v(en)", f"i({SUPPLY})", "v(vdd)", "v(ibias)"]
-            + [f"v({node})" for node in nodes])
+        vectors += [f"v({node})" for node in pair if f"v({node})" not in vectors]
+    return vectors
 
 
 BANDS_VECTORS = ["v(outp)", "v(outn)", "v(vtune)", "v(vdd)", "v(ibias)"]

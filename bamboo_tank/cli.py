@@ -35,6 +35,8 @@ def size_command_line(arguments):
     words = ["bamboo-tank", "size", arguments.spec]
     if arguments.extracted:
         words += ["--extracted", arguments.extracted]
+    if arguments.calibrate:
+        words += ["--calibrate", arguments.calibrate, "--benched", arguments.benched]
     if arguments.kit != DEFAULT_KIT:
         words += ["--kit", arguments.kit]
     # Leave the output path out, so that copies written to other places stay equal
@@ -65,15 +67,40 @@ def command_size(arguments):
         print(f"size: wiring estimate: tank {wiring.tank * 1e15:.1f} fF, tap {wiring.tap * 1e15:.1f} fF, "
               f"tune {wiring.tune * 1e15:.1f} fF on each side", flush=True)
 
+    # Fit the calibration terms on a benched sizing
+    calibration, record = None, None
+    if arguments.calibrate:
+        from bamboo_tank import calibration as fitting
+        if not arguments.benched:
+            print("size: --calibrate needs --benched, the sizing.json that the benches ran", file=sys.stderr)
+            return 2
+        try:
+            values = fitting.read_bench_values(arguments.calibrate)
+            benched = sizing.point_of(sizing.read_sizing(arguments.benched))
+            corners = tank.read_kit(arguments.kit, specification)
+            print(f"size: calibrating on {arguments.calibrate}, the benches of {arguments.benched}", flush=True)
+            fit = fitting.fit(specification, corners, wiring, benched, values,
+                              log=lambda line: print(line, flush=True))
+        except (fitting.CalibrationError, sizing.SizingError, tank.TankError) as error:
+            print(f"size: {error}", file=sys.stderr)
+            return 2
+        calibration, record = fit.calibration, fit.record(arguments.calibrate, arguments.benched)
+        print(f"size: calibration after {fit.rounds} rounds: "
+              + ", ".join(f"{state} {record['capacitance_ff'][state]:+.3f} fF and swing x{record['swing_factor'][state]:.4f}"
+                          for state in fitting.STATES), flush=True)
+    elif arguments.benched:
+        print("size: --benched goes with --calibrate", file=sys.stderr)
+        return 2
+
     # Solve and write
     try:
         model, solution, corners = sizing.size(specification, arguments.kit, wiring,
-                                               log=lambda line: print(line, flush=True))
+                                               log=lambda line: print(line, flush=True), calibration=calibration)
     except tank.TankError as error:
         print(f"size: {error}", file=sys.stderr)
         return 2
     document = sizing.sizing_document(specification, model, solution, corners, size_command_line(arguments),
-                                      arguments.kit, source)
+                                      arguments.kit, source, record)
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(sizing.dumps(document))
@@ -162,6 +189,9 @@ def main(argv=None):
     size.add_argument("spec", help="specification, such as specs/cdr_clock.toml")
     size.add_argument("--extracted", help="extracted netlist of vco_core, whose wiring replaces the estimate")
     size.add_argument("--kit", default=DEFAULT_KIT, help="folder of the kit tables")
+    size.add_argument("--calibrate", help="per-code bench figures, as python -m bamboo_tank.prediction collect "
+                                          "writes them, to fit the model's calibration terms on")
+    size.add_argument("--benched", help="the sizing.json whose core the benches of --calibrate ran")
     size.add_argument("--out", default=DEFAULT_SIZING, help="sizing.json to write")
     size.set_defaults(run=command_size)
 

@@ -61,7 +61,7 @@ VTUNE_V = tuple(round(0.1 * step, 1) for step in range(13))
 # Switch points
 SWITCH_L_UM = 0.13
 SWITCH_WIDTHS_UM = {"sg13_lv_nmos": (5.0, 10.0, 20.0, 40.0, 80.0, 160.0),
-                    "sg13_lv_pmos": (100.0, 200.0, 400.0, 800.0, 1600.0)}
+                    "sg13_lv_pmos": (100.0, 200.0, 400.0, 800.0, 1600.0, 3200.0)}
 STATES = ("on", "off")
 # The bank's off level is 0.8 V on drain and source, which the decoder must drive
 BANK_OFF_LEVEL = 0.8

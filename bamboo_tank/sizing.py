@@ -70,7 +70,7 @@ VARIABLES = (
     Variable("c2_units", 2, 16, 2, 2),
     Variable("bit0_switch_w_um", 5.0, 160.0, 0.01, 8.0),
     Variable("bit1_switch_w_um", 5.0, 160.0, 0.01, 8.0),
-    Variable("inductor_switch_w_um", 100.0, 1600.0, 0.01, 64.0),
+    Variable("inductor_switch_w_um", 100.0, 3200.0, 0.01, 64.0),
     Variable("varactor_unit_w_um", 0.5, 20.0, 0.01, 0.5),
     Variable("coupling_side_um", 5.0, 40.0, 0.01, 2.0),
     Variable("gate_bias_v", tank.BIAS_RANGE_V[0], tank.BIAS_RANGE_V[1], 0.005, 0.1),
@@ -88,7 +88,8 @@ TAIL_REFERENCE_UNITS = 2
 # Fixed starting points
 # The margins have several local optima, so the solver runs from each start in turn and keeps
 # the best. The second start, a six-turn spiral, ended 1.2 points above the first with the
-# lossy spiral model.
+# lossy spiral model. The last two, a smaller spiral with a larger tail, ended within a point
+# of it with the calibrated model, where other starts ended 5 to 120 points lower.
 STARTS = (
     {"outer_diameter_um": 200.0, "spiral_width_um": 10.0, "turns": 5, "tap_turns": 3.5, "c1_units": 2, "c2_units": 4,
      "bit0_switch_w_um": 25.0, "bit1_switch_w_um": 75.0, "inductor_switch_w_um": 750.0,
@@ -98,6 +99,14 @@ STARTS = (
      "bit0_switch_w_um": 25.0, "bit1_switch_w_um": 75.0, "inductor_switch_w_um": 750.0,
      "varactor_unit_w_um": 3.2, "coupling_side_um": 14.0, "gate_bias_v": 0.8, "pair_w_um": 150.0,
      "tail_ratio": 16, "high_band_leg_ratio": 36},
+    {"outer_diameter_um": 150.0, "spiral_width_um": 8.0, "turns": 5, "tap_turns": 3.5, "c1_units": 2, "c2_units": 4,
+     "bit0_switch_w_um": 25.0, "bit1_switch_w_um": 75.0, "inductor_switch_w_um": 750.0,
+     "varactor_unit_w_um": 3.2, "coupling_side_um": 14.0, "gate_bias_v": 0.8, "pair_w_um": 160.0,
+     "tail_ratio": 35, "high_band_leg_ratio": 20},
+    {"outer_diameter_um": 180.0, "spiral_width_um": 8.0, "turns": 6, "tap_turns": 4.5, "c1_units": 2, "c2_units": 4,
+     "bit0_switch_w_um": 25.0, "bit1_switch_w_um": 75.0, "inductor_switch_w_um": 750.0,
+     "varactor_unit_w_um": 3.2, "coupling_side_um": 14.0, "gate_bias_v": 0.8, "pair_w_um": 120.0,
+     "tail_ratio": 25, "high_band_leg_ratio": 30},
 )
 
 
@@ -634,7 +643,34 @@ def fingers_of_pair(width_um):
     return kit.pair_fingers(width_um)
 
 
-def sizing_document(spec, model, solution, corners, command, kit_folder, wiring_source):
+def uncalibrated_record():
+    """The sizing.json section of a sizing solved without calibration."""
+    states = ("off", "on")
+    return {"values": "none", "benched": "none", "rounds": 0,
+            "capacitance_ff": {state: 0.0 for state in states}, "swing_factor": {state: 1.0 for state in states},
+            "centre_error_pct": {state: 0.0 for state in states}, "swing_ratio": {state: 1.0 for state in states}}
+
+
+def point_of(document):
+    """The TankPoint that a sizing.json describes."""
+    try:
+        spiral, varactor, bank = document["spiral"], document["varactor"], document["bank"]
+        units = tuple(row["tuning_units"] for row in varactor["decoder"])
+        return TankPoint(
+            spiral=SpiralGeometry(spiral["outer_diameter_um"], spiral["width_um"], spiral["spacing_um"],
+                                  spiral["turns"], spiral["tap_turns"]),
+            c1_units=bank["bit0"]["units_per_side"], c2_units=bank["bit1"]["units_per_side"],
+            bit0_switch_w_um=bank["bit0"]["switch_w_um"], bit1_switch_w_um=bank["bit1"]["switch_w_um"],
+            inductor_switch_w_um=document["inductor_switch"]["w_um"],
+            varactor=Varactor(varactor["unit_w_um"], len(varactor["segments"]), varactor["coupling"]["w_um"],
+                              varactor["gate_bias_v"], units),
+            pair_w_um=document["pair"]["w_um"], tail_ratio=document["tail"]["mirror_ratio"],
+            high_band_leg_ratio=document["tail"]["high_band_leg_ratio"])
+    except (KeyError, TypeError) as error:
+        raise SizingError(f"the sizing does not describe a point: {error}") from None
+
+
+def sizing_document(spec, model, solution, corners, command, kit_folder, wiring_source, calibration=None):
     """The sizing as a JSON-ready mapping."""
     point = solution.point
     varactor = point.varactor
@@ -720,6 +756,7 @@ def sizing_document(spec, model, solution, corners, command, kit_folder, wiring_
         "corners": [],
         "solver": {"evaluations": solution.evaluations, "start": solution.start + 1,
                    "least_aim_margin": rounded(solution.least, 6)},
+        "calibration": calibration if calibration is not None else uncalibrated_record(),
     }
     for corner in corners:
         entry = {"name": corner["name"], "temp_c": corner["temp_c"],
@@ -771,8 +808,10 @@ def dumps(document):
 # Reader
 
 TOP_KEYS = ("format", "generated", "specification", "kit_tables", "vtune_v", "wiring", "assumptions", "spiral",
-            "inductor_switch", "bank", "bank_capacitance_ff", "varactor", "pair", "tail", "corners", "solver", "rows", "least_margin",
-            "misses")
+            "inductor_switch", "bank", "bank_capacitance_ff", "varactor", "pair", "tail", "corners", "solver",
+            "calibration", "rows", "least_margin", "misses")
+CALIBRATION_KEYS = ("values", "benched", "rounds", "capacitance_ff", "swing_factor", "centre_error_pct",
+                    "swing_ratio")
 CODE_KEYS = ("code", "inductor_switch", "bank_bits_on", "tuning_units", "frequency_ghz", "capacitance_ff",
              "r_parallel_ohm", "swing_v", "lower_ghz", "upper_ghz", "centre_ghz", "kvco_mhz_per_v", "loop_gain",
              "tail_ma", "core_current_ma", "stress_v")
@@ -864,6 +903,11 @@ def check_document(document):
         raise SizingError(f"varactor.decoder must hold {len(CODES)} codes")
     _need(document["pair"], ("w_um", "l_um"), "pair")
     _need(document["tail"], ("mirror_ratio", "high_band_leg_ratio"), "tail")
+    _need(document["calibration"], CALIBRATION_KEYS, "calibration")
+    for key in CALIBRATION_KEYS[3:]:
+        _need(document["calibration"][key], ("off", "on"), f"calibration.{key}")
+        for state in ("off", "on"):
+            _number(document["calibration"][key][state], f"calibration.{key}.{state}")
     corners = document["corners"]
     if not isinstance(corners, list) or not corners:
         raise SizingError("corners must be a list of one or more corners")
@@ -936,11 +980,11 @@ def minimax_spacing(budget=FIRST_BUDGET, points=BUDGET_POINTS):
 
 # Run
 
-def size(spec, kit_folder, wiring=None, log=print, evaluations=POLISH_EVALUATIONS):
+def size(spec, kit_folder, wiring=None, log=print, evaluations=POLISH_EVALUATIONS, calibration=None):
     """Solve a specification and return the model, the solution and its exact corners."""
     started = time.perf_counter()
     corners = tank.read_kit(kit_folder, spec)
-    model = TankModel(spec, corners, wiring)
+    model = TankModel(spec, corners, wiring, calibration)
     log(f"size: read the kit tables of {', '.join(corner.name for corner in corners)} from {kit_folder}")
     solver = Solver(spec, model, evaluations, log)
     solution = solver.solve()

@@ -27,6 +27,9 @@ def read_waveforms(path):
     if not lines:
         raise WaveformError(f"{path} is empty")
     names = [name.lower() for name in lines[0].split()]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise WaveformError(f"{path} names {', '.join(repeated)} more than once in its header")
     if "time" not in names:
         raise WaveformError(f"{path} has no time column in its header")
     columns = {name: [] for name in names}

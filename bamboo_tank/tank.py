@@ -513,13 +513,29 @@ class Fixed:
     parts: list
 
 
+@dataclass(frozen=True)
+class Calibration:
+    """Terms that the benches measure and the model lacks, for each inductor state, off then on.
+
+    capacitance is added to each tank node, in F, and swing_factor multiplies the
+    current-limited swing before it bends into the voltage limit.
+    """
+    capacitance: tuple = (0.0, 0.0)
+    swing_factor: tuple = (1.0, 1.0)
+
+    def per_code(self, values):
+        """A state's value for each of the eight codes."""
+        return np.where(HIGH_BAND, values[1], values[0])
+
+
 class TankModel:
     """The tank of one specification over its corners."""
 
-    def __init__(self, spec, corners, wiring=None):
+    def __init__(self, spec, corners, wiring=None, calibration=None):
         self.spec = spec
         self.corners = corners
         self.wiring = wiring or Wiring()
+        self.calibration = calibration or Calibration()
         self.levels = np.array(spec.vtune.levels_v)
         self.grid = VaractorGrid(corners, self.levels)
         self._inductor_tables = {}
@@ -757,6 +773,9 @@ class TankModel:
         swing = np.full(shape, START_SWING_V)
         gate_node = np.zeros(shape)
         coupling = column(fixed.coupling)
+        # Take the calibration terms of each code's inductor state
+        calibrated = self.calibration.per_code(self.calibration.capacitance)[None, :, None, None]
+        swing_factor = self.calibration.per_code(self.calibration.swing_factor)[None, :, None, None]
         tables = self._tables_for(point, fixed)
         change = math.inf
         passes = EXACT_PASSES if exact else FAST_PASSES
@@ -776,7 +795,7 @@ class TankModel:
                     varactor_gate = self._varactor_fast(point, fixed, gate_swing, tuning_units)
                 gate_node = varactor_gate + fixed.gate_parasitic
                 varactor_capacitance = coupling * gate_node / (coupling + gate_node)
-                capacitance = column(fixed.fixed_capacitance) + bank + varactor_capacitance
+                capacitance = column(fixed.fixed_capacitance) + calibrated + bank + varactor_capacitance
                 omega = 2 * np.pi * frequency
                 # Add the losses in parallel
                 inductor_conductance = resistance / (omega * inductance) ** 2 + column(fixed.substrate_conductance)
@@ -789,7 +808,7 @@ class TankModel:
                 r_parallel = 1.0 / (tank_conductance + pair_conductance)
                 new_frequency = 1.0 / (2 * np.pi * np.sqrt(inductance * capacitance))
                 tail = fixed.tail_current[:, :, None, None]
-                new_swing = bent_swing(2.0 / np.pi * tail * r_parallel, column(fixed.voltage_limit))
+                new_swing = bent_swing(swing_factor * 2.0 / np.pi * tail * r_parallel, column(fixed.voltage_limit))
                 change = float(np.nanmax(np.abs(new_frequency / frequency - 1)))
                 frequency, swing = new_frequency, new_swing
         except EquationError as error:

@@ -252,8 +252,9 @@ Figures at tt, ss and ff
 ------------------------
 
 These figures come from ``signoff run signoff/vco_core.toml`` on the commit
-that brought the spiral's loss into the sizing, on the core's schematic. They
-judge the core that design/sizing.json gives.
+that brought the spiral's loss into the sizing, on the core's schematic, before
+the sizing was calibrated on them. doc/sizing.rst gives the figures of the three
+calibrated attempts that followed, the last of which design/sizing.json holds.
 
 .. list-table::
    :header-rows: 1

@@ -123,7 +123,8 @@ difference.
      - +0.003 % off, +0.65 % on, with the spiral's own capacitance folded in
      - 3 %
    * - equations (3) and (4) against an ac run of the extracted vco_bank
-     - -1.6 % to +3.1 % over the four codes at tt, ss and ff
+     - -0.20 % to +4.10 % over the four codes at tt, ss and ff, with the
+       calibrated sizing's 5.07 um bit-0 switch, so ss misses and is listed
      - 4 %
    * - large-signal varactor capacitance against a hand calculation
      - within 0.0003 fF

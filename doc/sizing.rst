@@ -169,6 +169,49 @@ plot elsewhere.
      - the specification, the kit tables, the extracted netlist or the sizing cannot
        be read or used, with one message
 
+Calibration
+-----------
+
+The model misses terms that only the benches see, such as the large-signal
+capacitance of the pair and the loss that sets the swing. You calibrate it on a
+bench run of a sizing in three steps. First run the bands and start-up benches
+on the sizing's core and collect their per-code figures::
+
+   signoff run signoff/vco_core.toml --only spec
+   python -m bamboo_tank.prediction collect build/signoff/vco_core/spec --out VALUES
+
+Then solve again with the model calibrated on those figures::
+
+   bamboo-tank size specs/cdr_clock.toml --calibrate VALUES --benched SIZING --out design/sizing.json
+
+SIZING is the sizing.json whose core the benches ran. The fit takes two terms for
+each inductor state. A capacitance on each tank node moves the model's sub-band
+edges onto the bench's, and a factor on the current-limited swing moves the
+model's swing at vtune 1.2 V onto the bench's. Each round evaluates the benched
+point with the terms so far, and takes the mean over the state's codes, corners
+and edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fit setting
+     - Value
+   * - rounds
+     - at most 3
+   * - converged
+     - each state's mean centre error within 0.1 % and mean swing ratio within 0.5 %
+   * - capacitance term
+     - at most 200 fF either way
+   * - swing factor
+     - 0.5 to 2.0
+
+A fit that does not converge within its rounds, a term past its bound, a bench
+swing at or above the model's voltage limit, or a values file that cannot be
+read stops the command with status 2. sizing.json records the terms, the rounds
+and the residuals under ``calibration``, with the two files that it was fitted
+on. ``make views`` and ``make sizing`` solve with the calibration of
+tests/cases/calibration, so that the committed sizing can be rebuilt.
+
 Margins
 -------
 
@@ -195,9 +238,9 @@ spiral's turns at each start's count and C1 and C2 at 2 and 4 units, which the
 compass search may step. It varies the outer diameter, the width of
 the spiral's track, the tap turns, both bank switch widths, the inductor switch
 width, the varactor unit width, the coupling capacitor's side, the gate bias, the
-pair width, the mirror ratio and the high-band leg. It starts from two fixed points,
-five turns and six, and keeps the better end. From each it runs three stages, each
-of a fixed count.
+pair width, the mirror ratio and the high-band leg. It starts from four fixed
+points, of five and six turns with small and large tails, and keeps the best end.
+From each it runs three stages, each of a fixed count.
 
 1. SLSQP, at most 25 iterations, raises the least of every piece of every margin
    with the decoder held.
@@ -217,9 +260,9 @@ You time the whole command on one core with::
 Solved point
 ------------
 
-These sizes are from ``make views``, which runs
-``bamboo-tank size specs/cdr_clock.toml --out design/sizing.json`` with the kit
-tables of ``make kit``.
+These sizes are from ``make views``, which runs ``bamboo-tank size
+specs/cdr_clock.toml`` with the calibration of tests/cases/calibration and the
+kit tables of ``make kit``.
 
 .. list-table::
    :header-rows: 1
@@ -227,26 +270,28 @@ tables of ``make kit``.
    * - Part
      - Size
    * - spiral
-     - 204.16 um outer diameter, 11.78 um track, 6 turns, tap at 4.0 turns, L1 1.500 nH, L2 0.161 nH,
-       M 0.090 nH per side
+     - 134.63 um outer diameter, 5.69 um track, 6 turns, tap at 4.5 turns, L1 1.347 nH, L2 0.109 nH,
+       M 0.091 nH per side
    * - inductor switch
-     - sg13_lv_pmos 1558.74 um by 0.13 um, 313 fingers
+     - sg13_lv_pmos 1811.37 um by 0.13 um, 363 fingers
    * - bank bit 0
-     - 2 units per side, sg13_lv_nmos 41.49 um, 9 fingers
+     - 2 units per side, sg13_lv_nmos 5.07 um, 3 fingers
    * - bank bit 1
-     - 4 units per side, sg13_lv_nmos 114.08 um, 23 fingers
+     - 4 units per side, sg13_lv_nmos 64.35 um, 13 fingers
    * - varactor
-     - segments of 2.53, 5.06, 10.12 um by 0.5 um, gate bias 0.875 V
+     - segments of 2.88, 5.76, 11.52 um by 0.5 um, gate bias 0.84 V
    * - gate-bias divider
-     - 3 units above and 8 below, each 2 um by 3.27 um, 1001 ohm Thevenin and 0.238 mA at tt
+     - 3 units above and 7 below, each 2 um by 3.4 um, 999 ohm Thevenin and 0.252 mA at tt
    * - coupling capacitor
-     - cap_cmim 15.28 um square, 352.66 fF at tt
+     - cap_cmim 15.9 um square, 381.76 fF at tt
    * - decoder
-     - units on vtune in codes 0 to 7: 4, 6, 6, 7, 7, 6, 6, 6
+     - 6 units on vtune in every code, so the 1-unit segment stays parked at vdd
    * - pair
-     - sg13_lv_nmos 120.64 um by 0.13 um, 26 fingers
+     - sg13_lv_nmos 146.4 um by 0.13 um, 30 fingers
    * - tail
-     - mirror ratio 33.5 and high-band leg 22, so 1.675 mA and 2.775 mA at tt
+     - mirror ratio 29 and high-band leg 26, so 1.45 mA and 2.75 mA at tt
+   * - calibration
+     - 54.12 fF and 59.00 fF on each tank node and swing factors of 1.1366 and 1.3685, switch off and on
 
 The margins at each corner, from the same command, are these, in percent.
 
@@ -258,45 +303,42 @@ The margins at each corner, from the same command, are these, in percent.
      - ss
      - ff
    * - coverage_low
-     - -0.96
-     - -0.24
-     - -1.60
+     - -0.60
+     - -0.19
+     - -1.00
    * - coverage_high
-     - -1.13
-     - -0.82
-     - -1.63
+     - -0.44
+     - -0.11
+     - -1.02
    * - overlap
-     - +124.30
-     - -1.48
-     - -1.22
+     - +101.18
+     - -1.04
+     - +11.24
    * - spacing
-     - +24.47
-     - +25.73
-     - +22.20
+     - +49.49
+     - +51.18
+     - +52.02
    * - kvco
-     - +8.90
-     - +19.01
-     - -1.72
+     - +6.92
+     - +15.59
+     - -1.10
    * - core_current
-     - +20.93
-     - -1.63
-     - +36.09
+     - +21.19
+     - -1.13
+     - +36.17
    * - startup_gain
-     - +284.69
-     - +198.00
-     - +348.61
+     - +175.58
+     - +107.62
+     - +230.13
    * - device_stress
-     - +9.79
-     - +5.13
-     - +13.91
+     - +12.55
+     - +6.03
+     - +16.23
 
-With the spiral's real loss the model no longer meets every row. Its least margin
-is -1.72 %, and coverage_low, coverage_high, overlap, kvco and core_current miss at
-their worst corner. The lossier tank needs more tail current for the same swing,
-which core_current bounds at ss, and a wider sub-band for coverage, which kvco
-bounds at ff. signoff/pending lists each of these misses with its figure. The
-tuning pole reads 67.9, 58.5 and 79.9 MHz at tt, ss and ff. These figures are at
-each row's worst corner.
+The model does not meet every row. Its least margin is -1.13 %, and
+coverage_low, coverage_high, overlap, kvco and core_current miss at their worst
+corner by 1.0 to 1.13 %. The tuning pole reads 63.8, 54.8 and 75.2 MHz at tt, ss
+and ff. These figures are at each row's worst corner.
 
 .. list-table::
    :header-rows: 1
@@ -307,61 +349,150 @@ each row's worst corner.
      - Corner
      - Margin
    * - coverage_low
-     - 4.57222 GHz
+     - 4.54495 GHz
      - max 4.5
      - ff
-     - -1.60 %
+     - -1.00 %
    * - coverage_high
-     - 5.90235 GHz
+     - 5.93868 GHz
      - min 6
      - ff
-     - -1.63 %
+     - -1.02 %
    * - overlap
-     - 9.85211 %
+     - 9.89573 %
      - min 10
      - ss
-     - -1.48 %
+     - -1.04 %
    * - spacing
-     - 19.4503 %
+     - 12.6267 %
      - max 25
-     - ff
-     - +22.20 %
+     - tt
+     - +49.49 %
    * - kvco
-     - 406.889 MHz/V
+     - 404.393 MHz/V
      - max 400
      - ff
-     - -1.72 %
+     - -1.10 %
    * - core_current
-     - 4.06503 mA
+     - 4.04509 mA
      - max 4
      - ss
-     - -1.63 %
+     - -1.13 %
    * - startup_gain
-     - 5.96006
+     - 4.15245
      - min 2
      - ss
-     - +198.00 %
+     - +107.62 %
    * - device_stress
-     - 1.42301 V
+     - 1.40949 V
      - max 1.5
      - ss
-     - +5.13 %
+     - +6.03 %
 
-The inductor switch ends at 1558.74 um, near the top of its search range and of
-the kit's switch table (1600 um).
+Why the rows are out of reach
+-----------------------------
+
+The binding rows pull against each other across the corners. The reference
+current is proportional to absolute temperature, so the tail carries 1.7 times as
+much at ss (125 C) as at ff (-40 C). The swing at ss is therefore larger, which
+averages the varactor over more of its C-V curve and narrows every sub-band,
+while at ff the smaller swing steepens the curve. Overlap binds at ss and Kvco
+at ff, and a wider varactor that helps one hurts the other. Coverage binds at both
+ends at ff, where the tuning range is narrowest, and core_current binds at ss,
+where the reference is largest. The seam between the inductor states spreads
+in the model from 11 % of overlap at ff to 83 % at ss on the committed point, as the
+bank's MIM capacitance rises at ss while the MOS capacitances fall, so the
+solver holds the seam at its least corner and the rest is spent twice at ss.
+The solver already places the seam with the bank steps, and the smallest seam
+overlap at any corner sits near the 10 % limit.
+
+Three attempts on the benches
+-----------------------------
+
+Each attempt solved with the model calibrated on the bands bench of the point
+before it, and ran ``signoff run signoff/vco_core.toml --only spec`` on the
+result. The figures are the worst over tt, ss and ff on the core's schematic.
+The first column is the uncalibrated sizing of the commit that brought the
+spiral's loss into the sizing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Uncalibrated
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
+   * - model's least margin
+     - -1.72 %
+     - -1.36 %
+     - -1.16 %
+     - -1.13 %
+   * - coverage_low
+     - 4.4214 GHz
+     - 4.4675 GHz
+     - 4.5057 GHz, misses
+     - 4.5734 GHz, misses
+   * - coverage_high
+     - 5.6251 GHz, misses
+     - 5.8833 GHz, misses
+     - 5.8868 GHz, misses
+     - 5.9216 GHz, misses
+   * - overlap
+     - -1.18 %, misses
+     - -8.33 %, misses
+     - -0.03 %, misses
+     - -8.86 %, misses
+   * - spacing
+     - 15.92 %
+     - 36.05 %, misses
+     - 25.02 %, misses
+     - 30.82 %, misses
+   * - kvco
+     - 838.0 MHz/V, misses
+     - 419.8 MHz/V, misses
+     - 429.3 MHz/V, misses
+     - 428.7 MHz/V, misses
+   * - core_current
+     - 4.018 mA, misses
+     - 4.037 mA, misses
+     - 4.072 mA, misses
+     - 4.056 mA, misses
+   * - device_stress, a stretch row
+     - 1.699 V, misses
+     - 1.452 V
+     - 1.416 V
+     - 1.416 V
+
+Attempt 1 took the terms of the first bench, 36.05 and 54.63 fF and swing
+factors of 1.1163 and 1.3669. Attempt 2 took the terms of attempt 1's bench,
+51.81 and 55.15 fF, and solved from four starts in place of two. Attempt 3
+took the terms of attempt 2's bench, 54.12 and 59.00 fF, with the inductor
+switch allowed up to 3200 um and the kit's switch table extended to match.
+Attempt 3's start-up figures come from ``signoff sim signoff/vco_core.toml
+startup``, as its spec run stopped on a duplicated vdd column that the
+start-up deck then wrote. The deck and the waveform reader are mended.
+
+After calibration the bench reads each centre within 2.5 % of the model, the
+swing within 10 % and the high band's Kvco within 10 %. The terms do not carry
+over from one point to the next, though. The low band's capacitance term read
+36.1, 51.8, 54.1 and 35.8 fF on the four benched points, so a new point's low
+band can land 1 to 2.5 % from its prediction. That is more than the margin the
+model can leave, and overlap, which moves 10 points for each 0.5 % of edge
+error, is the most exposed. signoff/pending lists every row that misses with its
+best figure over the attempts.
 
 Prediction against the benches
 ------------------------------
 
-The bands bench of ``signoff run signoff/vco_core.toml`` on the commit that
-brought the spiral's loss into the sizing ran this sizing at tt, ss and ff on
-the core's schematic. ``python -m bamboo_tank.prediction collect
-build/signoff/vco_core/spec --out tests/cases/prediction/bands_values.csv``
-wrote its per-code figures, and ``python -m bamboo_tank.prediction compare
-design/sizing.json tests/cases/prediction/bands_values.csv --rst FILE`` wrote
-the table below. Each cell gives the prediction, then the bench, then the
-bench's difference from the prediction. The swing is the amplitude on each side
-at vtune 1.2 V.
+The bands bench of attempt 3 ran the committed sizing at tt, ss and ff on the
+core's schematic. ``python -m bamboo_tank.prediction collect`` wrote its
+per-code figures to tests/cases/prediction/bands_values.csv, and ``python -m
+bamboo_tank.prediction compare design/sizing.json
+tests/cases/prediction/bands_values.csv --rst FILE`` wrote the table below. Each
+cell gives the prediction, then the bench, then the bench's difference from the
+prediction. The swing is the amplitude on each side at vtune 1.2 V.
+
 
 .. list-table::
    :header-rows: 1
@@ -374,159 +505,157 @@ at vtune 1.2 V.
      - Swing at 1.2 V, V
    * - tt
      - 0
-     - 4.5432 / 4.3951 (-3.3 %)
-     - 4.6726 / 4.5346 (-3.0 %)
-     - 173.8 / 183.6 (+5.6 %)
-     - 0.561 / 0.628 (+12.0 %)
+     - 4.5271 / 4.5734 (+1.0 %)
+     - 4.7125 / 4.7750 (+1.3 %)
+     - 315.6 / 344.3 (+9.1 %)
+     - 0.435 / 0.451 (+3.8 %)
    * - tt
      - 1
-     - 4.6270 / 4.4912 (-2.9 %)
-     - 4.8252 / 4.7034 (-2.5 %)
-     - 264.4 / 266.5 (+0.8 %)
-     - 0.579 / 0.637 (+9.9 %)
+     - 4.6714 / 4.7156 (+0.9 %)
+     - 4.8751 / 4.9452 (+1.4 %)
+     - 312.5 / 347.0 (+11.1 %)
+     - 0.498 / 0.506 (+1.7 %)
    * - tt
      - 2
-     - 4.7756 / 4.6299 (-3.1 %)
-     - 4.9942 / 4.8670 (-2.5 %)
-     - 285.8 / 449.1 (+57.2 %)
-     - 0.593 / 0.611 (+3.0 %)
+     - 4.8189 / 4.9001 (+1.7 %)
+     - 5.0441 / 5.1561 (+2.2 %)
+     - 360.2 / 387.0 (+7.4 %)
+     - 0.470 / 0.482 (+2.5 %)
    * - tt
      - 3
-     - 4.9084 / 4.8162 (-1.9 %)
-     - 5.1816 / 5.0378 (-2.8 %)
-     - 349.8 / 273.1 (-21.9 %)
-     - 0.615 / 0.655 (+6.5 %)
+     - 4.9938 / 5.0605 (+1.3 %)
+     - 5.2441 / 5.3508 (+2.0 %)
+     - 352.5 / 395.1 (+12.1 %)
+     - 0.554 / 0.547 (-1.3 %)
    * - tt
      - 4
-     - 5.0803 / 4.8741 (-4.1 %)
-     - 5.3227 / 5.0908 (-4.4 %)
-     - 336.8 / 240.2 (-28.7 %)
-     - 0.564 / 0.705 (+25.1 %)
+     - 5.1287 / 5.1505 (+0.4 %)
+     - 5.3464 / 5.3710 (+0.5 %)
+     - 323.9 / 325.6 (+0.5 %)
+     - 0.522 / 0.521 (-0.1 %)
    * - tt
      - 5
-     - 5.2683 / 5.0579 (-4.0 %)
-     - 5.5045 / 5.2666 (-4.3 %)
-     - 314.7 / 231.2 (-26.5 %)
-     - 0.586 / 0.726 (+23.9 %)
+     - 5.2976 / 5.3096 (+0.2 %)
+     - 5.5369 / 5.5502 (+0.2 %)
+     - 328.1 / 317.3 (-3.3 %)
+     - 0.579 / 0.583 (+0.8 %)
    * - tt
      - 6
-     - 5.4453 / 5.2067 (-4.4 %)
-     - 5.7067 / 5.4403 (-4.7 %)
-     - 338.9 / 259.0 (-23.6 %)
-     - 0.606 / 0.745 (+22.8 %)
+     - 5.4730 / 5.5122 (+0.7 %)
+     - 5.7383 / 5.7830 (+0.8 %)
+     - 368.6 / 360.0 (-2.3 %)
+     - 0.567 / 0.564 (-0.5 %)
    * - tt
      - 7
-     - 5.6407 / 5.4029 (-4.2 %)
-     - 5.9319 / 5.6571 (-4.6 %)
-     - 364.4 / 264.0 (-27.6 %)
-     - 0.634 / 0.769 (+21.4 %)
+     - 5.6784 / 5.6909 (+0.2 %)
+     - 5.9734 / 5.9826 (+0.2 %)
+     - 372.3 / 343.2 (-7.8 %)
+     - 0.641 / 0.646 (+0.7 %)
    * - ss
      - 0
-     - 4.5110 / 4.3575 (-3.4 %)
-     - 4.6322 / 4.4842 (-3.2 %)
-     - 145.8 / 153.8 (+5.4 %)
-     - 0.633 / 0.683 (+7.8 %)
+     - 4.5083 / 4.5728 (+1.4 %)
+     - 4.6865 / 4.7625 (+1.6 %)
+     - 281.2 / 317.7 (+13.0 %)
+     - 0.462 / 0.452 (-2.2 %)
    * - ss
      - 1
-     - 4.6127 / 4.4692 (-3.1 %)
-     - 4.8018 / 4.6676 (-2.8 %)
-     - 224.3 / 235.4 (+5.0 %)
-     - 0.659 / 0.693 (+5.2 %)
+     - 4.6670 / 4.7159 (+1.0 %)
+     - 4.8640 / 4.9330 (+1.4 %)
+     - 275.2 / 311.0 (+13.0 %)
+     - 0.544 / 0.530 (-2.6 %)
    * - ss
      - 2
-     - 4.7810 / 4.6280 (-3.2 %)
-     - 4.9917 / 4.8276 (-3.3 %)
-     - 244.3 / 257.5 (+5.4 %)
-     - 0.679 / 0.698 (+2.8 %)
+     - 4.8383 / 4.9449 (+2.2 %)
+     - 5.0601 / 5.1967 (+2.7 %)
+     - 325.6 / 375.4 (+15.3 %)
+     - 0.508 / 0.490 (-3.7 %)
    * - ss
      - 3
-     - 4.9376 / 4.7944 (-2.9 %)
-     - 5.2050 / 5.0229 (-3.5 %)
-     - 302.1 / 244.3 (-19.1 %)
-     - 0.710 / 0.744 (+4.8 %)
+     - 5.0353 / 5.0997 (+1.3 %)
+     - 5.2835 / 5.3875 (+2.0 %)
+     - 313.4 / 380.8 (+21.5 %)
+     - 0.622 / 0.583 (-6.4 %)
    * - ss
      - 4
-     - 5.0314 / 4.8294 (-4.0 %)
-     - 5.2625 / 5.0293 (-4.4 %)
-     - 292.6 / 223.0 (-23.8 %)
-     - 0.617 / 0.748 (+21.2 %)
+     - 5.0766 / 5.1201 (+0.9 %)
+     - 5.2868 / 5.3336 (+0.9 %)
+     - 288.2 / 314.2 (+9.0 %)
+     - 0.559 / 0.525 (-6.0 %)
    * - ss
      - 5
-     - 5.2387 / 5.0282 (-4.0 %)
-     - 5.4653 / 5.2251 (-4.4 %)
-     - 274.7 / 212.0 (-22.8 %)
-     - 0.646 / 0.778 (+20.5 %)
+     - 5.2626 / 5.2821 (+0.4 %)
+     - 5.4947 / 5.5135 (+0.3 %)
+     - 291.7 / 293.3 (+0.6 %)
+     - 0.628 / 0.610 (-2.9 %)
    * - ss
      - 6
-     - 5.4398 / 5.2009 (-4.4 %)
-     - 5.6934 / 5.4140 (-4.9 %)
-     - 298.4 / 222.2 (-25.5 %)
-     - 0.672 / 0.807 (+20.1 %)
+     - 5.4685 / 5.5373 (+1.3 %)
+     - 5.7309 / 5.8057 (+1.3 %)
+     - 334.9 / 349.3 (+4.3 %)
+     - 0.613 / 0.579 (-5.5 %)
    * - ss
      - 7
-     - 5.6653 / 5.4168 (-4.4 %)
-     - 5.9510 / 5.6516 (-5.0 %)
-     - 323.9 / 234.6 (-27.6 %)
-     - 0.707 / 0.844 (+19.4 %)
+     - 5.7000 / 5.7094 (+0.2 %)
+     - 5.9932 / 5.9995 (+0.1 %)
+     - 337.6 / 340.5 (+0.8 %)
+     - 0.705 / 0.690 (-2.2 %)
    * - ff
      - 0
-     - 4.5722 / 4.4214 (-3.3 %)
-     - 4.7081 / 4.5697 (-2.9 %)
-     - 209.4 / 214.2 (+2.3 %)
-     - 0.485 / 0.570 (+17.5 %)
+     - 4.5449 / 4.5665 (+0.5 %)
+     - 4.7358 / 4.7782 (+0.9 %)
+     - 359.0 / 374.6 (+4.3 %)
+     - 0.396 / 0.435 (+9.8 %)
    * - ff
      - 1
-     - 4.6385 / 4.5018 (-2.9 %)
-     - 4.8425 / 4.7253 (-2.4 %)
-     - 314.0 / 304.3 (-3.1 %)
-     - 0.498 / 0.574 (+15.2 %)
+     - 4.6726 / 4.7017 (+0.6 %)
+     - 4.8803 / 4.9399 (+1.2 %)
+     - 355.9 / 385.4 (+8.3 %)
+     - 0.444 / 0.473 (+6.4 %)
    * - ff
      - 2
-     - 4.7674 / 4.6224 (-3.0 %)
-     - 4.9896 / 4.8795 (-2.2 %)
-     - 336.5 / 838.0 (+149.0 %)
-     - 0.507 / 0.539 (+6.2 %)
+     - 4.7993 / 4.8527 (+1.1 %)
+     - 5.0254 / 5.1132 (+1.7 %)
+     - 404.4 / 417.8 (+3.3 %)
+     - 0.421 / 0.457 (+8.3 %)
    * - ff
      - 3
-     - 4.8775 / 4.7740 (-2.1 %)
-     - 5.1503 / 5.0232 (-2.5 %)
-     - 406.9 / 299.1 (-26.5 %)
-     - 0.522 / 0.579 (+10.8 %)
+     - 4.9501 / 5.0064 (+1.1 %)
+     - 5.1985 / 5.2975 (+1.9 %)
+     - 397.4 / 428.7 (+7.9 %)
+     - 0.484 / 0.501 (+3.6 %)
    * - ff
      - 4
-     - 5.1233 / 4.8929 (-4.5 %)
-     - 5.3740 / 5.1230 (-4.7 %)
-     - 384.0 / 268.2 (-30.2 %)
-     - 0.514 / 0.664 (+29.2 %)
+     - 5.1709 / 5.1469 (-0.5 %)
+     - 5.3944 / 5.3745 (-0.4 %)
+     - 356.7 / 339.2 (-4.9 %)
+     - 0.488 / 0.514 (+5.4 %)
    * - ff
      - 5
-     - 5.2915 / 5.0608 (-4.4 %)
-     - 5.5339 / 5.2830 (-4.5 %)
-     - 357.6 / 257.1 (-28.1 %)
-     - 0.531 / 0.678 (+27.8 %)
+     - 5.3201 / 5.2946 (-0.5 %)
+     - 5.5634 / 5.5421 (-0.4 %)
+     - 360.3 / 336.2 (-6.7 %)
+     - 0.535 / 0.560 (+4.7 %)
    * - ff
      - 6
-     - 5.4447 / 5.1920 (-4.6 %)
-     - 5.7096 / 5.4286 (-4.9 %)
-     - 381.8 / 268.7 (-29.6 %)
-     - 0.546 / 0.695 (+27.3 %)
+     - 5.4696 / 5.4591 (-0.2 %)
+     - 5.7353 / 5.7313 (-0.1 %)
+     - 399.8 / 372.3 (-6.9 %)
+     - 0.524 / 0.547 (+4.4 %)
    * - ff
      - 7
-     - 5.6114 / 5.3584 (-4.5 %)
-     - 5.9023 / 5.6251 (-4.7 %)
-     - 406.7 / 311.1 (-23.5 %)
-     - 0.566 / 0.707 (+24.9 %)
+     - 5.6464 / 5.6262 (-0.4 %)
+     - 5.9387 / 5.9215 (-0.3 %)
+     - 402.7 / 366.3 (-9.0 %)
+     - 0.584 / 0.605 (+3.6 %)
 
 The tool's own check holds every predicted centre within 8 % of the bench at
-tt, and the swing and Kvco of every code within 5 % at every corner. The
-centres hold, as the bench reads them 2.3 to 4.8 % lower. The swing misses in
-most codes, as the bench reads it 2.8 to 29.2 % higher, most in the high band,
-and so does the high band's Kvco, which the bench reads 22.8 to 30.2 % lower.
-A larger swing averages the varactor over more of its C-V curve, which
-flattens the tuning. In code 2 the bench reads one steep step from 0.6 to
-0.7 V, 57 % above the prediction at tt and 149 % at ff. 41 of the 48 swing and
-Kvco checks miss, and signoff/pending lists them under
-bamboo-tank:prediction_check. The next step calibrates the model on this table.
+tt, and the swing and Kvco of every code within 5 % at every corner. Every
+centre holds, from 0.43 % below to 2.46 % above the prediction. The low band
+reads 0.7 to 2.5 % high, as its capacitance term did not carry over from
+attempt 2's point. 22 of the 48 swing and Kvco checks miss, ten of them the
+low band's Kvco, and signoff/pending lists them under
+bamboo-tank:prediction_check. The uncalibrated sizing read its centres 2.3 to
+4.8 % low and its high band's swing up to 29 % high on the same bench.
 
 Extracted wiring
 ----------------

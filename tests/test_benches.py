@@ -7,6 +7,7 @@ import shlex
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -445,3 +446,13 @@ def test_noise_points_of_a_fixed_seed():
     assert np.std(values[:-1]) == pytest.approx(1e-6, rel=0.1)
     assert benches.noise_points(1e-6) == benches.noise_points(1e-6)
     assert benches.noise_points(1e-6, seed=2) != benches.noise_points(1e-6)
+
+
+def test_startup_vectors_hold_each_node_once():
+    print("startup: a segment parked on vdd in every code puts vdd among the stress nodes, saved once")
+    pairs = SETTINGS.stress_pairs + (("xdut.varactor_gate_p", "vdd"), ("xdut.varactor_gate_n", "vdd"))
+    vectors = benches.startup_vectors(replace(SETTINGS, stress_pairs=pairs))
+    print(f"startup: {' '.join(vectors)}")
+    assert len(vectors) == len(set(vectors))
+    assert vectors.count("v(vdd)") == 1 and "v(xdut.varactor_gate_p)" in vectors
+

@@ -241,14 +241,19 @@ def test_netlist_matches_sizing(netlists, sizing):
     varactor = sizing["varactor"]
     always = {index for index in range(len(varactor["segments"]))
               if all(index in row["segments_on_vtune"] for row in varactor["decoder"])}
+    # A segment that no code puts on vtune stays parked with its channel on vdd
+    never = {index for index in range(len(varactor["segments"]))
+             if not any(index in row["segments_on_vtune"] for row in varactor["decoder"])}
     for segment in varactor["segments"]:
         index = segment["segment"]
-        node = "vtune" if index in always else f"tune{index}"
+        node = "vtune" if index in always else "vdd" if index in never else f"tune{index}"
         for side in "pn":
             words = found[f"xmvaractor{index}{side}"]
             assert words[1:5] == [node, f"varactor_gate_{side}", node, "vss"]
             assert size_of(words) == (segment["w_um"], varactor["l_um"], segment["units"])
-        if index not in always:
+        if index in never:
+            assert f"xmtunen{index}" not in found and f"xmpark{index}" not in found
+        elif index not in always:
             assert found[f"xmtunen{index}"][1:4] == [node, f"select{index}", "vtune"]
             assert found[f"xmpark{index}"][1:5] == [node, f"select{index}", "vdd", "vdd"]
 

@@ -14,7 +14,7 @@ from bamboo_tank.kit import KitError, KitTableError, read_table
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "kit"
 LIMITS = ROOT / "signoff" / "vco_core.limits.toml"
-ROW_COUNTS = {"varactor_cv": 1599, "switches": 66, "pair": 12, "cmim": 6}
+ROW_COUNTS = {"varactor_cv": 1599, "switches": 72, "pair": 12, "cmim": 6}
 
 # Figures of the plan and the design review
 PLAN_VARACTOR_PCT = {"ss": -4.7, "ff": 4.8}

@@ -89,6 +89,8 @@ def test_file_round_trip(tmp_path):
 @pytest.mark.parametrize("damage, message", [
     (lambda text: "", "empty"),
     (lambda text: text.replace("time", "tame", 1), "no time column"),
+    (lambda text: text.replace("v(gon)", "v(gon)", 1), None),
+    (lambda text: text.replace("v(gon)", "v(goff)", 1), "names v(goff) more than once"),
     (lambda text: text.replace("v(gon)", "v(gone)", 1), "lack v(gon)"),
     (lambda text: text + "1.0 2.0\n", "fields"),
     (lambda text: text + " ".join(["x"] * len(NAMES)) + "\n", "not numbers"),
@@ -96,9 +98,12 @@ def test_file_round_trip(tmp_path):
     (lambda text: text + "\n".join(text.splitlines()[1:]) + "\n", "time does not rise"),
 ])
 def test_garbled_file_fails(tmp_path, damage, message):
-    print(f"stress: garbled file, {message}")
+    print(f"stress: garbled file, {message or 'an unchanged header, which reads'}")
     path = write(tmp_path / "bank_stress.txt", waveforms({}, {}))
     path.write_text(damage(path.read_text()))
+    if message is None:
+        stress_figures(read_waveforms(path), 0.5e-9)
+        return
     with pytest.raises(WaveformError, match=re.escape(message)):
         stress_figures(read_waveforms(path), 0.5e-9)
 

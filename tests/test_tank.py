@@ -270,7 +270,7 @@ def test_cmim_fit_returns_the_table_sizes(model):
 
 
 @pytest.mark.parametrize("device, state, inside, past", [
-    ("sg13_lv_pmos", "on", 1600.0, 1600.01), ("sg13_lv_pmos", "off", 100.0, 99.99),
+    ("sg13_lv_pmos", "on", 3200.0, 3200.01), ("sg13_lv_pmos", "off", 100.0, 99.99),
     ("sg13_lv_nmos", "on", 160.0, 160.01), ("sg13_lv_nmos", "off", 5.0, 4.99)])
 def test_switch_width_just_past_the_table_fails(model, device, state, inside, past):
     corner = model.corners[0]
