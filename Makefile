@@ -41,8 +41,10 @@ kit:
 	$(PYTHON) -m bamboo_tank.kit --out build/kit
 
 # Sizing over the corners
+# size exits 1 when a row misses and writes its best point to --best. The build takes that
+# point, so that signoff judges its core, and signoff/pending lists the rows that miss.
 sizing: kit
-	$(PYTHON) -m bamboo_tank size $(SPEC) $(CALIBRATION) --out $(SIZING)
+	$(PYTHON) -m bamboo_tank size $(SPEC) $(CALIBRATION) --out $(SIZING) --best $(SIZING) || [ $$? -eq 1 ]
 
 bands: sizing
 	$(PYTHON) -m bamboo_tank bands $(SIZING)
@@ -53,7 +55,7 @@ emit:
 
 # Committed copies of generated views
 views: kit
-	$(PYTHON) -m bamboo_tank size $(SPEC) $(CALIBRATION) --out design/sizing.json
+	$(PYTHON) -m bamboo_tank size $(SPEC) $(CALIBRATION) --out design/sizing.json --best design/sizing.json || [ $$? -eq 1 ]
 	$(PYTHON) -m bamboo_tank emit --bank $(BANK_PARAMS) --out design/vco_bank.sch
 	$(PYTHON) -m bamboo_tank emit $(BANK_PARAMS) --out design
 
@@ -65,6 +67,7 @@ test: build
 	$(PYTHON) -m pytest -s tests
 
 signoff: build guard-ring
+	@echo "signoff: the run takes about 80 CPU minutes, 20 to 25 minutes on 8 cores, and prints nothing while its spec and faults checks run"
 	signoff run signoff/vco_core.toml
 
 clean:

@@ -456,14 +456,14 @@ def node_pair(text):
 
 
 def parser():
-    top = argparse.ArgumentParser(prog="python -m bamboo_tank.analysis", description="Analysis of the core's benches")
+    top = argparse.ArgumentParser(formatter_class=argparse.ArgumentDefaultsHelpFormatter, prog="python -m bamboo_tank.analysis", description="Analysis of the core's benches")
     top.add_argument("--spec", default=DEFAULT_SPEC, help="specification with the vtune levels and the start-up time")
     top.add_argument("--sizing", help="sizing.json whose decks wrote the waveforms, which gives the schedule, "
                                       "files and stress pairs that are not given")
     commands = top.add_subparsers(dest="bench", required=True)
 
     # Bands staircase
-    bands = commands.add_parser("bands", help="sub-bands from one staircase transient per code")
+    bands = commands.add_parser("bands", formatter_class=argparse.ArgumentDefaultsHelpFormatter, help="sub-bands from one staircase transient per code")
     bands.add_argument("--first", type=seconds, help="start of the first level, in s")
     bands.add_argument("--hold", type=seconds, help="time each level is held, in s")
     bands.add_argument("--settle", type=seconds, help="time left out at the start of each level, in s")
@@ -474,7 +474,7 @@ def parser():
     bands.set_defaults(run=run_bands)
 
     # Start-up runs
-    startup = commands.add_parser("startup", help="start-up figures, worst over the runs")
+    startup = commands.add_parser("startup", formatter_class=argparse.ArgumentDefaultsHelpFormatter, help="start-up figures, worst over the runs")
     startup.add_argument("--enable-at", type=seconds, help="time en rises in the en-rising runs, in s")
     startup.add_argument("--disable-at", type=seconds, help="time en falls in the settled runs, in s")
     startup.add_argument("--supply", help="voltage source whose current feeds the core")
@@ -488,7 +488,7 @@ def parser():
     startup.set_defaults(run=run_startup)
 
     # Tuning path
-    tuning = commands.add_parser("tuning", help="lowest pole of the path from vtune to a varactor gate")
+    tuning = commands.add_parser("tuning", formatter_class=argparse.ArgumentDefaultsHelpFormatter, help="lowest pole of the path from vtune to a varactor gate")
     tuning.add_argument("--net", default="xdut.varactor_gate_p", help="varactor gate net of the ac runs")
     tuning.add_argument("waveforms", nargs="*", help="ac wrdata files of the runs, with the gate's response")
     tuning.set_defaults(run=run_tuning)

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from jinja2 import Environment, PackageLoader, StrictUndefined
 
+from bamboo_tank import files
 from bamboo_tank.params import read_bank_params
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -99,10 +100,7 @@ def write_schematic(params_path, out_path):
     params = read_bank_params(params_path)
     text = render_schematic(params, Path(params_path).as_posix(),
                             f"bamboo-tank emit --bank {Path(params_path).as_posix()}")
-    out_path = Path(out_path)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    out_path.write_text(text)
-    return out_path
+    return files.write_text(out_path, text)
 
 
 def kit_root():
@@ -125,19 +123,23 @@ def tool(name):
 
 
 def netlist_schematic(schematic, out_path):
-    """Netlist a schematic with xschem and the kit's rc file."""
+    """Netlist a schematic with xschem and the kit's rc file, keeping the old netlist on failure."""
     kit = kit_root()
+    xschem = tool("xschem")
     out_path = Path(out_path)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    if out_path.exists():
-        out_path.unlink()
-    command = [tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(kit / "libs.tech/xschem/xschemrc"),
-               "--tcl", "set top_is_subckt 1; set undo_type memory",
-               "-o", str(out_path.parent.resolve()), "-N", out_path.name, str(Path(schematic).resolve())]
-    result = subprocess.run(command, capture_output=True, text=True)
-    text = out_path.read_text() if out_path.exists() else ""
-    if result.returncode != 0 or ".subckt" not in text.lower():
-        raise BuildError(f"xschem failed on {schematic}:\n{result.stdout}{result.stderr}")
+    try:
+        with files.replaced(out_path) as partial:
+            command = [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(kit / "libs.tech/xschem/xschemrc"),
+                       "--tcl", "set top_is_subckt 1; set undo_type memory",
+                       "-o", str(partial.parent.resolve()), "-N", partial.name, str(Path(schematic).resolve())]
+            result = subprocess.run(command, capture_output=True, text=True)
+            text = partial.read_text() if partial.exists() else ""
+            if result.returncode != 0 or ".subckt" not in text.lower():
+                said = (result.stdout + result.stderr).strip() or "it printed nothing"
+                raise BuildError(f"xschem exited with status {result.returncode} on {schematic} and wrote no "
+                                 f"netlist: {said}")
+    except files.OutputError as error:
+        raise BuildError(str(error)) from None
     return out_path
 
 
@@ -145,15 +147,17 @@ def build_layout(params_path, out_path):
     """Run the KLayout generator on a parameter file."""
     kit = kit_root()
     read_bank_params(params_path)
+    klayout = tool("klayout")
     out_path = Path(out_path)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    if out_path.exists():
-        out_path.unlink()
     environment = dict(os.environ, KLAYOUT_PATH=str(kit / "libs.tech/klayout"))
-    command = [tool("klayout"), "-zz", "-rd", f"params={params_path}", "-rd", f"out={out_path}",
-               "-r", str(GENERATOR)]
-    result = subprocess.run(command, capture_output=True, text=True, env=environment)
-    print(result.stdout, end="")
-    if result.returncode != 0 or not out_path.exists():
-        raise BuildError(f"the bank generator failed:\n{result.stdout}{result.stderr}")
+    try:
+        with files.replaced(out_path) as partial:
+            command = [klayout, "-zz", "-rd", f"params={params_path}", "-rd", f"out={partial}", "-r", str(GENERATOR)]
+            result = subprocess.run(command, capture_output=True, text=True, env=environment)
+            print(result.stdout, end="")
+            if result.returncode != 0 or not partial.exists():
+                raise BuildError(f"the bank generator failed, and {out_path} is kept as it was:\n"
+                                 f"{result.stdout}{result.stderr}")
+    except files.OutputError as error:
+        raise BuildError(str(error)) from None
     return out_path

@@ -1,5 +1,6 @@
 # Bank capacitance per code
 
+import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -113,10 +114,18 @@ def predict(measured, params, wiring):
 def main(argv=None):
     from bamboo_tank.params import read_bank_params
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 4:
-        print("usage: python -m bamboo_tank.bank_ac NETLIST PARAMS CORNER FOLDER", file=sys.stderr)
-        return 2
-    netlist, params_path, corner, folder = argv
+    parser = argparse.ArgumentParser(prog="python -m bamboo_tank.bank_ac",
+                                     formatter_class=argparse.ArgumentDefaultsHelpFormatter,
+                                     description="Equations (3) and (4) against an ac run of the extracted bank")
+    parser.add_argument("netlist", help="extracted vco_bank netlist")
+    parser.add_argument("params", help="bank parameter file or sizing.json")
+    parser.add_argument("corner", help="tt, ss or ff")
+    parser.add_argument("folder", help="folder for the ngspice run")
+    try:
+        arguments = parser.parse_args(argv)
+    except SystemExit as stop:
+        return 2 if stop.code else 0
+    netlist, params_path, corner, folder = arguments.netlist, arguments.params, arguments.corner, arguments.folder
     try:
         params = read_bank_params(params_path)
         wiring = read_wiring(netlist)

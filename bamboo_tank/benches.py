@@ -11,6 +11,7 @@ import numpy as np
 
 from jinja2 import Environment, PackageLoader, StrictUndefined
 
+from bamboo_tank import files
 from bamboo_tank.analysis_startup import BALANCE_FILE, BALANCE_OFFSET_V
 from bamboo_tank.sizing import SizingError, read_sizing
 from bamboo_tank.spec import SpecError, read_spec
@@ -177,6 +178,7 @@ def bench_settings(sizing_path, spec_path):
         spec = read_spec(spec_path)
     except SpecError as error:
         raise BenchError(f"specification: {error}") from None
+    check_solved_for(document, spec, sizing_path, spec_path)
     try:
         geometry = spiral_geometry(document)
         noise = noise_current(document)
@@ -184,6 +186,25 @@ def bench_settings(sizing_path, spec_path):
     except (KeyError, TypeError, IndexError) as error:
         raise BenchError(f"sizing: {sizing_path} lacks a field the benches need: {error}") from None
     return Settings(str(sizing_path), str(spec_path), geometry, spec, noise, pairs)
+
+
+def check_solved_for(document, spec, sizing_path, spec_path):
+    """Refuse a specification whose vtune levels, corners or row limits differ from the sizing's."""
+    differences = []
+    if [round(level, 9) for level in spec.vtune.levels_v] != [round(level, 9) for level in document["vtune_v"]]:
+        differences.append(f"vtune levels {spec.vtune.levels_v} against {document['vtune_v']}")
+    corners = [(corner.name, corner.temp_c) for corner in spec.corners]
+    solved = [(corner["name"], corner["temp_c"]) for corner in document["corners"]]
+    if corners != solved:
+        differences.append(f"corners {corners} against {solved}")
+    for row in document["rows"]:
+        limit = spec.row(row["row"])
+        if limit is None or limit.value != row["limit"] or limit.sense != row["sense"]:
+            shown = "none" if limit is None else f"{limit.sense} {limit.value:g}"
+            differences.append(f"row {row['row']} {shown} against {row['sense']} {row['limit']:g}")
+    if differences:
+        raise BenchError(f"{spec_path} is not the specification that {sizing_path} was solved for: "
+                         + "; ".join(differences))
 
 
 # Spiral
@@ -405,24 +426,24 @@ def render_benches(sizing_path, spec_path, out_folder):
     """Write the signoff decks, their CACE netlists, the bank stress deck and the spiral model to out_folder."""
     settings = bench_settings(sizing_path, spec_path)
     out = Path(out_folder)
-    out.mkdir(parents=True, exist_ok=True)
     spiral = out / SPIRAL_FILE
-    spiral.write_text(spiral_model(settings))
-    written = [spiral]
     command = f"{COMMAND} {sizing_path} {spec_path} {out_folder}"
-    bank = out / "bank_stress.sp"
-    bank.write_text(render_bank_stress(read_sizing(sizing_path), command))
-    written.append(bank)
+    # Render every file before writing any
+    texts = {spiral: spiral_model(settings),
+             out / "bank_stress.sp": render_bank_stress(read_sizing(sizing_path), command)}
     for bench in BENCHES:
         for flavour, name in (("signoff", f"{bench}.sp"), ("cace", f"{bench}_cace.spice")):
-            path = out / name
-            path.write_text(render_deck(bench, settings, spiral.resolve(), flavour, command=command))
-            written.append(path)
-    return written
+            texts[out / name] = render_deck(bench, settings, spiral.resolve(), flavour, command=command)
+    try:
+        for path in texts:
+            files.check_output(path)
+        return [files.write_text(path, text) for path, text in texts.items()]
+    except files.OutputError as error:
+        raise BenchError(str(error)) from None
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description="Write the bands and start-up bench decks")
+    parser = argparse.ArgumentParser(formatter_class=argparse.ArgumentDefaultsHelpFormatter, prog=COMMAND, description="Write the bands and start-up bench decks")
     parser.add_argument("sizing", help="sizing.json")
     parser.add_argument("spec", help="specification, such as specs/cdr_clock.toml")
     parser.add_argument("out", help="folder of the decks, such as build/benches")

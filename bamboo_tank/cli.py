@@ -11,7 +11,7 @@ import argparse  # noqa: E402
 import sys  # noqa: E402
 from pathlib import Path  # noqa: E402
 
-from bamboo_tank import bank  # noqa: E402
+from bamboo_tank import bank, files  # noqa: E402
 from bamboo_tank.params import ParamsError  # noqa: E402
 from bamboo_tank.spec import SpecError, read_spec  # noqa: E402
 
@@ -43,12 +43,38 @@ def size_command_line(arguments):
     return " ".join(words)
 
 
+def kit_tables(folder):
+    """Make the kit tables in folder where they are missing, with the characterisation's progress."""
+    from bamboo_tank import kit
+
+    missing = [name for name in (table.file for table in kit.TABLES.values()) if not (Path(folder) / name).is_file()]
+    if missing:
+        print(f"size: {folder} lacks {', '.join(missing)}, so the kit is characterised into it once, "
+              f"which takes seconds", flush=True)
+        kit.characterise(folder)
+
+
 def command_size(arguments):
     """Solve the tank and core over the specification's corners and write sizing.json."""
-    from bamboo_tank import sizing, tank
+    from bamboo_tank import kit, sizing, tank
 
+    # Check the outputs before the solve
+    for path in (arguments.out, arguments.best):
+        if path is not None:
+            files.check_output(path)
     specification = read_spec(arguments.spec)
     print(f"size: read {arguments.spec}, kit {specification.kit}", flush=True)
+    reasons = sizing.out_of_reach(specification)
+    if reasons:
+        for line in reasons:
+            print(f"size: {line}", file=sys.stderr)
+        print("size: the specification asks what the tank cannot give, so nothing is solved", file=sys.stderr)
+        return 2
+    try:
+        kit_tables(arguments.kit)
+    except (kit.KitError, kit.KitTableError) as error:
+        print(f"size: the kit tables cannot be made in {arguments.kit}: {error}", file=sys.stderr)
+        return 2
 
     # Take the wiring from an extracted netlist
     wiring, source = tank.Wiring(), "estimate"
@@ -101,43 +127,62 @@ def command_size(arguments):
         return 2
     document = sizing.sizing_document(specification, model, solution, corners, size_command_line(arguments),
                                       arguments.kit, source, record)
-    out = Path(arguments.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(sizing.dumps(document))
-    sizing.read_sizing(out)
-    print(f"size: wrote {out}")
+    sizing.check_document(document)
 
     # Report the rows
     for line in sizing.row_lines(document):
         print(f"size: {line}")
     budget_c2, deviation = sizing.minimax_spacing()
-    print(f"size: minimax spacing of the plan's first budget is {deviation:.2f} % with C2 = {budget_c2 * 1e15:.1f} fF")
-    if document["misses"]:
-        print(f"size: no point meets every row; {len(document['misses'])} rows miss, and {out} holds the best point")
+    print(f"size: on the plan's example tank, even spacing is best with C2 = {budget_c2 * 1e15:.1f} fF, "
+          f"{deviation:.2f} % off")
+    if not document["misses"]:
+        files.write_text(arguments.out, sizing.dumps(document))
+        print(f"size: every row meets its limit at every corner; wrote {arguments.out}")
+        return 0
+
+    # Keep the last good sizing when a row misses
+    for line in sizing.miss_lines(document):
+        print(f"size: {line}", file=sys.stderr)
+    if arguments.best:
+        files.write_text(arguments.best, sizing.dumps(document))
+        print(f"size: {len(document['misses'])} rows miss; wrote the best point to {arguments.best}", file=sys.stderr)
     else:
-        print("size: every row meets its limit at every corner")
-    return 0
+        print(f"size: {len(document['misses'])} rows miss, so {arguments.out} is left as it was; give --best FILE "
+              f"to write the best point", file=sys.stderr)
+    return 1
 
 
 def command_bands(arguments):
     """Print the predicted sub-bands of a sizing and plot them."""
     from bamboo_tank import bands, sizing
 
+    if Path(arguments.png).suffix.lower() != ".png":
+        print(f"bands: {arguments.png} must end in .png", file=sys.stderr)
+        return 2
+    files.check_output(arguments.png)
     try:
         document = sizing.read_sizing(arguments.sizing)
     except sizing.SizingError as error:
         print(f"bands: {error}", file=sys.stderr)
         return 2
     print("\n".join(bands.lines(document)))
-    plot = bands.plot(document, arguments.png)
-    print(f"bands: wrote {plot}")
+    with files.replaced(arguments.png) as partial:
+        bands.plot(document, partial)
+    print(f"bands: wrote {arguments.png}")
     return 0
 
 
 def command_emit(arguments):
     """Write the bank's or the core's schematic, netlist and benches."""
     if arguments.bank:
-        schematic = bank.write_schematic(arguments.bank, arguments.out or "build/xschem/vco_bank.sch")
+        # Write into a folder that is named as one
+        out = Path(arguments.out or "build/xschem/vco_bank.sch")
+        if (arguments.out or "").endswith(("/", "\\")) or out.is_dir():
+            out = out / "vco_bank.sch"
+        for path in (out, arguments.netlist):
+            if path is not None:
+                files.check_output(path)
+        schematic = bank.write_schematic(arguments.bank, out)
         print(f"emit: wrote {schematic}")
         if arguments.netlist:
             netlist = bank.netlist_schematic(schematic, arguments.netlist)
@@ -146,10 +191,18 @@ def command_emit(arguments):
     if not arguments.sizing:
         print("emit: give a sizing.json or --bank PARAMS", file=sys.stderr)
         return 2
-    from bamboo_tank import benches, core
+    from bamboo_tank import benches, core, sizing
     from bamboo_tank.sizing import SizingError
     folder = Path(arguments.out or "build/xschem")
     try:
+        # Check the sizing, the specification and every output before writing any
+        sizing.read_sizing(arguments.sizing)
+        if arguments.benches:
+            benches.bench_settings(arguments.sizing, arguments.spec)
+        for path in [folder / name for name in ("vco_core.sch", "vco_core.sym", "vco_bank.sym")] + \
+                [arguments.netlist] + ([Path(arguments.benches) / "bands.sp"] if arguments.benches else []):
+            if path is not None:
+                files.check_output(path)
         written = core.emit_core(arguments.sizing, folder)
         print(f"emit: wrote {', '.join(str(path) for path in written)}")
         if arguments.netlist:
@@ -165,17 +218,19 @@ def command_emit(arguments):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="bamboo-tank", description="Switched-tank LC VCO sizing for IHP SG13G2")
+    parser = argparse.ArgumentParser(prog="bamboo-tank", description="Switched-tank LC VCO sizing for IHP SG13G2",
+                                     formatter_class=argparse.ArgumentDefaultsHelpFormatter)
     commands = parser.add_subparsers(dest="command", required=True)
+    shown = {"formatter_class": argparse.ArgumentDefaultsHelpFormatter}
 
     # Bank layout
-    layout = commands.add_parser("layout", help="build the capacitor bank layout")
+    layout = commands.add_parser("layout", help="build the capacitor bank layout", **shown)
     layout.add_argument("--bank", default="design/sizing.json", help="bank parameter file")
     layout.add_argument("--out", default="build/gds/vco_bank.gds", help="GDS to write")
     layout.set_defaults(run=command_layout)
 
     # Schematic views
-    emit = commands.add_parser("emit", help="write schematics and netlists")
+    emit = commands.add_parser("emit", help="write schematics and netlists", **shown)
     emit.add_argument("sizing", nargs="?", help="sizing.json of the core")
     emit.add_argument("--bank", help="write only the bank, from this parameter file or sizing.json")
     emit.add_argument("--out", help="folder of the core's views, or the bank's schematic")
@@ -185,32 +240,35 @@ def main(argv=None):
     emit.set_defaults(run=command_emit)
 
     # Sizing
-    size = commands.add_parser("size", help="solve the tank and core over the specification's corners")
+    size = commands.add_parser("size", help="solve the tank and core over the specification's corners", **shown)
     size.add_argument("spec", help="specification, such as specs/cdr_clock.toml")
     size.add_argument("--extracted", help="extracted netlist of vco_core, whose wiring replaces the estimate")
     size.add_argument("--kit", default=DEFAULT_KIT, help="folder of the kit tables")
     size.add_argument("--calibrate", help="per-code bench figures, as python -m bamboo_tank.prediction collect "
                                           "writes them, to fit the model's calibration terms on")
     size.add_argument("--benched", help="the sizing.json whose core the benches of --calibrate ran")
-    size.add_argument("--out", default=DEFAULT_SIZING, help="sizing.json to write")
+    size.add_argument("--out", default=DEFAULT_SIZING, help="sizing.json to write when every row meets")
+    size.add_argument("--best", help="sizing.json to write the best point to when a row misses")
     size.set_defaults(run=command_size)
 
     # Predicted sub-bands
-    bands_parser = commands.add_parser("bands", help="print and plot the predicted sub-bands of a sizing")
-    bands_parser.add_argument("sizing", help="sizing.json")
+    bands_parser = commands.add_parser("bands", help="print and plot the predicted sub-bands of a sizing", **shown)
+    bands_parser.add_argument("sizing", nargs="?", default=DEFAULT_SIZING, help="sizing.json")
     bands_parser.add_argument("--png", default=DEFAULT_PLOT, help="plot to write")
     bands_parser.set_defaults(run=command_bands)
 
     # Commands still to come
     for name, purpose in UNBUILT.items():
-        parser_unbuilt = commands.add_parser(name, help=f"{purpose} (not built yet)")
+        parser_unbuilt = commands.add_parser(name, help=f"{purpose} (not built yet)",
+                                             description=f"{purpose}. This command is not built yet, and it exits "
+                                                         f"with status 2.")
         parser_unbuilt.add_argument("rest", nargs="*")
         parser_unbuilt.set_defaults(run=lambda arguments: unbuilt(arguments.command))
 
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (ParamsError, SpecError, bank.BuildError) as error:
+    except (ParamsError, SpecError, bank.BuildError, files.OutputError) as error:
         print(f"{arguments.command}: {error}", file=sys.stderr)
         return 2
 

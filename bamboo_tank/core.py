@@ -7,7 +7,7 @@ from pathlib import Path
 
 from jinja2 import Environment, PackageLoader, StrictUndefined
 
-from bamboo_tank import bank
+from bamboo_tank import bank, files
 from bamboo_tank.bank import BuildError
 from bamboo_tank.sizing import SizingError, read_sizing
 from bamboo_tank.tank import BANK_OFF_LEVEL_V, DIVIDER_TOLERANCE_V, divider_units
@@ -387,15 +387,13 @@ def emit_core(sizing_path, out_folder, source=None):
     except SizingError as error:
         raise SizingError(f"{sizing_path}: {error}") from None
     out_folder = Path(out_folder)
-    out_folder.mkdir(parents=True, exist_ok=True)
-    written = []
-    for name, content in (("vco_core.sch", text),
-                          ("vco_core.sym", render_symbol("vco_core.sym.j2", PORTS, source, command)),
-                          ("vco_bank.sym", render_symbol("vco_bank.sym.j2", BANK_PORTS, source, command))):
-        path = out_folder / name
-        path.write_text(content)
-        written.append(path)
-    return written
+    views = (("vco_core.sch", text),
+             ("vco_core.sym", render_symbol("vco_core.sym.j2", PORTS, source, command)),
+             ("vco_bank.sym", render_symbol("vco_bank.sym.j2", BANK_PORTS, source, command)))
+    # Check every path before writing any, then write each whole
+    for name, _ in views:
+        files.check_output(out_folder / name)
+    return [files.write_text(out_folder / name, content) for name, content in views]
 
 
 def netlist_core(schematic, out):

@@ -13,6 +13,8 @@ from pathlib import Path
 
 from jinja2 import Environment, PackageLoader, StrictUndefined
 
+from bamboo_tank import files
+
 KIT = "ihp-sg13g2"
 COMMAND = "python -m bamboo_tank.kit"
 DEFAULT_OUT = "build/kit"
@@ -388,8 +390,7 @@ def write_table(path, kind, rows, first_line):
     columns = TABLES[kind].columns
     lines = [first_line, ",".join(columns)]
     lines += [",".join(format_field(column, row[column]) for column in columns) for row in rows]
-    Path(path).write_text("\n".join(lines) + "\n")
-    return Path(path)
+    return files.write_text(path, "\n".join(lines) + "\n")
 
 
 def generated_line(out):
@@ -438,7 +439,7 @@ def write_copies(paths, out, cases):
     for kind, path in paths.items():
         lines = Path(path).read_text().splitlines()
         copies[kind] = cases_folder / Path(path).name
-        copies[kind].write_text("\n".join([copy_line(out, cases)] + lines[1:]) + "\n")
+        files.write_text(copies[kind], "\n".join([copy_line(out, cases)] + lines[1:]) + "\n")
         read_table(copies[kind], kind)
         print(f"kit: copied {path} to {copies[kind]}", flush=True)
     return copies
@@ -619,7 +620,7 @@ def within_range(value, low, high):
 # Command line
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description=f"Characterise {KIT} devices at the corners")
+    parser = argparse.ArgumentParser(formatter_class=argparse.ArgumentDefaultsHelpFormatter, prog=COMMAND, description=f"Characterise {KIT} devices at the corners")
     parser.add_argument("--out", default=DEFAULT_OUT, help="folder for the tables and run folders")
     parser.add_argument("--cases", help="folder for copies of the tables for the tests")
     parser.add_argument("--jobs", type=int, default=WORKERS, help=f"ngspice runs at once, at most {WORKERS}")
@@ -628,7 +629,7 @@ def main(argv=None):
         paths = characterise(arguments.out, arguments.jobs)
         if arguments.cases:
             write_copies(paths, arguments.out, arguments.cases)
-    except (KitError, KitTableError) as error:
+    except (KitError, KitTableError, files.OutputError) as error:
         print(f"kit: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,12 +2,14 @@
 
 import argparse
 import csv
+import io
 import math
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from bamboo_tank import files
 from bamboo_tank.sizing import SizingError, read_sizing
 
 COMMAND = "python -m bamboo_tank.prediction"
@@ -62,14 +64,13 @@ def collect(folder, corners=CORNERS):
 
 def write_values(rows, path, source):
     """A values file of per-code figures, with a first line that names its source."""
-    path = Path(path)
-    with path.open("w", newline="") as handle:
-        handle.write(f"# Per-code figures of {source}, written by {COMMAND} collect.\n")
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({key: row[key] if key in ("corner", "code") else f"{row[key]:.6f}" for key in COLUMNS})
-    return path
+    handle = io.StringIO()
+    handle.write(f"# Per-code figures of {source}, written by {COMMAND} collect.\n")
+    writer = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")
+    writer.writeheader()
+    for row in rows:
+        writer.writerow({key: row[key] if key in ("corner", "code") else f"{row[key]:.6f}" for key in COLUMNS})
+    return files.write_text(path, handle.getvalue())
 
 
 def read_values(path):
@@ -182,12 +183,12 @@ def table(comparisons):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description="The sizing's prediction against the bands bench")
+    parser = argparse.ArgumentParser(formatter_class=argparse.ArgumentDefaultsHelpFormatter, prog=COMMAND, description="The sizing's prediction against the bands bench")
     commands = parser.add_subparsers(dest="what", required=True)
-    gather = commands.add_parser("collect", help="write the per-code figures of a signoff run into a values file")
+    gather = commands.add_parser("collect", formatter_class=argparse.ArgumentDefaultsHelpFormatter, help="write the per-code figures of a signoff run into a values file")
     gather.add_argument("folder", help="a signoff run's spec folder, such as build/signoff/vco_core/spec")
     gather.add_argument("--out", required=True, help="values file to write")
-    check = commands.add_parser("compare", help="print each code's prediction beside the bench, and the misses")
+    check = commands.add_parser("compare", formatter_class=argparse.ArgumentDefaultsHelpFormatter, help="print each code's prediction beside the bench, and the misses")
     check.add_argument("sizing")
     check.add_argument("values")
     check.add_argument("--rst", help="file to write the table into, as RST")
@@ -199,7 +200,7 @@ def main(argv=None):
             print(f"prediction: wrote {len(rows)} codes of {arguments.folder} to {path}")
             return 0
         comparisons = compare(read_sizing(arguments.sizing), read_values(arguments.values))
-    except (PredictionError, SizingError) as error:
+    except (PredictionError, SizingError, files.OutputError) as error:
         print(f"prediction: {error}", file=sys.stderr)
         return 2
     for item in comparisons:
@@ -212,7 +213,11 @@ def main(argv=None):
         print(f"prediction: miss: {line}")
     print(f"prediction: {len(found)} misses over {len(comparisons)} codes")
     if arguments.rst:
-        Path(arguments.rst).write_text(table(comparisons))
+        try:
+            files.write_text(arguments.rst, table(comparisons))
+        except files.OutputError as error:
+            print(f"prediction: {error}", file=sys.stderr)
+            return 2
         print(f"prediction: wrote {arguments.rst}")
     return 0
 

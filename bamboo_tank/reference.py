@@ -339,7 +339,7 @@ def compare_cheap(settings, long_bands, cheap_bands, long_startup, cheap_startup
 # Command line
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description="Second simulations that the core's benches are "
+    parser = argparse.ArgumentParser(formatter_class=argparse.ArgumentDefaultsHelpFormatter, prog=COMMAND, description="Second simulations that the core's benches are "
                                                                "compared with once")
     parser.add_argument("--sizing", default="design/sizing.json")
     parser.add_argument("--spec", default="specs/cdr_clock.toml")
@@ -349,13 +349,13 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="runs side by side")
     commands = parser.add_subparsers(dest="what", required=True)
-    gain = commands.add_parser("loop-gain", help="loop gain from the tank admittance of one code")
+    gain = commands.add_parser("loop-gain", formatter_class=argparse.ArgumentDefaultsHelpFormatter, help="loop gain from the tank admittance of one code")
     gain.add_argument("--code", type=int, default=4)
     gain.add_argument("--vtune", type=float, default=0.0)
     gain.add_argument("--bench", type=float, help="the start-up bench's loop gain of that case, to compare with")
-    stair = commands.add_parser("staircase", help="the bands staircase against fixed-vtune transients")
+    stair = commands.add_parser("staircase", formatter_class=argparse.ArgumentDefaultsHelpFormatter, help="the bands staircase against fixed-vtune transients")
     stair.add_argument("--codes", type=int, nargs="+", default=[0, 7])
-    cheap = commands.add_parser("cheap", help="the cheaper benches against the long ones, on the waveforms of "
+    cheap = commands.add_parser("cheap", formatter_class=argparse.ArgumentDefaultsHelpFormatter, help="the cheaper benches against the long ones, on the waveforms of "
                                               "one corner's runs of each")
     for name in ("long-bands", "cheap-bands", "long-startup", "cheap-startup"):
         cheap.add_argument(f"--{name}", required=True, help=f"folder of the {name.replace('-', ' ')} run's waveforms")

@@ -142,6 +142,8 @@ def on_grid(variable, value):
         # Step back a finger's grid where rounding left the range
         while value > variable.high:
             value = round(value - FINGER_GRID_UM * fingers, 6)
+        while value < variable.low:
+            value = round(value + FINGER_GRID_UM * fingers, 6)
     return int(value) if variable.name in WHOLE else value
 
 
@@ -575,7 +577,8 @@ class Solver:
         for number, start in enumerate(STARTS):
             values = {variable.name: on_grid(variable, start[variable.name]) for variable in VARIABLES}
             least, decoder = self.objective(values)
-            self.log(f"size: start {number + 1} of {len(STARTS)} has least margin {100 * least:+.3f} %")
+            self.log(f"size: search {number + 1} of {len(STARTS)} begins where the worst row's margin is "
+                     f"{100 * least:+.1f} %")
             held = HELD
             for round_number in range(SMOOTH_ROUNDS):
                 if decoder is None:
@@ -790,6 +793,55 @@ def sizing_document(spec, model, solution, corners, command, kit_folder, wiring_
     return document
 
 
+def least_draw(spec, corner):
+    """Current of one corner that the core draws before any tail current, in A.
+
+    It is the reference, the decoder and the off level, the gate-bias divider at its least
+    over the bias range, and the smallest tail that the mirror allows.
+    """
+    reference = spec.ibias.at(corner.temp_c) * 1e-6
+    currents = []
+    for bias in np.arange(tank.BIAS_RANGE_V[0], tank.BIAS_RANGE_V[1] + 1e-9, 0.005):
+        try:
+            currents.append(tank.gate_divider(float(bias)).current(corner.res, corner.vdd_v))
+        except TankError:
+            continue
+    divider = min(currents)
+    tail = reference * next(variable.low for variable in VARIABLES if variable.name == "tail_ratio")
+    return reference + tank.DECODER_CURRENT + divider + tail
+
+
+def out_of_reach(spec):
+    """Lines naming each row that no point can meet, and why, found before any solve."""
+    lines = []
+    limit = spec.row("core_current")
+    if limit is not None and limit.sense == "max":
+        for corner in spec.corners:
+            least = least_draw(spec, corner)
+            if least * 1e3 > limit.value:
+                lines.append(f"core_current: at most {limit.value:g} mA, but at {corner.name} the reference, the "
+                             f"decoder, the gate-bias divider and the least tail draw {least * 1e3:.3f} mA")
+                break
+    return lines
+
+
+def miss_lines(document):
+    """One line for each row that misses, with its margin and, for coverage, the ratio it needs."""
+    rows = {row["row"]: row for row in document["rows"]}
+    lines = []
+    for name in document["misses"]:
+        row = rows[name]
+        unit = f" {row['unit']}" if row["unit"] else ""
+        lines.append(f"{name} misses: {row['value']:.6g}{unit} at {row['worst_corner']} against {row['sense']} "
+                     f"{row['limit']:g}{unit}, margin {100 * row['margin']:+.2f} %")
+    if "coverage_low" in document["misses"] or "coverage_high" in document["misses"]:
+        needed = rows["coverage_high"]["limit"] / rows["coverage_low"]["limit"]
+        reached = min(corner["figures"]["fmax_ghz"] / corner["figures"]["fmin_ghz"] for corner in document["corners"])
+        lines.append(f"coverage needs a tuning ratio of {needed:.4g} from {rows['coverage_low']['limit']:g} to "
+                     f"{rows['coverage_high']['limit']:g} GHz, and the best point reaches {reached:.4g}")
+    return lines
+
+
 def row_lines(document):
     """One line for each row of a sizing, with its worst corner and margin."""
     lines = []
@@ -903,6 +955,23 @@ def check_document(document):
         raise SizingError(f"varactor.decoder must hold {len(CODES)} codes")
     _need(document["pair"], ("w_um", "l_um"), "pair")
     _need(document["tail"], ("mirror_ratio", "high_band_leg_ratio"), "tail")
+    _need(document["inductor_switch"], ("w_um", "l_um"), "inductor_switch")
+    _need(document["varactor"]["coupling"], ("w_um", "l_um"), "varactor.coupling")
+    # Hold every size that the views and benches read to a number
+    for table, keys, where in (
+            (document["spiral"], ("outer_diameter_um", "width_um", "spacing_um", "turns", "tap_turns"), "spiral"),
+            (document["inductor_switch"], ("w_um", "l_um"), "inductor_switch"),
+            (document["pair"], ("w_um", "l_um"), "pair"),
+            (document["tail"], ("mirror_ratio", "high_band_leg_ratio"), "tail"),
+            (document["varactor"], ("unit_w_um", "gate_bias_v"), "varactor"),
+            (document["varactor"]["coupling"], ("w_um", "l_um"), "varactor.coupling"),
+            (document["varactor"]["gate_divider"], ("units_above", "units_below", "w_um", "l_um"),
+             "varactor.gate_divider")):
+        for key in keys:
+            _number(table[key], f"{where}.{key}")
+    for index, row in enumerate(decoder):
+        _need(row, ("code", "tuning_units", "segments_on_vtune"), f"varactor.decoder[{index}]")
+        _number(row["tuning_units"], f"varactor.decoder[{index}].tuning_units")
     _need(document["calibration"], CALIBRATION_KEYS, "calibration")
     for key in CALIBRATION_KEYS[3:]:
         _need(document["calibration"][key], ("off", "on"), f"calibration.{key}")
@@ -914,6 +983,7 @@ def check_document(document):
     for corner in corners:
         _need(corner, ("name", "temp_c", "figures", "margins", "codes"), "a corner")
         name = corner["name"]
+        _number(corner["temp_c"], f"corner {name} temp_c")
         _need(corner["figures"], ROW_FIGURES.values(), f"corner {name} figures")
         _need(corner["margins"], ROW_FIGURES, f"corner {name} margins")
         for key in ROW_FIGURES.values():

@@ -1,5 +1,6 @@
 # Specification reader
 
+import argparse
 import math
 import sys
 from dataclasses import dataclass
@@ -580,23 +581,24 @@ def summary(spec):
     return lines
 
 
-USAGE = "usage: python -m bamboo_tank.spec SPEC [--limits LIMITS]"
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
 
     # Parse the arguments
-    limits_path = None
-    if len(argv) == 3 and argv[1] == "--limits":
-        limits_path = argv[2]
-    elif len(argv) != 1 or argv[0].startswith("-"):
-        print(USAGE, file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="python -m bamboo_tank.spec",
+                                     formatter_class=argparse.ArgumentDefaultsHelpFormatter,
+                                     description="Check a specification and compare it with the sign-off limits")
+    parser.add_argument("spec", help="specification, such as specs/cdr_clock.toml")
+    parser.add_argument("--limits", help="sign-off limits file to compare every row with")
+    try:
+        arguments = parser.parse_args(argv)
+    except SystemExit as stop:
+        return 2 if stop.code else 0
+    limits_path = arguments.limits
 
     # Read and print
     try:
-        spec = read_spec(argv[0])
+        spec = read_spec(arguments.spec)
         differences = compare_with_limits(spec, limits_path) if limits_path else []
     except SpecError as error:
         print(f"spec: {error}", file=sys.stderr)

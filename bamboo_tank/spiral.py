@@ -8,6 +8,8 @@ from pathlib import Path
 
 from jinja2 import Environment, PackageLoader, StrictUndefined
 
+from bamboo_tank import files
+
 COMMAND = "python -m bamboo_tank.spiral"
 MU0 = 4e-7 * math.pi
 EPSILON0 = 8.8541878128e-12
@@ -315,7 +317,7 @@ def spiral_subckt(geometry, frequency, temperature):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description="Write the spiral bench model as a SPICE subcircuit")
+    parser = argparse.ArgumentParser(formatter_class=argparse.ArgumentDefaultsHelpFormatter, prog=COMMAND, description="Write the spiral bench model as a SPICE subcircuit")
     parser.add_argument("--outer-diameter-um", type=float, required=True)
     parser.add_argument("--width-um", type=float, required=True)
     parser.add_argument("--spacing-um", type=float, required=True)
@@ -335,9 +337,11 @@ def main(argv=None):
     if arguments.out is None:
         print(text, end="")
         return 0
-    out = Path(arguments.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+    try:
+        out = files.write_text(arguments.out, text)
+    except files.OutputError as error:
+        print(f"spiral: {error}", file=sys.stderr)
+        return 2
     print(f"spiral: wrote {out}")
     return 0
 

@@ -1,5 +1,6 @@
 # Bank device stress
 
+import argparse
 import math
 import os
 import sys
@@ -90,16 +91,22 @@ def stress_figures(columns, settle):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 -m bamboo_tank.stress WAVEFORMS SETTLE_SECONDS", file=sys.stderr)
-        return 2
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = Path(argv[0]) if Path(argv[0]).is_absolute() else folder / argv[0]
+    parser = argparse.ArgumentParser(prog="python3 -m bamboo_tank.stress",
+                                     formatter_class=argparse.ArgumentDefaultsHelpFormatter,
+                                     description="Worst voltages across the bank switches of a bank stress run")
+    parser.add_argument("waveforms", help="wrdata file, relative to $SIGNOFF_DIR")
+    parser.add_argument("settle", help="time from which the voltages count, in s")
     try:
-        settle = float(argv[1])
+        arguments = parser.parse_args(argv)
+    except SystemExit as stop:
+        return 2 if stop.code else 0
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = Path(arguments.waveforms) if Path(arguments.waveforms).is_absolute() else folder / arguments.waveforms
+    try:
+        settle = float(arguments.settle)
         figures = stress_figures(read_waveforms(path), settle)
     except ValueError:
-        print(f"stress: settle time {argv[1]!r} is not a number", file=sys.stderr)
+        print(f"stress: settle time {arguments.settle!r} is not a number", file=sys.stderr)
         return 2
     except WaveformError as error:
         print(f"stress: {error}", file=sys.stderr)

@@ -809,7 +809,10 @@ class TankModel:
                 new_frequency = 1.0 / (2 * np.pi * np.sqrt(inductance * capacitance))
                 tail = fixed.tail_current[:, :, None, None]
                 new_swing = bent_swing(swing_factor * 2.0 / np.pi * tail * r_parallel, column(fixed.voltage_limit))
-                change = float(np.nanmax(np.abs(new_frequency / frequency - 1)))
+                # Take the largest finite change, as a point off the grids leaves not-a-number
+                steps = np.abs(new_frequency / frequency - 1)
+                steps = steps[np.isfinite(steps)]
+                change = float(np.max(steps)) if steps.size else math.inf
                 frequency, swing = new_frequency, new_swing
         except EquationError as error:
             raise TankError(str(error)) from None

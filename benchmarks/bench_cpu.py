@@ -26,7 +26,7 @@ def run(command):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="CPU seconds of each core bench at one corner, and of a whole "
+    parser = argparse.ArgumentParser(formatter_class=argparse.ArgumentDefaultsHelpFormatter, description="CPU seconds of each core bench at one corner, and of a whole "
                                                  "signoff run")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--benches", nargs="+", default=list(BENCHES), choices=BENCHES)

@@ -21,7 +21,7 @@ def one_core():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Time bamboo-tank size on one core")
+    parser = argparse.ArgumentParser(formatter_class=argparse.ArgumentDefaultsHelpFormatter, description="Time bamboo-tank size on one core")
     parser.add_argument("--spec", default="specs/cdr_clock.toml")
     parser.add_argument("--kit", default="tests/cases/kit", help="folder of the kit tables")
     parser.add_argument("--runs", type=int, default=RUNS)

@@ -139,24 +139,30 @@ no frequency. The model carries it so that sizing.json records what extraction f
 Running the sizing
 ------------------
 
-You solve the specification and write the committed copy with::
+You solve the specification with::
 
-   bamboo-tank size specs/cdr_clock.toml --out design/sizing.json
+   bamboo-tank size specs/cdr_clock.toml --out build/sizing.json --best build/sizing.json
 
-Without ``--out`` the sizing goes to build/sizing.json. ``--kit FOLDER`` reads the
-kit tables from another folder, such as tests/cases/kit. The command prints the
-solver's progress, each row with its worst corner and margin, and the minimax
-spacing of the plan's first budget. Two runs on the same tables write the same bytes.
+The command writes ``--out`` only when every row meets at every corner. When a row
+misses, it leaves ``--out`` as it was, prints each row that misses with its margin,
+and writes the best point to ``--best`` if you give it. Without ``--out`` the
+sizing goes to build/sizing.json. ``--kit FOLDER`` reads the kit tables from
+another folder, such as tests/cases/kit, and characterises the kit into it first
+where the tables are missing. The command prints the solver's progress, each row
+with its worst corner and margin, and a check on the plan's example tank, where
+even spacing is best with C2 = 130.8 fF. Two runs on the same tables write the
+same bytes. It refuses a core current below what the reference, the decoder and
+the gate-bias divider draw before the solve, and checks every output path first.
 
 You print the sub-bands of a sizing and plot them with::
 
    bamboo-tank bands design/sizing.json
 
-It prints the lower and upper edge, the centre, Kvco, the least swing over vtune and
+Without a sizing it reads build/sizing.json. It prints the lower and upper edge, the centre, Kvco, the least swing over vtune and
 the loop gain of each code at each corner, the margin of every row at each corner,
 and each row at its worst corner. It writes build/bands.png, frequency against vtune
 for the eight sub-bands with one panel for each corner. ``--png PATH`` writes the
-plot elsewhere.
+plot elsewhere, and PATH must end in .png.
 
 .. list-table::
    :header-rows: 1
@@ -164,10 +170,13 @@ plot elsewhere.
    * - Exit status
      - Meaning
    * - 0
-     - sizing.json is written, whether or not every row meets
+     - every row meets, and ``--out`` is written
+   * - 1
+     - a row misses, ``--out`` is left as it was, and the best point goes to ``--best``
+       if you give it
    * - 2
-     - the specification, the kit tables, the extracted netlist or the sizing cannot
-       be read or used, with one message
+     - the specification, the kit tables, the extracted netlist, the sizing or an
+       output path cannot be read or used, with one message that names it
 
 Calibration
 -----------
@@ -182,7 +191,7 @@ on the sizing's core and collect their per-code figures::
 
 Then solve again with the model calibrated on those figures::
 
-   bamboo-tank size specs/cdr_clock.toml --calibrate VALUES --benched SIZING --out design/sizing.json
+   bamboo-tank size specs/cdr_clock.toml --calibrate VALUES --benched SIZING --out design/sizing.json --best design/sizing.json
 
 SIZING is the sizing.json whose core the benches ran. The fit takes two terms for
 each inductor state. A capacitance on each tank node moves the model's sub-band
@@ -210,7 +219,9 @@ swing at or above the model's voltage limit, or a values file that cannot be
 read stops the command with status 2. sizing.json records the terms, the rounds
 and the residuals under ``calibration``, with the two files that it was fitted
 on. ``make views`` and ``make sizing`` solve with the calibration of
-tests/cases/calibration, so that the committed sizing can be rebuilt.
+tests/cases/calibration, so that the committed sizing can be rebuilt. Both take
+the best point when a row misses, so that signoff judges its core while
+signoff/pending lists the rows that miss.
 
 Margins
 -------

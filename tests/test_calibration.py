@@ -134,9 +134,10 @@ def test_size_calibrates_on_the_committed_bench(tmp_path, capsys):
     out = tmp_path / "sizing.json"
     print(f"calibrate: bamboo-tank size --calibrate {VALUES.relative_to(ROOT)} on the kit tables of tests/cases/kit")
     status, output, error = run(["size", str(SPEC), "--kit", str(KIT), "--calibrate", str(VALUES),
-                                 "--benched", str(BENCHED), "--out", str(out)], capsys)
-    assert status == 0, error
+                                 "--benched", str(BENCHED), "--out", str(out), "--best", str(out)], capsys)
+    assert status in (0, 1), error
     document = sizing.read_sizing(out)
+    assert status == (1 if document["misses"] else 0)
     record = document["calibration"]
     assert record["values"] == str(VALUES) and record["benched"] == str(BENCHED)
     assert 1 <= record["rounds"] <= calibration.ROUNDS

@@ -4,6 +4,7 @@ import itertools
 import json
 import math
 import re
+import shutil
 from dataclasses import replace
 from pathlib import Path
 
@@ -236,13 +237,16 @@ def test_decoder_search_against_every_table(solved):
 def test_size_command_rebuilds_byte_equal(solved, tmp_path, capsys):
     *_, document = solved
     out = tmp_path / "solved.json"
+    # Take the best point, as the calibrated sizing misses rows and exits 1
     arguments = ["size", str(SPEC), "--kit", str(KIT), "--calibrate", str(ROOT / VALUES), "--benched",
-                 str(ROOT / BENCHED), "--out", str(out)]
+                 str(ROOT / BENCHED), "--out", str(tmp_path / "unwritten.json"), "--best", str(out)]
+    expected_status = 1 if document["misses"] else 0
     status, printed, _ = run(arguments, capsys)
-    assert status == 0 and "minimax spacing of the plan's first budget" in printed
+    assert status == expected_status and "even spacing is best with C2" in printed
+    assert not (tmp_path / "unwritten.json").exists() or not document["misses"]
     first = out.read_bytes()
     status, _, _ = run(arguments, capsys)
-    assert status == 0
+    assert status == expected_status
     print(f"sizing: two runs wrote {len(first)} and {len(out.read_bytes())} bytes")
     assert out.read_bytes() == first
     # The solve of the fixture gives the same document but for the paths as given
@@ -295,17 +299,22 @@ def test_impossible_spec_exits_2(tmp_path, capsys):
     assert status == 2 and "fmin" in error
 
 
-def test_missing_kit_tables_exit_2(tmp_path, capsys):
-    status, _, error = run(["size", str(SPEC), "--kit", str(tmp_path), "--out", str(tmp_path / "s.json")], capsys)
-    assert status == 2 and "cannot read" in error and not (tmp_path / "s.json").exists()
+def test_garbled_kit_table_exits_2(tmp_path, capsys):
+    # Take the test tables with one of them cut short
+    kit_folder = tmp_path / "kit"
+    shutil.copytree(KIT, kit_folder)
+    table = kit_folder / "pair.csv"
+    table.write_text("\n".join(table.read_text().splitlines()[:4]) + "\n")
+    status, _, error = run(["size", str(SPEC), "--kit", str(kit_folder), "--out", str(tmp_path / "s.json")], capsys)
+    assert status == 2 and "pair.csv" in error and not (tmp_path / "s.json").exists()
 
 
 def test_size_with_extracted_wiring(tmp_path, capsys):
     out = tmp_path / "extracted.json"
-    status, printed, _ = run(["size", str(SPEC), "--kit", str(KIT), "--extracted", str(EXTRACTED), "--out", str(out)],
-                             capsys)
-    assert status == 0
+    status, printed, _ = run(["size", str(SPEC), "--kit", str(KIT), "--extracted", str(EXTRACTED), "--out", str(out),
+                              "--best", str(out)], capsys)
     document = read_sizing(out)
+    assert status == (1 if document["misses"] else 0)
     wiring = document["wiring"]
     print(f"sizing: wiring from {wiring['source']}: tank {wiring['tank_ff']} fF, tap {wiring['tap_ff']} fF, "
           f"tune {wiring['tune_ff']} fF")

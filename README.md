@@ -42,14 +42,16 @@ xschem needs the folder `~/.xschem` before it runs. CI runs `bash .ci/run`, whic
 
 | Command | What it does | Status |
 |---|---|---|
-| `bamboo-tank layout [--bank FILE] [--out GDS]` | builds the bank layout with the KLayout generator | built |
-| `bamboo-tank emit --bank FILE [--out SCH] [--netlist SPICE]` | writes the bank's xschem schematic and its netlist | built |
-| `bamboo-tank emit sizing.json [--out FOLDER] [--netlist SPICE] [--benches FOLDER]` | writes the core's schematic and symbols, its netlist and its benches | built |
-| `bamboo-tank size SPEC [--extracted FILE] [--calibrate VALUES --benched SIZING] [--out FILE]` | solves the tank and core over the corners into sizing.json, with the model calibrated on bench figures | built |
-| `bamboo-tank bands sizing.json` | prints the predicted sub-bands and writes build/bands.png | built |
+| `bamboo-tank layout [--bank design/sizing.json] [--out build/gds/vco_bank.gds]` | builds the bank layout with the KLayout generator | built |
+| `bamboo-tank emit --bank design/sizing.json [--out build/xschem/vco_bank.sch] [--netlist build/netlist/vco_bank.spice]` | writes the bank's xschem schematic and its netlist | built |
+| `bamboo-tank emit design/sizing.json [--out build/xschem] [--netlist build/netlist/vco_core.spice] [--benches build/benches]` | writes the core's schematic and symbols, its netlist and its benches | built |
+| `bamboo-tank size specs/cdr_clock.toml [--extracted FILE] [--calibrate VALUES --benched SIZING] [--out build/sizing.json] [--best FILE]` | solves the tank and core over the corners, with the model calibrated on bench figures, and writes sizing.json when every row meets or the best point to `--best` | built |
+| `bamboo-tank bands [build/sizing.json] [--png build/bands.png]` | prints the predicted sub-bands and writes the plot | built |
 | `bamboo-tank verify` | runs the benches of a sizing | not built yet |
 
-A command that is not built yet exits with status 2 and says so.
+Every command exits 0 when it has done its work, 1 when `size` solved but a row misses, and 2 on bad input, with one message that names the file and field. A command writes each output whole into its place, so a failed run keeps the last good file. A command that is not built yet exits with status 2 and says so. `--help` shows each option's default.
+
+This machine's default kit is another one, so set PDK=ihp-sg13g2 in every new shell, as the set-up commands of the quick start do. `bamboo-tank size` characterises the kit into its `--kit` folder, build/kit by default, the first time it runs there, which takes a few seconds.
 
 The models that the sizing will use have their own entry points.
 
