@@ -2,15 +2,19 @@
 
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
+from bamboo_tank import benches
+from bamboo_tank.arguments import parse
+from bamboo_tank.analysis_startup import (Timing, enable_figures, is_mismatch_sample, measure_enable, measure_startup,
+                                          read_balance, startup_figures)
+from bamboo_tank.analysis_tuning import lowest_pole, read_response, response_of, tuning_figures
 from bamboo_tank.spec import SpecError, read_spec
-from bamboo_tank.stress import WaveformError, column, read_waveforms
+from bamboo_tank.waveforms import (AnalysisError, WaveformError, inside, nanoseconds, peak_to_peak, reach,
+                                   read_waveforms, resolve, rising_crossings, signal_arrays)
 
 DEFAULT_SPEC = "specs/cdr_clock.toml"
 CODES = 8
@@ -29,61 +33,11 @@ RESOLUTION_HZ = 20e3
 SETTLED_STEP_HZ = 400e3
 # With 20 samples a cycle, linear interpolation puts a crossing within 1e-4 of a period
 LEAST_SAMPLES_PER_CYCLE = 20
-# Samples that one peak-to-peak window needs
-LEAST_WINDOW_SAMPLES = 50
 # Largest distance of vtune from its level in a measurement window
 VTUNE_TOLERANCE_V = 1e-3
 
 
-class AnalysisError(WaveformError):
-    """A waveform that holds no decided figure."""
-
-
-# Waveform columns
-
-def signal_arrays(columns, *nets):
-    """Time and the named node voltages as arrays, with time checked to run forward."""
-    time = np.asarray(columns["time"], dtype=float)
-    if time.size < 2:
-        raise AnalysisError(f"the waveforms hold {time.size} samples")
-    backward = np.nonzero(np.diff(time) < 0)[0]
-    if backward.size:
-        raise AnalysisError(f"time runs backward after sample {backward[0] + 1}")
-    return (time, *(np.asarray(column(columns, net), dtype=float) for net in nets))
-
-
-def supply_current(columns, source):
-    """Current of a voltage source, by i(source) or source#branch."""
-    for name in (f"i({source})", f"{source}#branch"):
-        if name in columns:
-            return np.asarray(columns[name], dtype=float)
-    raise AnalysisError(f"the waveforms lack i({source})")
-
-
-def inside(time, start, stop):
-    """Indices of the samples from start to stop."""
-    return np.nonzero((time >= start) & (time <= stop))[0]
-
-
-def reach(time, stop, what):
-    """Fail when the waveform ends before stop."""
-    if time[-1] < stop * (1 - 1e-9):
-        raise AnalysisError(f"the waveform ends at {time[-1] * 1e9:g} ns, before {what} at {stop * 1e9:g} ns")
-
-
-def nanoseconds(start, stop):
-    return f"{start * 1e9:g} to {stop * 1e9:g} ns"
-
-
-# Crossings and extremes
-
-def rising_crossings(time, signal, start, stop):
-    """Times where signal rises through zero from start to stop, linear between samples."""
-    index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
-    share = -signal[index] / (signal[index + 1] - signal[index])
-    times = time[index] + share * (time[index + 1] - time[index])
-    return times[(times >= start) & (times <= stop)]
-
+# Frequency
 
 def frequency(time, signal, start, stop, where="the waveform", least=LEAST_CYCLES):
     """Mean frequency over the whole cycles from start to stop, in Hz."""
@@ -135,55 +89,6 @@ def settled(first, second, third, where="the level"):
         return third
     raise AnalysisError(f"{where} moves by {early / 1e6:+.4g} and then {late / 1e6:+.4g} MHz over its windows, "
                         f"so it does not settle geometrically")
-
-
-def vertex(time, signal, index):
-    """Extreme values of the parabolas through samples index and their neighbours."""
-    index = np.atleast_1d(np.asarray(index))
-    values = signal[index].astype(float)
-    times = time[index].astype(float)
-    middle = (index > 0) & (index < time.size - 1)
-    k = index[middle]
-    before, after = time[k - 1] - time[k], time[k + 1] - time[k]
-    usable = (before < 0) & (after > 0)
-    k, before, after = k[usable], before[usable], after[usable]
-    slope_before = (signal[k - 1] - signal[k]) / before
-    slope_after = (signal[k + 1] - signal[k]) / after
-    curve = (slope_after - slope_before) / (after - before)
-    tilt = slope_before - curve * before
-
-    # Keep each vertex between the neighbours
-    with np.errstate(divide="ignore", invalid="ignore"):
-        offset = np.where(curve != 0, -tilt / (2 * curve), 0.0)
-    offset = np.clip(offset, before, after)
-    positions = np.nonzero(middle)[0][usable]
-    values[positions] = signal[k] + tilt * offset + curve * offset ** 2
-    times[positions] = time[k] + offset
-    return times, values
-
-
-def extremes(time, signal, start, stop, where="the waveform"):
-    """Highest and lowest value from start to stop, each refined by a parabola."""
-    window = inside(time, start, stop)
-    if window.size < LEAST_WINDOW_SAMPLES:
-        raise AnalysisError(f"{where} has only {window.size} samples from {nanoseconds(start, stop)}, "
-                            f"at least {LEAST_WINDOW_SAMPLES} needed")
-    high = window[np.argmax(signal[window])]
-    low = window[np.argmin(signal[window])]
-    return vertex(time, signal, high)[1][0], vertex(time, signal, low)[1][0]
-
-
-def peak_to_peak(time, signal, start, stop, where="the waveform"):
-    high, low = extremes(time, signal, start, stop, where)
-    return high - low
-
-
-def window_average(time, signal, start, stop):
-    """Mean of a signal from start to stop, linear between samples."""
-    window = inside(time, start, stop)
-    grid = np.concatenate(([start], time[window], [stop]))
-    values = np.interp(grid, time, signal)
-    return np.trapezoid(values, grid) / (stop - start)
 
 
 # Bands staircase
@@ -334,12 +239,6 @@ def code_figures(band):
 
 # Command line
 
-def resolve(name):
-    """A waveform path, relative to $SIGNOFF_DIR."""
-    path = Path(name)
-    return path if path.is_absolute() else Path(os.environ.get("SIGNOFF_DIR", ".")) / path
-
-
 def run_bands(arguments, specification):
     schedule = staircase(specification.vtune.levels_v, arguments.first, arguments.hold)
     bands = []
@@ -359,10 +258,6 @@ def run_bands(arguments, specification):
 
 
 def run_startup(arguments, specification):
-    # Import here, as the start-up module imports this one
-    from bamboo_tank.analysis_startup import (BALANCE_FILE, Timing, enable_figures, is_mismatch_sample,
-                                              measure_enable, measure_startup, read_balance, startup_figures)
-
     timing = Timing(arguments.enable_at, specification.startup.after_enable_ns * 1e-9, arguments.disable_at)
     if len(arguments.waveforms) % 2:
         raise AnalysisError(f"the start-up runs come in pairs, en rising and settled, not {len(arguments.waveforms)} files")
@@ -392,9 +287,6 @@ def run_startup(arguments, specification):
 
 
 def run_tuning(arguments, specification):
-    # Import here, as the tuning module imports this one
-    from bamboo_tank.analysis_tuning import lowest_pole, read_response, response_of, tuning_figures
-
     runs = {}
     for name in arguments.waveforms:
         frequency, responses = read_response(resolve(name))
@@ -408,9 +300,6 @@ def run_tuning(arguments, specification):
 
 def complete(arguments, specification):
     """Fill what the decks of --sizing take, where it is not given, and fail on what is still missing."""
-    # Import here, as the deck module reads the sizing
-    from bamboo_tank import benches
-
     defaults = {}
     if arguments.sizing is not None:
         try:
@@ -497,10 +386,9 @@ def parser():
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    try:
-        arguments = parser().parse_args(argv)
-    except SystemExit as stop:
-        return 2 if stop.code else 0
+    arguments, status = parse(parser(), argv)
+    if arguments is None:
+        return status
     try:
         specification = read_spec(arguments.spec)
     except SpecError as error:

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from bamboo_tank.analysis import (AnalysisError, WaveformError, extremes, inside, nanoseconds, peak_to_peak, reach,
-                                  rising_crossings, signal_arrays, supply_current, vertex, window_average)
+from bamboo_tank import files
+from bamboo_tank.waveforms import (AnalysisError, WaveformError, extremes, inside, nanoseconds, peak_to_peak, reach,
+                                   rising_crossings, signal_arrays, supply_current, vertex, window_average)
 
 # Width of the swing window that ends after_enable after en rises
 SWING_WINDOW_S = 1e-9
@@ -254,10 +255,7 @@ def measure_startup(name, enable_columns, settled_columns, timing, supply, stres
 
 def read_balance(path):
     """Differential offset of the balanced point, v(outp) - v(outn), from the deck's op wrdata file."""
-    try:
-        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise AnalysisError(f"cannot read {path}: {error.strerror}") from None
+    lines = [line.split() for line in files.read_text(path, AnalysisError).splitlines() if line.strip()]
     if len(lines) != 2 or len(lines[0]) != len(lines[1]):
         raise AnalysisError(f"{path} must hold a header and one row of equal length")
     names = [name.lower() for name in lines[0]]

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bamboo_tank.analysis import AnalysisError
+from bamboo_tank.waveforms import AnalysisError, wrdata_lines, wrdata_rows
 
 # Most poles that a fit takes, enough for the first core's divider, bias resistor and tank
 POLES = 6
@@ -28,28 +28,10 @@ def read_response(path):
     name, its real part and then its imaginary part.
     """
     path = Path(path)
-    try:
-        lines = [line for line in path.read_text().split("\n") if line.strip()]
-    except OSError as error:
-        raise AnalysisError(f"cannot read {path}: {error.strerror}") from None
-    if not lines:
-        raise AnalysisError(f"{path} is empty")
-    names = [name.lower() for name in lines[0].split()]
+    names, lines = wrdata_lines(path, AnalysisError)
     if not names or names[0] != "frequency" or len(names) % 2 == 0 or names[1::2] != names[2::2]:
         raise AnalysisError(f"{path} does not begin with frequency and a real and imaginary column per vector")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise AnalysisError(f"{path} line {number} has {len(fields)} fields, not {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise AnalysisError(f"{path} line {number} is not numbers: {line.strip()}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise AnalysisError(f"{path} line {number} holds a value that is not finite")
-        rows.append(values)
-    table = np.array(rows)
+    table = np.array(wrdata_rows(path, names, lines, AnalysisError))
     if table.shape[0] < LEAST_POINTS:
         raise AnalysisError(f"{path} holds {table.shape[0]} frequencies, at least {LEAST_POINTS} needed")
     frequency = table[:, 0]

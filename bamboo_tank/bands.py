@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from bamboo_tank.sizing import ROW_FIGURES, row_lines
+from bamboo_tank.sizing_file import ROW_FIGURES, row_lines
 
 CODE_COLOURS = ("#1b4f72", "#2874a6", "#3498db", "#85c1e9", "#7b241c", "#a93226", "#e74c3c", "#f1948a")
 

@@ -1,11 +1,11 @@
 # Bank capacitance per code
 
-import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from bamboo_tank import equations, kit
+from bamboo_tank.arguments import module_parser, parse
 from bamboo_tank.extracted import ExtractedError, node_total, wiring_pairs
 
 # Bias of the bank bench
@@ -114,17 +114,15 @@ def predict(measured, params, wiring):
 def main(argv=None):
     from bamboo_tank.params import read_bank_params
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(prog="python -m bamboo_tank.bank_ac",
-                                     formatter_class=argparse.ArgumentDefaultsHelpFormatter,
-                                     description="Equations (3) and (4) against an ac run of the extracted bank")
+    parser = module_parser("python -m bamboo_tank.bank_ac",
+                           "Equations (3) and (4) of the dual-band paper against an ac run of the extracted bank")
     parser.add_argument("netlist", help="extracted vco_bank netlist")
     parser.add_argument("params", help="bank parameter file or sizing.json")
     parser.add_argument("corner", help="tt, ss or ff")
     parser.add_argument("folder", help="folder for the ngspice run")
-    try:
-        arguments = parser.parse_args(argv)
-    except SystemExit as stop:
-        return 2 if stop.code else 0
+    arguments, status = parse(parser, argv)
+    if arguments is None:
+        return status
     netlist, params_path, corner, folder = arguments.netlist, arguments.params, arguments.corner, arguments.folder
     try:
         params = read_bank_params(params_path)

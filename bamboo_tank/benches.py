@@ -9,11 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from jinja2 import Environment, PackageLoader, StrictUndefined
-
 from bamboo_tank import files
 from bamboo_tank.analysis_startup import BALANCE_FILE, BALANCE_OFFSET_V
-from bamboo_tank.sizing import SizingError, read_sizing
+from bamboo_tank.render import render
+from bamboo_tank.sizing_file import SizingError, read_sizing
 from bamboo_tank.spec import SpecError, read_spec
 from bamboo_tank.spiral import SpiralError, SpiralGeometry, check_geometry, spiral_elements, spiral_subckt
 
@@ -307,11 +306,6 @@ BANDS_VECTORS = ["v(outp)", "v(outn)", "v(vtune)", "v(vdd)", "v(ibias)"]
 ENABLE_VECTORS = ["v(outp)", "v(outn)", "v(en)"]
 
 
-def environment():
-    return Environment(loader=PackageLoader("bamboo_tank", "templates"), undefined=StrictUndefined,
-                       keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
-
-
 def deck_values(settings, spiral, flavour="signoff", corner=None, core=None, codes=CODES, noise_scale=1.0,
                 command=None):
     """What every bench template takes.
@@ -327,7 +321,6 @@ def deck_values(settings, spiral, flavour="signoff", corner=None, core=None, cod
         "flavour": flavour, "spiral": spiral, "codes": list(codes),
         "buffer_input": f"{spec.load.buffer_input_ff:g}f", "mirror": REFERENCE_MIRROR,
         "ibias_amps": f"{spec.ibias.current_ua * 1e-6:.6g}", "ibias_kelvin": f"{spec.ibias.at_temp_c + 273.15:.6g}",
-        "noise_amps": f"{settings.noise_amps * noise_scale:.6g}", "noise_step": f"{NOISE_STEP_S:g}",
         "corner": None, "core": None, "seed": None, "models": None, "osdi": [],
     }
     if flavour == "standalone":
@@ -371,7 +364,7 @@ def render_deck(bench, settings, spiral, flavour="signoff", corner=None, core=No
     elif bench == "tuning":
         values.update(vtune_mv=list(TUNING_LEVELS_MV), points_per_decade=TUNING_POINTS_PER_DECADE,
                       ac_start=f"{TUNING_START_HZ:g}", ac_stop=f"{TUNING_STOP_HZ:g}")
-    return environment().get_template(f"bench_{bench}.sp.j2").render(**values)
+    return render(f"bench_{bench}.sp.j2", **values)
 
 
 # Post scripts
@@ -418,7 +411,7 @@ def render_bank_stress(document, command):
     """The bank stress deck, driven at the largest predicted swing."""
     from bamboo_tank.tank import BANK_OFF_LEVEL_V
 
-    return environment().get_template("bench_bank_stress.sp.j2").render(
+    return render("bench_bank_stress.sp.j2",
         command=command, swing=f"{largest_swing(document):g}", off_level=f"{BANK_OFF_LEVEL_V:g}")
 
 

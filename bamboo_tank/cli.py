@@ -11,7 +11,7 @@ import argparse  # noqa: E402
 import sys  # noqa: E402
 from pathlib import Path  # noqa: E402
 
-from bamboo_tank import bank, files  # noqa: E402
+from bamboo_tank import bank, files, xschem  # noqa: E402
 from bamboo_tank.params import ParamsError  # noqa: E402
 from bamboo_tank.spec import SpecError, read_spec  # noqa: E402
 
@@ -56,7 +56,7 @@ def kit_tables(folder):
 
 def command_size(arguments):
     """Solve the tank and core over the specification's corners and write sizing.json."""
-    from bamboo_tank import kit, sizing, tank
+    from bamboo_tank import kit, sizing, sizing_file, tank
 
     # Check the outputs before the solve
     for path in (arguments.out, arguments.best):
@@ -102,12 +102,12 @@ def command_size(arguments):
             return 2
         try:
             values = fitting.read_bench_values(arguments.calibrate)
-            benched = sizing.point_of(sizing.read_sizing(arguments.benched))
+            benched = sizing_file.point_of(sizing_file.read_sizing(arguments.benched))
             corners = tank.read_kit(arguments.kit, specification)
             print(f"size: calibrating on {arguments.calibrate}, the benches of {arguments.benched}", flush=True)
             fit = fitting.fit(specification, corners, wiring, benched, values,
                               log=lambda line: print(line, flush=True))
-        except (fitting.CalibrationError, sizing.SizingError, tank.TankError) as error:
+        except (fitting.CalibrationError, sizing_file.SizingError, tank.TankError) as error:
             print(f"size: {error}", file=sys.stderr)
             return 2
         calibration, record = fit.calibration, fit.record(arguments.calibrate, arguments.benched)
@@ -127,24 +127,21 @@ def command_size(arguments):
         return 2
     document = sizing.sizing_document(specification, model, solution, corners, size_command_line(arguments),
                                       arguments.kit, source, record)
-    sizing.check_document(document)
+    sizing_file.check_document(document)
 
     # Report the rows
-    for line in sizing.row_lines(document):
+    for line in sizing_file.row_lines(document):
         print(f"size: {line}")
-    budget_c2, deviation = sizing.minimax_spacing()
-    print(f"size: on the plan's example tank, even spacing is best with C2 = {budget_c2 * 1e15:.1f} fF, "
-          f"{deviation:.2f} % off")
     if not document["misses"]:
-        files.write_text(arguments.out, sizing.dumps(document))
+        files.write_text(arguments.out, sizing_file.dumps(document))
         print(f"size: every row meets its limit at every corner; wrote {arguments.out}")
         return 0
 
     # Keep the last good sizing when a row misses
-    for line in sizing.miss_lines(document):
+    for line in sizing_file.miss_lines(document):
         print(f"size: {line}", file=sys.stderr)
     if arguments.best:
-        files.write_text(arguments.best, sizing.dumps(document))
+        files.write_text(arguments.best, sizing_file.dumps(document))
         print(f"size: {len(document['misses'])} rows miss; wrote the best point to {arguments.best}", file=sys.stderr)
     else:
         print(f"size: {len(document['misses'])} rows miss, so {arguments.out} is left as it was; give --best FILE "
@@ -154,15 +151,15 @@ def command_size(arguments):
 
 def command_bands(arguments):
     """Print the predicted sub-bands of a sizing and plot them."""
-    from bamboo_tank import bands, sizing
+    from bamboo_tank import bands, sizing_file
 
     if Path(arguments.png).suffix.lower() != ".png":
         print(f"bands: {arguments.png} must end in .png", file=sys.stderr)
         return 2
     files.check_output(arguments.png)
     try:
-        document = sizing.read_sizing(arguments.sizing)
-    except sizing.SizingError as error:
+        document = sizing_file.read_sizing(arguments.sizing)
+    except sizing_file.SizingError as error:
         print(f"bands: {error}", file=sys.stderr)
         return 2
     print("\n".join(bands.lines(document)))
@@ -185,18 +182,18 @@ def command_emit(arguments):
         schematic = bank.write_schematic(arguments.bank, out)
         print(f"emit: wrote {schematic}")
         if arguments.netlist:
-            netlist = bank.netlist_schematic(schematic, arguments.netlist)
+            netlist = xschem.netlist_schematic(schematic, arguments.netlist)
             print(f"emit: wrote {netlist}")
         return 0
     if not arguments.sizing:
         print("emit: give a sizing.json or --bank PARAMS", file=sys.stderr)
         return 2
-    from bamboo_tank import benches, core, sizing
-    from bamboo_tank.sizing import SizingError
+    from bamboo_tank import benches, core, sizing_file
+    from bamboo_tank.sizing_file import SizingError
     folder = Path(arguments.out or "build/xschem")
     try:
         # Check the sizing, the specification and every output before writing any
-        sizing.read_sizing(arguments.sizing)
+        sizing_file.read_sizing(arguments.sizing)
         if arguments.benches:
             benches.bench_settings(arguments.sizing, arguments.spec)
         for path in [folder / name for name in ("vco_core.sch", "vco_core.sym", "vco_bank.sym")] + \
@@ -268,7 +265,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (ParamsError, SpecError, bank.BuildError, files.OutputError) as error:
+    except (ParamsError, SpecError, xschem.BuildError, files.OutputError) as error:
         print(f"{arguments.command}: {error}", file=sys.stderr)
         return 2
 

@@ -5,20 +5,18 @@ import math
 import os
 from pathlib import Path
 
-from jinja2 import Environment, PackageLoader, StrictUndefined
-
-from bamboo_tank import bank, files
-from bamboo_tank.bank import BuildError
-from bamboo_tank.sizing import SizingError, read_sizing
+from bamboo_tank import bank, files, xschem
+from bamboo_tank.render import render
+from bamboo_tank.sizing_file import SizingError, read_sizing
 from bamboo_tank.tank import BANK_OFF_LEVEL_V, DIVIDER_TOLERANCE_V, divider_units
+from bamboo_tank.xschem import BuildError, um
 
 PORTS = ["outp", "outn", "tapp", "tapn", "vtune", "code0", "code1", "code2", "en", "ibias", "vdd", "vss"]
 BANK_PORTS = bank.PORTS
 COMMAND = "bamboo-tank emit"
 VDD = 1.2
 
-# Symbol pin offsets of the kit symbols
-PINS = dict(bank.PINS, sg13_lv_pmos=[("D", 20, 30), ("G", -20, 0), ("S", 20, -30), ("B", 20, 0)])
+# Pin pitch of the subcircuit symbols
 BANK_PIN_PITCH = 20
 
 # Mirror unit device
@@ -55,11 +53,6 @@ OFF_LEVEL_WINDOW_V = (0.6, 0.9)
 LOGIC_MARGIN_V = 0.1
 TAIL_TOLERANCE = 0.10
 EN_LOW_MOST_A = 1e-6
-
-
-def um(value):
-    """A length in um as xschem's kit symbols take it."""
-    return f"{value:.6g}u"
 
 
 # Sizing fields
@@ -347,34 +340,51 @@ def segment_select(schematic, index, cubes, literals):
 
 # Views
 
-def environment():
-    return Environment(loader=PackageLoader("bamboo_tank", "templates"), undefined=StrictUndefined,
-                       keep_trailing_newline=True)
-
-
 def bank_pins():
     """Pin offsets of the vco_bank symbol, all on its left side."""
     return [(name, -80, BANK_PIN_PITCH * index) for index, name in enumerate(BANK_PORTS)]
 
 
+# Rows of the schematic, each a title and the name prefixes of its devices
+GROUPS = (
+    ("Pair", ("MPAIR",)),
+    ("Tail mirror and high-band leg", ("MREFERENCE", "MTAIL", "MLEG")),
+    ("Enable", ("MPENABLE", "MNENABLE", "MENABLE", "MSTEER", "MGATEOFF")),
+    ("Inductor switch and its gate", ("MSWITCH", "MPSWITCH", "MNSWITCH", "MPHIGHBAND", "MNHIGHBAND")),
+    ("Bank, its off level and gate drive", ("xbank", "ROFFLEVEL", "COFFLEVEL", "MPGATE", "MNGATE", "MPCOMPLEMENT",
+                                            "MNCOMPLEMENT")),
+    ("Varactor, coupling and gate bias", ("MVARACTOR", "CCOUPLING", "RBIAS", "RGATEBIAS")),
+)
+OTHER_GROUP = "Segment decoder"
+
+
+def grouped(devices):
+    """The devices in the rows of GROUPS, in their own order within a row, and the rest last."""
+    rows = {title: [] for title, _ in GROUPS}
+    rows[OTHER_GROUP] = []
+    for device in devices:
+        title = next((title for title, prefixes in GROUPS if device["name"].startswith(prefixes)), OTHER_GROUP)
+        rows[title].append(device)
+    return [(title, row) for title, row in rows.items() if row]
+
+
 def render_schematic(document, source, command):
-    """The core's xschem schematic as text."""
+    """The core's xschem schematic as text, in one titled row for each part of the core."""
     sizes = core_sizes(document)
     # Take the bank through its own symbol and every other device from the kit
-    placed = bank.place_devices(
-        core_schematic(sizes, None), dict(PINS, vco_bank=bank_pins()), columns=10, row_pitch=300,
+    placed, wires, titles = xschem.place_groups(
+        grouped(core_schematic(sizes, None)), dict(xschem.PINS, vco_bank=bank_pins()),
         symbol_of=lambda symbol: "vco_bank.sym" if symbol == "vco_bank" else f"sg13g2_pr/{symbol}.sym")
-    ports = [{"name": name, "x": -200, "y": 60 * index} for index, name in enumerate(PORTS)]
-    return environment().get_template("vco_core.sch.j2").render(
-        ports=ports, devices=placed, source=source, command=command)
+    ports = [{"name": name, "x": -400, "y": 60 * index} for index, name in enumerate(PORTS)]
+    return render("vco_core.sch.j2", ports=ports, devices=placed, wires=wires, titles=titles, source=source,
+                  command=command)
 
 
 def render_symbol(template, ports, source, command):
     """A subcircuit symbol with its pins on the left, in port order."""
     # Keep every pin inout, as the schematics' iopins are
     pins = [{"name": name, "y": BANK_PIN_PITCH * index} for index, name in enumerate(ports)]
-    return environment().get_template(template).render(pins=pins, bottom=BANK_PIN_PITCH * len(ports),
-                                                       source=source, command=command)
+    return render(template, pins=pins, bottom=BANK_PIN_PITCH * len(ports), source=source, command=command)
 
 
 def emit_core(sizing_path, out_folder, source=None):
@@ -406,7 +416,7 @@ def netlist_core(schematic, out):
     before = os.environ.get("XSCHEM_USER_LIBRARY_PATH")
     os.environ["XSCHEM_USER_LIBRARY_PATH"] = folder if before is None else f"{folder}:{before}"
     try:
-        out = bank.netlist_schematic(schematic, out)
+        out = xschem.netlist_schematic(schematic, out)
     finally:
         if before is None:
             del os.environ["XSCHEM_USER_LIBRARY_PATH"]

@@ -7,8 +7,13 @@ from typing import NamedTuple
 import numpy as np
 import sympy
 
+# References, cited below by their short names
+# The dual-band paper is "Design of a Millimeter-Wave Dual-Band Low Phase Noise VCO in 45 nm CMOS
+# SOI Process", Acta Electronica Sinica 52(7), 2024. The GaAs paper is "Development of Millimeter
+# Wave VCO MMIC with Low Phase Noise", Journal of Infrared and Millimeter Waves 25(4), 2006.
+
 BOLTZMANN = 1.380649e-23
-# Tuning-range FoM reference of the dual-band paper, in percent
+# Tuning-range FoM reference of the dual-band paper, table 1 note 2, in percent
 TUNING_REFERENCE_PCT = 10.0
 
 
@@ -164,7 +169,7 @@ def inductance_switch_on(l1, l2, r_on, omega, mutual=0.0):
 
     r_on is the on-resistance across L2 as one side sees it, which is half the
     on-resistance of a switch between the two taps. As r_on goes to zero this is
-    L1 - M^2/L2, and with mutual = 0 equation (2) of the dual-band paper.
+    L1 - M^2/L2, and with mutual = 0 equation (2) of the dual-band paper (section 2.1).
     """
     l1, l2, omega, mutual = _spiral_side(l1, l2, omega, mutual)
     r_on = _positive("r_on", r_on)
@@ -200,7 +205,8 @@ def bank_expressions():
     off = sympy.expand_complex(1 / (1 / (s * capacitance) + 1 / (s * c_off)))
     on = sympy.expand_complex(1 / (1 / (s * capacitance) + r_on))
     capacitance_off = sympy.simplify(sympy.im(off) / omega)
-    # The paper's (4) reads C/(1 + C/Y); taking C/Y as j omega C R_on, its real part is this
+    # Equation (4) of the dual-band paper (section 2.2) reads C/(1 + C/Y). Taking C/Y as
+    # j omega C R_on, its real part is this
     capacitance_on = sympy.simplify(sympy.im(on) / omega)
     conductance_on = sympy.simplify(sympy.re(on))
     symbols = {"capacitance": capacitance, "c_off": c_off, "r_on": r_on, "omega": omega}

@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+from bamboo_tank import files
+
 # Core nets by the part of the tank they load
 TANK = ("outp", "outn")
 TAP = ("tapp", "tapn")
@@ -27,12 +29,7 @@ def wiring_pairs(path, cell, nets=None):
     under the name other. With nets given, any other net is an error.
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ExtractedError(f"cannot read {path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise ExtractedError(f"{path} is not text") from None
+    text = files.read_text(path, ExtractedError)
     if not re.search(rf"^\.subckt\s+{re.escape(cell)}\b", text, re.MULTILINE | re.IGNORECASE):
         raise ExtractedError(f"{path} holds no .subckt {cell}")
     pairs = {}

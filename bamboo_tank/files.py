@@ -9,6 +9,17 @@ class OutputError(Exception):
     """An output path that cannot be written."""
 
 
+def read_text(path, error):
+    """The text of an input file, or the exception class error with one message."""
+    path = Path(path)
+    try:
+        return path.read_text()
+    except OSError as failure:
+        raise error(f"cannot read {path}: {failure.strerror}") from None
+    except UnicodeDecodeError:
+        raise error(f"{path} is not text") from None
+
+
 def check_output(path):
     """Fail before any work when path cannot be written as a file."""
     path = Path(path)

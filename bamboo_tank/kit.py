@@ -11,9 +11,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from jinja2 import Environment, PackageLoader, StrictUndefined
-
 from bamboo_tank import files
+from bamboo_tank.render import render
 
 KIT = "ihp-sg13g2"
 COMMAND = "python -m bamboo_tank.kit"
@@ -299,21 +298,16 @@ def ngspice_path():
 
 
 def render_deck(kind, corner, cells, models, command):
-    environment = Environment(loader=PackageLoader("bamboo_tank", "templates"), undefined=StrictUndefined,
-                              keep_trailing_newline=True)
     vectors = [f"i(v{node})" for cell in cells for node in cell.measured]
-    return environment.get_template("kit_deck.sp.j2").render(
-        title=f"Kit {BUILDERS[kind][0]}", corner=corner, cells=cells, models=models, command=command,
-        vectors=vectors, frequency=f"{FREQUENCY_HZ:g}", op_file="op.txt", ac_file="ac.txt")
+    return render("kit_deck.sp.j2", title=f"Kit {BUILDERS[kind][0]}", corner=corner, cells=cells, models=models,
+                  command=command, vectors=vectors, frequency=f"{FREQUENCY_HZ:g}", op_file="op.txt",
+                  ac_file="ac.txt")
 
 
 def read_wrdata(path, vectors, complex_values):
     """One row of an ngspice wrdata file, by vector name."""
     path = Path(path)
-    try:
-        lines = [line for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise KitError(f"cannot read {path}: {error.strerror}") from None
+    lines = [line for line in files.read_text(path, KitError).splitlines() if line.strip()]
     if len(lines) != 2:
         raise KitError(f"{path} has {len(lines)} lines, not a header and one row")
     names = lines[0].lower().split()
@@ -505,10 +499,7 @@ def read_table(path, kind):
         raise KitTableError(f"unknown table kind {kind!r}, expected one of {', '.join(TABLES)}")
     spec = TABLES[kind]
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise KitTableError(f"cannot read {path}: {error.strerror}") from None
+    lines = files.read_text(path, KitTableError).splitlines()
     if not lines:
         raise KitTableError(f"{path} is empty")
 

@@ -4,7 +4,8 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
-from bamboo_tank.tomlfile import load_toml
+from bamboo_tank import files
+
 
 
 class ParamsError(Exception):
@@ -44,11 +45,10 @@ SECTIONS = {
 
 def read_sizing_bank(path):
     """The bank object of a sizing.json."""
+    text = files.read_text(path, ParamsError)
     try:
-        data = json.loads(path.read_text())
-    except OSError as error:
-        raise ParamsError(f"cannot read {path}: {error.strerror}") from None
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
         raise ParamsError(f"{path} is not JSON: {error}") from None
     if not isinstance(data, dict) or not isinstance(data.get("bank"), dict):
         raise ParamsError(f"{path} has no bank object")
@@ -67,12 +67,9 @@ def _number(table, section, key, kind):
 
 
 def read_bank_params(path):
-    """Read and check the bank's sizes, from a TOML file or the bank of a sizing.json."""
+    """Read and check the bank's sizes, the bank object of a sizing.json."""
     path = Path(path)
-    if path.suffix == ".json":
-        table = read_sizing_bank(path)
-    else:
-        table = load_toml(path, ParamsError)
+    table = read_sizing_bank(path)
 
     # Check sections and keys
     unknown = set(table) - set(SECTIONS)

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bamboo_tank import files
-from bamboo_tank.sizing import SizingError, read_sizing
+from bamboo_tank.sizing_file import SizingError, read_sizing
 
 COMMAND = "python -m bamboo_tank.prediction"
 CODES = 8
@@ -34,10 +34,7 @@ class PredictionError(Exception):
 def read_bands_log(path):
     """Each code's edges, Kvco and swing on each side from a bands post log."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise PredictionError(f"cannot read {path}: {error.strerror}") from None
+    lines = files.read_text(path, PredictionError).splitlines()
     figures = {}
     for line in lines:
         found = FIGURE.match(line.strip())
@@ -76,12 +73,8 @@ def write_values(rows, path, source):
 def read_values(path):
     """Rows of a values file, checked for its header, corners, codes and numbers."""
     path = Path(path)
-    try:
-        lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    except OSError as error:
-        raise PredictionError(f"cannot read {path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise PredictionError(f"{path} is not text") from None
+    lines = [line for line in files.read_text(path, PredictionError).splitlines()
+             if line.strip() and not line.startswith("#")]
     if not lines or lines[0].split(",") != list(COLUMNS):
         raise PredictionError(f"{path} does not begin with the header {','.join(COLUMNS)}")
     rows = []

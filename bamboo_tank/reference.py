@@ -11,10 +11,12 @@ from pathlib import Path
 import numpy as np
 
 from bamboo_tank import benches
-from bamboo_tank.analysis import AnalysisError, frequency, measure_band, signal_arrays, staircase, trapezoidal
+from bamboo_tank.analysis import frequency, measure_band, staircase, trapezoidal
+from bamboo_tank.analysis_startup import Timing, measure_startup
 from bamboo_tank.analysis_tuning import read_response, response_of
 from bamboo_tank.kit import KitError, log_problems, ngspice_path
-from bamboo_tank.stress import WaveformError, read_waveforms
+from bamboo_tank.render import render
+from bamboo_tank.waveforms import AnalysisError, WaveformError, read_waveforms, signal_arrays
 
 COMMAND = "python -m bamboo_tank.reference"
 
@@ -159,7 +161,7 @@ def run_loop_gain(setup, corner_name, code, vtune):
                                  command=COMMAND)
     values.update(vtune=f"{vtune:g}", points=LOOP_GAIN_POINTS, ac_start=f"{LOOP_GAIN_START_HZ:g}",
                   ac_stop=f"{LOOP_GAIN_STOP_HZ:g}")
-    run_ngspice(folder, "loop_gain.sp", benches.environment().get_template("reference_loop_gain.sp.j2").render(**values))
+    run_ngspice(folder, "loop_gain.sp", render("reference_loop_gain.sp.j2", **values))
     found = {}
     for enabled in (1, 0):
         try:
@@ -305,9 +307,6 @@ def read_bands(folder, first, hold, settle, step, levels):
 
 def read_startup(folder, timing, settings):
     """The start-up cases of a start-up run's folder, by case name."""
-    # Import here, as the start-up module imports the analysis
-    from bamboo_tank.analysis_startup import measure_startup
-
     files = benches.startup_files(settings.spec)
     runs = {}
     try:
@@ -323,8 +322,6 @@ def read_startup(folder, timing, settings):
 
 def compare_cheap(settings, long_bands, cheap_bands, long_startup, cheap_startup):
     """The cheaper benches' figures against the long benches' on the waveforms of one corner's runs."""
-    from bamboo_tank.analysis_startup import Timing
-
     levels = settings.spec.vtune.levels_v
     after = settings.spec.startup.after_enable_ns * 1e-9
     long = read_bands(long_bands, levels=levels, **LONG_BANDS)

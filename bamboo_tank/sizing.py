@@ -1,30 +1,15 @@
 # Sizing solver
 
-import json
 import math
 import time
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from bamboo_tank import kit, params, tank
+from bamboo_tank import kit, tank
+from bamboo_tank.sizing_file import FORMAT, ROW_FIGURES, rounded, uncalibrated_record
 from bamboo_tank.spiral import SpiralGeometry
 from bamboo_tank.tank import CODES, TankError, TankModel, TankPoint, Varactor
-
-FORMAT = "bamboo-tank sizing 1"
-
-# Rows that the sizing predicts, with the figure of each as the benches name it
-ROW_FIGURES = {
-    "coverage_low": "fmin_ghz",
-    "coverage_high": "fmax_ghz",
-    "overlap": "overlap_min_pct",
-    "spacing": "spacing_dev_pct",
-    "kvco": "kvco_max_mhz_per_v",
-    "core_current": "idd_max_ma",
-    "startup_gain": "loop_gain_min",
-    "device_stress": "stress_max_v",
-}
 
 # Aims of the solver that sit inside a row's limit
 # The varactor's gate-to-channel voltage is held 0.1 V inside the device_stress limit,
@@ -45,10 +30,6 @@ BANK_ARRAY = {"pitch_x_um": 6.9, "pitch_y_um": 13.4}
 # Search
 SEGMENTS = 3
 STEP_FLOOR = 1e-9
-
-
-class SizingError(Exception):
-    """A sizing file that cannot be used."""
 
 
 @dataclass(frozen=True)
@@ -631,46 +612,12 @@ def summary_rows(spec, corners):
     return rows
 
 
-def rounded(value, digits):
-    if isinstance(value, (list, tuple, np.ndarray)):
-        return [rounded(item, digits) for item in value]
-    value = round(float(value), digits)
-    return 0.0 if value == 0 else value
-
-
 def fingers_of_switch(width_um):
     return kit.switch_fingers(width_um)
 
 
 def fingers_of_pair(width_um):
     return kit.pair_fingers(width_um)
-
-
-def uncalibrated_record():
-    """The sizing.json section of a sizing solved without calibration."""
-    states = ("off", "on")
-    return {"values": "none", "benched": "none", "rounds": 0,
-            "capacitance_ff": {state: 0.0 for state in states}, "swing_factor": {state: 1.0 for state in states},
-            "centre_error_pct": {state: 0.0 for state in states}, "swing_ratio": {state: 1.0 for state in states}}
-
-
-def point_of(document):
-    """The TankPoint that a sizing.json describes."""
-    try:
-        spiral, varactor, bank = document["spiral"], document["varactor"], document["bank"]
-        units = tuple(row["tuning_units"] for row in varactor["decoder"])
-        return TankPoint(
-            spiral=SpiralGeometry(spiral["outer_diameter_um"], spiral["width_um"], spiral["spacing_um"],
-                                  spiral["turns"], spiral["tap_turns"]),
-            c1_units=bank["bit0"]["units_per_side"], c2_units=bank["bit1"]["units_per_side"],
-            bit0_switch_w_um=bank["bit0"]["switch_w_um"], bit1_switch_w_um=bank["bit1"]["switch_w_um"],
-            inductor_switch_w_um=document["inductor_switch"]["w_um"],
-            varactor=Varactor(varactor["unit_w_um"], len(varactor["segments"]), varactor["coupling"]["w_um"],
-                              varactor["gate_bias_v"], units),
-            pair_w_um=document["pair"]["w_um"], tail_ratio=document["tail"]["mirror_ratio"],
-            high_band_leg_ratio=document["tail"]["high_band_leg_ratio"])
-    except (KeyError, TypeError) as error:
-        raise SizingError(f"the sizing does not describe a point: {error}") from None
 
 
 def sizing_document(spec, model, solution, corners, command, kit_folder, wiring_source, calibration=None):
@@ -823,229 +770,6 @@ def out_of_reach(spec):
                              f"decoder, the gate-bias divider and the least tail draw {least * 1e3:.3f} mA")
                 break
     return lines
-
-
-def miss_lines(document):
-    """One line for each row that misses, with its margin and, for coverage, the ratio it needs."""
-    rows = {row["row"]: row for row in document["rows"]}
-    lines = []
-    for name in document["misses"]:
-        row = rows[name]
-        unit = f" {row['unit']}" if row["unit"] else ""
-        lines.append(f"{name} misses: {row['value']:.6g}{unit} at {row['worst_corner']} against {row['sense']} "
-                     f"{row['limit']:g}{unit}, margin {100 * row['margin']:+.2f} %")
-    if "coverage_low" in document["misses"] or "coverage_high" in document["misses"]:
-        needed = rows["coverage_high"]["limit"] / rows["coverage_low"]["limit"]
-        reached = min(corner["figures"]["fmax_ghz"] / corner["figures"]["fmin_ghz"] for corner in document["corners"])
-        lines.append(f"coverage needs a tuning ratio of {needed:.4g} from {rows['coverage_low']['limit']:g} to "
-                     f"{rows['coverage_high']['limit']:g} GHz, and the best point reaches {reached:.4g}")
-    return lines
-
-
-def row_lines(document):
-    """One line for each row of a sizing, with its worst corner and margin."""
-    lines = []
-    for row in document["rows"]:
-        unit = f" {row['unit']}" if row["unit"] else ""
-        verdict = "meets" if row["meets"] else "MISSES"
-        lines.append(f"{row['row']:<14} {row['figure']:<20} {row['value']:>10.4f}{unit:<7} at {row['worst_corner']:<3} "
-                     f"against {row['sense']} {row['limit']:g}{unit}, margin {100 * row['margin']:+.2f} %, {verdict}")
-    return lines
-
-
-def dumps(document):
-    return json.dumps(document, sort_keys=True, indent=1) + "\n"
-
-
-# Reader
-
-TOP_KEYS = ("format", "generated", "specification", "kit_tables", "vtune_v", "wiring", "assumptions", "spiral",
-            "inductor_switch", "bank", "bank_capacitance_ff", "varactor", "pair", "tail", "corners", "solver",
-            "calibration", "rows", "least_margin", "misses")
-CALIBRATION_KEYS = ("values", "benched", "rounds", "capacitance_ff", "swing_factor", "centre_error_pct",
-                    "swing_ratio")
-CODE_KEYS = ("code", "inductor_switch", "bank_bits_on", "tuning_units", "frequency_ghz", "capacitance_ff",
-             "r_parallel_ohm", "swing_v", "lower_ghz", "upper_ghz", "centre_ghz", "kvco_mhz_per_v", "loop_gain",
-             "tail_ma", "core_current_ma", "stress_v")
-ROW_KEYS = ("row", "figure", "sense", "limit", "unit", "worst_corner", "value", "margin", "meets")
-
-
-def _need(table, keys, where):
-    if not isinstance(table, dict):
-        raise SizingError(f"{where} is not an object")
-    for key in keys:
-        if key not in table:
-            raise SizingError(f"{where} lacks {key}")
-
-
-def _number(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SizingError(f"{where} is not a finite number: {value!r}")
-    return value
-
-
-def _numbers(values, count, where):
-    if not isinstance(values, list) or len(values) != count:
-        raise SizingError(f"{where} must be a list of {count} numbers")
-    for index, value in enumerate(values):
-        _number(value, f"{where}[{index}]")
-    return values
-
-
-def check_bank(bank, where="bank"):
-    """Hold the bank object to the schema that bamboo_tank/params.py checks."""
-    _need(bank, params.SECTIONS, where)
-    unknown = sorted(set(bank) - set(params.SECTIONS))
-    if unknown:
-        raise SizingError(f"{where} has unknown section {unknown[0]}")
-    for section, keys in params.SECTIONS.items():
-        _need(bank[section], sorted(keys), f"{where}.{section}")
-        extra = sorted(set(bank[section]) - keys)
-        if extra:
-            raise SizingError(f"{where}.{section} has unknown key {extra[0]}")
-        for key in keys:
-            value = _number(bank[section][key], f"{where}.{section}.{key}")
-            if value <= 0:
-                raise SizingError(f"{where}.{section}.{key} must be positive: {value!r}")
-            if key in ("units_per_side", "switch_fingers") and not isinstance(value, int):
-                raise SizingError(f"{where}.{section}.{key} must be a whole count: {value!r}")
-    for section in ("bit0", "bit1"):
-        if bank[section]["units_per_side"] % 2:
-            raise SizingError(f"{where}.{section}.units_per_side must be even for a common-centroid row")
-
-
-def read_sizing(path):
-    """Read and check a sizing.json."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SizingError(f"cannot read {path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise SizingError(f"{path} is not text") from None
-    try:
-        document = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise SizingError(f"{path} is not JSON: {error.msg} at line {error.lineno} column {error.colno}") from None
-    try:
-        check_document(document)
-    except SizingError as error:
-        raise SizingError(f"{path}: {error}") from None
-    return document
-
-
-def check_document(document):
-    _need(document, TOP_KEYS, "the sizing")
-    if document["format"] != FORMAT:
-        raise SizingError(f"format is {document['format']!r}, not {FORMAT!r}")
-    if not isinstance(document["generated"], str) or not document["generated"].startswith("Generated by "):
-        raise SizingError("generated does not name the command that wrote the file")
-    levels = document["vtune_v"]
-    if not isinstance(levels, list) or len(levels) < 2:
-        raise SizingError("vtune_v must list at least two levels")
-    _numbers(levels, len(levels), "vtune_v")
-    check_bank(document["bank"])
-    _need(document["spiral"], ("outer_diameter_um", "width_um", "spacing_um", "turns", "tap_turns"), "spiral")
-    _need(document["varactor"], ("unit_w_um", "segments", "coupling", "gate_bias_v", "gate_divider",
-                                 "bias_resistor", "decoder"), "varactor")
-    _need(document["varactor"]["gate_divider"], ("units_above", "units_below", "w_um", "l_um"),
-          "varactor.gate_divider")
-    decoder = document["varactor"]["decoder"]
-    if not isinstance(decoder, list) or len(decoder) != len(CODES):
-        raise SizingError(f"varactor.decoder must hold {len(CODES)} codes")
-    _need(document["pair"], ("w_um", "l_um"), "pair")
-    _need(document["tail"], ("mirror_ratio", "high_band_leg_ratio"), "tail")
-    _need(document["inductor_switch"], ("w_um", "l_um"), "inductor_switch")
-    _need(document["varactor"]["coupling"], ("w_um", "l_um"), "varactor.coupling")
-    # Hold every size that the views and benches read to a number
-    for table, keys, where in (
-            (document["spiral"], ("outer_diameter_um", "width_um", "spacing_um", "turns", "tap_turns"), "spiral"),
-            (document["inductor_switch"], ("w_um", "l_um"), "inductor_switch"),
-            (document["pair"], ("w_um", "l_um"), "pair"),
-            (document["tail"], ("mirror_ratio", "high_band_leg_ratio"), "tail"),
-            (document["varactor"], ("unit_w_um", "gate_bias_v"), "varactor"),
-            (document["varactor"]["coupling"], ("w_um", "l_um"), "varactor.coupling"),
-            (document["varactor"]["gate_divider"], ("units_above", "units_below", "w_um", "l_um"),
-             "varactor.gate_divider")):
-        for key in keys:
-            _number(table[key], f"{where}.{key}")
-    for index, row in enumerate(decoder):
-        _need(row, ("code", "tuning_units", "segments_on_vtune"), f"varactor.decoder[{index}]")
-        _number(row["tuning_units"], f"varactor.decoder[{index}].tuning_units")
-    _need(document["calibration"], CALIBRATION_KEYS, "calibration")
-    for key in CALIBRATION_KEYS[3:]:
-        _need(document["calibration"][key], ("off", "on"), f"calibration.{key}")
-        for state in ("off", "on"):
-            _number(document["calibration"][key][state], f"calibration.{key}.{state}")
-    corners = document["corners"]
-    if not isinstance(corners, list) or not corners:
-        raise SizingError("corners must be a list of one or more corners")
-    for corner in corners:
-        _need(corner, ("name", "temp_c", "figures", "margins", "codes"), "a corner")
-        name = corner["name"]
-        _number(corner["temp_c"], f"corner {name} temp_c")
-        _need(corner["figures"], ROW_FIGURES.values(), f"corner {name} figures")
-        _need(corner["margins"], ROW_FIGURES, f"corner {name} margins")
-        for key in ROW_FIGURES.values():
-            _number(corner["figures"][key], f"corner {name} figures.{key}")
-        codes = corner["codes"]
-        if not isinstance(codes, list) or len(codes) != len(CODES):
-            raise SizingError(f"corner {name} must hold {len(CODES)} codes")
-        for index, code in enumerate(codes):
-            where = f"corner {name} code {index}"
-            _need(code, CODE_KEYS, where)
-            if code["code"] != index:
-                raise SizingError(f"{where} is numbered {code['code']!r}")
-            for key in ("frequency_ghz", "capacitance_ff", "r_parallel_ohm", "swing_v"):
-                _numbers(code[key], len(levels), f"{where} {key}")
-            for key in ("lower_ghz", "upper_ghz", "centre_ghz", "kvco_mhz_per_v", "loop_gain", "tail_ma",
-                        "core_current_ma", "stress_v"):
-                _number(code[key], f"{where} {key}")
-    rows = document["rows"]
-    if not isinstance(rows, list) or [row.get("row") if isinstance(row, dict) else None for row in rows] != list(ROW_FIGURES):
-        raise SizingError(f"rows must list {', '.join(ROW_FIGURES)} in that order")
-    for row in rows:
-        _need(row, ROW_KEYS, f"row {row['row']}")
-        for key in ("limit", "value", "margin"):
-            _number(row[key], f"row {row['row']} {key}")
-    _number(document["least_margin"], "least_margin")
-
-
-# First budget
-
-# The plan's first budget, per side: L1 + L2 and L1 in H, fixed, C1, C2 and varactor swing in F
-FIRST_BUDGET = {"low_inductance": 1.4e-9, "high_inductance": 1.0e-9, "fixed": 600e-15, "c1": 65e-15,
-                "c2": 135e-15, "varactor": 120e-15}
-BUDGET_POINTS = 401
-
-
-def budget_centres(budget, c2):
-    """Sub-band centres of an ideal tank with the budget's figures, (states, codes)."""
-    centres = []
-    for inductance in (budget["low_inductance"], budget["high_inductance"]):
-        row = []
-        for code in range(4):
-            bit0_on, bit1_on = tank.equations.bank_code_bits(code)
-            bank = bit0_on * budget["c1"] + bit1_on * c2
-            edges = [tank.equations.resonance_frequency(inductance, budget["fixed"] + bank + varactor)
-                     for varactor in (budget["varactor"], 0.0)]
-            row.append(sum(edges) / 2)
-        centres.append(row)
-    return np.array(centres)
-
-
-def minimax_spacing(budget=FIRST_BUDGET, points=BUDGET_POINTS):
-    """The C2 from C1 to 4 C1 that gives the least spacing deviation, and that deviation in percent.
-
-    No C2 makes the steps equal, since two of the three steps are the C1 step at different
-    total capacitance, so the least is a minimax over a fixed grid of C2.
-    """
-    best = None
-    for c2 in np.linspace(budget["c1"], 4 * budget["c1"], points):
-        deviation = float(np.max(spacing_pct(budget_centres(budget, c2))))
-        if best is None or deviation < best[1]:
-            best = (float(c2), deviation)
-    return best
 
 
 # Run

@@ -1,11 +1,11 @@
 # Specification reader
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from bamboo_tank.arguments import module_parser, parse
 from bamboo_tank.tomlfile import load_toml
 
 KIT = "ihp-sg13g2"
@@ -585,15 +585,13 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
 
     # Parse the arguments
-    parser = argparse.ArgumentParser(prog="python -m bamboo_tank.spec",
-                                     formatter_class=argparse.ArgumentDefaultsHelpFormatter,
-                                     description="Check a specification and compare it with the sign-off limits")
+    parser = module_parser("python -m bamboo_tank.spec",
+                           "Check a specification and compare it with the sign-off limits")
     parser.add_argument("spec", help="specification, such as specs/cdr_clock.toml")
     parser.add_argument("--limits", help="sign-off limits file to compare every row with")
-    try:
-        arguments = parser.parse_args(argv)
-    except SystemExit as stop:
-        return 2 if stop.code else 0
+    arguments, status = parse(parser, argv)
+    if arguments is None:
+        return status
     limits_path = arguments.limits
 
     # Read and print

@@ -6,9 +6,8 @@ import sys
 from dataclasses import dataclass, fields
 from pathlib import Path
 
-from jinja2 import Environment, PackageLoader, StrictUndefined
-
 from bamboo_tank import files
+from bamboo_tank.render import render
 
 COMMAND = "python -m bamboo_tank.spiral"
 MU0 = 4e-7 * math.pi
@@ -302,18 +301,15 @@ def spiral_subckt(geometry, frequency, temperature):
     elements = spiral_elements(geometry, frequency, temperature)
     command = (f"{COMMAND} {geometry_arguments(geometry)} --frequency-ghz {frequency / 1e9:.10g} "
                f"--temperature-c {temperature:.10g}")
-    environment = Environment(loader=PackageLoader("bamboo_tank", "templates"), undefined=StrictUndefined,
-                              keep_trailing_newline=True)
     shape = {"outer": f"{geometry.outer_diameter_um:g}", "width": f"{geometry.width_um:g}",
              "spacing": f"{geometry.spacing_um:g}", "turns": f"{geometry.turns:g}",
              "tap_turns": f"{geometry.tap_turns:g}"}
     values = {"l1": elements.l1, "l2": elements.l2, "r1": elements.r1, "r2": elements.r2,
               "c1": elements.c1 / 2, "c2": elements.c2 / 2, "r_substrate": elements.r_substrate}
-    return environment.get_template("spiral.spice.j2").render(
-        command=command, shape=shape, ports=" ".join(PORTS), frequency_ghz=f"{frequency / 1e9:g}",
-        temperature=f"{temperature:g}", coupling=f"{elements.coupling:.6f}",
-        values={name: f"{value:.6g}" for name, value in values.items()},
-        sides=(("p", "outp", "tapp"), ("n", "outn", "tapn")))
+    return render("spiral.spice.j2", command=command, shape=shape, ports=" ".join(PORTS),
+                  frequency_ghz=f"{frequency / 1e9:g}", temperature=f"{temperature:g}",
+                  coupling=f"{elements.coupling:.6f}", values={name: f"{value:.6g}" for name, value in values.items()},
+                  sides=(("p", "outp", "tapp"), ("n", "outn", "tapn")))
 
 
 def main(argv=None):

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from bamboo_tank import files
 from bamboo_tank.equations import EquationError, large_signal_capacitance
 
 COLUMNS = ["corner", "temp_c", "vgate_v", "vtune_v", "c_ff"]
@@ -80,10 +81,7 @@ def read_cv_table(path):
     full grid of vgate and vtune levels, at least two of each.
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise VaractorError(f"cannot read {path}: {error.strerror}") from None
+    text = files.read_text(path, VaractorError)
     lines = [(number, line.strip()) for number, line in enumerate(text.splitlines(), start=1)]
     lines = [(number, line) for number, line in lines if line and not line.startswith("#")]
     if not lines:

@@ -1,18 +1,21 @@
 Design review
 =============
 
-This page is the project's table of the faults found in the switched-tank VCO
-core, and of what the project does about each. The first table takes the
-design review of the plan finding by finding. The second table holds five more
-cases from a second review of the plan, and the third the cases of a review of
-the built core. Each row gives the failing case, its severity, the fix, and the
-test or build step that checks the fix.
+The VCO core is a cross-coupled NMOS pair on a tail mirror. It drives a tank
+of a center-tapped spiral with an inductor switch between its taps, the
+capacitor bank vco_bank and an AC-coupled varactor in binary segments
+(doc/vco_core.rst). Three reviews hunted faults in it: a design review before
+any part was built, a second review of the same design, and a review of the
+built core with ngspice runs of the kit's models. Each fault is a case below,
+with its severity, the fix, and the test or check that holds the fix.
+Where a case cites the dual-band paper or the GaAs paper, References in
+doc/models.rst gives the paper's full title.
 
 The capacitor bank, the core's schematic and its benches are built. Where the
-last column names a row or a fault that exists, ``signoff run
-signoff/vco_core.toml`` checks it. Where it names a step of the build order,
-the check is built in that step. Until then the part it needs stays listed in
-``signoff/pending`` under its ``bamboo-tank:`` row.
+last column names a row or a fault that exists, you check it with ``signoff
+run signoff/vco_core.toml``. Where it names a check whose part is not built
+yet, the part stays listed in ``signoff/pending`` under its ``bamboo-tank:``
+row.
 
 Severity
 --------
@@ -51,18 +54,18 @@ Findings of the design review
        leg, holds at least 0.5 V on each side in the worst code at ss.
      - tests/test_equations.py, where the predicted Kvco rises by 31.9 % as
        the swing falls from 0.5 to 0.36 V. The sizing takes every code's swing
-       at every corner. Steps 4 and 6, swing and Kvco from the bands bench
+       at every corner. Swing and Kvco from the bands bench
        within 5 % of the prediction.
    * - 2
-     - The plan moved MOS capacitance with cap_cmim, but the kit moves it the
-       other way at ss and ff. A sizing that met every row under that model
-       missed coverage_high and kvco at ff and overlap at ss.
+     - The first corner model moved MOS capacitance with cap_cmim, but the kit
+       moves it the other way at ss and ff. A sizing that met every row under
+       that model missed coverage_high and kvco at ff and overlap at ss.
      - High
      - Take corner factors from kit runs of the pair, varactor and switches
        at each corner's temperature. Print the prediction at all three
        corners. Take no fixed capacitance from cap_cmim.
      - tests/test_kit.py asserts the senses from the kit tables, and the
-       sizing solves tt, ss and ff at once. Step 6, the bands bench at ss and
+       sizing solves tt, ss and ff at once. The bands bench at ss and
        ff beside the prediction.
    * - 3
      - The fault pair_w_quartered cannot fail the start-up row, because a
@@ -73,7 +76,7 @@ Findings of the design review
      - Add the row startup_gain, measured from the growth envelope with en
        high and the ring-down with en low. Start the tank from a fixed-seed
        noise current of about 0.1 mV rms present before en rises.
-     - Step 4, pair_w_quartered must fail spec:startup_gain while the clean
+     - The fault pair_w_quartered must fail spec:startup_gain while the clean
        core passes. The clean swing at 20 ns must move by less than 1 % when
        the noise level doubles.
    * - 4
@@ -84,7 +87,7 @@ Findings of the design review
      - High
      - Hold vtune at 13 levels in one transient per code. Take the edges from
        the 0 and 1.2 V levels and Kvco from adjacent levels.
-     - Step 4, a unit test of the analysis on a synthetic curve still sloped
+     - A unit test of the analysis on a synthetic curve still sloped
        at its ends, and one code's staircase against fixed-vtune transients
        at 0, 0.6 and 1.2 V (edges within 1 MHz, Kvco within 1 %).
    * - 5
@@ -96,7 +99,7 @@ Findings of the design review
      - ``size --extracted`` reads the node capacitances of the extracted
        netlist and solves again.
      - tests/test_sizing.py runs ``size --extracted`` on a small committed
-       netlist. Step 5, predicted edges within 0.1 % of ngspice on the
+       netlist. Predicted edges within 0.1 % of ngspice on the
        extracted core at tt.
    * - 6
      - The Leeson prefactor FkT/(2 P_s) of the GaAs paper (section 1.2) holds
@@ -105,7 +108,7 @@ Findings of the design review
        it.
      - Medium
      - Use 2FkT/P_s with the tank Q and print the Q used.
-     - Step 2 for the equation. Step 7, the Leeson estimate against the noise
+     - The Leeson estimate against the noise
        bench at tt within 2 dB.
    * - 7
      - At vtune = 0 the varactor gate sees VDD plus the swing against its
@@ -115,7 +118,7 @@ Findings of the design review
      - The stretch row device_stress measures both. The AC-coupled varactor
        is now the baseline (second review, case 2). For the pair the row is
        so far the only measure.
-     - Step 4, device_stress printed by signoff at every corner from the
+     - The row device_stress, printed by signoff at every corner from the
        start-up bench.
    * - 8
      - Four equal varactor segments gave -1.4 % margin even at 0.5 V of
@@ -131,7 +134,7 @@ Findings of the design review
      - Medium
      - Make spacing a minimax term of the sizing.
      - tests/test_sizing.py holds the minimax spacing of the first budget at
-       13.21 %, which ``bamboo-tank size`` prints.
+       13.21 %.
    * - 10
      - The limits appear both in the specification and in the sign-off
        limits, and the two could drift apart without an error.
@@ -148,16 +151,17 @@ Findings of the design review
      - Take the densities from a noise analysis of each pair and tail device
        at its average operating point. Run the noise transient for at most
        1 us at each corner.
-     - Step 7, the densities compared once with a hand calculation of
+     - The densities compared once with a hand calculation of
        4kT gamma gm. The CI log prints the time of each step.
 
 Cases of the second review
 --------------------------
 
-The second review found case 5 in the bank, which is built and fixed. The
-other four cases change the plan for steps that are not built yet. The fix of
-case 5 also changes the bias of an off switch that the plan describes in its
-section Capacitor bank.
+The second review found case 5 in the bank, which is built and fixed. The fix
+moves the drain and source of an off bank switch from vdd to the 0.8 V off
+level (doc/vco_bank.rst). The other four cases concern parts that were not
+built when the review was made, so their fixes went into the design of those
+parts.
 
 .. list-table::
    :header-rows: 1
@@ -190,8 +194,8 @@ section Capacitor bank.
        the baseline of characterisation and sizing. Its coupling capacitors
        and bias resistors enter the budgets.
      - The sizing takes the AC-coupled varactor and keeps its gate 0.1 V
-       inside the limit. Step 4 draws it. Pending row
-       ``bamboo-tank:varactor_coupling``.
+       inside the limit, and the core schematic draws it with its coupling
+       capacitors and bias resistors.
    * - 3
      - The noise bench leaves out the mirror's reference device. Its noise
        reaches the tail multiplied by the mirror ratio of about 51 in power,
@@ -200,7 +204,7 @@ section Capacitor bank.
      - The noise bench adds sources for the reference device, the segment
        selectors and the bias resistors. The sizing chooses the mirror ratio
        and overdrive with that noise included.
-     - Steps 3 and 7. Pending row ``bamboo-tank:noise_bias_sources``.
+     - Pending row ``bamboo-tank:noise_bias_sources``.
    * - 4
      - A noise run of 1 us gives 1 MHz bins and cannot decide the phase
        noise at 1 MHz offset.
@@ -208,7 +212,7 @@ section Capacitor bank.
      - The noise bench fits the white part over many bins and the flicker
        part through its sensitivity. The row is judged on an upper confidence
        bound.
-     - Step 7. Pending row ``bamboo-tank:noise_run_length``.
+     - Pending row ``bamboo-tank:noise_run_length``.
    * - 5
      - An off bank switch with drain and source at VDD and gate at 0 sees the
        tank swing through its cap_cmim, about 1.6 V from gate to drain. That
@@ -227,7 +231,9 @@ Cases of the review of the built core
 The emitted core of the first sizing was reviewed with ngspice runs of the
 kit's models, and its bands and start-up benches were run at ss and ff beside
 the tt figures. Cases 12 to 14 and 17 are fixed in the core, its benches and
-CI. Case 15 is a fault of the sizing model and stays open until step 5.
+CI. Case 15 is a fault of the sizing model, and it stays open until the
+sizing, calibrated on the benches, meets every binding row on the schematic at
+tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -289,9 +295,10 @@ CI. Case 15 is a fault of the sizing model and stays open until step 5.
      - The swing cap follows from the pair's and the bank switches' limits,
        the stress figure covers them, the tail is set per inductor state, and
        bank_stress is driven at the largest predicted swing.
-     - Step 5. The start-up bench reads 1.943 V at ss on the present core,
-       listed as ``bamboo-tank:stretch_device_stress``, and
-       ``bamboo-tank:bank_stress_swing`` stays open.
+     - The start-up bench reads 1.416 V at ss on the calibrated core of
+       attempt 3 (doc/sizing.rst), and the bank bench, driven at 0.71 V on
+       each side, reads 1.414 V, with the start-up bench's largest swing at
+       0.69 V.
    * - 17
      - One corner of the bands bench cost 8.4 CPU minutes and one of the
        start-up bench 6.8, so three corners, 10 mismatch samples and the
@@ -312,8 +319,8 @@ CI. Case 15 is a fault of the sizing model and stays open until step 5.
 Checks that held
 ----------------
 
-The design review also found these parts of the plan sound, and they need no
-fix. Two of them carry a note from the second review.
+The design review also found these parts of the design sound, and they need
+no fix. Two of them carry a note from the second review.
 
 * The bank switches see -1.2 V when off and +1.2 V when on at DC. With the
   tank swing added, case 5 of the second review applies.
@@ -322,7 +329,8 @@ fix. Two of them carry a note from the second review.
   Equation (1) of the dual-band paper then gives 1.45 to 1.47 nH for the low
   band. That figure leaves out the coupling of case 1 of the second review.
 * A bank switch has about 630 ohm um when on and 0.5 fF/um when off.
-* The decoder table orders the frequency as the plan claims.
+* The decoder table orders the frequency from code 0, the lowest, to code 7,
+  the highest.
 * LVS catches varactor_open on either side of the varactor.
 * Halving C2 gives a spacing deviation of about 95 % and a gap of about
   30 MHz at the code 3 to 4 junction, so both C2 faults have a row to fail.

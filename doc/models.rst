@@ -1,10 +1,10 @@
 Models and kit tables
 =====================
 
-This page describes the models that the sizing will stand on. They are the
-specification reader, the tank equations, the spiral model and the kit tables.
-Each is checked once against a hand calculation or a second simulation in the
-test suite, and the tables below give the figures of those tests.
+The sizing stands on four models: the specification reader, the tank
+equations, the spiral model and the kit tables. Each is checked once against a
+hand calculation or a second simulation in the test suite, and the
+Comparisons table gives the figures of those tests.
 
 Specification
 -------------
@@ -27,7 +27,10 @@ Equations
 ---------
 
 bamboo_tank/equations.py holds the equations in sympy and evaluates them with
-numpy.
+numpy. Most of them come from two papers, which References gives by their
+full titles: the dual-band paper for the switched inductor, the switched
+capacitor bank and the figures of merit, and the GaAs paper for the Leeson
+phase noise.
 
 .. list-table::
    :header-rows: 1
@@ -140,3 +143,37 @@ Equation (1) reads 7.3 % low with the switch off and 4.9 % low with it on
 when only the switch's capacitance sits on the taps. That case stays in the
 test as a listed miss. Folding the spiral's own capacitance into it brings the
 difference under 0.7 %, so the sizing adds that capacitance to the switch's.
+
+References
+----------
+
+Both papers are in Chinese with an English abstract. Their titles are the
+English titles that the papers print, and the project cites each by title and
+section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Short name
+     - Paper
+     - Used for
+   * - the dual-band paper
+     - Chen Zhe, Wang Pin-qing, Zhou Pei-gen, Chen Ji-xin and Hong Wei,
+       "Design of a Millimeter-Wave Dual-Band Low Phase Noise VCO in 45 nm CMOS
+       SOI Process", Acta Electronica Sinica, 2024, 52(7), pp. 2161-2169,
+       doi:10.12263/DZXB.20230645 (in Chinese)
+     - the switched inductor, equations (1) and (2) in section 2.1; the
+       switched capacitor bank, equations (3) and (4) in section 2.2; FoM and
+       tuning-range FoM, note 2 of table 1
+   * - the GaAs paper
+     - Chen Ji-Xin, Hong Wei, Yin Xiao-Xing, Cheng Feng and Yan Pin-Pin,
+       "Development of Millimeter Wave VCO MMIC with Low Phase Noise", Journal
+       of Infrared and Millimeter Waves, 2006, 25(4), pp. 271-274 (in Chinese)
+     - the Leeson phase-noise expression, equation (4) in section 1.2
+
+Equation (4) of the GaAs paper prints f_c squared in its flicker term, which
+has the wrong dimension, so bamboo_tank/equations.py takes the form
+f0^2 f_c / (4 Q^2 f_m^3). Its prefactor FkT/(2 P_s) holds with the loaded Q of
+a reflective oscillator, so the tool takes 2FkT/P_s with the tank Q (case 6
+of doc/design_review.rst). Table 1 of the dual-band paper does not reproduce
+exactly from its own inputs, which the Comparisons table shows.

@@ -3,8 +3,9 @@ Sizing
 
 ``bamboo-tank size`` solves the switched tank and the core over the corners of a
 specification and writes sizing.json. ``bamboo-tank bands`` prints and plots the
-sub-bands that a sizing predicts. This page describes the model behind both, how
-you run them, and the point that they give for specs/cdr_clock.toml.
+sub-bands that a sizing predicts. Both stand on one model of a side of the tank,
+which you calibrate on the core's benches. For specs/cdr_clock.toml the model's
+best point misses five rows by 1.0 to 1.13 %.
 
 Design
 ------
@@ -108,7 +109,7 @@ them under ``assumptions`` and ``wiring``.
        inductance; the skin effect alone reads Q 33 and 37 there
    * - decoder and off-level current
      - 0.1 mA, added to the tail, ibias and the gate-bias divider
-     - the plan's budget
+     - a first estimate
    * - gm in weak inversion
      - at most I / (1.3 kT/q)
      - the sqrt(I) scaling of the pair table reads high at low current
@@ -148,11 +149,11 @@ misses, it leaves ``--out`` as it was, prints each row that misses with its marg
 and writes the best point to ``--best`` if you give it. Without ``--out`` the
 sizing goes to build/sizing.json. ``--kit FOLDER`` reads the kit tables from
 another folder, such as tests/cases/kit, and characterises the kit into it first
-where the tables are missing. The command prints the solver's progress, each row
-with its worst corner and margin, and a check on the plan's example tank, where
-even spacing is best with C2 = 130.8 fF. Two runs on the same tables write the
-same bytes. It refuses a core current below what the reference, the decoder and
-the gate-bias divider draw before the solve, and checks every output path first.
+where the tables are missing. The command prints the solver's progress and each
+row with its worst corner and margin. Two runs on the same tables write the same
+bytes. It refuses a core current below what the
+reference, the decoder and the gate-bias divider draw before the solve, and
+checks every output path first.
 
 You print the sub-bands of a sizing and plot them with::
 
@@ -686,7 +687,7 @@ The first budget
 
 Even spacing has no exact solution, because two of the three steps of an inductor
 state are the C1 step at different total capacitance. The sizing treats spacing as a
-minimax term. On the plan's first budget (L1 + L2 1.4 nH, L1 1.0 nH, 600 fF fixed,
-C1 65 fF, 120 fF of varactor swing and ideal switches) the least deviation over C2 is
-13.21 % at C2 = 130.8 fF, against 13.60 % at C2 = 2 C1. ``bamboo-tank size`` prints
-this figure, and tests/test_sizing.py holds it.
+minimax term. On the first budget, a first estimate of the tank per side
+(L1 + L2 1.4 nH, L1 1.0 nH, 600 fF fixed, C1 65 fF, 120 fF of varactor swing
+and ideal switches), the least deviation over C2 is 13.21 % at C2 = 130.8 fF,
+against 13.60 % at C2 = 2 C1. tests/test_sizing.py holds this figure.

@@ -9,15 +9,13 @@ try:
 except ImportError:
     import klayout.db as db
 
+# Reach the project's package when run as a script
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from bamboo_tank.layers import named  # noqa: E402
+
 # Layers
-ACTIV = ("Activ", 1, 0)
-PSD = ("pSD", 14, 0)
-NWELL = ("NWell", 31, 0)
-METAL1 = ("Metal1", 8, 0)
-CONT = ("Cont", 6, 0)
-GATPOLY = ("GatPoly", 5, 0)
-MIM = ("MIM", 36, 0)
-POLYRES = ("PolyRes", 128, 0)
+ACTIV, PSD, NWELL, METAL1, CONT, GATPOLY, MIM, POLYRES = (
+    named(name) for name in ("Activ", "pSD", "NWell", "Metal1", "Cont", "GatPoly", "MIM", "PolyRes"))
 
 PASSED, FAULT, CANNOT_RUN = 0, 1, 2
 USAGE = "python layout/check_guard_ring.py FILE [--cell NAME]"

@@ -8,15 +8,10 @@ import pya
 # Share the parameter reader with the package
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bamboo_tank.centroid import common_centroid_row  # noqa: E402
+from bamboo_tank.layers import LAYERS  # noqa: E402
 from bamboo_tank.params import ParamsError, read_bank_params  # noqa: E402
 
 # Layers
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
-    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
-    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
-}
 TEXT_DATATYPE = 25
 STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
          "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]

@@ -13,13 +13,12 @@ import pytest
 
 from listed import expect_listed
 
-from bamboo_tank import analysis, analysis_startup
-from bamboo_tank.analysis import (AnalysisError, Band, band_figures, frequency, measure_band, overlaps,
-                                  spacing_deviations, staircase)
-from bamboo_tank import analysis_startup
+from bamboo_tank import analysis, analysis_startup, waveforms
+from bamboo_tank.analysis import (Band, band_figures, frequency, measure_band, overlaps, spacing_deviations,
+                                  staircase)
 from bamboo_tank.analysis_startup import Timing, measure_startup, startup_figures
 from bamboo_tank.spec import read_spec
-from bamboo_tank.stress import WaveformError, read_waveforms
+from bamboo_tank.waveforms import AnalysisError, WaveformError, read_waveforms
 from clirun import printed
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -189,7 +188,7 @@ def test_time_running_backward_fails():
     print("waveforms: time steps back after sample 3")
     columns = {"time": [0.0, 1e-12, 2e-12, 1.5e-12, 3e-12], "v(outp)": [0.0] * 5}
     with pytest.raises(AnalysisError, match="time runs backward after sample 3"):
-        analysis.signal_arrays(columns, "outp")
+        waveforms.signal_arrays(columns, "outp")
 
 
 def test_peak_to_peak_between_coarse_samples():
@@ -197,7 +196,7 @@ def test_peak_to_peak_between_coarse_samples():
     time = np.arange(0, 200) * 200e-12 / 13
     signal = 0.5 * np.sin(2 * np.pi * 5 * GIGA * time + 0.2)
     raw = np.max(signal) - np.min(signal)
-    refined = analysis.peak_to_peak(time, signal, 0.0, time[-1])
+    refined = waveforms.peak_to_peak(time, signal, 0.0, time[-1])
     print(f"peak-to-peak: samples read {raw:.5f} V, parabolas {refined:.5f} V")
     assert refined == pytest.approx(1.0, abs=2e-3)
     assert abs(refined - 1.0) < abs(raw - 1.0)
@@ -211,9 +210,9 @@ def test_least_window_samples(samples, fails):
     stop = (samples - 1) * 10e-12
     if fails:
         with pytest.raises(AnalysisError, match=f"only {samples} samples"):
-            analysis.peak_to_peak(time, signal, 0.0, stop)
+            waveforms.peak_to_peak(time, signal, 0.0, stop)
     else:
-        assert analysis.peak_to_peak(time, signal, 0.0, stop) == pytest.approx(2.0, abs=1e-2)
+        assert waveforms.peak_to_peak(time, signal, 0.0, stop) == pytest.approx(2.0, abs=1e-2)
 
 
 # Staircase

@@ -4,7 +4,7 @@ import json
 from pathlib import Path
 
 from bamboo_tank import bands
-from bamboo_tank.sizing import ROW_FIGURES, read_sizing
+from bamboo_tank.sizing_file import ROW_FIGURES, read_sizing
 from clirun import run
 
 ROOT = Path(__file__).resolve().parent.parent

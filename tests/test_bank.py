@@ -1,5 +1,6 @@
 # Bank parameters and schematic
 
+import json
 import re
 import shutil
 import subprocess
@@ -8,20 +9,20 @@ from pathlib import Path
 
 import pytest
 
-from bamboo_tank import bank, cli
+from bamboo_tank import bank, cli, xschem
 from bamboo_tank.centroid import centroid_offset, common_centroid_row
 from bamboo_tank.params import ParamsError, read_bank_params
 
 ROOT = Path(__file__).resolve().parent.parent
-CLEAN = ROOT / "tests" / "cases" / "bank_params_clean.toml"
+CLEAN = ROOT / "tests" / "cases" / "bank_params_clean.json"
 
 
-def edited(tmp_path, old, new):
-    """A copy of the clean parameters with one line changed."""
-    text = CLEAN.read_text()
-    assert old in text, old
-    path = tmp_path / "params.toml"
-    path.write_text(text.replace(old, new, 1))
+def edited(tmp_path, change):
+    """A copy of the clean parameters with one change to its bank object."""
+    document = json.loads(CLEAN.read_text())
+    change(document["bank"])
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(document))
     return path
 
 
@@ -34,32 +35,38 @@ def test_clean_params_read():
     assert params.bits[1].switch_fingers == 26 and params.bias_l_um == 40.0
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("units_per_side = 2", "units_per_side = 3", "even"),
-    ("units_per_side = 2", "units_per_side = 0", "positive"),
-    ("w_um = 0.5", "w_um = 0.0", "positive"),
-    ("w_um = 0.5", "w_um = -0.5", "positive"),
-    ("switch_fingers = 13", "switch_fingers = 13.5", "whole count"),
-    ("switch_fingers = 13", "switch_fingers = 7", "not a multiple of 0.005"),
-    ("switch_w_um = 26.0", "switch_w_um = 1.3", "of at least 0.15"),
-    ("switch_w_um = 26.0", 'switch_w_um = "26"', "not a number"),
-    ("switch_w_um = 26.0", "switch_w_um = true", "not a number"),
-    ("pitch_x_um = 6.9\n", "pitch_x_um = 6.9\npitch_z_um = 1.0\n", "unknown key"),
-    ("[bias]", "[bias_extra]\nw_um = 1.0\n\n[bias]", "unknown section"),
-    ("pitch_y_um = 13.4\n", "\n", "lacks pitch_y_um"),
-    ("[unit]\nw_um = 4.7\nl_um = 4.7\n", "", "missing section [unit]"),
-    ("[bias]", "[bias", "not TOML"),
+@pytest.mark.parametrize("change, message", [
+    (lambda bank: bank["bit0"].update(units_per_side=3), "even"),
+    (lambda bank: bank["bit0"].update(units_per_side=0), "positive"),
+    (lambda bank: bank["bias"].update(w_um=0.0), "positive"),
+    (lambda bank: bank["bias"].update(w_um=-0.5), "positive"),
+    (lambda bank: bank["bit0"].update(switch_fingers=13.5), "whole count"),
+    (lambda bank: bank["bit0"].update(switch_fingers=7), "not a multiple of 0.005"),
+    (lambda bank: bank["bit0"].update(switch_w_um=1.3), "of at least 0.15"),
+    (lambda bank: bank["bit0"].update(switch_w_um="26"), "not a number"),
+    (lambda bank: bank["bit0"].update(switch_w_um=True), "not a number"),
+    (lambda bank: bank["array"].update(pitch_z_um=1.0), "unknown key"),
+    (lambda bank: bank.update(bias_extra={"w_um": 1.0}), "unknown section"),
+    (lambda bank: bank["array"].pop("pitch_y_um"), "lacks pitch_y_um"),
+    (lambda bank: bank.pop("unit"), "missing section [unit]"),
 ])
-def test_bad_params_fail(tmp_path, old, new, message):
+def test_bad_params_fail(tmp_path, change, message):
     print(f"params: {message}")
     with pytest.raises(ParamsError, match=re.escape(message)):
-        read_bank_params(edited(tmp_path, old, new))
+        read_bank_params(edited(tmp_path, change))
+
+
+def test_garbled_params_fail(tmp_path):
+    print("params: a file that is not JSON")
+    path = tmp_path / "params.json"
+    path.write_text(CLEAN.read_text()[:-10])
+    with pytest.raises(ParamsError, match="is not JSON"):
+        read_bank_params(path)
 
 
 def test_smallest_legal_values_pass(tmp_path):
     print("params: smallest even count and a tiny positive width")
-    path = edited(tmp_path, "units_per_side = 4", "units_per_side = 2")
-    path.write_text(path.read_text().replace("w_um = 0.5", "w_um = 0.001"))
+    path = edited(tmp_path, lambda bank: (bank["bit1"].update(units_per_side=2), bank["bias"].update(w_um=0.001)))
     params = read_bank_params(path)
     assert params.bits[1].units_per_side == 2 and params.bias_w_um == 0.001
 
@@ -67,7 +74,7 @@ def test_smallest_legal_values_pass(tmp_path):
 def test_missing_params_fail(tmp_path):
     print("params: missing file")
     with pytest.raises(ParamsError, match="cannot read"):
-        read_bank_params(tmp_path / "absent.toml")
+        read_bank_params(tmp_path / "absent.json")
 
 
 # Common-centroid row
@@ -107,7 +114,7 @@ def test_netlist_matches_params(tmp_path):
     print("schematic: xschem netlist device by device")
     assert shutil.which("xschem"), "xschem is not on PATH"
     schematic = bank.write_schematic(CLEAN, tmp_path / "vco_bank.sch")
-    netlist = bank.netlist_schematic(schematic, tmp_path / "vco_bank.spice").read_text()
+    netlist = xschem.netlist_schematic(schematic, tmp_path / "vco_bank.spice").read_text()
     params = read_bank_params(CLEAN)
     lines = [line.split() for line in netlist.splitlines() if line[:1] in "X"]
     assert netlist.splitlines()[1].split() == [".subckt", "vco_bank"] + bank.PORTS
@@ -136,8 +143,8 @@ def test_netlist_matches_params(tmp_path):
 
 def test_netlist_of_missing_schematic_fails(tmp_path):
     print("schematic: xschem on a missing file")
-    with pytest.raises(bank.BuildError):
-        bank.netlist_schematic(tmp_path / "absent.sch", tmp_path / "absent.spice")
+    with pytest.raises(xschem.BuildError):
+        xschem.netlist_schematic(tmp_path / "absent.sch", tmp_path / "absent.spice")
 
 
 # Command line
@@ -158,10 +165,10 @@ def test_size_refuses_missing_spec(tmp_path, capsys):
 
 def test_emit_refuses_garbled_params(tmp_path, capsys):
     print("cli: emit on a garbled parameter file")
-    path = tmp_path / "garbled.toml"
-    path.write_text("[unit\n")
+    path = tmp_path / "garbled.json"
+    path.write_text('{"bank": {"unit"\n')
     assert cli.main(["emit", "--bank", str(path), "--out", str(tmp_path / "x.sch")]) == 2
-    assert "not TOML" in capsys.readouterr().err
+    assert "not JSON" in capsys.readouterr().err
     assert not (tmp_path / "x.sch").exists()
 
 
@@ -173,12 +180,9 @@ def test_module_entry_runs():
 # Bank from a sizing
 
 def test_bank_from_sizing_json(tmp_path):
-    print("params: the bank object of a sizing.json")
-    import json
-    import tomllib
-    table = tomllib.loads(CLEAN.read_text())
+    print("params: the bank object of a whole sizing.json")
     path = tmp_path / "sizing.json"
-    path.write_text(json.dumps({"generated": "test", "bank": table}))
+    path.write_text(json.dumps({"generated": "test", "spiral": {}, **json.loads(CLEAN.read_text())}))
     assert read_bank_params(path) == read_bank_params(CLEAN)
 
 

@@ -16,11 +16,11 @@ import pytest
 from listed import expect_listed
 
 from bamboo_tank import benches
-from bamboo_tank.analysis import frequency, measure_band, signal_arrays, staircase
+from bamboo_tank.analysis import frequency, measure_band, staircase
 from bamboo_tank.analysis_startup import Timing, measure_startup
 from bamboo_tank.benches import BenchError, bench_settings, render_benches, render_deck
 from bamboo_tank.spiral import spiral_elements
-from bamboo_tank.stress import read_waveforms
+from bamboo_tank.waveforms import read_waveforms, signal_arrays
 from clirun import printed
 
 ROOT = Path(__file__).resolve().parent.parent

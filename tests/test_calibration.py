@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bamboo_tank import calibration, sizing, tank
+from bamboo_tank import calibration, sizing_file, tank
 from bamboo_tank.calibration import CalibrationError
 from bamboo_tank.prediction import COLUMNS, write_values
 from bamboo_tank.spec import read_spec
@@ -28,7 +28,7 @@ KNOWN = tank.Calibration(capacitance=(24e-15, 41e-15), swing_factor=(1.08, 1.27)
 def setting():
     spec = read_spec(SPEC)
     corners = tank.read_kit(KIT, spec)
-    point = sizing.point_of(sizing.read_sizing(BENCHED))
+    point = sizing_file.point_of(sizing_file.read_sizing(BENCHED))
     return spec, corners, point
 
 
@@ -136,7 +136,7 @@ def test_size_calibrates_on_the_committed_bench(tmp_path, capsys):
     status, output, error = run(["size", str(SPEC), "--kit", str(KIT), "--calibrate", str(VALUES),
                                  "--benched", str(BENCHED), "--out", str(out), "--best", str(out)], capsys)
     assert status in (0, 1), error
-    document = sizing.read_sizing(out)
+    document = sizing_file.read_sizing(out)
     assert status == (1 if document["misses"] else 0)
     record = document["calibration"]
     assert record["values"] == str(VALUES) and record["benched"] == str(BENCHED)

@@ -8,9 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from bamboo_tank import bank, benches, core, kit
+from bamboo_tank import bank, benches, core, kit, xschem
 from bamboo_tank.bank import BuildError
-from bamboo_tank.sizing import SizingError, read_sizing
+from bamboo_tank.sizing_file import SizingError, read_sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = "design/sizing.json"
@@ -39,7 +39,7 @@ def netlists(tmp_path_factory, monkeypatch_module):
     schematic = core.emit_core(ROOT / SIZING, folder, source=SIZING)[0]
     bank_schematic = bank.write_schematic(ROOT / SIZING, folder / "vco_bank.sch")
     return {"core": core.netlist_core(schematic, folder / "vco_core.spice"),
-            "bank": bank.netlist_schematic(bank_schematic, folder / "vco_bank.spice")}
+            "bank": xschem.netlist_schematic(bank_schematic, folder / "vco_bank.spice")}
 
 
 @pytest.fixture(scope="module")

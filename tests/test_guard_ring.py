@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from bamboo_tank.layers import LAYERS
 from bamboo_tank.params import read_bank_params
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,14 +18,8 @@ CHECK = ROOT / "layout" / "check_guard_ring.py"
 KIT = "ihp-sg13g2"
 
 # Layers
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-MIM = (36, 0)
-POLYRES = (128, 0)
+ACTIV, GATPOLY, CONT, METAL1, PSD, NWELL, MIM, POLYRES = (
+    LAYERS[name] for name in ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell", "MIM", "PolyRes"))
 
 # Length of ring cut away by a gap, um
 GAP = 2.0

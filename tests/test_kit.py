@@ -16,10 +16,10 @@ CASES = ROOT / "tests" / "cases" / "kit"
 LIMITS = ROOT / "signoff" / "vco_core.limits.toml"
 ROW_COUNTS = {"varactor_cv": 1599, "switches": 72, "pair": 12, "cmim": 6}
 
-# Figures of the plan and the design review
-PLAN_VARACTOR_PCT = {"ss": -4.7, "ff": 4.8}
-PLAN_PAIR_PCT = {"ss": -5.0, "ff": 6.0}
-PLAN_CMIM_PCT = {"ss": 10.0, "ff": -10.0}
+# First estimates of the corner factors, and figures of the design review
+ESTIMATE_VARACTOR_PCT = {"ss": -4.7, "ff": 4.8}
+ESTIMATE_PAIR_PCT = {"ss": -5.0, "ff": 6.0}
+ESTIMATE_CMIM_PCT = {"ss": 10.0, "ff": -10.0}
 BANK_SWITCH_OHM_UM = 630.0
 INDUCTOR_SWITCH_OHM = {"tt": 3.4, "ss": 4.3, "ff": 2.5}
 INDUCTOR_SWITCH_W_UM = 600.0
@@ -375,22 +375,22 @@ def test_generator_matches_committed_copies(tmp_path, kit_environment, capsys):
         assert largest <= 1e-4
 
 
-# Comparisons with the plan and the design review
+# Comparisons with the first estimates and the design review
 
 def corner_factors(value):
     return {corner: value(corner) / value("tt") for corner in ("ss", "ff")}
 
 
-def show_factors(name, factors, plan):
+def show_factors(name, factors, estimate):
     for corner, factor in factors.items():
-        compare(f"{name} at {corner} against tt", 100 * (factor - 1), plan[corner], "%", True)
+        compare(f"{name} at {corner} against tt", 100 * (factor - 1), estimate[corner], "%", True)
 
 
 def test_varactor_corner_factors_oppose_cmim():
     print("kit: varactor maximum at ss and ff against tt")
     rows = committed("varactor_cv")
     factors = corner_factors(lambda corner: kit.varactor_maximum(rows, corner))
-    show_factors("varactor maximum", factors, PLAN_VARACTOR_PCT)
+    show_factors("varactor maximum", factors, ESTIMATE_VARACTOR_PCT)
     assert (kit.sense(factors["ss"]), kit.sense(factors["ff"])) == (-1, 1)
 
 
@@ -399,7 +399,7 @@ def test_pair_corner_factors_oppose_cmim(width):
     print(f"kit: pair device of {width:g} um, cgg + cdd at ss and ff against tt")
     rows = committed("pair")
     factors = corner_factors(lambda corner: kit.pair_capacitance(rows, corner, width))
-    show_factors(f"pair {width:g} um cgg + cdd", factors, PLAN_PAIR_PCT)
+    show_factors(f"pair {width:g} um cgg + cdd", factors, ESTIMATE_PAIR_PCT)
     assert (kit.sense(factors["ss"]), kit.sense(factors["ff"])) == (-1, 1)
 
 
@@ -408,7 +408,7 @@ def test_cmim_corner_factors(width, length):
     print(f"kit: cap_cmim {width:g} x {length:g} um at ss and ff against tt")
     rows = committed("cmim")
     factors = corner_factors(lambda corner: kit.cmim_capacitance(rows, corner, width, length))
-    show_factors(f"cap_cmim {width:g} x {length:g} um", factors, PLAN_CMIM_PCT)
+    show_factors(f"cap_cmim {width:g} x {length:g} um", factors, ESTIMATE_CMIM_PCT)
     assert (kit.sense(factors["ss"]), kit.sense(factors["ff"])) == (1, -1)
 
 
@@ -451,5 +451,5 @@ def test_varactor_tuning_ratio_at_tt():
     ratio = kit.tuning_ratio(committed("varactor_cv"), "tt", 1.2)
     passed = kit.within_range(ratio, *VARACTOR_RATIO)
     compare("varactor ratio vtune 0 to 1.2 V at tt", ratio, 4.5, "times", passed)
-    print(f"kit: ratio {ratio:.3f}, plan 4 to 5, limits {VARACTOR_RATIO[0]:g} to {VARACTOR_RATIO[1]:g}")
+    print(f"kit: ratio {ratio:.3f}, first estimate 4 to 5, limits {VARACTOR_RATIO[0]:g} to {VARACTOR_RATIO[1]:g}")
     assert passed

@@ -10,9 +10,9 @@ from listed import expect_listed
 
 from bamboo_tank import benches, reference
 from bamboo_tank.analysis import Band, staircase
-from bamboo_tank.analysis_startup import Timing, measure_startup
+from bamboo_tank.analysis_startup import Run, Timing, measure_startup
 from bamboo_tank.reference import Comparison, ReferenceError, Resonance, loop_gain, resonance
-from bamboo_tank.stress import read_waveforms
+from bamboo_tank.waveforms import read_waveforms
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "design" / "sizing.json"
@@ -173,7 +173,6 @@ def test_startup_loop_gain_against_the_tank_admittance(setup):
 # Cheaper benches against the long ones
 
 def case(vpp, gain):
-    from bamboo_tank.analysis_startup import Run
     return Run("case", vpp, 3e-3, (gain - 1) * 1e9, 1e9, 1.5, ("outp", "tail"), 0.6)
 
 

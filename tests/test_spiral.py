@@ -22,7 +22,7 @@ VDD = 1.2
 TEMPERATURE = 27.0
 DRIVE = 1.0
 
-# Inductor switch of the plan, 120 fingers of 5 um
+# An inductor switch of a first estimate, 120 fingers of 5 um
 SWITCH = "sg13_lv_pmos w=600u l=0.13u ng=120"
 
 

@@ -6,7 +6,8 @@ import re
 import pytest
 
 from bamboo_tank import stress
-from bamboo_tank.stress import WaveformError, read_waveforms, stress_figures
+from bamboo_tank.stress import stress_figures
+from bamboo_tank.waveforms import WaveformError, read_waveforms
 
 NAMES = ["time", "v(goff)", "v(gon)"] + [f"v({net})" for net in stress.OFF_NETS + stress.ON_NETS]
 

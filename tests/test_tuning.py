@@ -9,8 +9,8 @@ import numpy as np
 import pytest
 
 from bamboo_tank import analysis
-from bamboo_tank.analysis import AnalysisError
 from bamboo_tank.analysis_tuning import fit_poles, lowest_pole, read_response, response_of, tuning_figures
+from bamboo_tank.waveforms import AnalysisError
 from clirun import printed
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -1,0 +1,321 @@
+VCO core
+========
+
+Design
+------
+
+vco_core is the active core of the switched-tank LC oscillator, the 4.5 to
+6.0 GHz clock oscillator of a 5 GHz wireline clock-recovery loop. It runs from
+1.2 V and is drawn from sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd devices
+of the kit, with the capacitor bank vco_bank as a subcell. The tank's inductor
+is a center-tapped spiral that sits outside the core. Its outer ends meet the
+core at outp and outn, the junctions of its L1 and L2 sections at tapp and
+tapn, and its center tap returns to vdd. The benches load the sizing's spiral
+model, the subcircuit that bamboo_tank/spiral.py writes, on those pins
+(doc/models.rst, doc/benches.rst).
+
+The figures of this page come from design/sizing.json, which ``make views``
+writes with ``bamboo-tank size specs/cdr_clock.toml`` and the calibration of
+tests/cases/calibration, and from the fixed sizes in bamboo_tank/core.py.
+doc/sizing.rst tells how the sizing solves them.
+
+Pair
+   Two sg13_lv_nmos devices, MPAIRP and MPAIRN, cross-coupled between outp and
+   outn, with their sources on the tail node.
+
+Tail mirror and high-band leg
+   ibias flows through the enable pass device into a diode-connected
+   reference, MREFERENCE, of unit devices 2 um wide and 0.5 um long. The
+   mirror tail MTAIL, of the same units, mirrors ibias by the mirror ratio in
+   every code. The high-band leg MLEG adds ibias times the leg ratio through
+   the leg switch MLEGSWITCH, whose gate is code2 after two inverters, so the
+   leg conducts in codes 4 to 7.
+
+Inductor switch
+   An sg13_lv_pmos, MSWITCH, between tapp and tapn with its n-well on vdd. Its
+   gate is code2 inverted. With code2 low the gate sits at vdd, the switch is
+   off and each side of the spiral is L1 + L2 + 2M. With code2 high the gate
+   is at 0 and the switch shorts the two taps, which takes L2 out of the
+   differential tank, so each side is L1 - M^2/L2 and the core is in the high
+   band.
+
+Capacitor bank
+   The instance xbank of vco_bank (doc/vco_bank.rst). Its gate g0 is code0
+   inverted and g1 is code1 inverted, so a bank bit is on when its code bit is
+   low and frequency rises with the code. Each complement, gb0 and gb1, comes
+   from an inverter supplied from the off level, so it is 0 for an on bit and
+   the off level for an off bit. The off level is the tap of an rppd divider of
+   one unit above and two below, of the bank's bias resistor size, at 0.8 V,
+   decoupled by a cap_cmim COFFLEVEL.
+
+Varactor
+   An inversion-mode sg13_lv_nmos varactor on each side, in three
+   binary-weighted segments of 1, 2 and 4 units. Each segment's gate is the
+   varactor gate node of its side, and its drain and source are the segment's
+   tuning node. The varactor is AC coupled: a cap_cmim, CCOUPLINGP or
+   CCOUPLINGN, joins each tank node to its varactor gate node, and an rppd,
+   RBIASP or RBIASN, biases that node from gate_bias.
+
+Gate-bias divider
+   An equal-unit rppd divider, RGATEBIAS, from vdd to vss, whose tap is the
+   node gate_bias. It has no decoupling capacitor, which would add a slow pole
+   to the tuning path.
+
+Segment decoder
+   Static CMOS gates drawn from sg13_lv devices inside the core. It takes the
+   list of codes in which each segment is on vtune from the sizing's decoder
+   table. A segment on vtune in every code has its tuning node tied to vtune,
+   and a segment on vtune in none has it tied to vdd, where the segment stays
+   parked. Any other segment gets a tuning node of its own with a transmission
+   gate to vtune and a PMOS that parks it at vdd, driven by a select that
+   inverters and NAND gates form from the code bits. In the committed
+   sizing, segments 1 and 2 are on vtune in every code and segment 0 in none,
+   so the core draws no select gates: segments 1 and 2 sit on vtune and
+   segment 0 on vdd.
+
+Enable
+   The pass device MENABLE, an sg13_lv_nmos with its gate on en, carries
+   ibias onto the mirror gate. With en low, MSTEER pulls the ibias pin to vss,
+   so the reference current is steered away, and MGATEOFF pulls the mirror
+   gate to vss, so the tail and the leg carry no current.
+
+The netlist prefixes each instance name with X, as in XMPAIRP.
+
+Ports
+-----
+
+The symbol and the netlist mark every pin inout. The direction below is the
+pin's use. The order is that of the subcircuit line of
+build/netlist/vco_core.spice, ``.subckt vco_core outp outn tapp tapn vtune
+code0 code1 code2 en ibias vdd vss``, which ``bamboo_tank.core.PORTS`` holds
+and ``make emit`` checks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - outp
+     - inout
+     - tank node of the p side: drain of MPAIRP, gate of MPAIRN, outp of the
+       bank and the p-side coupling capacitor, and it goes to the spiral's
+       outer end and the buffer
+   * - outn
+     - inout
+     - tank node of the n side: drain of MPAIRN, gate of MPAIRP, outn of the
+       bank and the n-side coupling capacitor, and it goes to the spiral's
+       outer end and the buffer
+   * - tapp
+     - inout
+     - L1/L2 junction of the spiral's p side, one end of the inductor switch
+   * - tapn
+     - inout
+     - L1/L2 junction of the spiral's n side, the other end of the inductor
+       switch
+   * - vtune
+     - input
+     - fine tuning, 0 to 1.2 V, on the tuning node of every segment that the
+       decoder puts on vtune
+   * - code0
+     - input
+     - bit 0 of the sub-band code, which puts bank bit 0 (C1) on when low
+   * - code1
+     - input
+     - bit 1 of the sub-band code, which puts bank bit 1 (C2) on when low
+   * - code2
+     - input
+     - bit 2 of the sub-band code, which turns the inductor switch and the
+       high-band leg on when high
+   * - en
+     - input
+     - enable, active high, which turns the tail off and steers ibias to vss
+       when low
+   * - ibias
+     - input
+     - reference current into the tail mirror, proportional to absolute
+       temperature
+   * - vdd
+     - supply
+     - 1.2 V, the n-well of every PMOS and the parking level of unused
+       varactor segments
+   * - vss
+     - supply
+     - ground, the body of every NMOS
+
+Decoder
+-------
+
+code0 to code2 form the sub-band code, code2 the most significant bit. Code 0
+is the lowest frequency and code 7 the highest. The inductor switch, the bank
+bits and the tail legs follow from the code bits as the Design section gives.
+The varactor segments are those that ``varactor.decoder[].segments_on_vtune``
+of design/sizing.json puts on vtune, and each other segment is parked at vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - code2 code1 code0
+     - Inductor switch
+     - Bank bits on
+     - Varactor segments on vtune
+     - Tail legs on
+   * - 0
+     - 0 0 0
+     - off
+     - bit 0 (C1) and bit 1 (C2)
+     - 1 and 2
+     - mirror tail
+   * - 1
+     - 0 0 1
+     - off
+     - bit 1 (C2)
+     - 1 and 2
+     - mirror tail
+   * - 2
+     - 0 1 0
+     - off
+     - bit 0 (C1)
+     - 1 and 2
+     - mirror tail
+   * - 3
+     - 0 1 1
+     - off
+     - none
+     - 1 and 2
+     - mirror tail
+   * - 4
+     - 1 0 0
+     - on
+     - bit 0 (C1) and bit 1 (C2)
+     - 1 and 2
+     - mirror tail and high-band leg
+   * - 5
+     - 1 0 1
+     - on
+     - bit 1 (C2)
+     - 1 and 2
+     - mirror tail and high-band leg
+   * - 6
+     - 1 1 0
+     - on
+     - bit 0 (C1)
+     - 1 and 2
+     - mirror tail and high-band leg
+   * - 7
+     - 1 1 1
+     - on
+     - none
+     - 1 and 2
+     - mirror tail and high-band leg
+
+Segments 1 and 2 hold 2 and 4 units, so 6 units tune in every code, and the
+1-unit segment 0 stays parked at vdd. sizing.json repeats each code's switch
+state, bank bits and tuning units under ``corners[].codes[]``.
+
+Sizes
+-----
+
+The last column names the field of design/sizing.json that sets each size, or
+bamboo_tank/core.py where the size is fixed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Instances
+     - Size
+     - From
+   * - pair
+     - MPAIRP, MPAIRN
+     - sg13_lv_nmos 146.4 um by 0.13 um, 30 fingers
+     - sizing.json ``pair``
+   * - mirror reference
+     - MREFERENCE
+     - 2 units of 2 um by 0.5 um
+     - sizing.json ``tail.reference_units``, unit from core.py
+   * - mirror tail
+     - MTAIL
+     - 58 units, a mirror ratio of 29
+     - sizing.json ``tail.mirror_ratio``
+   * - high-band leg
+     - MLEG, MLEGSWITCH
+     - 52 units, a leg ratio of 26, through an sg13_lv_nmos switch of 100 um
+       by 0.13 um, 20 fingers
+     - sizing.json ``tail.high_band_leg_ratio``, switch from core.py
+   * - enable
+     - MENABLE, MSTEER, MGATEOFF
+     - sg13_lv_nmos pass device of 10 um by 0.13 um, 2 fingers, and pull-downs
+       of 2 um by 0.13 um
+     - core.py
+   * - inductor switch
+     - MSWITCH
+     - sg13_lv_pmos 1811.37 um by 0.13 um, 363 fingers
+     - sizing.json ``inductor_switch``
+   * - bank
+     - xbank
+     - vco_bank, bit 0 of 2 units and bit 1 of 4 units per side
+     - sizing.json ``bank``
+   * - off level
+     - ROFFLEVEL0 to ROFFLEVEL2, COFFLEVEL
+     - three rppd units of 0.5 um by 40 um for 0.8 V, and a cap_cmim 20 um
+       square
+     - sizing.json ``bank.bias``, level and capacitor from core.py
+   * - coupling capacitors
+     - CCOUPLINGP, CCOUPLINGN
+     - cap_cmim 15.9 um square, 381.76 fF at tt
+     - sizing.json ``varactor.coupling``
+   * - gate bias resistors
+     - RBIASP, RBIASN
+     - rppd 0.5 um by 5.6 um, about 3.0 kohm at tt
+     - sizing.json ``varactor.bias_resistor``
+   * - gate-bias divider
+     - RGATEBIAS0 to RGATEBIAS9
+     - 3 units above and 7 below, each rppd 2 um by 3.4 um, so the tap is
+       0.84 V, with 999 ohm Thevenin and 0.252 mA at tt
+     - sizing.json ``varactor.gate_divider`` and ``assumptions``
+   * - varactor
+     - MVARACTOR0P to MVARACTOR2N
+     - sg13_lv_nmos 0.5 um long, segments 0, 1 and 2 of 2.88 um (1 finger),
+       5.76 um (2 fingers) and 11.52 um (4 fingers) on each side
+     - sizing.json ``varactor.segments``
+   * - decoder gates
+     - inverters and NAND gates
+     - sg13_lv_pmos 2 um and sg13_lv_nmos 1 um, both 0.13 um long
+     - core.py
+   * - segment switches, for a segment that changes with the code
+     - MTUNEN, MTUNEP, MPARK, none in the committed sizing
+     - sg13_lv_nmos 2 um, sg13_lv_pmos 4 um and sg13_lv_pmos 2 um, all 0.13 um
+       long
+     - core.py
+
+ibias is 50 uA at tt (27 C), 66.33 uA at ss (125 C) and 38.84 uA at ff
+(-40 C), under ``tail.ibias_ua``. Each reference unit carries half of it. The
+tail then carries 1.45 mA in codes 0 to 3 and 2.75 mA in codes 4 to 7 at tt,
+1.92 and 3.65 mA at ss, and 1.13 and 2.14 mA at ff, under
+``corners[].codes[].tail_ma``.
+
+Building the views
+------------------
+
+You write the core's schematic, its symbol, its netlist and its benches from
+design/sizing.json with ``make emit``, which runs::
+
+   bamboo-tank emit design/sizing.json --out build/xschem --netlist build/netlist/vco_core.spice --benches build/benches
+
+The schematic is rendered from bamboo_tank/templates/vco_core.sch.j2 and
+netlisted by xschem, which finds the vco_bank symbol beside it. It draws one
+titled row for each part of the core: the pair, the tail mirror and high-band
+leg, the enable, the inductor switch and its gate, the bank with its off level
+and gate drive, the varactor with its coupling and gate bias, and the segment
+decoder where the sizing needs one. Every pin carries its net label. Within a
+row, the pins of a net other than vdd and vss that lie on the same side of the
+row are also wired to a track of that net.
+``bamboo_tank.core.check_netlist`` then holds the netlist to one subcircuit
+vco_core with its twelve ports in the order above. ``make views`` writes the
+committed copies, design/vco_core.sch and design/vco_core.sym, beside
+design/sizing.json.
+
+The core has no layout yet, so signoff judges its rows on the schematic.
+doc/benches.rst describes the benches that run it.
