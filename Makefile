@@ -14,21 +14,44 @@ BANK_PARAMS = design/sizing.json
 BANK_GDS = build/gds/vco_bank.gds
 BANK_SCHEMATIC = build/xschem/vco_bank.sch
 BANK_NETLIST = build/netlist/vco_bank.spice
+CORE_GDS = build/gds/vco_core.gds
+CORE_NETLIST = build/netlist/vco_core.spice
+CORE_PNG = doc/vco_core_layout.png
+CORE_EXTRACTED = build/extracted/vco_core.spice
+CORE_FOLDED = build/extracted/vco_core_folded.spice
+EMIT = $(PYTHON) -m bamboo_tank emit $(BANK_PARAMS) --out build/xschem --netlist $(CORE_NETLIST) --benches build/benches
 
-.PHONY: all build layout netlist kit sizing bands emit views test signoff guard-ring clean
+.PHONY: all build layout netlist extracted kit sizing bands emit views layout-view test signoff guard-ring clean
 
 all: build
 
-build: layout netlist kit sizing bands emit
+build: layout netlist extracted kit sizing bands emit
 
-# Bank layout
-layout: $(BANK_GDS)
+# Bank and core layouts
+layout: $(BANK_GDS) $(CORE_GDS)
 
 # The kit's PCell library writes its preprocessed modules into the temporary folder under
 # fixed names, so each build gets its own, or two builds side by side read each other's.
-$(BANK_GDS): $(BANK_PARAMS) layout/vco_bank.py bamboo_tank/params.py
+$(BANK_GDS): $(BANK_PARAMS) layout/vco_bank.py layout/drawing.py bamboo_tank/params.py
 	@mkdir -p $(dir $@) build/tmp
 	TMPDIR=$(CURDIR)/build/tmp klayout -zz -rd params=$(BANK_PARAMS) -rd out=$@ -r layout/vco_bank.py
+
+# The core is drawn from its netlist, which emit writes from the same sizing
+$(CORE_GDS): $(BANK_PARAMS) $(BANK_GDS) $(CORE_NETLIST) layout/vco_core.py layout/drawing.py
+	@mkdir -p $(dir $@) build/tmp/core
+	TMPDIR=$(CURDIR)/build/tmp/core klayout -zz -rd sizing=$(BANK_PARAMS) -rd netlist=$(CORE_NETLIST) \
+		-rd bank=$(BANK_GDS) -rd out=$@ -r layout/vco_core.py
+
+$(CORE_NETLIST): $(BANK_PARAMS)
+	$(EMIT)
+
+# Extracted core for the benches, with each set of equal parallel fingers folded into one
+# instance, as the benches would otherwise run one model for every finger
+extracted: $(CORE_FOLDED)
+
+$(CORE_FOLDED): $(CORE_GDS) $(BANK_GDS) $(CORE_NETLIST) $(BANK_NETLIST) bamboo_tank/fingers.py
+	signoff extract signoff/vco_core.toml vco_core -D folded=
+	$(PYTHON) -m bamboo_tank.fingers $(CORE_EXTRACTED) --out $@
 
 # Bank schematic and netlist
 netlist: $(BANK_NETLIST)
@@ -51,7 +74,7 @@ bands: sizing
 
 # Core schematic, netlist and benches
 emit:
-	$(PYTHON) -m bamboo_tank emit $(BANK_PARAMS) --out build/xschem --netlist build/netlist/vco_core.spice --benches build/benches
+	$(EMIT)
 
 # Committed copies of generated views
 views: kit
@@ -60,8 +83,13 @@ views: kit
 	$(PYTHON) -m bamboo_tank emit $(BANK_PARAMS) --out design
 
 # Own layout checks
-guard-ring: $(BANK_GDS)
+guard-ring: $(BANK_GDS) $(CORE_GDS)
 	$(PYTHON) layout/check_guard_ring.py $(BANK_GDS) --cell vco_bank
+	$(PYTHON) layout/check_guard_ring.py $(CORE_GDS) --cell vco_pair
+
+# Committed picture of the core layout
+layout-view: $(CORE_GDS)
+	klayout -zz -rd gds=$(CORE_GDS) -rd out=$(CORE_PNG) -r layout/render_png.py
 
 test: build
 	$(PYTHON) -m pytest -s tests

@@ -1,16 +1,12 @@
 # Capacitor bank views
 
-import os
-import subprocess
 from pathlib import Path
 
 from bamboo_tank import files
 from bamboo_tank.params import read_bank_params
 from bamboo_tank.render import render
-from bamboo_tank.xschem import PINS, BuildError, kit_root, place_devices, tool, um
+from bamboo_tank.xschem import PINS, place_devices, um
 
-ROOT = Path(__file__).resolve().parent.parent
-GENERATOR = ROOT / "layout" / "vco_bank.py"
 PORTS = ["outp", "outn", "g0", "gb0", "g1", "gb1", "vss"]
 
 
@@ -63,23 +59,3 @@ def write_schematic(params_path, out_path):
     text = render_schematic(params, Path(params_path).as_posix(),
                             f"bamboo-tank emit --bank {Path(params_path).as_posix()}")
     return files.write_text(out_path, text)
-
-
-def build_layout(params_path, out_path):
-    """Run the KLayout generator on a parameter file."""
-    kit = kit_root()
-    read_bank_params(params_path)
-    klayout = tool("klayout")
-    out_path = Path(out_path)
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit / "libs.tech/klayout"))
-    try:
-        with files.replaced(out_path) as partial:
-            command = [klayout, "-zz", "-rd", f"params={params_path}", "-rd", f"out={partial}", "-r", str(GENERATOR)]
-            result = subprocess.run(command, capture_output=True, text=True, env=environment)
-            print(result.stdout, end="")
-            if result.returncode != 0 or not partial.exists():
-                raise BuildError(f"the bank generator failed, and {out_path} is kept as it was:\n"
-                                 f"{result.stdout}{result.stderr}")
-    except files.OutputError as error:
-        raise BuildError(str(error)) from None
-    return out_path

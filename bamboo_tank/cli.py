@@ -11,7 +11,7 @@ import argparse  # noqa: E402
 import sys  # noqa: E402
 from pathlib import Path  # noqa: E402
 
-from bamboo_tank import bank, files, xschem  # noqa: E402
+from bamboo_tank import bank, files, layout, xschem  # noqa: E402
 from bamboo_tank.params import ParamsError  # noqa: E402
 from bamboo_tank.spec import SpecError, read_spec  # noqa: E402
 
@@ -24,9 +24,21 @@ DEFAULT_PLOT = "build/bands.png"
 
 
 def command_layout(arguments):
-    """Build the bank layout."""
+    """Build the bank layout, and the core's around it from a netlist emitted afresh."""
     print(f"layout: building {arguments.out} from {arguments.bank}")
-    bank.build_layout(arguments.bank, arguments.out)
+    layout.build_bank(arguments.bank, arguments.out)
+    if arguments.bank_only:
+        return 0
+    from bamboo_tank import core
+    from bamboo_tank.sizing_file import SizingError
+    try:
+        core.emit_core(arguments.bank, arguments.views)
+    except SizingError as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 2
+    netlist = core.netlist_core(Path(arguments.views) / "vco_core.sch", arguments.netlist)
+    print(f"layout: building {arguments.core} from {netlist}")
+    layout.build_core(arguments.bank, netlist, arguments.out, arguments.core)
     return 0
 
 
@@ -220,11 +232,16 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     shown = {"formatter_class": argparse.ArgumentDefaultsHelpFormatter}
 
-    # Bank layout
-    layout = commands.add_parser("layout", help="build the capacitor bank layout", **shown)
-    layout.add_argument("--bank", default="design/sizing.json", help="bank parameter file")
-    layout.add_argument("--out", default="build/gds/vco_bank.gds", help="GDS to write")
-    layout.set_defaults(run=command_layout)
+    # Bank and core layouts
+    layouts = commands.add_parser("layout", help="build the bank and core layouts", **shown)
+    layouts.add_argument("--bank", default="design/sizing.json", help="sizing.json or bank parameter file")
+    layouts.add_argument("--out", default="build/gds/vco_bank.gds", help="bank GDS to write")
+    layouts.add_argument("--core", default="build/gds/vco_core.gds", help="core GDS to write")
+    layouts.add_argument("--netlist", default="build/netlist/vco_core.spice",
+                         help="core netlist to emit from the sizing and draw the core from")
+    layouts.add_argument("--views", default="build/xschem", help="folder of the core's emitted schematic")
+    layouts.add_argument("--bank-only", action="store_true", help="build the bank alone")
+    layouts.set_defaults(run=command_layout)
 
     # Schematic views
     emit = commands.add_parser("emit", help="write schematics and netlists", **shown)

@@ -100,6 +100,12 @@ The units stand in three rows of 14. The middle row holds the 12 active units
 as mirror pairs about its centre, in the order c2p c2n c2n c2p c1p c1n, then the
 same reversed, so every capacitor of each side has its centroid at the middle.
 The outer rows and the end columns are dummy units with both plates on vss.
+Their top plates join on TopMetal2, along the outer rows and up each end
+column. The left column joins only the lower row and the right column only the
+upper row, so that the outp bus can leave the bank on the left and the outn
+bus on the right, each on TopMetal2, to the core's trunks. Both groups of top
+plates drop to the dummies' Metal5 bottom plates, one at the lower left corner
+and one beyond the upper right corner.
 
 Top plates reach the outp and outn buses on TopMetal2 above and below the row.
 Bottom plates reach four Metal4 buses, which drop on Metal3 to the switches at

@@ -296,6 +296,127 @@ tail then carries 1.45 mA in codes 0 to 3 and 2.75 mA in codes 4 to 7 at tt,
 1.92 and 3.65 mA at ss, and 1.13 and 2.14 mA at ff, under
 ``corners[].codes[].tail_ma``.
 
+Layout
+------
+
+.. image:: vco_core_layout.png
+   :alt: The core layout: seven blocks in one column, TopMetal2 trunks on
+         either side and a field of Metal4 tracks on the left
+
+``make layout-view`` wrote the picture from build/gds/vco_core.gds with::
+
+   klayout -zz -rd gds=build/gds/vco_core.gds -rd out=doc/vco_core_layout.png -r layout/render_png.py
+
+It shows every hierarchy level in the kit's layer colours, without the text
+and marker layers, with a 20 um scale bar at the lower left. The PNG's
+Software and Source text fields name the script and the GDS. Run it again and
+commit the picture whenever the layout changes.
+
+layout/vco_core.py draws the core from build/netlist/vco_core.spice, with the
+bank from build/gds/vco_bank.gds. The blocks stand in one column. From the
+bottom:
+
+- the resistors: the gate-bias divider and the varactor bias resistors in one
+  row, the off-level divider in the other, with the off-level decoupling
+  capacitor COFFLEVEL on their left
+- the logic inverters
+- the tail mirror, with the high-band leg switch and the enable devices in a
+  row below it
+- the pair
+- the varactor, with a coupling capacitor on each side
+- the bank
+- the inductor switch, at the top
+
+Each block is a subcell: vco_resistors, vco_logic, vco_mirror, vco_pair,
+vco_varactor or vco_switch. It has one or two pairs of rows, each pair facing
+a channel of Metal3 buses between them, and a closed ring of substrate ties
+around it. The capacitors have rings of their own, and the bank has its ring
+(doc/vco_bank.rst).
+
+outp and outn run up the two sides on TopMetal2 as 4 um trunks, with tapp and
+tapn beside them on the outside. The spiral's ports are labelled on TopMetal2
+along the top edge. Every other net that joins two blocks runs on a Metal4
+track in a field at the left, and the other ports are labelled on their Metal4
+tracks at the bottom edge. On each edge, the table's order is left to right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Edge
+   * - tapp
+     - TopMetal2
+     - top
+   * - outp
+     - TopMetal2
+     - top
+   * - vdd
+     - TopMetal2
+     - top
+   * - outn
+     - TopMetal2
+     - top
+   * - tapn
+     - TopMetal2
+     - top
+   * - vss
+     - Metal4
+     - bottom
+   * - ibias
+     - Metal4
+     - bottom
+   * - en
+     - Metal4
+     - bottom
+   * - code0
+     - Metal4
+     - bottom
+   * - code1
+     - Metal4
+     - bottom
+   * - code2
+     - Metal4
+     - bottom
+   * - vtune
+     - Metal4
+     - bottom
+
+Each row pair shares its channel in the same way. The lower row takes its
+strips and gates up to the buses on Metal2, and the upper row takes them down
+on Metal4, so the two rows never meet on one layer. In the pair, the tail
+mirror and the inductor switch, one net of each row leaves on the far side
+instead, on a rail of Metal1 to Metal3 along the row. That keeps the risers
+of two nets from running side by side up the channel. In the extraction of an
+earlier floorplan, where every strip rose to the channel, that had put 123 fF
+between outp and tail and 808 fF between tapp and tapn. The pair's sources go to two tail rails,
+the mirror's sources to two vss rails, and the switch's rows take tapp and
+tapn to rails in turn, so that each tap has as many rails and as many riser
+rows as the other. The pair is a
+checkerboard of two-finger units, MPAIRP and MPAIRN alternating along each row
+and swapped between the rows, with a dummy unit at each end of both rows whose
+terminals all sit on tail.
+The varactor halves stand the same way, each column holding one unit of each
+side, with the smallest segment in the middle columns. The tail mirror spreads
+its tail and leg units evenly along two rows, with the reference in the middle
+of the lower row. Rows longer than 24 um get a tie unit between their units,
+substrate ties in NMOS rows and n-well ties in PMOS rows, so that no device
+lies more than 20 um from a tie.
+
+The tank and tail wires carry up to the largest tail current of the sizing,
+29 + 26 mirror units at the 66.3 uA bias of ss, 3.648 mA. The generator takes
+1 mA for each um of thin-metal width and draws these wires 4.0 um wide on
+Metal3 and Metal4, and it prints the current and the width when it runs. The
+kit's current-density table is in a PDF that this machine cannot read as text,
+so the 1 mA is the generator's own figure and not the kit's rule
+(signoff/pending).
+
+The bounding box is 213.6 by 362.3 um, 77400 um2. The generator prints it on
+its last line, ``vco_core: wrote OUT, 213.6 by 362.3 um, 77400 um2``. This
+figure comes from a run of the command of ``make layout`` on design/sizing.json,
+build/netlist/vco_core.spice and build/gds/vco_bank.gds, written to a
+temporary file.
+
 Building the views
 ------------------
 
@@ -317,5 +438,33 @@ vco_core with its twelve ports in the order above. ``make views`` writes the
 committed copies, design/vco_core.sch and design/vco_core.sym, beside
 design/sizing.json.
 
-The core has no layout yet, so signoff judges its rows on the schematic.
-doc/benches.rst describes the benches that run it.
+Checking the layout
+-------------------
+
+``signoff run signoff/vco_core.toml --only drc,lvs`` runs the kit's DRC decks
+and LVS on vco_core and vco_bank. LVS matches the layout of vco_core, with the
+bank flattened into it, to build/netlist/vco_core.spice. ``make guard-ring``
+runs the project's guard-ring check on the ring of vco_bank and on the ring of
+vco_pair. The planted fault varactor_open leaves varactor_gate_n open between
+CCOUPLINGN and the varactor, and signoff's lvs must fail on it.
+
+The benches run the extracted core. ``make extracted`` has Magic extract it
+with ``signoff extract signoff/vco_core.toml vco_core -D folded=``, which
+writes build/extracted/vco_core.spice with one device for every finger, 623 in
+all. ``python -m bamboo_tank.fingers`` then folds each set of equal parallel
+fingers into one instance with m, 45 instances in all, and keeps every
+capacitor, into build/extracted/vco_core_folded.spice, which
+signoff/vco_core.toml names as the core's extracted netlist. The kit's device
+subcircuit hands m to the model as its multiplier, so the folded instance
+simulates exactly as its fingers (tests/test_fingers.py compares the two in
+ngspice). A signoff run on the unfolded netlist, with eight runs side by side
+on this machine, took about 8 minutes of wall time for the first code of the
+bands bench at tt, and was stopped there.
+
+Limits of the generator
+-----------------------
+
+The generator draws no segment select gates. The committed sizing puts every
+varactor segment on vtune or on vdd in all codes, so it needs none. A netlist
+that holds them stops the generator, which names the devices it has no place
+for.

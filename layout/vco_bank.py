@@ -5,84 +5,24 @@ from pathlib import Path
 
 import pya
 
-# Share the parameter reader with the package
+# Share the parameter reader and drawing primitives with the package
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from bamboo_tank.centroid import common_centroid_row  # noqa: E402
-from bamboo_tank.layers import LAYERS  # noqa: E402
 from bamboo_tank.params import ParamsError, read_bank_params  # noqa: E402
+from drawing import Drawing, draw_ring, pcell as kit_pcell  # noqa: E402
+from drawing import CONT, RING_WIDTH, fail as stop  # noqa: E402
 
-# Layers
-TEXT_DATATYPE = 25
-STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
-         "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
-
-# Via cut and pad sizes, um
-CUT = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42, "TopVia2": 0.9}
-PAD_BELOW = {"Via1": 0.42, "Via2": 0.42, "Via3": 0.42, "Via4": 0.42, "TopVia1": 0.62, "TopVia2": 1.9}
-PAD_ABOVE = {"Via1": 0.42, "Via2": 0.42, "Via3": 0.42, "Via4": 0.42, "TopVia1": 1.64, "TopVia2": 2.0}
-
-# Guard ring, um
-RING_WIDTH = 1.0
+# Guard ring margin, um
 RING_MARGIN = 3.0
-CONT = 0.16
-CONT_PITCH = 0.36
 
 
 def fail(message):
-    print(f"vco_bank: {message}", file=sys.stderr)
-    sys.exit(2)
-
-
-class Drawing:
-    """Boxes in um on the kit's layers of one cell."""
-
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-        self.dbu = layout.dbu
-
-    def index(self, name, datatype=None):
-        layer, purpose = LAYERS[name]
-        return self.layout.layer(layer, purpose if datatype is None else datatype)
-
-    def box(self, name, x1, y1, x2, y2):
-        box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.cell.shapes(self.index(name)).insert(box)
-
-    def square(self, name, x, y, size):
-        self.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def wire(self, name, x1, y1, x2, y2, width):
-        """A straight horizontal or vertical wire between two centre points."""
-        if x1 == x2:
-            self.box(name, x1 - width / 2, y1, x2 + width / 2, y2)
-        elif y1 == y2:
-            self.box(name, x1, y1 - width / 2, x2, y2 + width / 2)
-        else:
-            fail(f"wire on {name} from ({x1}, {y1}) to ({x2}, {y2}) is not straight")
-
-    def via(self, x, y, lower, upper):
-        """Every cut from metal lower up to metal upper, with pads on each metal."""
-        first, last = STACK.index(lower), STACK.index(upper)
-        for position in range(first + 1, last, 2):
-            cut = STACK[position]
-            self.square(STACK[position - 1], x, y, PAD_BELOW[cut])
-            self.square(cut, x, y, CUT[cut])
-            self.square(STACK[position + 1], x, y, PAD_ABOVE[cut])
-
-    def label(self, name, text, x, y):
-        self.cell.shapes(self.index(name, TEXT_DATATYPE)).insert(pya.DText(text, x, y))
-
-    def place(self, pcell, x, y, rotation=0):
-        transform = pya.DCplxTrans(1.0, rotation, False, x, y)
-        self.cell.insert(pya.DCellInstArray(pcell.cell_index(), transform))
+    stop("vco_bank", message)
 
 
 def pcell(layout, name, params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    if cell is None:
-        fail(f"the SG13_dev library has no PCell {name}; set KLAYOUT_PATH to the kit's klayout folder")
-    return cell
+    return kit_pcell(layout, name, params, owner="vco_bank")
 
 
 def read_params(path):
@@ -200,8 +140,10 @@ def main():
             draw.via(column * px + centre, line * py + centre, "TopMetal1", "TopMetal2")
     for y in (ring_bottom, ring_top):
         draw.wire("TopMetal2", ring_left - 1.0, y, ring_right + 1.0, y, 2.0)
-    for x in (ring_left, ring_right):
-        draw.wire("TopMetal2", x, ring_bottom - 1.0, x, ring_top + 1.0, 2.0)
+    # Tie each side column to one ring only, so that outp leaves on the left and outn on the right
+    middle_dummy = py + centre
+    draw.wire("TopMetal2", ring_left, ring_bottom - 1.0, ring_left, middle_dummy + 1.0, 2.0)
+    draw.wire("TopMetal2", ring_right, middle_dummy - 1.0, ring_right, ring_top + 1.0, 2.0)
     span = (columns - 1) * px + unit + plate
     for line in (0, 2):
         draw.box("Metal5", -plate, line * py - plate, span, line * py + unit + plate)
@@ -215,6 +157,12 @@ def main():
     draw.via(ring_left, tab_y, "Metal5", "TopMetal2")
     vss_drop = (ring_left, -4.0)
     draw.via(*vss_drop, "Metal1", "Metal5")
+
+    # Tie the upper dummy ring to Metal5 beyond the last column as well
+    corner_x = span + 2.0
+    draw.box("Metal5", span - plate, 2 * py - plate, corner_x + 0.5, 2 * py + unit + plate)
+    draw.wire("TopMetal2", ring_right, ring_top, corner_x + 1.0, ring_top, 2.0)
+    draw.via(corner_x, ring_top, "Metal5", "TopMetal2")
 
     # Place the switches right of the array
     switch_x = columns * px + 8.0
@@ -284,30 +232,6 @@ def main():
 
     layout.write(out)
     print(f"vco_bank: wrote {out}, {columns} by 3 units, {inner.width():.1f} by {inner.height():.1f} um inside the ring")
-
-
-def draw_ring(draw, x1, y1, x2, y2):
-    """A closed ring of substrate ties, one contact row wide."""
-    w = RING_WIDTH
-    sides = [(x1, y1, x2, y1 + w), (x1, y2 - w, x2, y2), (x1, y1, x1 + w, y2), (x2 - w, y1, x2, y2)]
-    for left, bottom, right, top in sides:
-        draw.box("Activ", left, bottom, right, top)
-        draw.box("pSD", left - 0.03, bottom - 0.03, right + 0.03, top + 0.03)
-    for left, bottom, right, top in sides:
-        draw.box("Metal1", left + 0.25, bottom + 0.25, right - 0.25, top - 0.25)
-    for left, bottom, right, top in sides:
-        horizontal = right - left > top - bottom
-        # Leave the corners to the horizontal sides
-        start, stop = (left, right) if horizontal else (bottom + w, top - w)
-        fixed = (bottom + top) / 2 if horizontal else (left + right) / 2
-        count = int((stop - start - 2 * 0.3 - CONT) / CONT_PITCH) + 1
-        begin = start + (stop - start - (count - 1) * CONT_PITCH) / 2
-        for k in range(count):
-            along = begin + k * CONT_PITCH
-            if horizontal:
-                draw.square("Cont", along, fixed, CONT)
-            else:
-                draw.square("Cont", fixed, along, CONT)
 
 
 main()

@@ -9,8 +9,8 @@ from pathlib import Path
 import pytest
 
 from bamboo_tank import bank, benches, core, kit, xschem
-from bamboo_tank.bank import BuildError
 from bamboo_tank.sizing_file import SizingError, read_sizing
+from bamboo_tank.xschem import BuildError
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = "design/sizing.json"

@@ -1,5 +1,6 @@
 # Guard ring check tests
 
+import json
 import os
 import random
 import shutil
@@ -16,6 +17,7 @@ from bamboo_tank.params import read_bank_params
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "layout" / "check_guard_ring.py"
 KIT = "ihp-sg13g2"
+CORE_NETLIST = "build/netlist/vco_core.spice"
 
 # Layers
 ACTIV, GATPOLY, CONT, METAL1, PSD, NWELL, MIM, POLYRES = (
@@ -32,32 +34,60 @@ def say(message):
 def klayout_binary():
     path = shutil.which("klayout")
     if path is None:
-        pytest.fail("klayout is not on PATH, so the bank cannot be built or checked")
+        pytest.fail("klayout is not on PATH, so the layouts cannot be built or checked")
     return path
 
 
-@pytest.fixture(scope="session")
-def bank(tmp_path_factory):
-    """The generated capacitor bank GDS."""
-    klayout = klayout_binary()
+def kit_folder():
+    """The kit's klayout folder, which holds the SG13_dev PCells."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         pytest.fail("PDK_ROOT is not set, so the SG13_dev PCells cannot be found")
     kit = Path(pdk_root) / KIT / "libs.tech" / "klayout"
     if not kit.is_dir():
         pytest.fail(f"{kit} is missing, so the SG13_dev PCells cannot be found")
-    out = tmp_path_factory.mktemp("bank") / "vco_bank.gds"
-    say(f"building the bank into {out}")
+    return kit
+
+
+def generate(script, variables, out):
+    """Run a layout generator under klayout and return the GDS it wrote to out."""
+    klayout, kit = klayout_binary(), kit_folder()
+    command = [klayout, "-zz"]
+    for name, value in variables.items():
+        command += ["-rd", f"{name}={value}"]
+    command += ["-rd", f"out={out}", "-r", script]
+    # The kit's PCell library writes its preprocessed modules into the temporary folder under
+    # fixed names, so each build gets its own, as in the Makefile
+    scratch = out.parent / "tmp"
+    scratch.mkdir(exist_ok=True)
     result = subprocess.run(
-        [klayout, "-zz", "-rd", "params=design/sizing.json", "-rd", f"out={out}",
-         "-r", "layout/vco_bank.py"],
-        cwd=ROOT, env=dict(os.environ, KLAYOUT_PATH=str(kit)),
+        command, cwd=ROOT, env=dict(os.environ, KLAYOUT_PATH=str(kit), TMPDIR=str(scratch)),
         capture_output=True, text=True, timeout=600,
     )
     print(result.stdout + result.stderr, end="")
-    assert result.returncode == 0, f"the bank generator stopped with status {result.returncode}"
-    assert out.is_file() and out.stat().st_size > 0, "the bank generator wrote no GDS"
+    assert result.returncode == 0, f"{script} stopped with status {result.returncode}"
+    assert out.is_file() and out.stat().st_size > 0, f"{script} wrote no GDS"
     return out
+
+
+@pytest.fixture(scope="session")
+def bank(tmp_path_factory):
+    """The generated capacitor bank GDS."""
+    out = tmp_path_factory.mktemp("bank") / "vco_bank.gds"
+    say(f"building the bank into {out}")
+    return generate("layout/vco_bank.py", {"params": "design/sizing.json"}, out)
+
+
+@pytest.fixture(scope="session")
+def core(bank, tmp_path_factory):
+    """The generated VCO core GDS, drawn around the bank above from the built core netlist."""
+    netlist = ROOT / CORE_NETLIST
+    if not netlist.is_file():
+        pytest.fail(f"{CORE_NETLIST} is missing, so the core cannot be drawn; run make emit first")
+    out = tmp_path_factory.mktemp("core") / "vco_core.gds"
+    say(f"building the core into {out}")
+    return generate("layout/vco_core.py", {"sizing": "design/sizing.json", "netlist": CORE_NETLIST,
+                                           "bank": str(bank)}, out)
 
 
 def run_check(path, cell=None, under="python"):
@@ -88,11 +118,12 @@ def expect_fail(status, lines, wanted, *words):
         assert word.lower() in verdict.lower(), f"'{word}' is not in: {verdict}"
 
 
-def edit(source, target, change):
-    """Write a copy of the bank with change(layout, top) applied."""
+def edit(source, target, change, cell=None):
+    """Write a copy of a layout with change(layout, cell) applied to the named cell, by default the top cell."""
     layout = db.Layout()
     layout.read(str(source))
-    top = layout.top_cell()
+    top = layout.top_cell() if cell is None else layout.cell(cell)
+    assert top is not None, f"{source} has no cell {cell} to edit"
     change(layout, top)
     layout.write(str(target))
     return target
@@ -108,12 +139,12 @@ def region(layout, cell, layer):
 def ring_box(layout, top):
     """The outer box of the tie region, in database units."""
     tie = region(layout, top, ACTIV) & region(layout, top, PSD)
-    assert not tie.is_empty(), "the bank has no tie region to edit"
+    assert not tie.is_empty(), f"{top.name} has no tie region to edit"
     return tie.bbox()
 
 
 def cut(layout, top, layers, box):
-    """Remove box from each layer of the flattened top cell."""
+    """Remove box from each layer of the flattened cell."""
     top.flatten(True)
     for layer in layers:
         index = layout.find_layer(*layer)
@@ -308,3 +339,45 @@ def test_wrong_cell_fails(bank):
     say("wrong cell name")
     status, lines = run_check(bank, "nocell")
     expect_fail(status, lines, 2, "no cell nocell")
+
+
+# The core's pair, whose ring the Makefile's guard-ring target checks besides the bank's
+
+@pytest.mark.parametrize("under", ["python", "klayout"])
+def test_clean_pair_passes(core, under):
+    say(f"clean vco_pair under {under}")
+    status, lines = run_check(core, "vco_pair", under)
+    assert status == 0, f"exit status {status}: {lines[-1]}"
+    assert lines[-1].startswith("guard ring: PASS vco_pair"), lines[-1]
+    output = "\n".join(lines)
+    assert "tie region is 1 polygon with 1 hole" in output
+    assert "contacts on the ring" in output
+    # Expect the fingers of both pair devices, and two rows of two-finger dummies at each end
+    fingers = json.loads((ROOT / "design" / "sizing.json").read_text())["pair"]["fingers"]
+    assert f"devices inside the ring: gate {2 * fingers + 8}, MIM 0, PolyRes 0" in output
+
+
+def test_gap_in_pair_ring_fails(core, tmp_path):
+    say(f"vco_pair ring with a {GAP} um gap")
+    gapped = edit(core, tmp_path / "pair_gap.gds", lambda layout, pair: cut(
+        layout, pair, [ACTIV, PSD, METAL1, CONT], right_side_piece(layout, pair)), cell="vco_pair")
+    status, lines = run_check(gapped, "vco_pair")
+    expect_fail(status, lines, 1, "vco_pair", "gap", "no hole")
+
+
+def test_metal1_gap_in_pair_ring_fails(core, tmp_path):
+    say("Metal1 cut across the vco_pair ring with the tie intact")
+    cut_metal = edit(core, tmp_path / "pair_metal1_gap.gds", lambda layout, pair: cut(
+        layout, pair, [METAL1], right_side_piece(layout, pair)), cell="vco_pair")
+    status, lines = run_check(cut_metal, "vco_pair")
+    expect_fail(status, lines, 1, "vco_pair", "Metal1", "not closed")
+    assert any("tie region is 1 polygon with 1 hole" in line for line in lines)
+
+
+def test_whole_core_fails(core):
+    say("the whole core named, whose tie region is a ring for each group")
+    status, lines = run_check(core, "vco_core")
+    expect_fail(status, lines, 1, "vco_core", "separate polygons")
+    prefix = "guard ring: tie region is "
+    tie = [line.removeprefix(prefix) for line in lines if line.startswith(prefix)]
+    assert tie and int(tie[0].split()[0]) > 1, f"the core's tie region is not many rings: {tie}"

@@ -1,0 +1,127 @@
+# Finger folding of an extracted netlist
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from bamboo_tank import files
+
+# MOS models whose equal parallel fingers fold into one instance
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+         "a": 1e-18}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
+
+
+class FoldError(Exception):
+    """A netlist that cannot be folded."""
+
+
+def value(text, where):
+    """A SPICE number such as 4.99u or 0.9481p."""
+    match = NUMBER.match(text)
+    if not match:
+        raise FoldError(f"{where}: cannot read the number {text!r}")
+    scale = SCALE[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+def joined_lines(text):
+    """The netlist's lines with continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise FoldError("the netlist starts with a continuation line")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def mos_device(words, where):
+    """Nets, model and parameters of a MOS instance line."""
+    positional = [word for word in words[1:] if "=" not in word]
+    if len(positional) != 5:
+        raise FoldError(f"{where}: a MOS instance needs four nets and a model: {' '.join(words)}")
+    parameters = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, text = word.split("=", 1)
+            parameters[key.lower()] = text
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise FoldError(f"{where}: {words[0]} has no {key}")
+    return positional[:4], positional[4], parameters
+
+
+def fold(text):
+    """Fold each set of equal parallel MOS fingers into one instance with m, and return the netlist,
+    the count of fingers and the count of instances.
+
+    The kit's device subcircuit hands m to the model as its multiplier, so the folded instance
+    simulates exactly as its fingers. Fingers that differ in any size stay apart.
+    """
+    lines = joined_lines(text)
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise FoldError("the netlist holds no .subckt")
+    groups, kept = {}, []
+    for number, line in enumerate(lines, start=1):
+        words = line.split()
+        model = next((word for word in words[1:] if "=" not in word and word in MOS), None) if words else None
+        if not words or not words[0].lower().startswith("x") or model is None:
+            kept.append(("line", line))
+            continue
+        where = f"line {number}"
+        (drain, gate, source, body), model, parameters = mos_device(words, where)
+        if value(parameters.pop("m", "1"), where) != 1:
+            raise FoldError(f"{where}: {words[0]} has a multiplier already")
+        # Turn a finger to the sense of its sorted nets, its areas with it
+        if source < drain:
+            drain, source = source, drain
+            parameters = {SWAPPED.get(key, key): text for key, text in parameters.items()}
+        sizes = tuple(sorted((key, value(text, where) if key in SWAPPED or key in ("w", "l", "ng") else text)
+                             for key, text in parameters.items()))
+        key = (model, drain, gate, source, body, sizes)
+        if key in groups:
+            groups[key]["count"] += 1
+            continue
+        groups[key] = {"words": [words[0], drain, gate, source, body, model]
+                       + [f"{name}={text}" for name, text in parameters.items()], "count": 1}
+        kept.append(("device", key))
+    out = []
+    for kind, item in kept:
+        if kind == "line":
+            out.append(item)
+        else:
+            group = groups[item]
+            out.append(" ".join(group["words"] + [f"m={group['count']}"]))
+    fingers = sum(group["count"] for group in groups.values())
+    return "\n".join(out) + "\n", fingers, len(groups)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bamboo_tank.fingers",
+                                     description="Fold the equal parallel MOS fingers of an extracted netlist into "
+                                                 "one instance each with m, keeping every other line.")
+    parser.add_argument("netlist", help="extracted netlist, such as build/extracted/vco_core.spice")
+    parser.add_argument("--out", required=True, help="folded netlist to write")
+    arguments = parser.parse_args(argv)
+    try:
+        files.check_output(arguments.out)
+        text = files.read_text(arguments.netlist, FoldError)
+        folded, fingers, devices = fold(text)
+        files.write_text(arguments.out, f"* Generated by python -m bamboo_tank.fingers {arguments.netlist}, "
+                                        f"do not edit.\n" + folded)
+    except (FoldError, files.OutputError) as error:
+        print(f"fingers: {error}", file=sys.stderr)
+        return 2
+    print(f"fingers: folded {fingers} MOS fingers of {arguments.netlist} into {devices} instances, "
+          f"wrote {Path(arguments.out)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
