@@ -7,8 +7,13 @@ export KLAYOUT_PATH = $(KIT)/libs.tech/klayout
 export PYTHONPATH := $(CURDIR)
 
 SPEC = specs/cdr_clock.toml
-# Bench figures that the sizing is calibrated on, and the sizing whose core they ran
-CALIBRATION = --calibrate tests/cases/calibration/bands_values.csv --benched tests/cases/calibration/sizing.json
+# Bench figures that the sizing is calibrated on, the sizing whose core they ran and that core's
+# extracted wiring
+CALIBRATION = --calibrate tests/cases/calibration_extracted/bands_values.csv \
+	--benched tests/cases/calibration_extracted/sizing.json \
+	--benched-extracted tests/cases/calibration_extracted/wiring.json
+# Wiring of the extracted core that the sizing takes, which make wiring writes from the layout
+WIRING = design/wiring.json
 SIZING = build/sizing.json
 BANK_PARAMS = design/sizing.json
 BANK_GDS = build/gds/vco_bank.gds
@@ -21,7 +26,8 @@ CORE_EXTRACTED = build/extracted/vco_core.spice
 CORE_FOLDED = build/extracted/vco_core_folded.spice
 EMIT = $(PYTHON) -m bamboo_tank emit $(BANK_PARAMS) --out build/xschem --netlist $(CORE_NETLIST) --benches build/benches
 
-.PHONY: all build layout netlist extracted kit sizing bands emit views layout-view test signoff guard-ring clean
+.PHONY: all build layout netlist extracted wiring kit sizing bands emit views layout-view test signoff guard-ring \
+	balance clean
 
 all: build
 
@@ -53,6 +59,14 @@ $(CORE_FOLDED): $(CORE_GDS) $(BANK_GDS) $(CORE_NETLIST) $(BANK_NETLIST) bamboo_t
 	signoff extract signoff/vco_core.toml vco_core -D folded=
 	$(PYTHON) -m bamboo_tank.fingers $(CORE_EXTRACTED) --out $@
 
+# Committed wiring of the extracted core, one round of the loop from layout back to sizing
+wiring: $(CORE_FOLDED)
+	$(PYTHON) -m bamboo_tank.extracted $(CORE_EXTRACTED) --out $(WIRING)
+
+# Own check of the tank's balance on the extracted core
+balance: $(CORE_FOLDED)
+	$(PYTHON) -m bamboo_tank.balance $(CORE_EXTRACTED)
+
 # Bank schematic and netlist
 netlist: $(BANK_NETLIST)
 
@@ -67,7 +81,8 @@ kit:
 # size exits 1 when a row misses and writes its best point to --best. The build takes that
 # point, so that signoff judges its core, and signoff/pending lists the rows that miss.
 sizing: kit
-	$(PYTHON) -m bamboo_tank size $(SPEC) $(CALIBRATION) --out $(SIZING) --best $(SIZING) || [ $$? -eq 1 ]
+	$(PYTHON) -m bamboo_tank size $(SPEC) $(CALIBRATION) --extracted $(WIRING) --out $(SIZING) --best $(SIZING) \
+		|| [ $$? -eq 1 ]
 
 bands: sizing
 	$(PYTHON) -m bamboo_tank bands $(SIZING)
@@ -78,7 +93,8 @@ emit:
 
 # Committed copies of generated views
 views: kit
-	$(PYTHON) -m bamboo_tank size $(SPEC) $(CALIBRATION) --out design/sizing.json --best design/sizing.json || [ $$? -eq 1 ]
+	$(PYTHON) -m bamboo_tank size $(SPEC) $(CALIBRATION) --extracted $(WIRING) --out design/sizing.json \
+		--best design/sizing.json || [ $$? -eq 1 ]
 	$(PYTHON) -m bamboo_tank emit --bank $(BANK_PARAMS) --out design/vco_bank.sch
 	$(PYTHON) -m bamboo_tank emit $(BANK_PARAMS) --out design
 

@@ -139,19 +139,20 @@ def noise_current(document):
 def varactor_channels(document):
     """Channel nodes of the varactor segments, named as the core schematic names them.
 
-    A segment on vtune in every code sits on vtune, one in no code on vdd, any other on its
-    own tuning node tune<segment>.
+    A segment on vtune in every code sits on vtune, one in no code on vdd, any other on the
+    tuning node tune<segment> of the first segment that is on vtune in the same codes.
     """
     channels = []
+    owners = {}
     decoder = document["varactor"]["decoder"]
     for index in range(len(document["varactor"]["segments"])):
-        codes = [row["code"] for row in decoder if index in row["segments_on_vtune"]]
+        codes = tuple(row["code"] for row in decoder if index in row["segments_on_vtune"])
         if len(codes) == len(decoder):
             node = "vtune"
         elif not codes:
             node = "vdd"
         else:
-            node = f"xdut.tune{index}"
+            node = f"xdut.tune{owners.setdefault(codes, index)}"
         if node not in channels:
             channels.append(node)
     return channels

@@ -42,6 +42,26 @@ def command_layout(arguments):
     return 0
 
 
+def wiring_of(document, extracted=None):
+    """The wiring of a benched core: from its extraction when given, else as its sizing recorded it."""
+    from dataclasses import replace
+
+    from bamboo_tank import tank
+    from bamboo_tank.extracted import read_wiring
+    femto = tank.FEMTO
+    recorded = document["wiring"]
+    wiring = tank.Wiring(tank=recorded["tank_ff"] * femto, tap=recorded["tap_ff"] * femto,
+                         tune=recorded["tune_ff"] * femto, gate=recorded.get("gate_ff", 0.0) * femto,
+                         bit0_node=recorded["bit0_node_ff"] * femto, bit1_node=recorded["bit1_node_ff"] * femto,
+                         c1_parallel=recorded["c1_parallel_ff"] * femto, c2_parallel=recorded["c2_parallel_ff"] * femto,
+                         source=recorded["source"])
+    if extracted:
+        figures = read_wiring(extracted)
+        wiring = replace(wiring, tank=figures["tank"], tap=figures["tap"], tune=figures["tune"], gate=figures["gate"],
+                         source=str(extracted))
+    return wiring
+
+
 def size_command_line(arguments):
     """The command that rebuilds a sizing, for its generated line."""
     words = ["bamboo-tank", "size", arguments.spec]
@@ -49,6 +69,8 @@ def size_command_line(arguments):
         words += ["--extracted", arguments.extracted]
     if arguments.calibrate:
         words += ["--calibrate", arguments.calibrate, "--benched", arguments.benched]
+        if arguments.benched_extracted:
+            words += ["--benched-extracted", arguments.benched_extracted]
     if arguments.kit != DEFAULT_KIT:
         words += ["--kit", arguments.kit]
     # Leave the output path out, so that copies written to other places stay equal
@@ -89,18 +111,20 @@ def command_size(arguments):
         return 2
 
     # Take the wiring from an extracted netlist
+    from bamboo_tank.extracted import ExtractedError, read_wiring
     wiring, source = tank.Wiring(), "estimate"
     if arguments.extracted:
-        from bamboo_tank.extracted import ExtractedError, read_node_capacitance
         try:
-            figures = read_node_capacitance(arguments.extracted)
+            figures = read_wiring(arguments.extracted)
         except ExtractedError as error:
             print(f"size: {error}", file=sys.stderr)
             return 2
         source = arguments.extracted
-        wiring = tank.Wiring(tank=figures["tank"], tap=figures["tap"], tune=figures["tune"], source=source)
+        wiring = tank.Wiring(tank=figures["tank"], tap=figures["tap"], tune=figures["tune"], gate=figures["gate"],
+                             source=source)
         print(f"size: wiring from {source}: tank {figures['tank'] * 1e15:.3f} fF, tap {figures['tap'] * 1e15:.3f} fF, "
-              f"tune {figures['tune'] * 1e15:.3f} fF on each side", flush=True)
+              f"tune {figures['tune'] * 1e15:.3f} fF, varactor gate {figures['gate'] * 1e15:.3f} fF on each side",
+              flush=True)
     else:
         print(f"size: wiring estimate: tank {wiring.tank * 1e15:.1f} fF, tap {wiring.tap * 1e15:.1f} fF, "
               f"tune {wiring.tune * 1e15:.1f} fF on each side", flush=True)
@@ -114,20 +138,24 @@ def command_size(arguments):
             return 2
         try:
             values = fitting.read_bench_values(arguments.calibrate)
-            benched = sizing_file.point_of(sizing_file.read_sizing(arguments.benched))
+            benched_document = sizing_file.read_sizing(arguments.benched)
+            benched = sizing_file.point_of(benched_document)
+            benched_wiring = wiring_of(benched_document, arguments.benched_extracted)
             corners = tank.read_kit(arguments.kit, specification)
-            print(f"size: calibrating on {arguments.calibrate}, the benches of {arguments.benched}", flush=True)
-            fit = fitting.fit(specification, corners, wiring, benched, values,
+            print(f"size: calibrating on {arguments.calibrate}, the benches of {arguments.benched}, with the "
+                  f"benched core's wiring from {benched_wiring.source}: tank {benched_wiring.tank * 1e15:.3f} fF, "
+                  f"varactor gate {benched_wiring.gate * 1e15:.3f} fF", flush=True)
+            fit = fitting.fit(specification, corners, benched_wiring, benched, values,
                               log=lambda line: print(line, flush=True))
-        except (fitting.CalibrationError, sizing_file.SizingError, tank.TankError) as error:
+        except (fitting.CalibrationError, sizing_file.SizingError, tank.TankError, ExtractedError) as error:
             print(f"size: {error}", file=sys.stderr)
             return 2
         calibration, record = fit.calibration, fit.record(arguments.calibrate, arguments.benched)
         print(f"size: calibration after {fit.rounds} rounds: "
               + ", ".join(f"{state} {record['capacitance_ff'][state]:+.3f} fF and swing x{record['swing_factor'][state]:.4f}"
                           for state in fitting.STATES), flush=True)
-    elif arguments.benched:
-        print("size: --benched goes with --calibrate", file=sys.stderr)
+    elif arguments.benched or arguments.benched_extracted:
+        print("size: --benched and --benched-extracted go with --calibrate", file=sys.stderr)
         return 2
 
     # Solve and write
@@ -256,11 +284,16 @@ def main(argv=None):
     # Sizing
     size = commands.add_parser("size", help="solve the tank and core over the specification's corners", **shown)
     size.add_argument("spec", help="specification, such as specs/cdr_clock.toml")
-    size.add_argument("--extracted", help="extracted netlist of vco_core, whose wiring replaces the estimate")
+    size.add_argument("--extracted", help="extracted netlist of vco_core, or the wiring file that python -m "
+                                          "bamboo_tank.extracted --out writes from one, whose wiring replaces the "
+                                          "estimate")
     size.add_argument("--kit", default=DEFAULT_KIT, help="folder of the kit tables")
     size.add_argument("--calibrate", help="per-code bench figures, as python -m bamboo_tank.prediction collect "
                                           "writes them, to fit the model's calibration terms on")
     size.add_argument("--benched", help="the sizing.json whose core the benches of --calibrate ran")
+    size.add_argument("--benched-extracted", help="extracted netlist or wiring file of the core that the benches of "
+                                                   "--calibrate ran, by default the wiring that --benched was solved "
+                                                   "with")
     size.add_argument("--out", default=DEFAULT_SIZING, help="sizing.json to write when every row meets")
     size.add_argument("--best", help="sizing.json to write the best point to when a row misses")
     size.set_defaults(run=command_size)

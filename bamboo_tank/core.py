@@ -282,8 +282,9 @@ def core_schematic(sizes, bank_size):
         schematic.capacitor(f"CCOUPLING{side.upper()}", gate, f"out{side}", coupling["w_um"], coupling["l_um"])
         schematic.resistor(f"RBIAS{side.upper()}", gate, "gate_bias", sizes["bias_resistor"])
 
-    # Segment selects and tuning nodes
+    # Segment selects and tuning nodes, one node for the segments that share their codes
     literals = set()
+    shared = {}
     for index, segment in enumerate(sizes["segments"]):
         codes = segment["codes"]
         if len(codes) == 8:
@@ -292,8 +293,11 @@ def core_schematic(sizes, bank_size):
         if not codes:
             segment["node"] = "vdd"
             continue
+        if tuple(codes) in shared:
+            segment["node"] = shared[tuple(codes)]
+            continue
         node = f"tune{index}"
-        segment["node"] = node
+        segment["node"] = shared[tuple(codes)] = node
         select, select_b = segment_select(schematic, index, implicants(codes), literals)
         schematic.nmos(f"MTUNEN{index}", node, select, "vtune", TUNING_SWITCH_NMOS)
         schematic.pmos(f"MTUNEP{index}", node, select_b, "vtune", TUNING_SWITCH_PMOS)

@@ -636,7 +636,7 @@ def sizing_document(spec, model, solution, corners, command, kit_folder, wiring_
         "wiring": {
             "source": wiring_source,
             "tank_ff": rounded(wiring.tank / tank.FEMTO, 4), "tap_ff": rounded(wiring.tap / tank.FEMTO, 4),
-            "tune_ff": rounded(wiring.tune / tank.FEMTO, 4),
+            "tune_ff": rounded(wiring.tune / tank.FEMTO, 4), "gate_ff": rounded(wiring.gate / tank.FEMTO, 4),
             "bit0_node_ff": rounded(wiring.bit0_node / tank.FEMTO, 4),
             "bit1_node_ff": rounded(wiring.bit1_node / tank.FEMTO, 4),
             "c1_parallel_ff": rounded(wiring.c1_parallel / tank.FEMTO, 4),

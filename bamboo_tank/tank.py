@@ -137,13 +137,15 @@ class TankError(Exception):
 class Wiring:
     """Wiring capacitance on one side, in F.
 
-    tank, tap and tune are replaced by size --extracted. The bank figures are those of the
-    extracted vco_bank. The tuning nodes are a virtual ground of the differential tank, so
-    tune moves no frequency and is only carried along.
+    tank, tap, tune and gate are replaced by size --extracted. The bank figures are those of
+    the extracted vco_bank. The tuning nodes are a virtual ground of the differential tank, so
+    tune moves no frequency and is only carried along. gate loads each varactor gate node
+    beside its bias resistor's end, and the estimate takes none.
     """
     tank: float = 16.1 * FEMTO
     tap: float = 10.0 * FEMTO
     tune: float = 5.0 * FEMTO
+    gate: float = 0.0
     bit0_node: float = 27.9 * FEMTO
     bit1_node: float = 39.8 * FEMTO
     c1_parallel: float = 1.0 * FEMTO
@@ -606,7 +608,8 @@ class TankModel:
             r1=np.array([part["elements"].r1 for part in parts]), r2=np.array([part["elements"].r2 for part in parts]),
             tap_capacitance=array("tap"), switch_resistance=array("switch"), fixed_capacitance=fixed_capacitance,
             c1=array("c1"), c2=array("c2"), bank_off=array("bank_off"), bank_on=array("bank_on"),
-            coupling=array("coupling"), gate_parasitic=rppd_end_capacitance(), bias_resistance=array("bias_resistance"),
+            coupling=array("coupling"), gate_parasitic=rppd_end_capacitance() + wiring.gate,
+            bias_resistance=array("bias_resistance"),
             bias_path=bias_path, substrate_conductance=array("substrate_conductance"),
             width_scale=point.varactor.unit_w_um / VARACTOR_TABLE_W_UM, tail_current=tail, core_current=core,
             transconductance=gain, output_conductance=output,

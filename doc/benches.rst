@@ -248,7 +248,73 @@ run, code 4 at vtune 0 V at tt. On commit 471f929 the start-up bench read
 6.741 against 6.577 from the admittance, 2.5 % apart. The first core's bench
 read 3.54 in the same case while its tail was still settling.
 
-Figures at tt, ss and ff
+Figures on the extracted core
+-----------------------------
+
+These figures come from ``signoff run signoff/vco_core.toml`` on the extracted
+core of the committed sizing, the fourth solve of doc/sizing.rst, with the
+folded C extraction that ``make extracted`` writes. Each is the bench's worst
+over the codes at that corner, as the post of its bench prints it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - coverage_low
+     - 4.4762 GHz
+     - 4.4484 GHz
+     - 4.4999 GHz
+     - at most 4.5 GHz
+   * - coverage_high
+     - 5.5691 GHz
+     - 5.5521 GHz
+     - 5.5577 GHz
+     - at least 6.0 GHz
+   * - overlap
+     - 15.84 %
+     - 7.04 %
+     - -4.73 %
+     - at least 10 %
+   * - spacing
+     - 32.63 %
+     - 37.07 %
+     - 31.35 %
+     - at most 25 %
+   * - kvco
+     - 349.0 MHz/V
+     - 344.9 MHz/V
+     - 377.1 MHz/V
+     - at most 400 MHz/V
+   * - core_current
+     - 3.172 mA
+     - 3.914 mA
+     - 2.685 mA
+     - at most 4 mA
+   * - startup
+     - 1.816 Vpp
+     - 1.790 Vpp
+     - 1.772 Vpp
+     - at least 0.6 V
+   * - startup_gain
+     - 4.131
+     - 3.522
+     - 4.566
+     - at least 2.0
+   * - device_stress
+     - 1.346 V
+     - 1.382 V
+     - 1.312 V
+     - at most 1.5 V, a stretch row
+
+coverage_high, overlap and spacing miss, and signoff/pending carries them with
+these figures. The benches read the sub-band centres at tt 1.9 to 4.6 % below
+the sizing's prediction, which doc/sizing.rst explains.
+
+Figures on the schematic
 ------------------------
 
 These figures come from ``signoff run signoff/vco_core.toml`` on the commit

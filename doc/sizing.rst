@@ -5,7 +5,7 @@ Sizing
 specification and writes sizing.json. ``bamboo-tank bands`` prints and plots the
 sub-bands that a sizing predicts. Both stand on one model of a side of the tank,
 which you calibrate on the core's benches. For specs/cdr_clock.toml the model's
-best point misses five rows by 1.0 to 1.13 %.
+best point misses four rows by 1.35 to 2.76 %.
 
 Design
 ------
@@ -220,7 +220,8 @@ swing at or above the model's voltage limit, or a values file that cannot be
 read stops the command with status 2. sizing.json records the terms, the rounds
 and the residuals under ``calibration``, with the two files that it was fitted
 on. ``make views`` and ``make sizing`` solve with the calibration of
-tests/cases/calibration, so that the committed sizing can be rebuilt. Both take
+tests/cases/calibration_extracted and the wiring of design/wiring.json, so that
+the committed sizing can be rebuilt (Extraction into the sizing, below). Both take
 the best point when a row misses, so that signoff judges its core while
 signoff/pending lists the rows that miss.
 
@@ -273,8 +274,11 @@ Solved point
 ------------
 
 These sizes are from ``make views``, which runs ``bamboo-tank size
-specs/cdr_clock.toml`` with the calibration of tests/cases/calibration and the
-kit tables of ``make kit``.
+specs/cdr_clock.toml --extracted design/wiring.json --calibrate
+tests/cases/calibration_extracted/bands_values.csv --benched
+tests/cases/calibration_extracted/sizing.json --benched-extracted
+tests/cases/calibration_extracted/wiring.json`` with the kit tables of ``make
+kit``. design/sizing.json holds every figure below.
 
 .. list-table::
    :header-rows: 1
@@ -282,30 +286,31 @@ kit tables of ``make kit``.
    * - Part
      - Size
    * - spiral
-     - 134.63 um outer diameter, 5.69 um track, 6 turns, tap at 4.5 turns, L1 1.347 nH, L2 0.109 nH,
-       M 0.091 nH per side
+     - 126.1 um outer diameter, 5.0 um track, 6 turns, tap at 4.75 turns, L1 1.369 nH, L2 0.079 nH,
+       M 0.079 nH per side
    * - inductor switch
-     - sg13_lv_pmos 1811.37 um by 0.13 um, 363 fingers
+     - sg13_lv_pmos 3098.79 um by 0.13 um, 621 fingers
    * - bank bit 0
-     - 2 units per side, sg13_lv_nmos 5.07 um, 3 fingers
+     - 2 units per side, sg13_lv_nmos 5.31 um, 3 fingers
    * - bank bit 1
-     - 4 units per side, sg13_lv_nmos 64.35 um, 13 fingers
+     - 4 units per side, sg13_lv_nmos 75.14 um, 17 fingers
    * - varactor
-     - segments of 2.88, 5.76, 11.52 um by 0.5 um, gate bias 0.84 V
+     - segments of 3.62, 7.24, 14.48 um by 0.5 um, gate bias 0.935 V
    * - gate-bias divider
-     - 3 units above and 7 below, each 2 um by 3.4 um, 999 ohm Thevenin and 0.252 mA at tt
+     - 2 units above and 7 below, each 2 um by 4.69 um, 1000 ohm Thevenin and 0.207 mA at tt
    * - coupling capacitor
-     - cap_cmim 15.9 um square, 381.76 fF at tt
+     - cap_cmim 13.46 um square, 273.91 fF at tt
    * - decoder
-     - 6 units on vtune in every code, so the 1-unit segment stays parked at vdd
+     - 4 units on vtune in code 0, where the 1-unit and 2-unit segments stay parked at vdd,
+       and all 7 units in codes 1 to 7
    * - pair
-     - sg13_lv_nmos 146.4 um by 0.13 um, 30 fingers
+     - sg13_lv_nmos 109.56 um by 0.13 um, 22 fingers
    * - tail
-     - mirror ratio 29 and high-band leg 26, so 1.45 mA and 2.75 mA at tt
+     - mirror ratio 30.5 and high-band leg 23, so 1.525 mA and 2.675 mA at tt
    * - calibration
-     - 54.12 fF and 59.00 fF on each tank node and swing factors of 1.1366 and 1.3685, switch off and on
+     - 38.58 fF and 44.94 fF on each tank node and swing factors of 1.0965 and 1.4166, switch off and on
 
-The margins at each corner, from the same command, are these, in percent.
+The margins at each corner, from the same sizing.json, are these, in percent.
 
 .. list-table::
    :header-rows: 1
@@ -315,42 +320,43 @@ The margins at each corner, from the same command, are these, in percent.
      - ss
      - ff
    * - coverage_low
-     - -0.60
-     - -0.19
-     - -1.00
+     - -1.37
+     - -0.59
+     - -2.17
    * - coverage_high
-     - -0.44
-     - -0.11
-     - -1.02
+     - -2.54
+     - -2.55
+     - -2.75
    * - overlap
-     - +101.18
-     - -1.04
-     - +11.24
+     - +71.39
+     - -1.35
+     - +8.77
    * - spacing
-     - +49.49
-     - +51.18
-     - +52.02
+     - +14.28
+     - +18.57
+     - +12.67
    * - kvco
-     - +6.92
-     - +15.59
-     - -1.10
+     - +3.01
+     - +10.37
+     - -2.76
    * - core_current
-     - +21.19
-     - -1.13
-     - +36.17
+     - +24.19
+     - +2.39
+     - +38.86
    * - startup_gain
-     - +175.58
-     - +107.62
-     - +230.13
+     - +148.75
+     - +84.28
+     - +201.30
    * - device_stress
-     - +12.55
-     - +6.03
-     - +16.23
+     - +11.34
+     - +3.94
+     - +15.95
 
-The model does not meet every row. Its least margin is -1.13 %, and
-coverage_low, coverage_high, overlap, kvco and core_current miss at their worst
-corner by 1.0 to 1.13 %. The tuning pole reads 63.8, 54.8 and 75.2 MHz at tt, ss
-and ff. These figures are at each row's worst corner.
+The model does not meet every row. Its least margin is -2.76 %, and
+coverage_low, coverage_high, overlap and kvco miss at their worst corner by
+1.35 to 2.76 %. core_current meets with +2.39 % at ss. The tuning pole reads
+67.0, 58.9 and 77.1 MHz at tt, ss and ff. The table below gives each row at its
+worst corner.
 
 .. list-table::
    :header-rows: 1
@@ -361,45 +367,45 @@ and ff. These figures are at each row's worst corner.
      - Corner
      - Margin
    * - coverage_low
-     - 4.54495 GHz
+     - 4.59774 GHz
      - max 4.5
      - ff
-     - -1.00 %
+     - -2.17 %
    * - coverage_high
-     - 5.93868 GHz
+     - 5.83517 GHz
      - min 6
      - ff
-     - -1.02 %
+     - -2.75 %
    * - overlap
-     - 9.89573 %
+     - 9.86501 %
      - min 10
      - ss
-     - -1.04 %
+     - -1.35 %
    * - spacing
-     - 12.6267 %
+     - 21.8314 %
      - max 25
-     - tt
-     - +49.49 %
+     - ff
+     - +12.67 %
    * - kvco
-     - 404.393 MHz/V
+     - 411.024 MHz/V
      - max 400
      - ff
-     - -1.10 %
+     - -2.76 %
    * - core_current
-     - 4.04509 mA
+     - 3.90421 mA
      - max 4
      - ss
-     - -1.13 %
+     - +2.39 %
    * - startup_gain
-     - 4.15245
+     - 3.68559
      - min 2
      - ss
-     - +107.62 %
+     - +84.28 %
    * - device_stress
-     - 1.40949 V
+     - 1.44092 V
      - max 1.5
      - ss
-     - +6.03 %
+     - +3.94 %
 
 Why the rows are out of reach
 -----------------------------
@@ -417,6 +423,15 @@ bank's MIM capacitance rises at ss while the MOS capacitances fall, so the
 solver holds the seam at its least corner and the rest is spent twice at ss.
 The solver already places the seam with the bank steps, and the smallest seam
 overlap at any corner sits near the 10 % limit.
+
+On the committed sizing the model misses four rows. coverage_low reads
+4.598 GHz against its maximum of 4.5 GHz at ff, a margin of -2.17 %, and
+coverage_high reads 5.835 GHz against its minimum of 6 GHz at ff, -2.75 %.
+overlap reads 9.87 % against 10 % at ss, -1.35 %, and kvco reads 411.0 MHz/V
+against 400 MHz/V at ff, -2.76 %. These misses follow the extracted wiring of
+design/wiring.json and the calibration on the extracted core's benches in
+tests/cases/calibration_extracted, as the section Extraction into the sizing
+tells.
 
 Three attempts on the benches
 -----------------------------
@@ -669,18 +684,93 @@ low band's Kvco, and signoff/pending lists them under
 bamboo-tank:prediction_check. The uncalibrated sizing read its centres 2.3 to
 4.8 % low and its high band's swing up to 29 % high on the same bench.
 
-Extracted wiring
-----------------
+Extraction into the sizing
+--------------------------
 
-After the core is laid out and extracted, you solve again with the wiring that
-extraction finds::
+After the core is laid out and extracted, you solve again with the wiring
+that extraction finds. ``make extracted`` has Magic extract the core, and
+``make wiring`` writes its node capacitance into design/wiring.json::
 
-   bamboo-tank size specs/cdr_clock.toml --extracted build/extracted/vco_core.spice --out build/sizing.json
+   python -m bamboo_tank.extracted build/extracted/vco_core.spice --out design/wiring.json
 
-``bamboo_tank.extracted.read_node_capacitance`` gives the wiring on the tank nodes,
-the L1/L2 taps and the tuning nodes of one side, which replaces the estimates above.
-The bank's switch-node figures stay those of the extracted vco_bank. sizing.json
-names the netlist under ``wiring.source``, and its generated line carries the option.
+``make views`` and ``make sizing`` then solve with it::
+
+   bamboo-tank size specs/cdr_clock.toml --extracted design/wiring.json --calibrate VALUES --benched SIZING --benched-extracted WIRING
+
+``--extracted`` takes an extracted netlist or such a wiring file. It gives the
+wiring on each side of four nodes, which replace the estimates above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Wiring taken
+     - Where the model puts it
+   * - tank
+     - outp and outn, the other side counted twice
+     - on each tank node
+   * - tap
+     - tapp and tapn, the other side counted twice
+     - on each tap between L1 and L2
+   * - tune
+     - the tuning nodes, vtune and any switched segment's node
+     - carried along only, as a virtual ground of the tank
+   * - varactor gate
+     - varactor_gate_p and varactor_gate_n, the other side counted twice
+     - on each varactor gate node, behind its coupling capacitor
+
+The bank's switch-node figures stay those of the extracted vco_bank.
+sizing.json names the file under ``wiring.source``, and its generated line
+carries the options. The calibration must see the wiring of the core that its
+benches ran, so ``--benched-extracted`` gives that core's wiring. Without it
+the fit takes the wiring that the benched sizing was solved with.
+
+The loop from layout back to sizing stops by count. Each round takes the
+wiring of the layout drawn from the last sizing. The first three rounds took
+the calibration of the first extracted core, the layout of commit 5dd7803,
+whose bands benches in CI read the sub-band centres 5.0 % (L1 + L2) and 5.9 %
+(high band) above the uncalibrated model on the mean. The signoff run on the
+third round's core then read the centres 3.5 to 5.5 % above the calibrated
+model (``python -m bamboo_tank.prediction compare``), so the calibration was
+fitted again on those benches, and the fourth solve is the committed sizing.
+The wiring is each side's, in fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Round
+     - Wiring in (tank, tap, varactor gate)
+     - Calibration terms (off, on)
+     - Worst row in the model
+     - Wiring of its layout
+   * - 1
+     - 125.6, 553.7, 32.9
+     - +83.6 and +94.8 fF
+     - kvco, -2.54 %
+     - 85.4, 924.6, 34.4
+   * - 2
+     - 85.4, 924.6, 34.4
+     - +83.6 and +94.8 fF
+     - kvco, -3.54 %
+     - 97.4, 925.6, 32.8
+   * - 3
+     - 97.4, 925.6, 32.8
+     - +83.6 and +94.8 fF
+     - kvco and overlap, -2.18 %
+     - 90.2, 879.1, 34.4
+   * - 4, committed
+     - 90.2, 879.1, 34.4
+     - +38.6 and +44.9 fF
+     - kvco, -2.76 %
+     - 106.2, 909.8, 32.2
+
+The fourth layout's wiring is that of the committed core, whose segments 0
+and 1 share one tuning node. The wiring does not settle within the rounds. The pair, the bank and the
+inductor switch change size from round to round, and the tank wiring moves by
+10 to 20 % with them. tests/cases/calibration_extracted holds the bench
+figures of the third round's core, that core's sizing and its wiring, which
+``make views`` fits on. The benches run the C extraction with folded fingers,
+not an RC extraction (signoff/pending).
 
 The first budget
 ----------------

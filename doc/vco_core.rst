@@ -15,9 +15,11 @@ model, the subcircuit that bamboo_tank/spiral.py writes, on those pins
 (doc/models.rst, doc/benches.rst).
 
 The figures of this page come from design/sizing.json, which ``make views``
-writes with ``bamboo-tank size specs/cdr_clock.toml`` and the calibration of
-tests/cases/calibration, and from the fixed sizes in bamboo_tank/core.py.
-doc/sizing.rst tells how the sizing solves them.
+writes with ``bamboo-tank size specs/cdr_clock.toml``, the calibration of
+tests/cases/calibration_extracted and the wiring of design/wiring.json, and
+from the fixed sizes in bamboo_tank/core.py. The device counts come from
+build/netlist/vco_core.spice, the netlist of that sizing. doc/sizing.rst tells
+how the sizing solves them.
 
 Pair
    Two sg13_lv_nmos devices, MPAIRP and MPAIRN, cross-coupled between outp and
@@ -66,12 +68,23 @@ Segment decoder
    list of codes in which each segment is on vtune from the sizing's decoder
    table. A segment on vtune in every code has its tuning node tied to vtune,
    and a segment on vtune in none has it tied to vdd, where the segment stays
-   parked. Any other segment gets a tuning node of its own with a transmission
-   gate to vtune and a PMOS that parks it at vdd, driven by a select that
-   inverters and NAND gates form from the code bits. In the committed
-   sizing, segments 1 and 2 are on vtune in every code and segment 0 in none,
-   so the core draws no select gates: segments 1 and 2 sit on vtune and
-   segment 0 on vdd.
+   parked. Any other segment gets a tuning node with a transmission gate to
+   vtune and a PMOS that parks it at vdd, driven by a select that inverters
+   and NAND gates form from the code bits. Segments that are on vtune in the
+   same codes share one tuning node, one select and one set of switches.
+
+   In the committed sizing, segment 2 is on vtune in every code, so its
+   tuning node is vtune itself. Segments 0 and 1 are on vtune in codes 1 to 7
+   and parked in code 0, so they share the tuning node tune0 and its select,
+   select0. A three-input NAND gate of the inverted code bits, SELECT0, drives
+   it high in codes 1 to 7, and an inverter, SELECTB0, gives its complement.
+   With the select high, the transmission gate of the NMOS MTUNEN0 and the
+   PMOS MTUNEP0 joins tune0 to vtune. In code 0 the select is low, the
+   transmission gate is off and the PMOS MPARK0 holds tune0 at vdd. Three code
+   inverters, CODE0 to CODE2, give the inverted code bits to the NAND gate. In
+   the netlist the decoder holds 17 devices. The NAND gate has 6, the select
+   inverter 2 and the code inverters 6, and the switches MTUNEN0, MTUNEP0 and
+   MPARK0 make up the other 3.
 
 Enable
    The pass device MENABLE, an sg13_lv_nmos with its gate on en, carries
@@ -165,54 +178,56 @@ of design/sizing.json puts on vtune, and each other segment is parked at vdd.
      - 0 0 0
      - off
      - bit 0 (C1) and bit 1 (C2)
-     - 1 and 2
+     - 2
      - mirror tail
    * - 1
      - 0 0 1
      - off
      - bit 1 (C2)
-     - 1 and 2
+     - 0, 1 and 2
      - mirror tail
    * - 2
      - 0 1 0
      - off
      - bit 0 (C1)
-     - 1 and 2
+     - 0, 1 and 2
      - mirror tail
    * - 3
      - 0 1 1
      - off
      - none
-     - 1 and 2
+     - 0, 1 and 2
      - mirror tail
    * - 4
      - 1 0 0
      - on
      - bit 0 (C1) and bit 1 (C2)
-     - 1 and 2
+     - 0, 1 and 2
      - mirror tail and high-band leg
    * - 5
      - 1 0 1
      - on
      - bit 1 (C2)
-     - 1 and 2
+     - 0, 1 and 2
      - mirror tail and high-band leg
    * - 6
      - 1 1 0
      - on
      - bit 0 (C1)
-     - 1 and 2
+     - 0, 1 and 2
      - mirror tail and high-band leg
    * - 7
      - 1 1 1
      - on
      - none
-     - 1 and 2
+     - 0, 1 and 2
      - mirror tail and high-band leg
 
-Segments 1 and 2 hold 2 and 4 units, so 6 units tune in every code, and the
-1-unit segment 0 stays parked at vdd. sizing.json repeats each code's switch
-state, bank bits and tuning units under ``corners[].codes[]``.
+Segment 2 holds 4 units and tunes in every code. Segments 0 and 1, of 1 and 2
+units, join it in codes 1 to 7, so 4 units tune in code 0 and 7 units in codes
+1 to 7, as ``varactor.decoder[].tuning_units`` gives. In code 0, segments 0
+and 1 stay parked at vdd. sizing.json repeats each code's switch state, bank
+bits and tuning units under ``corners[].codes[]``.
 
 Sizes
 -----
@@ -229,7 +244,7 @@ bamboo_tank/core.py where the size is fixed.
      - From
    * - pair
      - MPAIRP, MPAIRN
-     - sg13_lv_nmos 146.4 um by 0.13 um, 30 fingers
+     - sg13_lv_nmos 109.56 um by 0.13 um, 22 fingers
      - sizing.json ``pair``
    * - mirror reference
      - MREFERENCE
@@ -237,11 +252,11 @@ bamboo_tank/core.py where the size is fixed.
      - sizing.json ``tail.reference_units``, unit from core.py
    * - mirror tail
      - MTAIL
-     - 58 units, a mirror ratio of 29
+     - 61 units, a mirror ratio of 30.5
      - sizing.json ``tail.mirror_ratio``
    * - high-band leg
      - MLEG, MLEGSWITCH
-     - 52 units, a leg ratio of 26, through an sg13_lv_nmos switch of 100 um
+     - 46 units, a leg ratio of 23, through an sg13_lv_nmos switch of 100 um
        by 0.13 um, 20 fingers
      - sizing.json ``tail.high_band_leg_ratio``, switch from core.py
    * - enable
@@ -251,7 +266,7 @@ bamboo_tank/core.py where the size is fixed.
      - core.py
    * - inductor switch
      - MSWITCH
-     - sg13_lv_pmos 1811.37 um by 0.13 um, 363 fingers
+     - sg13_lv_pmos 3098.79 um by 0.13 um, 621 fingers
      - sizing.json ``inductor_switch``
    * - bank
      - xbank
@@ -264,37 +279,41 @@ bamboo_tank/core.py where the size is fixed.
      - sizing.json ``bank.bias``, level and capacitor from core.py
    * - coupling capacitors
      - CCOUPLINGP, CCOUPLINGN
-     - cap_cmim 15.9 um square, 381.76 fF at tt
+     - cap_cmim 13.46 um square, 273.91 fF at tt
      - sizing.json ``varactor.coupling``
    * - gate bias resistors
      - RBIASP, RBIASN
      - rppd 0.5 um by 5.6 um, about 3.0 kohm at tt
      - sizing.json ``varactor.bias_resistor``
    * - gate-bias divider
-     - RGATEBIAS0 to RGATEBIAS9
-     - 3 units above and 7 below, each rppd 2 um by 3.4 um, so the tap is
-       0.84 V, with 999 ohm Thevenin and 0.252 mA at tt
-     - sizing.json ``varactor.gate_divider`` and ``assumptions``
+     - RGATEBIAS0 to RGATEBIAS8
+     - 2 units above and 7 below, each rppd 2 um by 4.69 um, so the tap is
+       0.933 V for the gate bias of 0.935 V, with 1000 ohm Thevenin and
+       0.207 mA at tt
+     - sizing.json ``varactor.gate_divider``, ``varactor.gate_bias_v`` and
+       ``assumptions``
    * - varactor
      - MVARACTOR0P to MVARACTOR2N
-     - sg13_lv_nmos 0.5 um long, segments 0, 1 and 2 of 2.88 um (1 finger),
-       5.76 um (2 fingers) and 11.52 um (4 fingers) on each side
+     - sg13_lv_nmos 0.5 um long, segments 0, 1 and 2 of 3.62 um (1 finger),
+       7.24 um (2 fingers) and 14.48 um (4 fingers) on each side
      - sizing.json ``varactor.segments``
    * - decoder gates
-     - inverters and NAND gates
+     - NAND gate SELECT0, inverters SELECTB0 and CODE0 to CODE2
      - sg13_lv_pmos 2 um and sg13_lv_nmos 1 um, both 0.13 um long
      - core.py
    * - segment switches, for a segment that changes with the code
-     - MTUNEN, MTUNEP, MPARK, none in the committed sizing
+     - MTUNEN0, MTUNEP0 and MPARK0 of tune0, which segments 0 and 1 share
      - sg13_lv_nmos 2 um, sg13_lv_pmos 4 um and sg13_lv_pmos 2 um, all 0.13 um
        long
      - core.py
 
 ibias is 50 uA at tt (27 C), 66.33 uA at ss (125 C) and 38.84 uA at ff
-(-40 C), under ``tail.ibias_ua``. Each reference unit carries half of it. The
-tail then carries 1.45 mA in codes 0 to 3 and 2.75 mA in codes 4 to 7 at tt,
-1.92 and 3.65 mA at ss, and 1.13 and 2.14 mA at ff, under
-``corners[].codes[].tail_ma``.
+(-40 C), under ``tail.ibias_ua``. Each of the 2 reference units carries half of
+it. The tail carries ibias times the mirror ratio of 30.5 in codes 0 to 3, and
+ibias times the sum of the mirror and leg ratios, 53.5, in codes 4 to 7. It
+then carries 1.525 mA in codes 0 to 3 and 2.675 mA in codes 4 to 7 at tt,
+2.023 and 3.548 mA at ss, and 1.185 and 2.078 mA at ff, as
+``corners[].codes[].tail_ma`` also gives.
 
 Layout
 ------
@@ -404,15 +423,15 @@ substrate ties in NMOS rows and n-well ties in PMOS rows, so that no device
 lies more than 20 um from a tie.
 
 The tank and tail wires carry up to the largest tail current of the sizing,
-29 + 26 mirror units at the 66.3 uA bias of ss, 3.648 mA. The generator takes
+30.5 + 23 mirror units at the 66.3 uA bias of ss, 3.548 mA. The generator takes
 1 mA for each um of thin-metal width and draws these wires 4.0 um wide on
 Metal3 and Metal4, and it prints the current and the width when it runs. The
 kit's current-density table is in a PDF that this machine cannot read as text,
 so the 1 mA is the generator's own figure and not the kit's rule
 (signoff/pending).
 
-The bounding box is 213.6 by 362.3 um, 77400 um2. The generator prints it on
-its last line, ``vco_core: wrote OUT, 213.6 by 362.3 um, 77400 um2``. This
+The bounding box is 213.7 by 380.7 um, 81363 um2. The generator prints it on
+its last line, ``vco_core: wrote OUT, 213.7 by 380.7 um, 81363 um2``. This
 figure comes from a run of the command of ``make layout`` on design/sizing.json,
 build/netlist/vco_core.spice and build/gds/vco_bank.gds, written to a
 temporary file.
@@ -450,9 +469,9 @@ CCOUPLINGN and the varactor, and signoff's lvs must fail on it.
 
 The benches run the extracted core. ``make extracted`` has Magic extract it
 with ``signoff extract signoff/vco_core.toml vco_core -D folded=``, which
-writes build/extracted/vco_core.spice with one device for every finger, 623 in
+writes build/extracted/vco_core.spice with one device for every finger, 883 in
 all. ``python -m bamboo_tank.fingers`` then folds each set of equal parallel
-fingers into one instance with m, 45 instances in all, and keeps every
+fingers into one instance with m, 65 instances in all, and keeps every
 capacitor, into build/extracted/vco_core_folded.spice, which
 signoff/vco_core.toml names as the core's extracted netlist. The kit's device
 subcircuit hands m to the model as its multiplier, so the folded instance
@@ -461,10 +480,41 @@ ngspice). A signoff run on the unfolded netlist, with eight runs side by side
 on this machine, took about 8 minutes of wall time for the first code of the
 bands bench at tt, and was stopped there.
 
-Limits of the generator
------------------------
+Tank balance
+------------
 
-The generator draws no segment select gates. The committed sizing puts every
-varactor segment on vtune or on vdd in all codes, so it needs none. A netlist
-that holds them stops the generator, which names the devices it has no place
-for.
+The two sides of the differential tank should carry the same wiring
+capacitance. ``make balance`` runs the project's own check,
+``python -m bamboo_tank.balance build/extracted/vco_core.spice``, on Magic's
+netlist of the built core. It compares the wiring of outp with that of outn,
+and the wiring of tapp with that of tapn. A net's total is the sum of every
+wiring capacitor with the net at one end, whatever the other end, and a
+capacitor between two fragments of the same net is left out. A pair balances
+when the difference of its two totals is at most 2 % of their mean.
+
+It prints one line for each pair, with both totals in fF, their difference in
+percent and PASS or FAIL, and then a verdict line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Exit status
+     - Meaning
+   * - 0
+     - Both pairs balance.
+   * - 1
+     - At least one pair does not balance.
+   * - 2
+     - The check cannot run, because the file is missing, holds no
+       .subckt vco_core or has a capacitor line that cannot be read, or
+       because one of the four nets has no wiring.
+
+Decoder in the layout
+---------------------
+
+The logic block holds every gate of the core: the enable, switch and bank
+inverters, and, where the sizing switches a varactor segment with the code,
+that segment's NAND gates, inverters, tuning switches and park switch. Its
+NMOS stand in the lower row and its PMOS in the upper row, and each net of
+the gates gets a bus in their channel. A segment's tuning node joins the
+varactor block on a track, as any net of two blocks does.

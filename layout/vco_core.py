@@ -20,10 +20,12 @@ PAIR_GAP = 1.5
 RING_MARGIN = 1.2
 BLOCK_GAP = 5.0
 TRACK_SPACE = 1.0
-TRUNK_WIDTH = 4.0
+TRUNK_WIDTH = 2.0
 NARROW = 0.6
 # Distance from a capacitor's Metal5 edge to a via stack beside it, clear of its TopMetal1 plate
 STACK_CLEARANCE = 2.4
+# Distance from a trunk's edge to a coupling capacitor's MIM, clear of TopMetal1's spacing
+CAP_TO_TRUNK = 2.6
 # Distance from a row's devices to its rail, um
 RAIL_GAP = 0.5
 # Longest stretch of a row without a tie, um
@@ -36,6 +38,9 @@ CURRENT_PER_UM_MA = 1.0
 # Terminals and size parameters of each device that the core holds
 TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "cap_cmim": 2, "vco_bank": 7}
 SIZES = {"sg13_lv_nmos": ("w", "l"), "sg13_lv_pmos": ("w", "l"), "rppd": ("w", "l"), "cap_cmim": ("w", "l")}
+
+# Varactor gate nets, which reach only their coupling capacitors
+COUPLED = ("varactor_gate_p", "varactor_gate_n")
 
 # Nets with a port on the core's lower edge, left to right
 EDGE_PORTS = ["vss", "ibias", "en", "code0", "code1", "code2", "vtune"]
@@ -438,6 +443,7 @@ class Core:
         self.placed = set()
         # Connections that each net's track must reach: (y, width, x of the wire's far end, layer)
         self.taps = {}
+        self.joined = set()
 
     def device(self, name):
         if name not in self.devices:
@@ -451,8 +457,11 @@ class Core:
         self.top.insert(pya.DCellInstArray(block.cell.cell_index(), pya.DCplxTrans(1.0, 0, False, snap(dx), snap(dy))))
         return snap(dx), snap(dy)
 
-    def reach_track(self, net, y, width, x_from, layer="Metal3"):
+    def reach_track(self, net, y, width, x_from, layer="Metal3", local=False):
+        """Ask for a wire to the net's track; a lone local bus needs none, as its channel joins its units."""
         self.taps.setdefault(net, []).append((y, width, x_from, layer))
+        if not local:
+            self.joined.add(net)
 
 
 def tail_current_ma(sizing_path):
@@ -522,8 +531,11 @@ def mirror_block(core, wide):
     kinds = {"tail": tail, "leg": leg, "reference": reference}
     dummy = mos_unit(tail, 2, tied="vss")
 
+    # Draw each device's own units, the odd finger of an odd device last
+    sizes = {name: split(device, 2) for name, device in kinds.items()}
+
     def row(names):
-        return [dummy] + [mos_unit(kinds[name], 2) for name in names] + [dummy]
+        return [dummy] + [mos_unit(kinds[name], sizes[name].pop(0)) for name in names] + [dummy]
 
     switch = core.device("MLEGSWITCH")
     enable = [core.device(name) for name in ("MENABLE", "MSTEER", "MGATEOFF")]
@@ -538,14 +550,19 @@ def mirror_block(core, wide):
 
 
 def logic_block(core):
-    """The inverters of the enable, the inductor switch, the high-band leg and the bank."""
-    names = ["ENABLE", "SWITCH", "HIGHBAND", "GATE0", "COMPLEMENT0", "GATE1", "COMPLEMENT1"]
-    lower = [mos_unit(core.device(f"MN{name}"), 1) for name in names]
-    upper = [tap_unit(2.0)] + [mos_unit(core.device(f"MP{name}"), 1) for name in names] + [tap_unit(2.0)]
-    nets = ["vss", "vdd", "off_level", "en", "enable_b", "code2", "switch_gate", "high_band",
-            "code0", "g0", "gb0", "code1", "g1", "gb1"]
-    return Block(core.layout, "vco_logic", [(lower, upper, [(net, NARROW) for net in nets])],
-                 nwell_rows={(0, -1)})
+    """The inverters of the enable, the inductor switch, the high-band leg and the bank, and the
+    segment decoder's gates, tuning switches and park switches where the sizing has them."""
+    names = [name for name, device in core.devices.items()
+             if device["model"] in ("sg13_lv_nmos", "sg13_lv_pmos") and name not in ("MPAIRP", "MPAIRN")
+             and name.startswith(("MN", "MP", "MTUNE"))]
+    devices = [core.device(name) for name in names]
+    lower = [mos_unit(device, mos_size(device)[2]) for device in devices if device["model"] == "sg13_lv_nmos"]
+    upper = [mos_unit(device, mos_size(device)[2]) for device in devices if device["model"] == "sg13_lv_pmos"]
+    upper = [tap_unit(2.0)] + upper + [tap_unit(2.0)]
+    # Give every net of the gates a bus, supplies first
+    nets = {net for unit in lower + upper for net in unit["strips"] + [unit.get("gate")] if net}
+    buses = [(net, NARROW) for net in ("vss", "vdd")] + [(net, NARROW) for net in sorted(nets - {"vss", "vdd"})]
+    return Block(core.layout, "vco_logic", [(lower, upper, buses)], nwell_rows={(0, -1)})
 
 
 def switch_block(core, wide):
@@ -556,11 +573,10 @@ def switch_block(core, wide):
     quarter = (len(units) + 3) // 4
     rows = [units[k * quarter:(k + 1) * quarter] for k in range(4)]
     rows = [[tap_unit(finger)] + row + [tap_unit(finger)] for row in rows]
-    # Turn the second pair so that rails of one net face each other between the pairs
-    lower = ([("tapp", wide), ("vdd", NARROW), ("switch_gate", NARROW), ("tapn", wide)],
-             (("tapn", wide), ("tapp", wide)))
-    upper = ([("tapn", wide), ("vdd", NARROW), ("switch_gate", NARROW), ("tapp", wide)],
-             (("tapp", wide), ("tapn", wide)))
+    # Give both pairs tapn on the lower rail and tapp on the upper, so that each tap has one rail
+    # beside the ring and one between the pairs
+    lower = upper = ([("tapp", wide), ("vdd", NARROW), ("switch_gate", NARROW), ("tapn", wide)],
+                     (("tapn", wide), ("tapp", wide)))
     return Block(core.layout, "vco_switch", [(rows[0], rows[1], *lower), (rows[2], rows[3], *upper)],
                  nwell_rows={(0, 1), (0, -1), (1, 1), (1, -1)})
 
@@ -591,23 +607,25 @@ def varactor_block(core):
         rows[1].append(mos_unit(second, 1))
     dummy = mos_unit(segments[0][0], 1, tied="vss")
     rows = [[dummy] + row + [dummy] for row in rows]
+    # Bias each gate node from beside it, the plus side at the left end and the minus side at the right
+    rows[0].insert(0, resistor_unit(core.device("RBIASP"), True))
+    rows[1].append(resistor_unit(core.device("RBIASN"), True))
     nodes = sorted({plus["nets"][0] for plus, _ in segments})
     buses = [("varactor_gate_p", NARROW)] + [(node, NARROW) for node in nodes] + [("vss", NARROW),
+                                                                               ("gate_bias", NARROW),
                                                                                ("varactor_gate_n", NARROW)]
     return Block(core.layout, "vco_varactor", [(rows[0], rows[1], buses)], ties=False)
 
 
 def resistor_block(core):
-    """The gate-bias divider and the varactor bias resistors below, the off-level divider above."""
+    """The gate-bias divider below and the off-level divider above."""
     gate_names = sorted((name for name in core.devices if name.startswith("RGATEBIAS")), key=lambda n: int(n[9:]))
     off_names = sorted((name for name in core.devices if name.startswith("ROFFLEVEL")), key=lambda n: int(n[9:]))
     lower = chain(core.devices, gate_names)
     for name in gate_names + off_names:
         core.device(name)
-    lower += [resistor_unit(core.device("RBIASP"), True), resistor_unit(core.device("RBIASN"), True)]
     upper = chain(core.devices, off_names)
-    buses = [("vdd", NARROW), ("vss", NARROW), ("gate_bias", NARROW), ("varactor_gate_p", NARROW),
-             ("varactor_gate_n", NARROW), ("off_level", NARROW)]
+    buses = [("vdd", NARROW), ("vss", NARROW), ("gate_bias", NARROW), ("off_level", NARROW)]
     bus_nets = {net for net, _ in buses}
     for unit in lower + upper:
         unit["near_riser"] = unit["near"] in bus_nets
@@ -747,8 +765,12 @@ def assemble(core, bank_path, wide, sizing_path):
                 draw.box("Metal3", left if side < 0 else right, centre - width / 2, end, centre + width / 2)
                 landings.setdefault(net, []).append([centre - width / 2, centre + width / 2])
                 lowest[net] = min(lowest.get(net, centre), centre - width / 2)
-            elif net != "gate_bias":
-                core.reach_track(net, centre, width, left)
+            elif net not in COUPLED:
+                core.reach_track(net, centre, width, left, local=True)
+                # Mirror the wire's crossing of the outp trunk under the outn trunk, so that both
+                # tank nodes see the same wires below them
+                draw.box("Metal3", right, centre - width / 2, trunk["outn"] + TRUNK_WIDTH / 2 + 1.0,
+                         centre + width / 2)
 
     # Land the buses on their trunks, with one stack of vias for buses closer than TopMetal1's spacing
     for net, spans in landings.items():
@@ -768,20 +790,30 @@ def assemble(core, bank_path, wide, sizing_path):
         draw.via(x1 + 0.5, y1 + 0.5, "Metal1", "Metal3")
         core.reach_track("vss", y1 + 0.5, NARROW, x1 + 0.5)
 
-    # Couple each varactor side to its trunk, with the capacitor's ring level with the block's
+    # Couple each varactor side to its trunk, the capacitors centred on the two gate buses
     varactor = blocks["varactor"]
     x1, y1, x2, y2 = rings["varactor"]
     buses = {bus[0]: bus[1] + offsets["varactor"][1] for bus in varactor.buses}
-    plate = 0.6 + RING_MARGIN + 1.0
-    plus = capacitor(core, "CCOUPLINGP", trunk["outp"] + TRUNK_WIDTH / 2 + 1.0 + 0.6, y1 + plate)
+    middle = (buses["varactor_gate_p"] + buses["varactor_gate_n"]) / 2
+    length = micrometres(core.devices["CCOUPLINGP"]["values"]["l"])
     side = micrometres(core.devices["CCOUPLINGN"]["values"]["w"])
-    minus = capacitor(core, "CCOUPLINGN", trunk["outn"] - TRUNK_WIDTH / 2 - 1.0 - 0.6 - side, y1 + plate)
+    plus = capacitor(core, "CCOUPLINGP", trunk["outp"] + TRUNK_WIDTH / 2 + CAP_TO_TRUNK, middle - length / 2)
+    minus = capacitor(core, "CCOUPLINGN", trunk["outn"] - TRUNK_WIDTH / 2 - CAP_TO_TRUNK - side, middle - length / 2)
     line = y1 + 0.5
     corners = [x1 + 0.5, x2 - 0.5]
     for cap, sense in ((plus, -1), (minus, 1)):
         cx1, cy1, cx2, cy2 = cap["box"]
         ring = cap_ring(core, cap)
-        corners += [ring[0] + 0.5, ring[2] - 0.5]
+        # Tie the ring to the varactor's ring on Metal2, across the gap between them
+        low, high = max(ring[1], y1) + 0.5, min(ring[3], y2) - 0.5
+        if high < low:
+            fail(f"the ring of {cap['top']}'s capacitor lies beside no part of the varactor's ring")
+        strap_y = (low + high) / 2
+        near_side = ring[2] - 0.5 if sense < 0 else ring[0] + 0.5
+        block_side = x1 + 0.5 if sense < 0 else x2 - 0.5
+        for x in (near_side, block_side):
+            draw.via(x, strap_y, "Metal1", "Metal2")
+        draw.wire("Metal2", near_side, strap_y, block_side, strap_y, NARROW)
         # Bottom plate to the trunk on Metal5
         x = trunk[cap["bottom"]]
         centre_y = (cy1 + cy2) / 2
@@ -798,11 +830,10 @@ def assemble(core, bank_path, wide, sizing_path):
         draw.via(plate_x, bus_y, "TopMetal1", "TopMetal2")
         draw.wire("TopMetal2", plate_x, bus_y, stack_x, bus_y, 2.0)
         draw.via(stack_x, bus_y, "Metal3", "TopMetal2")
-        if sense > 0:
-            # Run the minus gate bus out to its capacitor
-            width = next(bus[2] for bus in varactor.buses if bus[0] == cap["top"])
-            bus_end = offsets["varactor"][0] + varactor.width + 0.5
-            draw.box("Metal3", bus_end - 0.5, bus_y - width / 2, stack_x + 0.21, bus_y + width / 2)
+        # Run the gate bus out to its capacitor
+        width = next(bus[2] for bus in varactor.buses if bus[0] == cap["top"])
+        bus_end = offsets["varactor"][0] + (-0.5 if sense < 0 else varactor.width + 0.5)
+        draw.box("Metal3", bus_end - sense * 0.5, bus_y - width / 2, stack_x + sense * 0.21, bus_y + width / 2)
     for x in corners:
         draw.via(x, line, "Metal1", "Metal3")
     draw.box("Metal3", min(corners), line - NARROW / 2, max(corners), line + NARROW / 2)
@@ -919,7 +950,7 @@ def draw_tracks(core, right, y_bottom, wide):
     draw = core.draw
     widths = {"vss": wide, "tail": wide, "vdd": 1.0}
     shared = [net for net, taps in core.taps.items() if len(taps) > 1 or net in EDGE_PORTS]
-    lonely = sorted(set(core.taps) - set(shared))
+    lonely = sorted(set(core.taps) - set(shared) & core.joined)
     if lonely:
         fail(f"net {', '.join(lonely)} reaches a track from one place only")
     order = sorted(set(shared) - set(EDGE_PORTS)) + [net for net in reversed(EDGE_PORTS) if net in shared]

@@ -197,6 +197,8 @@ def test_noise_current_against_a_hand_calculation():
     ([[1]] * 8, ["vdd", "vtune"]),
     ([[0, 1]] + [[1]] * 7, ["xdut.tune0", "vtune"]),
     ([[1]] + [[0, 1]] * 7, ["xdut.tune0", "vtune"]),
+    ([[]] + [[0, 1]] * 7, ["xdut.tune0"]),
+    ([[0]] + [[1]] * 7, ["xdut.tune0", "xdut.tune1"]),
 ])
 def test_varactor_channels_follow_the_decoder(decoder, channels):
     document = {"varactor": {"segments": [{}, {}], "decoder": [

@@ -246,7 +246,8 @@ def test_netlist_matches_sizing(netlists, sizing):
              if not any(index in row["segments_on_vtune"] for row in varactor["decoder"])}
     for segment in varactor["segments"]:
         index = segment["segment"]
-        node = "vtune" if index in always else "vdd" if index in never else f"tune{index}"
+        owner = node_owner(sizing, index)
+        node = "vtune" if index in always else "vdd" if index in never else f"tune{owner}"
         for side in "pn":
             words = found[f"xmvaractor{index}{side}"]
             assert words[1:5] == [node, f"varactor_gate_{side}", node, "vss"]
@@ -254,8 +255,11 @@ def test_netlist_matches_sizing(netlists, sizing):
         if index in never:
             assert f"xmtunen{index}" not in found and f"xmpark{index}" not in found
         elif index not in always:
-            assert found[f"xmtunen{index}"][1:4] == [node, f"select{index}", "vtune"]
-            assert found[f"xmpark{index}"][1:5] == [node, f"select{index}", "vdd", "vdd"]
+            assert found[f"xmtunen{owner}"][1:4] == [node, f"select{owner}", "vtune"]
+            assert found[f"xmpark{owner}"][1:5] == [node, f"select{owner}", "vdd", "vdd"]
+            if owner != index:
+                # Expect a segment that shares its codes to share its owner's node and switches
+                assert f"xmtunen{index}" not in found and f"xmpark{index}" not in found
 
     # Coupling and bias of each side
     coupling, resistor = varactor["coupling"], varactor["bias_resistor"]
@@ -337,10 +341,22 @@ def run_bench(netlists, corner_name, cases, segments, ibias_a, folder):
     return results
 
 
+def codes_on_vtune(sizing, index):
+    return tuple(row["code"] for row in sizing["varactor"]["decoder"] if index in row["segments_on_vtune"])
+
+
+def node_owner(sizing, index):
+    """The first segment whose codes on vtune are this one's, which names their shared tuning node."""
+    return next(segment["segment"] for segment in sizing["varactor"]["segments"]
+                if codes_on_vtune(sizing, segment["segment"]) == codes_on_vtune(sizing, index))
+
+
 def switched_segments(sizing):
+    """The segments that own a switched tuning node."""
     rows = sizing["varactor"]["decoder"]
     return [segment["segment"] for segment in sizing["varactor"]["segments"]
-            if 0 < sum(segment["segment"] in row["segments_on_vtune"] for row in rows) < len(rows)]
+            if 0 < len(codes_on_vtune(sizing, segment["segment"])) < len(rows)
+            and node_owner(sizing, segment["segment"]) == segment["segment"]]
 
 
 @pytest.fixture(scope="module")

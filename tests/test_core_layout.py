@@ -62,7 +62,9 @@ def test_bad_netlist_fails(tmp_path, case, message):
 def test_netlist_with_a_multiplier_fails(tmp_path):
     say("netlist with m=2 on the pair")
     netlist = tmp_path / "vco_core.spice"
-    netlist.write_text(NETLIST.read_text().replace("ng=30 m=1", "ng=30 m=2", 1))
+    text = NETLIST.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("XMPAIRP "))
+    netlist.write_text(text.replace(line, line.replace(" m=1", " m=2")))
     status, output, out = generate(tmp_path, netlist=netlist)
     assert status == 2 and "m=2" in output and not out.exists()
 
@@ -101,8 +103,9 @@ def test_bank_without_its_cell_fails(tmp_path):
 # Wire width against a hand calculation
 
 def test_wire_width_follows_the_tail_current(tmp_path):
-    # At ss the bias is 66.3252 uA, and the mirror and leg ratios are 29 and 26, so the tail carries
-    # 55 x 66.3252 uA = 3.648 mA. At 1 mA for each um the wires need 3.65 um, drawn as 4.0 um in 0.5 um steps.
+    # At ss the bias of the committed sizing is 66.3252 uA, and the mirror and leg ratios are 30.5 and 23,
+    # so the tail carries 53.5 x 66.3252 uA = 3.548 mA. At 1 mA for each um the wires need 3.55 um, drawn
+    # as 4.0 um in 0.5 um steps. The test takes the figures from design/sizing.json.
     sizing = json.loads(SIZING.read_text())
     tail = sizing["tail"]
     expected = (tail["mirror_ratio"] + tail["high_band_leg_ratio"]) * max(tail["ibias_ua"].values()) / 1000

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bamboo_tank import analysis, calibration, equations, params, sizing, sizing_file, tank
+from bamboo_tank import analysis, calibration, cli, equations, extracted, params, sizing, sizing_file, tank
 from bamboo_tank.sizing import margin, worst
 from bamboo_tank.sizing_file import SizingError, point_of, read_sizing
 from bamboo_tank.spec import Limit, read_spec
@@ -37,10 +37,12 @@ LIMIT_LINES = {
 }
 
 
-# The calibration that make views solves with, as it names the files
-VALUES = "tests/cases/calibration/bands_values.csv"
-BENCHED = "tests/cases/calibration/sizing.json"
-CALIBRATION = ["--calibrate", VALUES, "--benched", BENCHED]
+# The wiring and calibration that make views solves with, as it names the files
+WIRING = "design/wiring.json"
+VALUES = "tests/cases/calibration_extracted/bands_values.csv"
+BENCHED = "tests/cases/calibration_extracted/sizing.json"
+BENCHED_WIRING = "tests/cases/calibration_extracted/wiring.json"
+CALIBRATION = ["--extracted", WIRING, "--calibrate", VALUES, "--benched", BENCHED, "--benched-extracted", BENCHED_WIRING]
 
 
 def command(out):
@@ -53,12 +55,16 @@ def solved():
           "calibrates it", flush=True)
     spec = read_spec(SPEC)
     corners = tank.read_kit(KIT, spec)
-    benched = point_of(read_sizing(ROOT / BENCHED))
-    fit = calibration.fit(spec, corners, tank.Wiring(), benched, calibration.read_bench_values(ROOT / VALUES),
-                          log=lambda line: print(line, flush=True))
-    model, solution, corners = sizing.size(spec, KIT, log=lambda line: print(line, flush=True),
+    benched_document = read_sizing(ROOT / BENCHED)
+    benched_wiring = cli.wiring_of(benched_document, ROOT / BENCHED_WIRING)
+    fit = calibration.fit(spec, corners, benched_wiring, point_of(benched_document),
+                          calibration.read_bench_values(ROOT / VALUES), log=lambda line: print(line, flush=True))
+    figures = extracted.read_wiring(ROOT / WIRING)
+    wiring = tank.Wiring(tank=figures["tank"], tap=figures["tap"], tune=figures["tune"], gate=figures["gate"],
+                         source=WIRING)
+    model, solution, corners = sizing.size(spec, KIT, wiring, log=lambda line: print(line, flush=True),
                                            calibration=fit.calibration)
-    document = sizing.sizing_document(spec, model, solution, corners, command("solved.json"), KIT, "estimate",
+    document = sizing.sizing_document(spec, model, solution, corners, command("solved.json"), KIT, WIRING,
                                       fit.record(VALUES, BENCHED))
     return spec, model, solution, corners, document
 
@@ -274,8 +280,9 @@ def test_size_command_rebuilds_byte_equal(solved, tmp_path, capsys):
     *_, document = solved
     out = tmp_path / "solved.json"
     # Take the best point, as the calibrated sizing misses rows and exits 1
-    arguments = ["size", str(SPEC), "--kit", str(KIT), "--calibrate", str(ROOT / VALUES), "--benched",
-                 str(ROOT / BENCHED), "--out", str(tmp_path / "unwritten.json"), "--best", str(out)]
+    arguments = ["size", str(SPEC), "--kit", str(KIT), "--extracted", str(ROOT / WIRING), "--calibrate",
+                 str(ROOT / VALUES), "--benched", str(ROOT / BENCHED), "--benched-extracted", str(ROOT / BENCHED_WIRING),
+                 "--out", str(tmp_path / "unwritten.json"), "--best", str(out)]
     expected_status = 1 if document["misses"] else 0
     status, printed, _ = run(arguments, capsys)
     assert status == expected_status and "least margin" in printed
@@ -292,6 +299,7 @@ def test_size_command_rebuilds_byte_equal(solved, tmp_path, capsys):
         assert rebuilt.pop(key) and expected.pop(key)
     for key in ("values", "benched"):
         assert rebuilt["calibration"].pop(key) and expected["calibration"].pop(key)
+    assert rebuilt["wiring"].pop("source") and expected["wiring"].pop("source")
     assert rebuilt == expected
     read_sizing(out)
 
@@ -355,7 +363,8 @@ def test_size_with_extracted_wiring(tmp_path, capsys):
     print(f"sizing: wiring from {wiring['source']}: tank {wiring['tank_ff']} fF, tap {wiring['tap_ff']} fF, "
           f"tune {wiring['tune_ff']} fF")
     assert wiring["source"] == str(EXTRACTED)
-    assert (wiring["tank_ff"], wiring["tap_ff"], wiring["tune_ff"]) == pytest.approx((6.6, 3.1, 2.3))
+    assert (wiring["tank_ff"], wiring["tap_ff"], wiring["tune_ff"], wiring["gate_ff"]) == pytest.approx(
+        (6.6, 3.1, 2.3, 2.8))
     assert f"--extracted {EXTRACTED}" in document["generated"]
 
 

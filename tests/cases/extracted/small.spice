@@ -12,4 +12,7 @@ Cw8 tune0 tune1 0.7e-15
 Cw9 tune0__e2 outp 0.6e-15
 Cw10 outp__a1 outp__a2 9e-15
 Cw11 net_3_4 outn 0.2e-15
+Cw12 varactor_gate_p vss 2e-15
+Cw13 varactor_gate_n__f1 vss 2.4e-15
+Cw14 varactor_gate_p varactor_gate_n 0.3e-15
 .ends
