@@ -251,8 +251,9 @@ read 3.54 in the same case while its tail was still settling.
 Figures on the extracted core
 -----------------------------
 
-These figures come from ``signoff run signoff/vco_core.toml`` on the extracted
-core of the committed sizing, the fourth solve of doc/sizing.rst, with the
+These figures come from ``signoff run signoff/vco_core.toml`` in the CI run of
+commit 0d7678e, on the extracted core of the committed sizing, the fourth
+solve of doc/sizing.rst, with the
 folded C extraction that ``make extracted`` writes. Each is the bench's worst
 over the codes at that corner, as the post of its bench prints it.
 
@@ -265,28 +266,28 @@ over the codes at that corner, as the post of its bench prints it.
      - ff
      - Limit
    * - coverage_low
-     - 4.4762 GHz
-     - 4.4484 GHz
-     - 4.4999 GHz
+     - 4.4783 GHz
+     - 4.4504 GHz
+     - 4.5020 GHz
      - at most 4.5 GHz
    * - coverage_high
-     - 5.5691 GHz
-     - 5.5521 GHz
-     - 5.5577 GHz
+     - 5.5733 GHz
+     - 5.5564 GHz
+     - 5.5619 GHz
      - at least 6.0 GHz
    * - overlap
-     - 15.84 %
-     - 7.04 %
-     - -4.73 %
+     - 16.44 %
+     - 7.37 %
+     - -4.04 %
      - at least 10 %
    * - spacing
-     - 32.63 %
-     - 37.07 %
-     - 31.35 %
+     - 32.56 %
+     - 36.99 %
+     - 31.31 %
      - at most 25 %
    * - kvco
-     - 349.0 MHz/V
-     - 344.9 MHz/V
+     - 349.4 MHz/V
+     - 349.1 MHz/V
      - 377.1 MHz/V
      - at most 400 MHz/V
    * - core_current
@@ -296,23 +297,23 @@ over the codes at that corner, as the post of its bench prints it.
      - at most 4 mA
    * - startup
      - 1.816 Vpp
-     - 1.790 Vpp
-     - 1.772 Vpp
+     - 1.792 Vpp
+     - 1.770 Vpp
      - at least 0.6 V
    * - startup_gain
-     - 4.131
-     - 3.522
-     - 4.566
+     - 4.133
+     - 3.521
+     - 4.567
      - at least 2.0
    * - device_stress
-     - 1.346 V
-     - 1.382 V
-     - 1.312 V
+     - 1.348 V
+     - 1.384 V
+     - 1.315 V
      - at most 1.5 V, a stretch row
 
-coverage_high, overlap and spacing miss, and signoff/pending carries them with
-these figures. The benches read the sub-band centres at tt 1.9 to 4.6 % below
-the sizing's prediction, which doc/sizing.rst explains.
+coverage_low, coverage_high, overlap and spacing miss, and signoff/pending
+carries them with these figures. The benches read the sub-band centres at tt
+1.8 to 4.5 % below the sizing's prediction, which doc/sizing.rst explains.
 
 Figures on the schematic
 ------------------------

@@ -4,7 +4,7 @@ bamboo-tank sizes switched-tank LC VCOs on IHP SG13G2 low-voltage CMOS. Its firs
 
 ## Release status
 
-Nothing is signed off yet. The capacitor bank vco_bank and the core vco_core are laid out from the solved sizing, and both pass drc and lvs in `signoff run signoff/vco_core.toml`. The bank also passes pex and the project's own row bank_stress. `bamboo-tank size` takes the extracted core's wiring, calibrates its model on the extracted core's benches and solves the specification, and its best point still misses four rows by 1.35 to 2.76 % in the model (doc/sizing.rst). signoff judges every binding row at tt, ss and ff on the extracted core, where coverage_high, overlap and spacing miss. The run ends SIGNOFF OPEN. signoff/pending lists every row, part and fault still open, each with its reason.
+Nothing is signed off yet. The capacitor bank vco_bank and the core vco_core are laid out from the solved sizing, and both pass drc and lvs in `signoff run signoff/vco_core.toml`. The bank also passes pex and the project's own row bank_stress. `bamboo-tank size` takes the extracted core's wiring, calibrates its model on the extracted core's benches and solves the specification, and its best point still misses four rows by 1.35 to 2.76 % in the model (doc/sizing.rst). signoff judges every binding row at tt, ss and ff on the extracted core, where coverage_low, coverage_high, overlap and spacing miss. The run ends SIGNOFF OPEN. signoff/pending lists every row, part and fault still open, each with its reason.
 
 ## What you need
 
