@@ -27,7 +27,7 @@ CORE_FOLDED = build/extracted/vco_core_folded.spice
 EMIT = $(PYTHON) -m bamboo_tank emit $(BANK_PARAMS) --out build/xschem --netlist $(CORE_NETLIST) --benches build/benches
 
 .PHONY: all build layout netlist extracted wiring kit sizing bands emit views layout-view test signoff guard-ring \
-	balance clean
+	balance verify clean
 
 all: build
 
@@ -97,6 +97,10 @@ views: kit
 		--best design/sizing.json || [ $$? -eq 1 ]
 	$(PYTHON) -m bamboo_tank emit --bank $(BANK_PARAMS) --out design/vco_bank.sch
 	$(PYTHON) -m bamboo_tank emit $(BANK_PARAMS) --out design
+
+# Every prediction beside the extracted core's benches, at the corners and 40 mismatch samples
+verify: $(CORE_FOLDED)
+	$(PYTHON) -m bamboo_tank verify --corners tt,ff,ss --mc 40 --netlist $(CORE_FOLDED) $(BANK_PARAMS)
 
 # Own layout checks
 guard-ring: $(BANK_GDS) $(CORE_GDS)

@@ -308,11 +308,12 @@ ENABLE_VECTORS = ["v(outp)", "v(outn)", "v(en)"]
 
 
 def deck_values(settings, spiral, flavour="signoff", corner=None, core=None, codes=CODES, noise_scale=1.0,
-                command=None):
+                command=None, seed=NOISE_SEED):
     """What every bench template takes.
 
     flavour signoff leaves models, temperature, supply and cells to signoff; standalone adds
-    them for one corner of the specification and includes core; cace leaves them to CACE.
+    them for one corner of the specification and includes core, with seed for the models'
+    mismatch; cace leaves them to CACE.
     """
     if flavour not in FLAVOURS:
         raise BenchError(f"no flavour {flavour!r}, only {', '.join(FLAVOURS)}")
@@ -328,21 +329,21 @@ def deck_values(settings, spiral, flavour="signoff", corner=None, core=None, cod
         if corner is None or core is None:
             raise BenchError("a standalone deck needs a corner and a core netlist")
         root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-        values.update(corner=corner, core=core, seed=NOISE_SEED, models=root / "models",
+        values.update(corner=corner, core=core, seed=seed, models=root / "models",
                       osdi=[root / "osdi" / name for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi",
                                                               "mosvar.osdi")])
     return values
 
 
 def render_deck(bench, settings, spiral, flavour="signoff", corner=None, core=None, codes=CODES,
-                levels=None, noise_scale=1.0, command=None):
+                levels=None, noise_scale=1.0, command=None, seed=NOISE_SEED):
     """The text of one bench deck.
 
     levels are the vtune levels in V, of the staircase for bands and of the runs for startup.
     """
     if bench not in BENCHES:
         raise BenchError(f"no bench {bench!r}, only {', '.join(BENCHES)}")
-    values = deck_values(settings, spiral, flavour, corner, core, codes, noise_scale, command)
+    values = deck_values(settings, spiral, flavour, corner, core, codes, noise_scale, command, seed)
     spec = settings.spec
     if bench == "startup":
         vtune_mv = startup_vtune_mv(spec) if levels is None else [round(level * 1000) for level in levels]

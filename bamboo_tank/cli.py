@@ -15,9 +15,6 @@ from bamboo_tank import bank, files, layout, xschem  # noqa: E402
 from bamboo_tank.params import ParamsError  # noqa: E402
 from bamboo_tank.spec import SpecError, read_spec  # noqa: E402
 
-UNBUILT = {
-    "verify": "runs the benches of a sizing",
-}
 DEFAULT_SIZING = "build/sizing.json"
 DEFAULT_KIT = "build/kit"
 DEFAULT_PLOT = "build/bands.png"
@@ -44,10 +41,7 @@ def command_layout(arguments):
 
 def wiring_of(document, extracted=None):
     """The wiring of a benched core: from its extraction when given, else as its sizing recorded it."""
-    from dataclasses import replace
-
     from bamboo_tank import tank
-    from bamboo_tank.extracted import read_wiring
     femto = tank.FEMTO
     recorded = document["wiring"]
     wiring = tank.Wiring(tank=recorded["tank_ff"] * femto, tap=recorded["tap_ff"] * femto,
@@ -55,11 +49,18 @@ def wiring_of(document, extracted=None):
                          bit0_node=recorded["bit0_node_ff"] * femto, bit1_node=recorded["bit1_node_ff"] * femto,
                          c1_parallel=recorded["c1_parallel_ff"] * femto, c2_parallel=recorded["c2_parallel_ff"] * femto,
                          source=recorded["source"])
-    if extracted:
-        figures = read_wiring(extracted)
-        wiring = replace(wiring, tank=figures["tank"], tap=figures["tap"], tune=figures["tune"], gate=figures["gate"],
-                         source=str(extracted))
-    return wiring
+    return extracted_wiring(extracted, wiring) if extracted else wiring
+
+
+def extracted_wiring(path, base=None):
+    """A wiring whose tank, tap, tune and gate terms come from an extracted netlist or wiring file."""
+    from dataclasses import replace
+
+    from bamboo_tank import tank
+    from bamboo_tank.extracted import read_wiring
+    figures = read_wiring(path)
+    return replace(base or tank.Wiring(), tank=figures["tank"], tap=figures["tap"], tune=figures["tune"],
+                   gate=figures["gate"], source=str(path))
 
 
 def size_command_line(arguments):
@@ -111,19 +112,17 @@ def command_size(arguments):
         return 2
 
     # Take the wiring from an extracted netlist
-    from bamboo_tank.extracted import ExtractedError, read_wiring
+    from bamboo_tank.extracted import ExtractedError
     wiring, source = tank.Wiring(), "estimate"
     if arguments.extracted:
         try:
-            figures = read_wiring(arguments.extracted)
+            wiring = extracted_wiring(arguments.extracted)
         except ExtractedError as error:
             print(f"size: {error}", file=sys.stderr)
             return 2
         source = arguments.extracted
-        wiring = tank.Wiring(tank=figures["tank"], tap=figures["tap"], tune=figures["tune"], gate=figures["gate"],
-                             source=source)
-        print(f"size: wiring from {source}: tank {figures['tank'] * 1e15:.3f} fF, tap {figures['tap'] * 1e15:.3f} fF, "
-              f"tune {figures['tune'] * 1e15:.3f} fF, varactor gate {figures['gate'] * 1e15:.3f} fF on each side",
+        print(f"size: wiring from {source}: tank {wiring.tank * 1e15:.3f} fF, tap {wiring.tap * 1e15:.3f} fF, "
+              f"tune {wiring.tune * 1e15:.3f} fF, varactor gate {wiring.gate * 1e15:.3f} fF on each side",
               flush=True)
     else:
         print(f"size: wiring estimate: tank {wiring.tank * 1e15:.1f} fF, tap {wiring.tap * 1e15:.1f} fF, "
@@ -209,6 +208,14 @@ def command_bands(arguments):
     return 0
 
 
+def emit_command_line(arguments):
+    """The command that writes the benches and datasheet, for their generated lines."""
+    words = ["bamboo-tank", "emit", arguments.sizing, "--benches", arguments.benches]
+    if arguments.spec != "specs/cdr_clock.toml":
+        words += ["--spec", arguments.spec]
+    return " ".join(words)
+
+
 def command_emit(arguments):
     """Write the bank's or the core's schematic, netlist and benches."""
     if arguments.bank:
@@ -228,16 +235,17 @@ def command_emit(arguments):
     if not arguments.sizing:
         print("emit: give a sizing.json or --bank PARAMS", file=sys.stderr)
         return 2
-    from bamboo_tank import benches, core, sizing_file
+    from bamboo_tank import benches, core, datasheet, sizing_file
     from bamboo_tank.sizing_file import SizingError
     folder = Path(arguments.out or "build/xschem")
+    sheet = Path(arguments.datasheet or Path(arguments.benches or ".").parent / "cace" / "vco_core.yaml")
     try:
         # Check the sizing, the specification and every output before writing any
         sizing_file.read_sizing(arguments.sizing)
         if arguments.benches:
             benches.bench_settings(arguments.sizing, arguments.spec)
         for path in [folder / name for name in ("vco_core.sch", "vco_core.sym", "vco_bank.sym")] + \
-                [arguments.netlist] + ([Path(arguments.benches) / "bands.sp"] if arguments.benches else []):
+                [arguments.netlist] + ([Path(arguments.benches) / "bands.sp", sheet] if arguments.benches else []):
             if path is not None:
                 files.check_output(path)
         written = core.emit_core(arguments.sizing, folder)
@@ -248,8 +256,47 @@ def command_emit(arguments):
         if arguments.benches:
             benches.render_benches(arguments.sizing, arguments.spec, arguments.benches)
             print(f"emit: wrote the benches into {arguments.benches}")
-    except (SizingError, benches.BenchError) as error:
+            written = datasheet.write_datasheet(arguments.sizing, arguments.spec, arguments.benches, sheet,
+                                                views=folder, bank_netlist=arguments.bank_netlist,
+                                                command=emit_command_line(arguments))
+            print(f"emit: wrote the CACE datasheet {written[0]}, its templates and its script")
+    except (SizingError, benches.BenchError, datasheet.DatasheetError) as error:
         print(f"emit: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+def count(text):
+    """A whole number of mismatch samples, one or more."""
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} samples: give at least one")
+    return value
+
+
+def command_verify(arguments):
+    """Run the benches of a sizing at the corners and the mismatch samples, and write the report."""
+    from bamboo_tank import verify
+
+    words = ["bamboo-tank", "verify", "--corners", arguments.corners, "--mc", str(arguments.mc), "--seed",
+             str(arguments.seed)]
+    if arguments.codes:
+        words += ["--codes", arguments.codes]
+    if arguments.netlist:
+        words += ["--netlist", arguments.netlist]
+    command = " ".join(words + [arguments.sizing])
+    try:
+        verify.verify(arguments.sizing, arguments.spec, arguments.corners, arguments.mc, arguments.seed,
+                      arguments.codes, arguments.out, arguments.jobs, arguments.keep, command,
+                      netlist=arguments.netlist, progress=lambda line: print(line, flush=True))
+    except verify.RunError as error:
+        print(f"verify: {error}; the report was not written", file=sys.stderr)
+        return 1
+    except verify.VerifyError as error:
+        print(f"verify: {error}", file=sys.stderr)
         return 2
     return 0
 
@@ -279,6 +326,10 @@ def main(argv=None):
     emit.add_argument("--netlist", help="xschem netlist to write")
     emit.add_argument("--benches", help="folder to render the benches into")
     emit.add_argument("--spec", default="specs/cdr_clock.toml", help="specification for the benches")
+    emit.add_argument("--datasheet", help="CACE datasheet to write with the benches, by default cace/vco_core.yaml "
+                                          "beside the benches' folder")
+    emit.add_argument("--bank-netlist", default="build/netlist/vco_bank.spice",
+                      help="netlist of vco_bank that the datasheet's templates include")
     emit.set_defaults(run=command_emit)
 
     # Sizing
@@ -304,13 +355,23 @@ def main(argv=None):
     bands_parser.add_argument("--png", default=DEFAULT_PLOT, help="plot to write")
     bands_parser.set_defaults(run=command_bands)
 
-    # Commands still to come
-    for name, purpose in UNBUILT.items():
-        parser_unbuilt = commands.add_parser(name, help=f"{purpose} (not built yet)",
-                                             description=f"{purpose}. This command is not built yet, and it exits "
-                                                         f"with status 2.")
-        parser_unbuilt.add_argument("rest", nargs="*")
-        parser_unbuilt.set_defaults(run=lambda arguments: unbuilt(arguments.command))
+    # Benches against the prediction
+    checks = commands.add_parser("verify", help="run the benches of a sizing at the corners and mismatch samples, "
+                                                "and write a report of every prediction beside its simulation",
+                                 **shown)
+    checks.add_argument("sizing", help="sizing.json")
+    checks.add_argument("--corners", default="tt,ff,ss", help="corners of the specification, comma separated; the "
+                                                              "mismatch samples run at the first")
+    checks.add_argument("--mc", type=count, default=40, help="mismatch samples, each with its own fixed seed")
+    checks.add_argument("--seed", type=int, default=1, help="seed of the first mismatch sample")
+    checks.add_argument("--codes", help="codes to run, comma separated, by default all eight")
+    checks.add_argument("--netlist", help="netlist of vco_core to run, such as the folded extraction that make "
+                                          "extracted writes, in place of the sizing's schematic")
+    checks.add_argument("--spec", default="specs/cdr_clock.toml", help="specification")
+    checks.add_argument("--out", default="build/verify", help="folder of the runs, the report and the plot")
+    checks.add_argument("--jobs", type=int, help="ngspice runs at once, by default one for each core")
+    checks.add_argument("--keep", action="store_true", help="keep the waveforms of every run")
+    checks.set_defaults(run=command_verify)
 
     arguments = parser.parse_args(argv)
     try:
@@ -318,11 +379,6 @@ def main(argv=None):
     except (ParamsError, SpecError, xschem.BuildError, files.OutputError) as error:
         print(f"{arguments.command}: {error}", file=sys.stderr)
         return 2
-
-
-def unbuilt(name):
-    print(f"{name}: this command is not built yet; see signoff/pending", file=sys.stderr)
-    return 2
 
 
 if __name__ == "__main__":

@@ -37,8 +37,17 @@ def wiring_pairs(path, cell, nets=None):
         raise ExtractedError(f"{path} holds no .subckt {cell}")
     pairs = {}
     count = 0
+    inside = False
     for number, line in enumerate(text.splitlines(), start=1):
-        if line[:1].lower() != "c":
+        # Read only the lines of the cell's own subcircuit
+        words = line.lower().split()
+        if words[:1] == [".subckt"]:
+            inside = words[1:2] == [cell.lower()]
+            continue
+        if words[:1] == [".ends"]:
+            inside = False
+            continue
+        if not inside or line[:1].lower() != "c":
             continue
         fields = line.split()
         if len(fields) < 4:

@@ -59,10 +59,10 @@ def collect(folder, corners=CORNERS):
     return rows
 
 
-def write_values(rows, path, source):
-    """A values file of per-code figures, with a first line that names its source."""
+def write_values(rows, path, source, writer=f"{COMMAND} collect"):
+    """A values file of per-code figures, with a first line that names its source and its writer."""
     handle = io.StringIO()
-    handle.write(f"# Per-code figures of {source}, written by {COMMAND} collect.\n")
+    handle.write(f"# Per-code figures of {source}, written by {writer}.\n")
     writer = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")
     writer.writeheader()
     for row in rows:

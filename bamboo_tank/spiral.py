@@ -4,7 +4,6 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass, fields
-from pathlib import Path
 
 from bamboo_tank import files
 from bamboo_tank.render import render

@@ -512,14 +512,17 @@ best figure over the attempts.
 Prediction against the benches
 ------------------------------
 
-The bands bench of attempt 3 ran the committed sizing at tt, ss and ff on the
-core's schematic. ``python -m bamboo_tank.prediction collect`` wrote its
-per-code figures to tests/cases/prediction/bands_values.csv, and ``python -m
+The committed sizing takes the wiring of its extracted core, so its
+predictions are for that core. signoff's bands bench ran the extracted core at
+tt, ss and ff in the CI run of commit 110d900. ``python -m
+bamboo_tank.prediction collect`` wrote its per-code figures to
+tests/cases/prediction/bands_values.csv, and ``python -m
 bamboo_tank.prediction compare design/sizing.json
-tests/cases/prediction/bands_values.csv --rst FILE`` wrote the table below. Each
-cell gives the prediction, then the bench, then the bench's difference from the
-prediction. The swing is the amplitude on each side at vtune 1.2 V.
-
+tests/cases/prediction/bands_values.csv --rst FILE`` wrote the table below.
+Each cell gives the prediction, then the bench, then the bench's difference
+from the prediction. The swing is the amplitude on each side at vtune 1.2 V.
+``bamboo-tank verify`` writes the same comparison into its report, as
+doc/verify.rst shows.
 
 .. list-table::
    :header-rows: 1
@@ -532,157 +535,159 @@ prediction. The swing is the amplitude on each side at vtune 1.2 V.
      - Swing at 1.2 V, V
    * - tt
      - 0
-     - 4.5271 / 4.5734 (+1.0 %)
-     - 4.7125 / 4.7750 (+1.3 %)
-     - 315.6 / 344.3 (+9.1 %)
-     - 0.435 / 0.451 (+3.8 %)
+     - 4.5619 / 4.4783 (-1.8 %)
+     - 4.6734 / 4.5876 (-1.8 %)
+     - 212.7 / 205.7 (-3.3 %)
+     - 0.438 / 0.458 (+4.4 %)
    * - tt
      - 1
-     - 4.6714 / 4.7156 (+0.9 %)
-     - 4.8751 / 4.9452 (+1.4 %)
-     - 312.5 / 347.0 (+11.1 %)
-     - 0.498 / 0.506 (+1.7 %)
+     - 4.6415 / 4.5208 (-2.6 %)
+     - 4.8279 / 4.6972 (-2.7 %)
+     - 332.5 / 307.0 (-7.7 %)
+     - 0.500 / 0.501 (+0.2 %)
    * - tt
      - 2
-     - 4.8189 / 4.9001 (+1.7 %)
-     - 5.0441 / 5.1561 (+2.2 %)
-     - 360.2 / 387.0 (+7.4 %)
-     - 0.470 / 0.482 (+2.5 %)
+     - 4.7745 / 4.6452 (-2.7 %)
+     - 4.9783 / 4.8379 (-2.8 %)
+     - 377.6 / 348.7 (-7.6 %)
+     - 0.474 / 0.477 (+0.6 %)
    * - tt
      - 3
-     - 4.9938 / 5.0605 (+1.3 %)
-     - 5.2441 / 5.3508 (+2.0 %)
-     - 352.5 / 395.1 (+12.1 %)
-     - 0.554 / 0.547 (-1.3 %)
+     - 4.9395 / 4.7677 (-3.5 %)
+     - 5.1652 / 4.9750 (-3.7 %)
+     - 370.5 / 335.7 (-9.4 %)
+     - 0.556 / 0.536 (-3.6 %)
    * - tt
      - 4
-     - 5.1287 / 5.1505 (+0.4 %)
-     - 5.3464 / 5.3710 (+0.5 %)
-     - 323.9 / 325.6 (+0.5 %)
-     - 0.522 / 0.521 (-0.1 %)
+     - 5.0565 / 4.9409 (-2.3 %)
+     - 5.2584 / 5.1358 (-2.3 %)
+     - 336.9 / 330.8 (-1.8 %)
+     - 0.548 / 0.537 (-2.1 %)
    * - tt
      - 5
-     - 5.2976 / 5.3096 (+0.2 %)
-     - 5.5369 / 5.5502 (+0.2 %)
-     - 328.1 / 317.3 (-3.3 %)
-     - 0.579 / 0.583 (+0.8 %)
+     - 5.2198 / 5.0548 (-3.2 %)
+     - 5.4418 / 5.2575 (-3.4 %)
+     - 342.4 / 313.7 (-8.4 %)
+     - 0.606 / 0.589 (-2.9 %)
    * - tt
      - 6
-     - 5.4730 / 5.5122 (+0.7 %)
-     - 5.7383 / 5.7830 (+0.8 %)
-     - 368.6 / 360.0 (-2.3 %)
-     - 0.567 / 0.564 (-0.5 %)
+     - 5.3793 / 5.2019 (-3.3 %)
+     - 5.6235 / 5.4229 (-3.6 %)
+     - 382.3 / 349.4 (-8.6 %)
+     - 0.592 / 0.565 (-4.6 %)
    * - tt
      - 7
-     - 5.6784 / 5.6909 (+0.2 %)
-     - 5.9734 / 5.9826 (+0.2 %)
-     - 372.3 / 343.2 (-7.8 %)
-     - 0.641 / 0.646 (+0.7 %)
+     - 5.5759 / 5.3374 (-4.3 %)
+     - 5.8477 / 5.5733 (-4.7 %)
+     - 388.0 / 337.0 (-13.1 %)
+     - 0.665 / 0.636 (-4.3 %)
    * - ss
      - 0
-     - 4.5083 / 4.5728 (+1.4 %)
-     - 4.6865 / 4.7625 (+1.6 %)
-     - 281.2 / 317.7 (+13.0 %)
-     - 0.462 / 0.452 (-2.2 %)
+     - 4.5265 / 4.4504 (-1.7 %)
+     - 4.6358 / 4.5538 (-1.8 %)
+     - 190.2 / 188.1 (-1.1 %)
+     - 0.460 / 0.453 (-1.5 %)
    * - ss
      - 1
-     - 4.6670 / 4.7159 (+1.0 %)
-     - 4.8640 / 4.9330 (+1.4 %)
-     - 275.2 / 311.0 (+13.0 %)
-     - 0.544 / 0.530 (-2.6 %)
+     - 4.6174 / 4.4959 (-2.6 %)
+     - 4.8035 / 4.6662 (-2.9 %)
+     - 298.9 / 279.6 (-6.4 %)
+     - 0.538 / 0.511 (-5.0 %)
    * - ss
      - 2
-     - 4.8383 / 4.9449 (+2.2 %)
-     - 5.0601 / 5.1967 (+2.7 %)
-     - 325.6 / 375.4 (+15.3 %)
-     - 0.508 / 0.490 (-3.7 %)
+     - 4.7700 / 4.6476 (-2.6 %)
+     - 4.9765 / 4.8459 (-2.6 %)
+     - 347.2 / 349.1 (+0.6 %)
+     - 0.505 / 0.478 (-5.4 %)
    * - ss
      - 3
-     - 5.0353 / 5.0997 (+1.3 %)
-     - 5.2835 / 5.3875 (+2.0 %)
-     - 313.4 / 380.8 (+21.5 %)
-     - 0.622 / 0.583 (-6.4 %)
+     - 4.9530 / 4.7729 (-3.6 %)
+     - 5.1835 / 4.9831 (-3.9 %)
+     - 336.5 / 316.5 (-5.9 %)
+     - 0.612 / 0.561 (-8.3 %)
    * - ss
      - 4
-     - 5.0766 / 5.1201 (+0.9 %)
-     - 5.2868 / 5.3336 (+0.9 %)
-     - 288.2 / 314.2 (+9.0 %)
-     - 0.559 / 0.525 (-6.0 %)
+     - 4.9884 / 4.8956 (-1.9 %)
+     - 5.1893 / 5.0820 (-2.1 %)
+     - 305.0 / 301.3 (-1.2 %)
+     - 0.580 / 0.537 (-7.5 %)
    * - ss
      - 5
-     - 5.2626 / 5.2821 (+0.4 %)
-     - 5.4947 / 5.5135 (+0.3 %)
-     - 291.7 / 293.3 (+0.6 %)
-     - 0.628 / 0.610 (-2.9 %)
+     - 5.1661 / 5.0083 (-3.1 %)
+     - 5.3883 / 5.2047 (-3.4 %)
+     - 310.4 / 288.8 (-7.0 %)
+     - 0.649 / 0.604 (-7.0 %)
    * - ss
      - 6
-     - 5.4685 / 5.5373 (+1.3 %)
-     - 5.7309 / 5.8057 (+1.3 %)
-     - 334.9 / 349.3 (+4.3 %)
-     - 0.613 / 0.579 (-5.5 %)
+     - 5.3509 / 5.1883 (-3.0 %)
+     - 5.5994 / 5.4116 (-3.4 %)
+     - 353.0 / 338.0 (-4.3 %)
+     - 0.633 / 0.571 (-9.8 %)
    * - ss
      - 7
-     - 5.7000 / 5.7094 (+0.2 %)
-     - 5.9932 / 5.9995 (+0.1 %)
-     - 337.6 / 340.5 (+0.8 %)
-     - 0.705 / 0.690 (-2.2 %)
+     - 5.5693 / 5.3219 (-4.4 %)
+     - 5.8473 / 5.5564 (-5.0 %)
+     - 358.5 / 313.8 (-12.5 %)
+     - 0.720 / 0.666 (-7.6 %)
    * - ff
      - 0
-     - 4.5449 / 4.5665 (+0.5 %)
-     - 4.7358 / 4.7782 (+0.9 %)
-     - 359.0 / 374.6 (+4.3 %)
-     - 0.396 / 0.435 (+9.8 %)
+     - 4.5977 / 4.5020 (-2.1 %)
+     - 4.7099 / 4.6155 (-2.0 %)
+     - 234.7 / 224.6 (-4.3 %)
+     - 0.406 / 0.448 (+10.2 %)
    * - ff
      - 1
-     - 4.6726 / 4.7017 (+0.6 %)
-     - 4.8803 / 4.9399 (+1.2 %)
-     - 355.9 / 385.4 (+8.3 %)
-     - 0.444 / 0.473 (+6.4 %)
+     - 4.6650 / 4.5384 (-2.7 %)
+     - 4.8484 / 4.7182 (-2.7 %)
+     - 365.9 / 337.8 (-7.7 %)
+     - 0.456 / 0.481 (+5.5 %)
    * - ff
      - 2
-     - 4.7993 / 4.8527 (+1.1 %)
-     - 5.0254 / 5.1132 (+1.7 %)
-     - 404.4 / 417.8 (+3.3 %)
-     - 0.421 / 0.457 (+8.3 %)
+     - 4.7805 / 4.6431 (-2.9 %)
+     - 4.9784 / 4.8368 (-2.8 %)
+     - 411.0 / 377.1 (-8.3 %)
+     - 0.433 / 0.462 (+6.6 %)
    * - ff
      - 3
-     - 4.9501 / 5.0064 (+1.1 %)
-     - 5.1985 / 5.2975 (+1.9 %)
-     - 397.4 / 428.7 (+7.9 %)
-     - 0.484 / 0.501 (+3.6 %)
+     - 4.9254 / 4.7589 (-3.4 %)
+     - 5.1420 / 4.9662 (-3.4 %)
+     - 404.2 / 368.4 (-8.9 %)
+     - 0.496 / 0.505 (+1.8 %)
    * - ff
      - 4
-     - 5.1709 / 5.1469 (-0.5 %)
-     - 5.3944 / 5.3745 (-0.4 %)
-     - 356.7 / 339.2 (-4.9 %)
-     - 0.488 / 0.514 (+5.4 %)
+     - 5.1185 / 4.9746 (-2.8 %)
+     - 5.3185 / 5.1613 (-3.0 %)
+     - 362.9 / 325.4 (-10.3 %)
+     - 0.517 / 0.532 (+3.0 %)
    * - ff
      - 5
-     - 5.3201 / 5.2946 (-0.5 %)
-     - 5.5634 / 5.5421 (-0.4 %)
-     - 360.3 / 336.2 (-6.7 %)
-     - 0.535 / 0.560 (+4.7 %)
+     - 5.2648 / 5.0738 (-3.6 %)
+     - 5.4828 / 5.2809 (-3.7 %)
+     - 368.1 / 359.3 (-2.4 %)
+     - 0.565 / 0.573 (+1.3 %)
    * - ff
      - 6
-     - 5.4696 / 5.4591 (-0.2 %)
-     - 5.7353 / 5.7313 (-0.1 %)
-     - 399.8 / 372.3 (-6.9 %)
-     - 0.524 / 0.547 (+4.4 %)
+     - 5.4027 / 5.1965 (-3.8 %)
+     - 5.6391 / 5.4203 (-3.9 %)
+     - 406.0 / 370.8 (-8.7 %)
+     - 0.552 / 0.555 (+0.4 %)
    * - ff
      - 7
-     - 5.6464 / 5.6262 (-0.4 %)
-     - 5.9387 / 5.9215 (-0.3 %)
-     - 402.7 / 366.3 (-9.0 %)
-     - 0.584 / 0.605 (+3.6 %)
+     - 5.5750 / 5.3280 (-4.4 %)
+     - 5.8352 / 5.5618 (-4.7 %)
+     - 411.0 / 358.4 (-12.8 %)
+     - 0.612 / 0.609 (-0.5 %)
 
 The tool's own check holds every predicted centre within 8 % of the bench at
 tt, and the swing and Kvco of every code within 5 % at every corner. Every
-centre holds, from 0.43 % below to 2.46 % above the prediction. The low band
-reads 0.7 to 2.5 % high, as its capacitance term did not carry over from
-attempt 2's point. 22 of the 48 swing and Kvco checks miss, ten of them the
-low band's Kvco, and signoff/pending lists them under
-bamboo-tank:prediction_check. The uncalibrated sizing read its centres 2.3 to
-4.8 % low and its high band's swing up to 29 % high on the same bench.
+centre holds, from 1.83 to 4.49 % below the prediction at tt. Every sub-band
+of every corner lies below its prediction, by 1.73 to 4.72 %, as the layout
+carries more tank wiring than the sizing took (Extraction into the sizing,
+below). 25 of the 48 swing and Kvco checks miss, 16 of them on Kvco, and
+signoff/pending lists them under bamboo-tank:prediction_check. On the core's
+schematic the calibrated sizing of attempt 3 read its centres from 0.43 %
+below to 2.46 % above its prediction, and the uncalibrated sizing 2.3 to 4.8 %
+low.
 
 Extraction into the sizing
 --------------------------

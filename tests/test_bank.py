@@ -149,14 +149,6 @@ def test_netlist_of_missing_schematic_fails(tmp_path):
 
 # Command line
 
-@pytest.mark.parametrize("arguments", [["verify"]])
-def test_unbuilt_commands_exit_2(arguments, capsys, monkeypatch):
-    print(f"cli: {arguments[0]} is not built yet")
-    monkeypatch.chdir(ROOT)
-    assert cli.main(arguments) == 2
-    assert "not built yet" in capsys.readouterr().err
-
-
 def test_size_refuses_missing_spec(tmp_path, capsys):
     print("cli: size on a missing specification")
     assert cli.main(["size", str(tmp_path / "absent.toml")]) == 2

@@ -91,3 +91,12 @@ def test_command_line(capsys):
     assert "tank_ff = 6.600" in capsys.readouterr().out
     assert extracted.main(["/nonexistent.spice"]) == 2
     assert extracted.main([]) == 2
+
+
+def test_capacitors_of_another_subcircuit_are_left_out(tmp_path):
+    print("extracted: a capacitor on outp in another subcircuit before and after the cell")
+    text = CASE.read_text()
+    other = ".subckt other outp vss\nc99 outp vss 1e-13\n.ends\n"
+    path = tmp_path / "two.spice"
+    path.write_text(other + text + other)
+    assert extracted.wiring_pairs(path, "vco_core") == extracted.wiring_pairs(CASE, "vco_core")

@@ -224,7 +224,7 @@ def test_layout_whose_generator_fails_keeps_the_old_gds(tmp_path, capsys, monkey
 
 # Help
 
-@pytest.mark.parametrize("command", ["size", "bands", "emit", "layout"])
+@pytest.mark.parametrize("command", ["size", "bands", "emit", "layout", "verify"])
 def test_help_shows_the_defaults(capsys, command):
     with pytest.raises(SystemExit) as stop:
         run([command, "--help"], capsys)
@@ -232,15 +232,8 @@ def test_help_shows_the_defaults(capsys, command):
     assert "default" in capsys.readouterr().out
 
 
-def test_verify_help_says_it_is_not_built(capsys):
-    with pytest.raises(SystemExit) as stop:
-        run(["verify", "--help"], capsys)
-    assert stop.value.code == 0
-    assert "not built yet" in capsys.readouterr().out
-
-
 @pytest.mark.parametrize("module", ["analysis", "benches", "kit", "prediction", "reference", "spiral", "spec",
-                                    "bank_ac", "stress"])
+                                    "bank_ac", "stress", "datasheet"])
 def test_module_help_exits_0(module):
     result = subprocess.run([sys.executable, "-m", f"bamboo_tank.{module}", "--help"], cwd=ROOT, capture_output=True,
                             text=True, timeout=120)

@@ -1,6 +1,5 @@
 # Reference runs
 
-import re
 from pathlib import Path
 
 import numpy as np
@@ -9,9 +8,9 @@ import pytest
 from listed import expect_listed
 
 from bamboo_tank import benches, reference
-from bamboo_tank.analysis import Band, staircase
+from bamboo_tank.analysis import Band
 from bamboo_tank.analysis_startup import Run, Timing, measure_startup
-from bamboo_tank.reference import Comparison, ReferenceError, Resonance, loop_gain, resonance
+from bamboo_tank.reference import Comparison, ReferenceError, loop_gain, resonance
 from bamboo_tank.waveforms import read_waveforms
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bamboo_tank import analysis, calibration, cli, equations, extracted, params, sizing, sizing_file, tank
+from bamboo_tank import analysis, calibration, cli, equations, params, sizing, sizing_file, tank
 from bamboo_tank.sizing import margin, worst
 from bamboo_tank.sizing_file import SizingError, point_of, read_sizing
 from bamboo_tank.spec import Limit, read_spec
@@ -59,9 +59,7 @@ def solved():
     benched_wiring = cli.wiring_of(benched_document, ROOT / BENCHED_WIRING)
     fit = calibration.fit(spec, corners, benched_wiring, point_of(benched_document),
                           calibration.read_bench_values(ROOT / VALUES), log=lambda line: print(line, flush=True))
-    figures = extracted.read_wiring(ROOT / WIRING)
-    wiring = tank.Wiring(tank=figures["tank"], tap=figures["tap"], tune=figures["tune"], gate=figures["gate"],
-                         source=WIRING)
+    wiring = cli.extracted_wiring(ROOT / WIRING)
     model, solution, corners = sizing.size(spec, KIT, wiring, log=lambda line: print(line, flush=True),
                                            calibration=fit.calibration)
     document = sizing.sizing_document(spec, model, solution, corners, command("solved.json"), KIT, WIRING,

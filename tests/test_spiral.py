@@ -6,7 +6,6 @@ import re
 import pytest
 
 from bamboo_tank import equations, kit, spiral
-from bamboo_tank import spiral
 from bamboo_tank.spiral import SpiralError, SpiralGeometry, spiral_elements, spiral_subckt
 from listed import expect_listed
 

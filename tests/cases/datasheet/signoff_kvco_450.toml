@@ -1,0 +1,3 @@
+# Sign-off configuration that includes changed limits
+
+include = "tests/cases/datasheet/limits_kvco_450.toml"

@@ -4,14 +4,14 @@ bamboo-tank sizes switched-tank LC VCOs on IHP SG13G2 low-voltage CMOS. Its firs
 
 ## Release status
 
-Nothing is signed off yet. The capacitor bank vco_bank and the core vco_core are laid out from the solved sizing, and both pass drc and lvs in `signoff run signoff/vco_core.toml`. The bank also passes pex and the project's own row bank_stress. `bamboo-tank size` takes the extracted core's wiring, calibrates its model on the extracted core's benches and solves the specification, and its best point still misses four rows by 1.35 to 2.76 % in the model (doc/sizing.rst). signoff judges every binding row at tt, ss and ff on the extracted core, where coverage_low, coverage_high, overlap and spacing miss. The run ends SIGNOFF OPEN. signoff/pending lists every row, part and fault still open, each with its reason.
+Nothing is signed off yet. The capacitor bank vco_bank and the core vco_core are laid out from the solved sizing, and both pass drc and lvs in `signoff run signoff/vco_core.toml`. The bank also passes pex and the project's own row bank_stress. `bamboo-tank size` takes the extracted core's wiring, calibrates its model on the extracted core's benches and solves the specification, and its best point still misses four rows by 1.35 to 2.76 % in the model (doc/sizing.rst). signoff judges every binding row at tt, ss and ff on the extracted core, where coverage_low, coverage_high, overlap and spacing miss. `bamboo-tank verify` sets each prediction beside the extracted core's benches over the corners and 40 mismatch samples, and every sub-band lies 1.7 to 4.7 % below its prediction (doc/verify.rst). The run ends SIGNOFF OPEN. signoff/pending lists every row, part and fault still open, each with its reason.
 
 ## What you need
 
 | Need | Where it comes from |
 |---|---|
 | Python 3.11 with venv | the machine |
-| numpy, scipy, sympy, jinja2, matplotlib, pytest, klayout | PyPI, installed by the commands below |
+| numpy, scipy, sympy, jinja2, matplotlib, pytest, klayout, pyyaml, cace 2.13.0 | PyPI, installed by the commands below |
 | KLayout, xschem, ngspice, Magic, Netgen | the machine's EDA tools on PATH |
 | IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` |
 | `signoff` | the machine's sign-off command |
@@ -20,7 +20,7 @@ Nothing is signed off yet. The capacitor bank vco_bank and the core vco_core are
 
 PyPI serves every Python package that the design documents name, so none was replaced by a nearer one.
 
-CACE 2.13.0 installs from PyPI on this machine, and `cace` reads a datasheet here. The project's CACE datasheet is not written yet, so no electrical row has run under CACE.
+CACE 2.13.0 installs from PyPI with the package, and it runs the core's datasheet with the ihp-sg13g2 kit here. `bamboo-tank emit` writes the datasheet build/cace/vco_core.yaml beside the benches, with one parameter for each bench at each corner of the specification and the rows of signoff/vco_core.toml as its limits. CACE 2.13.0 takes only xschem schematics as templates. Given a plain deck, it stops with "TODO: Implement substitution for spice templates!". So each template carries one deck of build/benches whole, and a script runs the bench's own analysis in CACE's run folder. `bamboo-tank verify` runs the corners of the schematic through CACE and checks CACE's figures against the same waveforms, and it runs the mismatch samples and any other netlist in batch ngspice. tests/test_datasheet.py runs CACE on the bias bench at tt in every test run. doc/verify.rst gives the figures of one CACE run.
 
 ## Quick start
 
@@ -44,12 +44,12 @@ xschem needs the folder `~/.xschem` before it runs. CI runs `bash .ci/run`, whic
 |---|---|---|
 | `bamboo-tank layout [--bank design/sizing.json] [--out build/gds/vco_bank.gds] [--core build/gds/vco_core.gds] [--netlist build/netlist/vco_core.spice] [--bank-only]` | builds the bank layout, emits the core's netlist from the same sizing and draws the core around the bank, each with its KLayout generator | built |
 | `bamboo-tank emit --bank design/sizing.json [--out build/xschem/vco_bank.sch] [--netlist build/netlist/vco_bank.spice]` | writes the bank's xschem schematic and its netlist | built |
-| `bamboo-tank emit design/sizing.json [--out build/xschem] [--netlist build/netlist/vco_core.spice] [--benches build/benches]` | writes the core's schematic and symbols, its netlist and its benches | built |
+| `bamboo-tank emit design/sizing.json [--out build/xschem] [--netlist build/netlist/vco_core.spice] [--benches build/benches] [--datasheet build/cace/vco_core.yaml]` | writes the core's schematic and symbols, its netlist, its benches and their CACE datasheet | built |
 | `bamboo-tank size specs/cdr_clock.toml [--extracted FILE] [--calibrate VALUES --benched SIZING [--benched-extracted FILE]] [--out build/sizing.json] [--best FILE]` | solves the tank and core over the corners with the extracted core's wiring, with the model calibrated on bench figures, and writes sizing.json when every row meets or the best point to `--best` | built |
 | `bamboo-tank bands [build/sizing.json] [--png build/bands.png]` | prints the predicted sub-bands and writes the plot | built |
-| `bamboo-tank verify` | runs the benches of a sizing | not built yet |
+| `bamboo-tank verify [--corners tt,ff,ss] [--mc 40] [--seed 1] [--codes LIST] [--netlist FILE] [--out build/verify] [--jobs N] SIZING` | runs the bands and start-up benches at the corners and on fixed-seed mismatch samples at the first corner, and writes build/verify/report.md with every prediction beside its simulated value and build/verify/bands.png | built |
 
-Every command exits 0 when it has done its work, 1 when `size` solved but a row misses, and 2 on bad input, with one message that names the file and field. A command writes each output whole into its place, so a failed run keeps the last good file. A command that is not built yet exits with status 2 and says so. `--help` shows each option's default.
+Every command exits 0 when it has done its work, 1 when `size` solved but a row misses or a simulation of `verify` failed, and 2 on bad input, with one message that names the file and field. A command writes each output whole into its place, so a failed run keeps the last good file. `--help` shows each option's default.
 
 This machine's default kit is another one, so set PDK=ihp-sg13g2 in every new shell, as the set-up commands of the quick start do. `bamboo-tank size` characterises the kit into its `--kit` folder, build/kit by default, the first time it runs there, which takes a few seconds.
 
@@ -78,10 +78,11 @@ The models that the sizing uses have their own entry points.
 | `make kit` | the kit tables only |
 | `make sizing`, `make bands` | build/sizing.json, and its sub-bands with build/bands.png |
 | `make test` | the build, then the test suite |
-| `make emit` | the core's schematic, netlist and benches in build/ |
+| `make emit` | the core's schematic, netlist, benches and CACE datasheet in build/ |
 | `make extracted` | build/extracted/vco_core_folded.spice, the extracted core with its equal fingers folded, which the benches run |
 | `make wiring` | design/wiring.json, the extracted core's wiring that `make sizing` and `make views` take, one round of the loop from layout back to sizing |
 | `make balance` | the project's balance check of outp against outn and tapp against tapn on the extracted core |
+| `make verify` | `bamboo-tank verify` on the extracted core at tt, ff and ss with 40 mismatch samples, which takes about an hour on 8 cores |
 | `make signoff` | the build, the guard-ring check and `signoff run signoff/vco_core.toml` |
 
 ## Files
@@ -118,6 +119,9 @@ The models that the sizing uses have their own entry points.
 | doc/sizing.rst | the sizing model, its solved point and margins |
 | design/vco_core.sch | the core schematic, generated by `make views` |
 | doc/benches.rst | the core's benches, their comparisons and their figures at tt, ss and ff |
+| bamboo_tank/verify.py | the verify command's runs, figures and report |
+| bamboo_tank/datasheet.py | the CACE datasheet of the core, and the runs of CACE on it |
+| doc/verify.rst | how to verify a sizing, and the report of the committed design |
 | doc/design_review.rst | the project's review table |
 
 Built files go to build/ and are never committed.
