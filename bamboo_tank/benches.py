@@ -36,9 +36,9 @@ SPIRAL_RESISTORS = ("r1p", "r2p", "r1n", "r2n")
 # Time steps of the transients
 # The trapezoidal rule reads a tank's frequency about (omega h)^2 / 12 low, 0.11 % at 6 GHz
 # with 3 ps, which the bands analysis corrects. Start-up reads only envelopes and voltages,
-# which 6 ps gives within 0.3 % of 2 ps.
+# which 8 ps gives within 0.4 % of 3 ps on the extracted core.
 BANDS_STEP_S = 3e-12
-STARTUP_STEP_S = 6e-12
+STARTUP_STEP_S = 8e-12
 
 # Reference mirror of the benches
 # A kit PMOS mirror, as the chip's bias generator has, feeds the ibias pin. Its 100 um by 1 um
@@ -272,10 +272,20 @@ def bands_stop(spec):
     return BANDS_FIRST_S + spec.vtune.levels * BANDS_HOLD_S
 
 
+def off_grid(stop, step):
+    """A stop time half a step past the whole step nearest to stop.
+
+    A stop on a whole number of steps can leave ngspice a last step of rounding error only,
+    which it fails as too small. Half a step keeps the last step whole.
+    """
+    return (round(stop / step) + 0.5) * step
+
+
 def startup_times(spec):
     """en rise and end of the en-rising run, and en fall and end of the settled run, in s."""
     enable_stop = ENABLE_AT_S + spec.startup.after_enable_ns * 1e-9 + SWING_MARGIN_S
-    return ENABLE_AT_S, enable_stop, DISABLE_AT_S, DISABLE_AT_S + RINGDOWN_S
+    return (ENABLE_AT_S, off_grid(enable_stop, STARTUP_STEP_S), DISABLE_AT_S,
+            off_grid(DISABLE_AT_S + RINGDOWN_S, STARTUP_STEP_S))
 
 
 def noise_points(amps, seed=NOISE_SEED):

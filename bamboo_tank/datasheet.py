@@ -77,8 +77,6 @@ PINS = {
 # The bias bench at the first corner is the cheapest parameter, three operating-point runs.
 PROBE_BENCH = "bias"
 PROBE_JOBS = 2
-# A run that takes longer is stopped and counted as an error
-PROBE_TIMEOUT_S = 1200
 SUMMARY_COLUMNS = ("parameter", "tool", "result", "min_limit", "min_value", "typ_target", "typ_value",
                    "max_limit", "max_value", "status")
 
@@ -380,8 +378,8 @@ class Probe:
 def cace_version(cace):
     """The version that a cace command prints, or None."""
     try:
-        result = subprocess.run([cace, "--version"], capture_output=True, text=True, timeout=60)
-    except (OSError, subprocess.TimeoutExpired):
+        result = subprocess.run([cace, "--version"], capture_output=True, text=True)
+    except OSError:
         return None
     match = re.search(r"(\d+\.\d+\.\d+)", result.stdout + result.stderr)
     return match.group(1) if result.returncode == 0 and match else None
@@ -511,7 +509,7 @@ def run_folder(run, parameter):
     return folder
 
 
-def probe_cace(datasheet_path, work_folder, parameter=None, jobs=PROBE_JOBS, timeout=PROBE_TIMEOUT_S, cace=None):
+def probe_cace(datasheet_path, work_folder, parameter=None, jobs=PROBE_JOBS, timeout=None, cace=None):
     """Run CACE on one parameter of the datasheet, the bias bench at its first corner unless named."""
     parameter = parameter or first_parameter(Path(datasheet_path).resolve())
     result = run_cace(datasheet_path, work_folder, [parameter], jobs, timeout, cace)

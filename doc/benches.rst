@@ -6,7 +6,8 @@ Design
 
 Four benches judge the VCO core. ``make emit`` renders each from one template
 into build/benches, as a plain ngspice deck for signoff and as a netlist with
-CACE placeholders. Every bench loads the spiral model of the sizing between
+CACE placeholders, which the CACE datasheet build/cace/vco_core.yaml runs
+(doc/verify.rst). Every bench loads the spiral model of the sizing between
 outp, outn, tapp, tapn and vdd, and the buffer's input capacitance on each
 tank node. A kit PMOS mirror of 100 um by 1 um devices feeds the ibias pin,
 its diode driven by a current proportional to absolute temperature, as the
@@ -26,7 +27,7 @@ that needs more compliance at ibias than a real mirror gives fails its rows.
        kvco_max_mhz_per_v, ibias_headroom_v, and each code's edges, Kvco and
        swing
    * - startup
-     - two transients at a fixed 6 ps step for each code at vtune 0 and
+     - two transients at a fixed 8 ps step for each code at vtune 0 and
        1.2 V, en rising after a fixed-seed noise start, and en high from the
        operating point with a small kick and then falling
      - vpp_min_v, idd_max_ma, loop_gain_min, stress_max_v, ibias_headroom_v
@@ -162,6 +163,44 @@ benchmarks/bench_cpu.py``) compared as follows.
 Read without the trapezoidal correction, as the long bench printed them, the
 2 ps levels lie 1.0 to 2.7 MHz lower.
 
+The start-up bench then ran at 6 ps. It now runs at 8 ps, which takes about a
+quarter less CPU time. Standalone start-up decks of the extracted core of
+commit 110d900, rendered with ``benches.render_deck`` at 3, 6 and 8 ps for
+codes 0 and 7 at ss and ff and measured with the bench's own analysis,
+compared as follows, worst over the codes, corners and vtune cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 8 ps against 6 ps
+     - 8 ps against 3 ps
+     - Tolerance
+   * - start-up swing at 20 ns
+     - -0.31 %, ss code 7 at 1.2 V
+     - -0.40 %, ss code 7 at 1.2 V
+     - 1 %
+   * - start-up loop gain
+     - -0.81 %, ss code 7 at 1.2 V
+     - +0.50 %, ss code 0 at 1.2 V
+     - 2 %
+   * - core current
+     - +0.02 %
+     - +0.03 %
+     - none set
+   * - stress
+     - -0.15 %
+     - -0.30 %, ff code 7 at 1.2 V
+     - none set
+
+The loop gain does not move steadily with the step. ss code 7 at 1.2 V read
+5.186, 5.219, 5.177 and 5.230 at 3, 6, 8 and 10 ps, so part of each
+difference is the scatter of the envelope fit. At 8 ps one en-rising run
+failed as ngspice took a last step of rounding error at its stop, 2900 whole
+steps in. Each run now stops half a step past a whole step. A 10 ps step took
+no less CPU time than 8 ps, as ngspice's own step control took over, and read
+the swing 0.77 % from 3 ps.
+
 Comparisons with second simulations
 -----------------------------------
 
@@ -254,7 +293,9 @@ Figures on the extracted core
 These figures come from ``signoff run signoff/vco_core.toml`` in the CI run of
 commit 0d7678e, on the extracted core of the committed sizing, the fourth
 solve of doc/sizing.rst, with the
-folded C extraction that ``make extracted`` writes. Each is the bench's worst
+folded C extraction that ``make extracted`` writes. The start-up rows come
+from a local run of the same command on the commit that set the start-up
+step to 8 ps, and the other rows read the same there. Each is the bench's worst
 over the codes at that corner, as the post of its bench prints it.
 
 .. list-table::
@@ -297,18 +338,18 @@ over the codes at that corner, as the post of its bench prints it.
      - at most 4 mA
    * - startup
      - 1.816 Vpp
-     - 1.792 Vpp
-     - 1.770 Vpp
+     - 1.789 Vpp
+     - 1.772 Vpp
      - at least 0.6 V
    * - startup_gain
-     - 4.133
-     - 3.521
-     - 4.567
+     - 4.130
+     - 3.517
+     - 4.573
      - at least 2.0
    * - device_stress
-     - 1.348 V
-     - 1.384 V
-     - 1.315 V
+     - 1.347 V
+     - 1.383 V
+     - 1.313 V
      - at most 1.5 V, a stretch row
 
 coverage_low, coverage_high, overlap and spacing miss, and signoff/pending

@@ -308,7 +308,7 @@ tt, ss and ff.
      - A budget of 110 CPU minutes for the whole of .ci/run, which prints the
        CPU time of each step. The bands bench runs at 3 ps with 6.5 ns holds,
        extrapolates each level's settling and corrects the trapezoidal rule's
-       frequency error. The start-up bench runs at 6 ps, its noise stops 3 ns
+       frequency error. The start-up bench runs at 8 ps, its noise stops 3 ns
        after en rises, and its settled run has none.
      - ``python benchmarks/bench_cpu.py --whole`` read 267 s for bands and
        143 s for startup at tt, and 91.8 CPU minutes for the whole signoff

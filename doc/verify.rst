@@ -96,7 +96,9 @@ build/verify/report.md holds these sections.
 
 build/verify/bands.png draws each code's simulated sub-band as points over
 its predicted one, dashed, one panel for each corner. The band rows need all
-eight codes, so they read n/a when ``--codes`` names fewer.
+eight codes, so they read n/a when ``--codes`` names fewer. When all eight
+ran, build/verify/bands_values.csv holds each code's edges, Kvco and swing at
+the corners, in the form that ``bamboo-tank size --calibrate`` reads.
 
 CACE
 ----
@@ -126,6 +128,8 @@ on the extracted core of commit 110d900, which is the core of the committed
 sizing. It took 321 CPU minutes in 688 runs, 7 at a time, about 52 minutes
 on 8 cores. verify did not yet run CACE when it made this run. On a netlist
 given with ``--netlist`` it runs batch ngspice in any case, with the same decks.
+The start-up bench then ran at a 6 ps step, and it now runs at 8 ps, which
+doc/benches.rst compares.
 
 Each of the 24 figures at the corners equals the figure of signoff's own run
 of the same netlist, in the CI run of commit 110d900, to every digit that the
