@@ -235,6 +235,9 @@ def command_emit(arguments):
     if not arguments.sizing:
         print("emit: give a sizing.json or --bank PARAMS", file=sys.stderr)
         return 2
+    if arguments.datasheet and not arguments.benches:
+        print("emit: --datasheet goes with --benches, whose decks it runs", file=sys.stderr)
+        return 2
     from bamboo_tank import benches, core, datasheet, sizing_file
     from bamboo_tank.sizing_file import SizingError
     folder = Path(arguments.out or "build/xschem")

@@ -59,10 +59,10 @@ def collect(folder, corners=CORNERS):
     return rows
 
 
-def write_values(rows, path, source, writer=f"{COMMAND} collect"):
-    """A values file of per-code figures, with a first line that names its source and its writer."""
+def write_values(rows, path, source, command=f"{COMMAND} collect"):
+    """A values file of per-code figures, with a first line that names its source and the command that wrote it."""
     handle = io.StringIO()
-    handle.write(f"# Per-code figures of {source}, written by {writer}.\n")
+    handle.write(f"# Per-code figures of {source}, written by {command}.\n")
     writer = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")
     writer.writeheader()
     for row in rows:

@@ -356,3 +356,11 @@ def test_cace_runs_the_bias_bench_here(tmp_path):
     print(f"probe: {result.line}")
     assert result.ran and result.verdict == "pass", result.line
     assert result.figures["ibias_headroom"] > 0.2
+
+
+def test_emit_refuses_a_datasheet_without_benches(tmp_path, capsys):
+    from bamboo_tank import cli
+    status = cli.main(["emit", str(SIZING), "--out", str(tmp_path / "xschem"), "--datasheet",
+                       str(tmp_path / "vco_core.yaml")])
+    print(capsys.readouterr().err)
+    assert status == 2 and not (tmp_path / "vco_core.yaml").exists() and not (tmp_path / "xschem").exists()
