@@ -26,10 +26,15 @@ CORE_EXTRACTED = build/extracted/vco_core.spice
 CORE_FOLDED = build/extracted/vco_core_folded.spice
 EMIT = $(PYTHON) -m bamboo_tank emit $(BANK_PARAMS) --out build/xschem --netlist $(CORE_NETLIST) --benches build/benches
 
-.PHONY: all build layout netlist extracted wiring kit sizing bands emit views layout-view test signoff guard-ring \
+.PHONY: all venv build layout netlist extracted wiring kit sizing bands emit views layout-view test signoff guard-ring \
 	balance verify clean
 
 all: build
+
+# Package and its tools in .venv, on a Python 3.11 that imports tkinter, as CACE does
+venv:
+	@python=$$(bash scripts/find_python.sh) && echo "venv: $$python" && $$python -m venv .venv && \
+		.venv/bin/pip install --quiet --upgrade pip && .venv/bin/pip install --quiet -e .
 
 build: layout netlist extracted kit sizing bands emit
 

@@ -4,6 +4,7 @@ import math
 import sys
 
 from bamboo_tank import extracted
+from bamboo_tank.arguments import module_parser, parse
 from bamboo_tank.extracted import ExtractedError
 
 CELL = "vco_core"
@@ -70,12 +71,18 @@ def check(path):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        progress(f"CANNOT RUN, run as: {USAGE}")
-        return CANNOT_RUN
+    parser = module_parser("python -m bamboo_tank.balance", "Check the wiring balance of outp against outn and "
+                           f"tapp against tapn on an extracted vco_core, each pair within {LIMIT * 100:g} %")
+    parser.add_argument("netlist", help="extracted netlist of vco_core")
+    # Keep argparse's own message on stderr, and the verdict line on stdout
+    arguments, status = parse(parser, sys.argv[1:] if argv is None else argv)
+    if arguments is None:
+        if status:
+            progress(f"CANNOT RUN, run as: {USAGE}")
+            return CANNOT_RUN
+        return PASSED
     try:
-        misses = check(argv[0])
+        misses = check(arguments.netlist)
     except CannotRun as error:
         progress(f"CANNOT RUN {error}")
         return CANNOT_RUN

@@ -53,9 +53,13 @@ def render_schematic(params, source, command):
     return render("vco_bank.sch.j2", ports=ports, devices=placed, source=source, command=command)
 
 
+def schematic_text(params_path):
+    """The schematic of a parameter file or sizing.json as text."""
+    params = read_bank_params(params_path)
+    return render_schematic(params, Path(params_path).as_posix(),
+                            f"bamboo-tank emit --bank {Path(params_path).as_posix()}")
+
+
 def write_schematic(params_path, out_path):
     """Render the schematic of a parameter file into out_path."""
-    params = read_bank_params(params_path)
-    text = render_schematic(params, Path(params_path).as_posix(),
-                            f"bamboo-tank emit --bank {Path(params_path).as_posix()}")
-    return files.write_text(out_path, text)
+    return files.write_text(out_path, schematic_text(params_path))

@@ -427,18 +427,24 @@ def render_bank_stress(document, command):
         command=command, swing=f"{largest_swing(document):g}", off_level=f"{BANK_OFF_LEVEL_V:g}")
 
 
-def render_benches(sizing_path, spec_path, out_folder):
-    """Write the signoff decks, their CACE netlists, the bank stress deck and the spiral model to out_folder."""
+def bench_texts(sizing_path, spec_path, out_folder):
+    """The signoff decks, their CACE netlists, the bank stress deck and the spiral model, by their paths in out_folder."""
     settings = bench_settings(sizing_path, spec_path)
     out = Path(out_folder)
     spiral = out / SPIRAL_FILE
     command = f"{COMMAND} {sizing_path} {spec_path} {out_folder}"
-    # Render every file before writing any
     texts = {spiral: spiral_model(settings),
              out / "bank_stress.sp": render_bank_stress(read_sizing(sizing_path), command)}
     for bench in BENCHES:
         for flavour, name in (("signoff", f"{bench}.sp"), ("cace", f"{bench}_cace.spice")):
             texts[out / name] = render_deck(bench, settings, spiral.resolve(), flavour, command=command)
+    return texts
+
+
+def render_benches(sizing_path, spec_path, out_folder):
+    """Write the signoff decks, their CACE netlists, the bank stress deck and the spiral model to out_folder."""
+    # Render every file before writing any
+    texts = bench_texts(sizing_path, spec_path, out_folder)
     try:
         for path in texts:
             files.check_output(path)

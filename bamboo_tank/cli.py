@@ -11,31 +11,51 @@ import argparse  # noqa: E402
 import sys  # noqa: E402
 from pathlib import Path  # noqa: E402
 
-from bamboo_tank import bank, files, layout, xschem  # noqa: E402
-from bamboo_tank.params import ParamsError  # noqa: E402
+from bamboo_tank import bank, files, layout, processes, xschem  # noqa: E402
+from bamboo_tank.params import ParamsError, read_bank_params  # noqa: E402
 from bamboo_tank.spec import SpecError, read_spec  # noqa: E402
 
 DEFAULT_SIZING = "build/sizing.json"
 DEFAULT_KIT = "build/kit"
 DEFAULT_PLOT = "build/bands.png"
+DEFAULT_SPEC = "specs/cdr_clock.toml"
+# Exit status of an interrupted command, as a shell gives it after SIGINT
+INTERRUPTED = 130
 
 
 def command_layout(arguments):
-    """Build the bank layout, and the core's around it from a netlist emitted afresh."""
-    print(f"layout: building {arguments.out} from {arguments.bank}")
-    layout.build_bank(arguments.bank, arguments.out)
-    if arguments.bank_only:
-        return 0
+    """Build the bank layout, and the core's around it from a netlist emitted afresh, as one set."""
     from bamboo_tank import core
     from bamboo_tank.sizing_file import SizingError
+
+    # Check the sizing whole and the tools before any GDS is written
     try:
-        core.emit_core(arguments.bank, arguments.views)
+        read_bank_params(arguments.bank)
+        if not arguments.bank_only:
+            core.read_core_sizing(arguments.bank)
+            xschem.tool("xschem")
     except SizingError as error:
         print(f"layout: {error}", file=sys.stderr)
         return 2
-    netlist = core.netlist_core(Path(arguments.views) / "vco_core.sch", arguments.netlist)
-    print(f"layout: building {arguments.core} from {netlist}")
-    layout.build_core(arguments.bank, netlist, arguments.out, arguments.core)
+    xschem.kit_root()
+    xschem.tool("klayout")
+
+    with files.OutputSet() as outputs:
+        bank_gds = outputs.add(arguments.out)
+        print(f"layout: building {arguments.out} from {arguments.bank}")
+        layout.build_bank(arguments.bank, bank_gds, shown=arguments.out)
+        written = [arguments.out]
+        if not arguments.bank_only:
+            views = Path(arguments.views)
+            for name, text in core.render_views(arguments.bank).items():
+                outputs.text(views / name, text)
+            netlist = outputs.add(arguments.netlist)
+            core.netlist_core(outputs.add(views / "vco_core.sch"), netlist, shown=views / "vco_core.sch")
+            core_gds = outputs.add(arguments.core)
+            print(f"layout: building {arguments.core} from {arguments.netlist}")
+            layout.build_core(arguments.bank, netlist, bank_gds, core_gds, shown=arguments.core)
+            written += [arguments.core, arguments.netlist, f"the core's views in {views}"]
+    print(f"layout: wrote {', '.join(str(path) for path in written)}")
     return 0
 
 
@@ -84,9 +104,15 @@ def kit_tables(folder):
 
     missing = [name for name in (table.file for table in kit.TABLES.values()) if not (Path(folder) / name).is_file()]
     if missing:
+        # Check the folder before any run, as a kit folder under a plain file or a read-only one cannot take them
+        for name in missing:
+            files.check_output(Path(folder) / name)
         print(f"size: {folder} lacks {', '.join(missing)}, so the kit is characterised into it once, "
               f"which takes seconds", flush=True)
-        kit.characterise(folder)
+        try:
+            kit.characterise(folder)
+        except OSError as error:
+            raise kit.KitError(f"{error.filename or folder}: {error.strerror}") from None
 
 
 def command_size(arguments):
@@ -107,7 +133,7 @@ def command_size(arguments):
         return 2
     try:
         kit_tables(arguments.kit)
-    except (kit.KitError, kit.KitTableError) as error:
+    except (kit.KitError, kit.KitTableError, files.OutputError) as error:
         print(f"size: the kit tables cannot be made in {arguments.kit}: {error}", file=sys.stderr)
         return 2
 
@@ -182,9 +208,12 @@ def command_size(arguments):
     if arguments.best:
         files.write_text(arguments.best, sizing_file.dumps(document))
         print(f"size: {len(document['misses'])} rows miss; wrote the best point to {arguments.best}", file=sys.stderr)
-    else:
+    elif Path(arguments.out).exists():
         print(f"size: {len(document['misses'])} rows miss, so {arguments.out} is left as it was; give --best FILE "
               f"to write the best point", file=sys.stderr)
+    else:
+        print(f"size: {len(document['misses'])} rows miss, so no sizing.json was written to {arguments.out}; give "
+              f"--best FILE to write the best point", file=sys.stderr)
     return 1
 
 
@@ -196,8 +225,9 @@ def command_bands(arguments):
         print(f"bands: {arguments.png} must end in .png", file=sys.stderr)
         return 2
     files.check_output(arguments.png)
+    from bamboo_tank.core import read_core_sizing
     try:
-        document = sizing_file.read_sizing(arguments.sizing)
+        document, _ = read_core_sizing(arguments.sizing)
     except sizing_file.SizingError as error:
         print(f"bands: {error}", file=sys.stderr)
         return 2
@@ -211,79 +241,123 @@ def command_bands(arguments):
 def emit_command_line(arguments):
     """The command that writes the benches and datasheet, for their generated lines."""
     words = ["bamboo-tank", "emit", arguments.sizing, "--benches", arguments.benches]
-    if arguments.spec != "specs/cdr_clock.toml":
+    if arguments.spec != DEFAULT_SPEC:
         words += ["--spec", arguments.spec]
     return " ".join(words)
 
 
+def specification_of(arguments, command):
+    """The --spec path, or None with a message where the default is not a file here."""
+    if arguments.spec is not None:
+        return arguments.spec
+    if Path(DEFAULT_SPEC).is_file():
+        return DEFAULT_SPEC
+    print(f"{command}: there is no {DEFAULT_SPEC} in {Path.cwd()}, so give --spec with the specification that "
+          f"{arguments.sizing} was solved for", file=sys.stderr)
+    return None
+
+
 def command_emit(arguments):
-    """Write the bank's or the core's schematic, netlist and benches."""
+    """Write the bank's or the core's schematic, netlist and benches, every output of the run as one set."""
     if arguments.bank:
-        # Write into a folder that is named as one
-        out = Path(arguments.out or "build/xschem/vco_bank.sch")
-        if (arguments.out or "").endswith(("/", "\\")) or out.is_dir():
-            out = out / "vco_bank.sch"
-        for path in (out, arguments.netlist):
-            if path is not None:
-                files.check_output(path)
-        schematic = bank.write_schematic(arguments.bank, out)
-        print(f"emit: wrote {schematic}")
-        if arguments.netlist:
-            netlist = xschem.netlist_schematic(schematic, arguments.netlist)
-            print(f"emit: wrote {netlist}")
-        return 0
+        return emit_bank(arguments)
     if not arguments.sizing:
         print("emit: give a sizing.json or --bank PARAMS", file=sys.stderr)
         return 2
     if arguments.datasheet and not arguments.benches:
         print("emit: --datasheet goes with --benches, whose decks it runs", file=sys.stderr)
         return 2
-    from bamboo_tank import benches, core, datasheet, sizing_file
+    from bamboo_tank import benches, core, datasheet
     from bamboo_tank.sizing_file import SizingError
     folder = Path(arguments.out or "build/xschem")
     sheet = Path(arguments.datasheet or Path(arguments.benches or ".").parent / "cace" / "vco_core.yaml")
+    if arguments.benches:
+        arguments.spec = specification_of(arguments, "emit")
+        if arguments.spec is None:
+            return 2
     try:
-        # Check the sizing, the specification and every output before writing any
-        sizing_file.read_sizing(arguments.sizing)
-        if arguments.benches:
-            benches.bench_settings(arguments.sizing, arguments.spec)
-        for path in [folder / name for name in ("vco_core.sch", "vco_core.sym", "vco_bank.sym")] + \
-                [arguments.netlist] + ([Path(arguments.benches) / "bands.sp", sheet] if arguments.benches else []):
-            if path is not None:
-                files.check_output(path)
-        written = core.emit_core(arguments.sizing, folder)
-        print(f"emit: wrote {', '.join(str(path) for path in written)}")
+        # Check the sizing, the specification and the tools, and render every text, before any output
+        views = core.render_views(arguments.sizing)
+        decks = benches.bench_texts(arguments.sizing, arguments.spec, arguments.benches) if arguments.benches else {}
         if arguments.netlist:
-            netlist = core.netlist_core(folder / "vco_core.sch", arguments.netlist)
-            print(f"emit: wrote {netlist}")
-        if arguments.benches:
-            benches.render_benches(arguments.sizing, arguments.spec, arguments.benches)
-            print(f"emit: wrote the benches into {arguments.benches}")
-            written = datasheet.write_datasheet(arguments.sizing, arguments.spec, arguments.benches, sheet,
-                                                views=folder, bank_netlist=arguments.bank_netlist,
-                                                command=emit_command_line(arguments))
-            print(f"emit: wrote the CACE datasheet {written[0]}, its templates and its script")
+            xschem.kit_root()
+            xschem.tool("xschem")
+
+        # Stage every output, then move them into place together
+        with files.OutputSet() as outputs:
+            for name, text in views.items():
+                outputs.text(folder / name, text)
+            if arguments.netlist:
+                core.netlist_core(outputs.add(folder / "vco_core.sch"), outputs.add(arguments.netlist),
+                                  shown=folder / "vco_core.sch")
+            if arguments.benches:
+                for path, text in decks.items():
+                    outputs.text(path, text)
+                sheets = datasheet.datasheet_texts(arguments.sizing, arguments.spec, arguments.benches, sheet,
+                                                   views=folder, bank_netlist=arguments.bank_netlist,
+                                                   command=emit_command_line(arguments), decks=decks)
+                for path, text in sheets.items():
+                    outputs.text(path, text)
     except (SizingError, benches.BenchError, datasheet.DatasheetError) as error:
         print(f"emit: {error}", file=sys.stderr)
         return 2
+    print(f"emit: wrote {', '.join(str(folder / name) for name in views)}")
+    if arguments.netlist:
+        print(f"emit: wrote {arguments.netlist}")
+    if arguments.benches:
+        print(f"emit: wrote the benches into {arguments.benches}")
+        print(f"emit: wrote the CACE datasheet {sheet}, its templates and its script")
     return 0
 
 
-def count(text):
-    """A whole number of mismatch samples, one or more."""
+def emit_bank(arguments):
+    """Write the bank's schematic and its netlist as one set."""
+    # Write into a folder that is named as one
+    out = Path(arguments.out or "build/xschem/vco_bank.sch")
+    if (arguments.out or "").endswith(("/", "\\")) or out.is_dir():
+        out = out / "vco_bank.sch"
+    text = bank.schematic_text(arguments.bank)
+    if arguments.netlist:
+        xschem.kit_root()
+        xschem.tool("xschem")
+    with files.OutputSet() as outputs:
+        schematic = outputs.text(out, text)
+        if arguments.netlist:
+            xschem.netlist_schematic(schematic, outputs.add(arguments.netlist), shown=out)
+    print(f"emit: wrote {out}")
+    if arguments.netlist:
+        print(f"emit: wrote {arguments.netlist}")
+    return 0
+
+
+def whole_number(text, what, least):
+    """A whole number of at least least, for argparse."""
     try:
         value = int(text)
     except ValueError:
         raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"{value} samples: give at least one")
+    if value < least:
+        raise argparse.ArgumentTypeError(f"{value} {what}: give at least {least}")
     return value
+
+
+def count(text):
+    """A whole number of mismatch samples, one or more."""
+    return whole_number(text, "samples", 1)
+
+
+def jobs(text):
+    """A whole number of runs at once, one or more."""
+    return whole_number(text, "runs at once", 1)
 
 
 def command_verify(arguments):
     """Run the benches of a sizing at the corners and the mismatch samples, and write the report."""
     from bamboo_tank import verify
 
+    arguments.spec = specification_of(arguments, "verify")
+    if arguments.spec is None:
+        return 2
     words = ["bamboo-tank", "verify", "--corners", arguments.corners, "--mc", str(arguments.mc), "--seed",
              str(arguments.seed)]
     if arguments.codes:
@@ -292,15 +366,22 @@ def command_verify(arguments):
         words += ["--netlist", arguments.netlist]
     command = " ".join(words + [arguments.sizing])
     try:
-        verify.verify(arguments.sizing, arguments.spec, arguments.corners, arguments.mc, arguments.seed,
-                      arguments.codes, arguments.out, arguments.jobs, arguments.keep, command,
-                      netlist=arguments.netlist, progress=lambda line: print(line, flush=True))
+        verdict = verify.verify(arguments.sizing, arguments.spec, arguments.corners, arguments.mc, arguments.seed,
+                                arguments.codes, arguments.out, arguments.jobs, arguments.keep, command,
+                                netlist=arguments.netlist, progress=lambda line: print(line, flush=True))
     except verify.RunError as error:
         print(f"verify: {error}; the report was not written", file=sys.stderr)
         return 1
     except verify.VerifyError as error:
         print(f"verify: {error}", file=sys.stderr)
         return 2
+    if verdict.misses:
+        for line in verdict.misses:
+            print(f"verify: misses: {line}", file=sys.stderr)
+        print(f"verify: {len(verdict.misses)} rows and checks miss; {verdict.report} lists them first",
+              file=sys.stderr)
+        return 1
+    print("verify: every row and every check of the tool's own is met")
     return 0
 
 
@@ -328,7 +409,7 @@ def main(argv=None):
     emit.add_argument("--out", help="folder of the core's views, or the bank's schematic")
     emit.add_argument("--netlist", help="xschem netlist to write")
     emit.add_argument("--benches", help="folder to render the benches into")
-    emit.add_argument("--spec", default="specs/cdr_clock.toml", help="specification for the benches")
+    emit.add_argument("--spec", help=f"specification for the benches, by default {DEFAULT_SPEC}")
     emit.add_argument("--datasheet", help="CACE datasheet to write with the benches, by default cace/vco_core.yaml "
                                           "beside the benches' folder")
     emit.add_argument("--bank-netlist", default="build/netlist/vco_bank.spice",
@@ -370,9 +451,9 @@ def main(argv=None):
     checks.add_argument("--codes", help="codes to run, comma separated, by default all eight")
     checks.add_argument("--netlist", help="netlist of vco_core to run, such as the folded extraction that make "
                                           "extracted writes, in place of the sizing's schematic")
-    checks.add_argument("--spec", default="specs/cdr_clock.toml", help="specification")
+    checks.add_argument("--spec", help=f"specification, by default {DEFAULT_SPEC}")
     checks.add_argument("--out", default="build/verify", help="folder of the runs, the report and the plot")
-    checks.add_argument("--jobs", type=int, help="ngspice runs at once, by default one for each core")
+    checks.add_argument("--jobs", type=jobs, help="ngspice runs at once, by default one for each core")
     checks.add_argument("--keep", action="store_true", help="keep the waveforms of every run")
     checks.set_defaults(run=command_verify)
 
@@ -382,6 +463,12 @@ def main(argv=None):
     except (ParamsError, SpecError, xschem.BuildError, files.OutputError) as error:
         print(f"{arguments.command}: {error}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        # Stop what still runs, as a child of its own process group outlives the tool otherwise
+        processes.stop_all()
+        processes.resume()
+        print(f"{arguments.command}: interrupted, so every output keeps its last good file", file=sys.stderr)
+        return INTERRUPTED
 
 
 if __name__ == "__main__":

@@ -391,36 +391,68 @@ def render_symbol(template, ports, source, command):
     return render(template, pins=pins, bottom=BANK_PIN_PITCH * len(ports), source=source, command=command)
 
 
-def emit_core(sizing_path, out_folder, source=None):
-    """Write vco_core.sch, vco_core.sym and vco_bank.sym of a sizing into out_folder."""
+def read_core_sizing(path):
+    """A sizing document whose core, bank and spiral the views can be drawn from, checked whole.
+
+    Every command that draws or plots the core refuses the same faults with the same message,
+    which names the file.
+    """
+    from bamboo_tank.params import ParamsError, read_bank_params
+    from bamboo_tank.spiral import SpiralError, SpiralGeometry, check_geometry
+
+    document = read_sizing(path)
+    try:
+        sizes = core_sizes(document)
+        spiral = document["spiral"]
+        check_geometry(SpiralGeometry(*(spiral[key] for key in ("outer_diameter_um", "width_um", "spacing_um",
+                                                                  "turns", "tap_turns"))))
+    except SizingError as error:
+        raise SizingError(f"{path}: {error}") from None
+    except SpiralError as error:
+        raise SizingError(f"{path}: spiral: {error}") from None
+    try:
+        read_bank_params(path)
+    except ParamsError as error:
+        raise SizingError(str(error)) from None
+    return document, sizes
+
+
+def render_views(sizing_path, source=None):
+    """The texts of vco_core.sch, vco_core.sym and vco_bank.sym of a sizing, by file name."""
     source = Path(sizing_path).as_posix() if source is None else source
     command = f"{COMMAND} {source}"
-    document = read_sizing(sizing_path)
+    document, _ = read_core_sizing(sizing_path)
     try:
-        text = render_schematic(document, source, command)
+        schematic = render_schematic(document, source, command)
     except SizingError as error:
         raise SizingError(f"{sizing_path}: {error}") from None
+    return {"vco_core.sch": schematic,
+            "vco_core.sym": render_symbol("vco_core.sym.j2", PORTS, source, command),
+            "vco_bank.sym": render_symbol("vco_bank.sym.j2", BANK_PORTS, source, command)}
+
+
+def emit_core(sizing_path, out_folder, source=None):
+    """Write vco_core.sch, vco_core.sym and vco_bank.sym of a sizing into out_folder."""
+    views = render_views(sizing_path, source)
     out_folder = Path(out_folder)
-    views = (("vco_core.sch", text),
-             ("vco_core.sym", render_symbol("vco_core.sym.j2", PORTS, source, command)),
-             ("vco_bank.sym", render_symbol("vco_bank.sym.j2", BANK_PORTS, source, command)))
     # Check every path before writing any, then write each whole
-    for name, _ in views:
+    for name in views:
         files.check_output(out_folder / name)
-    return [files.write_text(out_folder / name, content) for name, content in views]
+    return [files.write_text(out_folder / name, content) for name, content in views.items()]
 
 
-def netlist_core(schematic, out):
+def netlist_core(schematic, out, shown=None):
     """Netlist the core with xschem and check its port order.
 
     xschem finds vco_bank.sym beside the schematic through XSCHEM_USER_LIBRARY_PATH, which the
-    kit's xschemrc appends to its library path.
+    kit's xschemrc appends to its library path. shown is the schematic path that the netlist
+    names, where xschem ran on a staged copy.
     """
     folder = str(Path(schematic).resolve().parent)
     before = os.environ.get("XSCHEM_USER_LIBRARY_PATH")
     os.environ["XSCHEM_USER_LIBRARY_PATH"] = folder if before is None else f"{folder}:{before}"
     try:
-        out = xschem.netlist_schematic(schematic, out)
+        out = xschem.netlist_schematic(schematic, out, shown)
     finally:
         if before is None:
             del os.environ["XSCHEM_USER_LIBRARY_PATH"]

@@ -5,14 +5,13 @@ import json
 import os
 import re
 import shutil
-import signal
 import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from bamboo_tank import benches, files
+from bamboo_tank import benches, files, processes
 from bamboo_tank.arguments import module_parser, parse
 from bamboo_tank.core import PORTS
 from bamboo_tank.render import render
@@ -213,12 +212,15 @@ def deck_path(benches_folder, bench):
     return Path(benches_folder) / f"{bench}_cace.spice"
 
 
-def read_deck(settings, benches_folder, bench):
+def read_deck(settings, benches_folder, bench, decks=None):
     """The lines of one CACE deck, checked against the deck that the sizing renders."""
     path = deck_path(benches_folder, bench)
-    if not path.is_file():
+    if decks is not None and path in decks:
+        lines = decks[path].splitlines()
+    elif not path.is_file():
         raise DatasheetError(f"{path} is missing; write the benches with bamboo-tank emit --benches first")
-    lines = files.read_text(path, DatasheetError).splitlines()
+    else:
+        lines = files.read_text(path, DatasheetError).splitlines()
     spiral = (Path(benches_folder) / benches.SPIRAL_FILE).resolve()
     fresh = benches.render_deck(bench, settings, spiral, "cace").splitlines()
     # Skip the title and the line that names the command
@@ -274,8 +276,12 @@ def settings_of(sizing_path, spec_path):
 
 
 def render_files(sizing_path, spec_path, benches_folder, views=VIEWS, bank_netlist=BANK_NETLIST,
-                 signoff_path=SIGNOFF, python=None, command=None):
-    """The datasheet's text, and the texts of its templates and script by their paths relative to it."""
+                 signoff_path=SIGNOFF, python=None, command=None, decks=None):
+    """The datasheet's text, and the texts of its templates and script by their paths relative to it.
+
+    decks holds the text of each CACE deck by its path, where the benches are written in the same
+    run, and the decks are read from benches_folder otherwise.
+    """
     settings = settings_of(sizing_path, spec_path)
     spec = settings.spec
     rows = signoff_rows(signoff_path, spec)
@@ -292,7 +298,7 @@ def render_files(sizing_path, spec_path, benches_folder, views=VIEWS, bank_netli
     # Wrap each deck that a parameter runs
     sidecars = {}
     for bench in dict.fromkeys(parameter.bench for parameter in parameters):
-        lines = read_deck(settings, benches_folder, bench)
+        lines = read_deck(settings, benches_folder, bench, decks)
         check_placeholders(deck_path(benches_folder, bench), lines)
         sidecars[f"{TEMPLATES}/{bench}_cace.sch"] = render_template(bench, lines, [Path(bank_netlist).resolve()],
                                                                     command)
@@ -341,11 +347,16 @@ def render_datasheet(sizing_path, spec_path, benches_folder, **options):
     return render_files(sizing_path, spec_path, benches_folder, **options)[0]
 
 
-def write_datasheet(sizing_path, spec_path, benches_folder, out_path, **options):
-    """Write the datasheet to out_path, with its templates and script beside it, every file whole."""
+def datasheet_texts(sizing_path, spec_path, benches_folder, out_path, **options):
+    """The datasheet's text and those of its templates and script, by their paths beside out_path."""
     text, sidecars = render_files(sizing_path, spec_path, benches_folder, **options)
     out_path = Path(out_path)
-    texts = {out_path: text, **{out_path.parent / name: sidecar for name, sidecar in sidecars.items()}}
+    return {out_path: text, **{out_path.parent / name: sidecar for name, sidecar in sidecars.items()}}
+
+
+def write_datasheet(sizing_path, spec_path, benches_folder, out_path, **options):
+    """Write the datasheet to out_path, with its templates and script beside it, every file whole."""
+    texts = datasheet_texts(sizing_path, spec_path, benches_folder, out_path, **options)
     try:
         for path in texts:
             files.check_output(path)
@@ -378,7 +389,7 @@ class Probe:
 def cace_version(cace):
     """The version that a cace command prints, or None."""
     try:
-        result = subprocess.run([cace, "--version"], capture_output=True, text=True)
+        result = processes.run([cace, "--version"])
     except OSError:
         return None
     match = re.search(r"(\d+\.\d+\.\d+)", result.stdout + result.stderr)
@@ -451,14 +462,19 @@ def run_cace(datasheet_path, work_folder, parameters, jobs=PROBE_JOBS, timeout=N
         runs.mkdir(parents=True, exist_ok=True)
         before = set(runs.iterdir())
         with open(log, "w") as output:
-            process = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, env=environment,
-                                       start_new_session=True)
+            process = processes.start(command, stdout=output, stderr=subprocess.STDOUT, env=environment)
             try:
                 status = process.wait(timeout=timeout)
             except subprocess.TimeoutExpired:
-                os.killpg(process.pid, signal.SIGKILL)
+                processes.kill(process)
                 process.wait()
                 return error(f"it took more than {timeout / 60:g} minutes and was stopped; its output is in {log}")
+            except BaseException:
+                processes.kill(process)
+                process.wait()
+                raise
+            finally:
+                processes.forget(process)
     except OSError as failure:
         return error(f"{failure.filename or work}: {failure.strerror}")
     made = sorted(set(runs.iterdir()) - before)

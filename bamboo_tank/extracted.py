@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from bamboo_tank import files
+from bamboo_tank.arguments import module_parser, parse
 
 # Core nets by the part of the tank they load
 TANK = ("outp", "outn")
@@ -141,19 +142,20 @@ def read_wiring(path):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    out = None
-    if len(argv) == 3 and argv[1] == "--out":
-        argv, out = argv[:1], argv[2]
-    if len(argv) != 1:
-        print("usage: python -m bamboo_tank.extracted NETLIST [--out WIRING.json]", file=sys.stderr)
-        return 2
+    parser = module_parser("python -m bamboo_tank.extracted", "Print the tank, tap, tune and varactor gate wiring "
+                           "of an extracted vco_core, and write it as a wiring file that bamboo-tank size takes")
+    parser.add_argument("netlist", help="extracted netlist of vco_core")
+    parser.add_argument("--out", help="wiring file to write")
+    arguments, status = parse(parser, sys.argv[1:] if argv is None else argv)
+    if arguments is None:
+        return status
+    out = arguments.out
     try:
         if out:
             files.check_output(out)
-            figures = write_wiring(argv[0], out)
+            figures = write_wiring(arguments.netlist, out)
         else:
-            figures = read_node_capacitance(argv[0])
+            figures = read_node_capacitance(arguments.netlist)
     except (ExtractedError, files.OutputError) as error:
         print(f"extracted: {error}", file=sys.stderr)
         return 2

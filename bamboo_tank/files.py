@@ -1,6 +1,8 @@
 # Output files
 
 import os
+import shutil
+import tempfile
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -68,3 +70,64 @@ def write_text(path, text):
     with replaced(path) as partial:
         partial.write_text(text)
     return Path(path)
+
+
+class OutputSet:
+    """The outputs of one run, staged in a scratch folder and moved into place together.
+
+    Each output keeps its own name in a staged folder of its own final folder, so that files
+    of one folder still find each other there, as xschem finds a symbol beside its schematic.
+    Nothing replaces its file until every output of the set is whole.
+    """
+
+    def __init__(self):
+        self.scratch = Path(tempfile.mkdtemp(prefix="bamboo-tank-"))
+        self.staged = {}
+        self.folders = {}
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        try:
+            if kind is None:
+                self.commit()
+        finally:
+            shutil.rmtree(self.scratch, ignore_errors=True)
+        return False
+
+    def add(self, path):
+        """The staged path of an output, which is checked here and written by the caller."""
+        path = check_output(path)
+        final = path.resolve()
+        if final not in self.staged:
+            folder = self.folders.setdefault(final.parent, self.scratch / str(len(self.folders)))
+            folder.mkdir(exist_ok=True)
+            self.staged[final] = folder / final.name
+        return self.staged[final]
+
+    def text(self, path, text):
+        """Stage a text output."""
+        staged = self.add(path)
+        staged.write_text(text)
+        return staged
+
+    def commit(self):
+        """Copy every staged output beside its file, then move each into place."""
+        missing = [final for final, staged in self.staged.items() if not staged.is_file()]
+        if missing:
+            raise OutputError(f"nothing was written for {missing[0]}")
+        partials = {}
+        try:
+            for final, staged in self.staged.items():
+                final.parent.mkdir(parents=True, exist_ok=True)
+                partials[final] = temporary_path(final)
+                shutil.copyfile(staged, partials[final])
+        except OSError as error:
+            for partial in partials.values():
+                partial.unlink(missing_ok=True)
+            raise OutputError(f"the outputs could not be copied into place, so none was replaced: "
+                              f"{error.strerror}") from None
+        for final, partial in partials.items():
+            os.replace(partial, final)
+        return list(self.staged)

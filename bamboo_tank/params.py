@@ -1,6 +1,7 @@
 # Bank parameter file reader
 
 import json
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -55,14 +56,15 @@ def read_sizing_bank(path):
     return data["bank"]
 
 
-def _number(table, section, key, kind):
+def _number(path, table, section, key, kind):
     value = table[section][key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise ParamsError(f"[{section}] {key} is not a number: {value!r}")
-    if kind is int and value != int(value):
-        raise ParamsError(f"[{section}] {key} must be a whole count: {value!r}")
+    where = f"{path}: bank.{section}.{key}"
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParamsError(f"{where} is not a number: {value!r}")
     if value <= 0:
-        raise ParamsError(f"[{section}] {key} must be positive: {value!r}")
+        raise ParamsError(f"{where} must be positive: {value!r}")
+    if kind is int and value != int(value):
+        raise ParamsError(f"{where} must be a whole count: {value!r}")
     return kind(value)
 
 
@@ -74,29 +76,29 @@ def read_bank_params(path):
     # Check sections and keys
     unknown = set(table) - set(SECTIONS)
     if unknown:
-        raise ParamsError(f"{path}: unknown section {sorted(unknown)[0]}")
+        raise ParamsError(f"{path}: bank has unknown section {sorted(unknown)[0]}")
     for section, keys in SECTIONS.items():
         if section not in table:
-            raise ParamsError(f"{path}: missing section [{section}]")
+            raise ParamsError(f"{path}: bank lacks {section}")
         missing, extra = keys - set(table[section]), set(table[section]) - keys
         if missing:
-            raise ParamsError(f"{path}: [{section}] lacks {sorted(missing)[0]}")
+            raise ParamsError(f"{path}: bank.{section} lacks {sorted(missing)[0]}")
         if extra:
-            raise ParamsError(f"{path}: [{section}] has unknown key {sorted(extra)[0]}")
+            raise ParamsError(f"{path}: bank.{section} has unknown key {sorted(extra)[0]}")
 
     bits = tuple(
-        Bit(_number(table, name, "units_per_side", int), _number(table, name, "switch_w_um", float),
-            _number(table, name, "switch_l_um", float), _number(table, name, "switch_fingers", int))
+        Bit(_number(path, table, name, "units_per_side", int), _number(path, table, name, "switch_w_um", float),
+            _number(path, table, name, "switch_l_um", float), _number(path, table, name, "switch_fingers", int))
         for name in ("bit0", "bit1"))
     for index, bit in enumerate(bits):
         if bit.units_per_side % 2:
-            raise ParamsError(f"[bit{index}] units_per_side must be even for a common-centroid row")
+            raise ParamsError(f"{path}: bank.bit{index}.units_per_side must be even for a common-centroid row")
         # Keep each finger on the kit's 5 nm drawing grid
         finger_nm = bit.switch_w_um / bit.switch_fingers * 1000
         if abs(finger_nm - round(finger_nm / 5) * 5) > 1e-6 or finger_nm < FINGER_MIN_NM:
-            raise ParamsError(f"[bit{index}] switch fingers of {finger_nm / 1000:g} um are not a multiple of "
+            raise ParamsError(f"{path}: bank.bit{index} switch fingers of {finger_nm / 1000:g} um are not a multiple of "
                               f"0.005 um of at least {FINGER_MIN_NM / 1000:g} um")
     return BankParams(
-        _number(table, "unit", "w_um", float), _number(table, "unit", "l_um", float), bits,
-        _number(table, "bias", "w_um", float), _number(table, "bias", "l_um", float),
-        _number(table, "array", "pitch_x_um", float), _number(table, "array", "pitch_y_um", float))
+        _number(path, table, "unit", "w_um", float), _number(path, table, "unit", "l_um", float), bits,
+        _number(path, table, "bias", "w_um", float), _number(path, table, "bias", "l_um", float),
+        _number(path, table, "array", "pitch_x_um", float), _number(path, table, "array", "pitch_y_um", float))

@@ -3,14 +3,12 @@
 import argparse
 import dataclasses
 import os
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from bamboo_tank import benches
+from bamboo_tank import benches, processes
 from bamboo_tank.analysis import frequency, measure_band, staircase, trapezoidal
 from bamboo_tank.analysis_startup import Timing, measure_startup
 from bamboo_tank.analysis_tuning import read_response, response_of
@@ -119,8 +117,7 @@ def run_ngspice(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / name).write_text(text)
     try:
-        result = subprocess.run([ngspice_path(), "-b", name], cwd=folder, capture_output=True, text=True,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+        result = processes.run([ngspice_path(), "-b", name], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"))
     except KitError as error:
         raise ReferenceError(str(error)) from None
     log = result.stdout + result.stderr
@@ -255,7 +252,7 @@ def staircase_comparisons(band, fixed):
 
 def compare_staircase(setup, corner_name, codes, jobs):
     """Run the staircase and the fixed-vtune transients of each code side by side, and compare."""
-    with ThreadPoolExecutor(jobs) as pool:
+    with processes.pool(jobs) as pool:
         staircases = {code: pool.submit(run_staircase, setup, corner_name, code) for code in codes}
         levels = {code: set(COMPARED_LEVELS_V) for code in codes}
         fixed = {(code, level): pool.submit(run_fixed, setup, corner_name, code, level)

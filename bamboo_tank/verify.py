@@ -3,14 +3,15 @@
 import dataclasses
 import math
 import os
+import re
 import resource
 import shutil
 import statistics
 import threading
-from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, wait
 from pathlib import Path
 
-from bamboo_tank import bank, benches, core, datasheet, files, prediction, reference, xschem
+from bamboo_tank import bank, benches, core, datasheet, files, prediction, processes, reference, xschem
 from bamboo_tank.analysis import CODES, band_figures, measure_band, staircase
 from bamboo_tank.analysis_startup import (Timing, is_mismatch_sample, measure_enable, measure_startup,
                                           read_balance)
@@ -38,6 +39,10 @@ BAND_ROWS = (("coverage_low", "fmin_ghz"), ("coverage_high", "fmax_ghz"), ("over
 STARTUP_ROWS = (("startup", "vpp_min_v"), ("core_current", "idd_max_ma"), ("startup_gain", "loop_gain_min"))
 # A mismatch sample skips the settled runs, so only its swing after en rises is read
 SAMPLE_ROWS = BAND_ROWS + (("startup_mismatch", "vpp_min_v"),)
+# The wiring source of a sizing solved with no extraction
+ESTIMATE = "estimate"
+# The vtune level in a start-up case's name, such as startup_code3_vtune1200mv
+CASE_LEVEL = re.compile(r"_vtune(-?\d+)mv$")
 
 
 class VerifyError(Exception):
@@ -210,7 +215,7 @@ def run_job(job, setup, stop):
 def run_all(jobs, setup, workers, progress):
     """Run the jobs side by side, and stop at the first that fails."""
     results, stop = {}, threading.Event()
-    with ThreadPoolExecutor(workers) as pool:
+    with processes.pool(workers) as pool:
         pending = {pool.submit(run_job, job, setup, stop): job for job in jobs}
         ended = 0
         while pending:
@@ -229,10 +234,17 @@ def run_all(jobs, setup, workers, progress):
     return results
 
 
+def case_level(case):
+    """The vtune level of a start-up case as words, or the case's name where it holds none."""
+    found = CASE_LEVEL.search(case)
+    return f"vtune {found.group(1)} mV" if found else case
+
+
 def summary(job, figures):
     if job.bench == "bands":
         return f"{figures.low / 1e9:.4f} to {figures.high / 1e9:.4f} GHz, Kvco {figures.kvco / 1e6:.1f} MHz/V"
-    return ", ".join(f"{value.vpp if kind == 'run' else value:.3f} Vpp" for kind, _, value in figures)
+    return ", ".join(f"peak-to-peak swing {value.vpp if kind == 'run' else value:.3f} V at {case_level(case)}"
+                     for kind, case, value in figures)
 
 
 # CACE
@@ -294,12 +306,14 @@ def check_cace_figures(found, outcomes, corners):
 
 @dataclasses.dataclass
 class Outcome:
-    """The figures of one condition: its bands by code, its start-up cases and its rows."""
+    """The figures of one condition: its bands by code, its start-up runs and swings, its rows, and its start-up
+    cases by code."""
     condition: Condition
     bands: dict
     runs: list
     swings: list
     rows: dict
+    startups: dict = dataclasses.field(default_factory=dict)
 
 
 def band_rows(bands, codes):
@@ -311,8 +325,9 @@ def band_rows(bands, codes):
 
 def outcome_of(condition, results, codes):
     bands = {job.code: value for job, value in results.items() if job.condition == condition and job.bench == "bands"}
-    cases = [item for job, value in results.items() if job.condition == condition and job.bench == "startup"
-             for item in value]
+    startups = {job.code: value for job, value in results.items()
+                if job.condition == condition and job.bench == "startup"}
+    cases = [item for value in startups.values() for item in value]
     runs = [value for kind, _, value in cases if kind == "run"]
     swings = [value.vpp if kind == "run" else value for kind, _, value in cases]
     rows = band_rows(bands, codes)
@@ -321,7 +336,7 @@ def outcome_of(condition, results, codes):
     if runs and len(runs) == len(cases):
         rows["idd_max_ma"] = max(run.idd for run in runs) * 1e3
         rows["loop_gain_min"] = min(run.loop_gain for run in runs)
-    return Outcome(condition, bands, runs, swings, rows)
+    return Outcome(condition, bands, runs, swings, rows, startups)
 
 
 def simulated_row(band):
@@ -389,6 +404,155 @@ def limit_of(specification, row):
     return limit
 
 
+# Start-up of each code
+
+@dataclasses.dataclass(frozen=True)
+class StartupComparison:
+    """One code's core current in mA and loop gain at a nominal corner, predicted and simulated."""
+    corner: str
+    code: int
+    predicted_current_ma: float
+    current_ma: float
+    predicted_loop_gain: float
+    loop_gain: float
+
+    @property
+    def current_error(self):
+        """Simulated against predicted, as a share of the prediction."""
+        return self.current_ma / self.predicted_current_ma - 1
+
+    @property
+    def loop_gain_error(self):
+        return self.loop_gain / self.predicted_loop_gain - 1
+
+
+def predicted_startup(document, corner, code):
+    """The core current in mA and the loop gain that the sizing predicts for one code at one corner."""
+    where = f"code {code} at {corner}"
+    try:
+        entry = next(item for item in document["corners"] if item["name"] == corner)
+        figures = next(item for item in entry["codes"] if item["code"] == code)
+    except (KeyError, TypeError, StopIteration):
+        raise VerifyError(f"the sizing predicts no start-up of {where}") from None
+    found = []
+    for key in ("core_current_ma", "loop_gain"):
+        value = figures.get(key) if isinstance(figures, dict) else None
+        # Refuse zero too, as the error is a share of the prediction
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise VerifyError(f"the sizing gives {key} = {value!r} for {where}, not a positive number")
+        found.append(float(value))
+    return tuple(found)
+
+
+def code_startup(cases, where):
+    """The greater core current in mA and the least loop gain over one code's start-up runs."""
+    if not cases or any(kind != "run" for kind, _, _ in cases):
+        raise RunError(f"{where} gave no settled start-up run to read its core current and loop gain from")
+    current = max(run.idd for _, _, run in cases) * 1e3
+    gain = min(run.loop_gain for _, _, run in cases)
+    if not (math.isfinite(current) and math.isfinite(gain)):
+        raise RunError(f"{where} gave a core current or loop gain that is not a number")
+    return current, gain
+
+
+def startup_comparisons(document, outcomes, codes):
+    """Each code's start-up at each nominal corner beside that code's own prediction."""
+    found = []
+    for outcome in outcomes:
+        if outcome.condition.sample:
+            continue
+        name = outcome.condition.name
+        for code in codes:
+            current, gain = code_startup(outcome.startups.get(code, []), f"code {code} at {name}")
+            predicted_current, predicted_gain = predicted_startup(document, name, code)
+            found.append(StartupComparison(name, code, predicted_current, current, predicted_gain, gain))
+    return found
+
+
+# Verdict
+
+@dataclasses.dataclass(frozen=True)
+class Verdict:
+    """The report and plot that verify wrote, and each row or check of the tool's own that missed."""
+    report: Path
+    plot: Path
+    misses: tuple
+
+
+def undecided(figure, codes):
+    """Why a row has no figure."""
+    if figure in dict(BAND_ROWS).values() and codes != list(range(CODES)):
+        return (f"not decided, as the band rows need all eight codes and only codes "
+                f"{', '.join(str(code) for code in codes)} ran")
+    return f"not decided, as the benches gave no {figure}"
+
+
+def row_misses(specification, outcomes, codes):
+    """Each row at each nominal corner whose figure lies outside its limit or is missing."""
+    lines = []
+    for outcome in outcomes:
+        if outcome.condition.sample:
+            continue
+        for row, figure in BAND_ROWS + STARTUP_ROWS:
+            limit = limit_of(specification, row)
+            value = outcome.rows.get(figure)
+            where = f"{row} at {outcome.condition.name}"
+            if value is None or not math.isfinite(value):
+                lines.append(f"{where}: {undecided(figure, codes)}")
+            elif outside(value, limit):
+                lines.append(f"{where}: {figure} {value:.6g} outside {limit}")
+    return lines
+
+
+def sample_misses(found_spreads, specification, codes, corner):
+    """Each row that lies outside its limit on one or more mismatch samples at corner, or has no figure on them."""
+    by_row = {item.row: item for item in found_spreads}
+    lines = []
+    for row, figure in SAMPLE_ROWS:
+        item = by_row.get(row)
+        if item is None:
+            lines.append(f"{row} on the mismatch samples at {corner}: {undecided(figure, codes)}")
+        elif item.outside:
+            lines.append(f"{row}: {item.outside} of {item.count} mismatch samples at {corner} outside "
+                         f"{limit_of(specification, row)}, worst {item.worst:.6g}")
+    return lines
+
+
+def misses_of(specification, outcomes, found_spreads, comparisons, codes):
+    """The rows at the corners, the rows on the samples and the tool's own checks that missed, as lines."""
+    corner = next((outcome.condition.corner.name for outcome in outcomes if outcome.condition.sample), None)
+    if corner is None:
+        raise VerifyError("no mismatch sample ran, so the sampled rows are not decided")
+    return tuple(row_misses(specification, outcomes, codes)
+                 + sample_misses(found_spreads, specification, codes, corner) + prediction.misses(comparisons))
+
+
+def wiring_source(document):
+    """The wiring that the sizing was solved with, estimate or the file it was read from."""
+    wiring = document.get("wiring")
+    source = wiring.get("source") if isinstance(wiring, dict) else None
+    if not isinstance(source, str) or not source.strip():
+        raise VerifyError(f"the sizing's wiring names no source: {source!r}")
+    return source
+
+
+def wiring_note(source, netlist):
+    """The line that warns of a sizing solved with extracted wiring while the schematic runs, or None."""
+    if source == ESTIMATE or netlist is not None:
+        return None
+    return (f"the sizing was solved with the wiring of an extracted core, {source}, while the benches run the "
+            f"schematic, which carries none of the layout's wiring, so the predictions are not meant for it")
+
+
+def wiring_cell(source, netlist):
+    note = wiring_note(source, netlist)
+    if note is not None:
+        return note
+    if source == ESTIMATE:
+        return "the sizing's estimate, as it was solved with no extraction"
+    return f"the sizing was solved with the wiring of {source}"
+
+
 # Report
 
 def number(value, digits):
@@ -405,15 +569,21 @@ def digits_of(figure):
     return 4 if figure.endswith("_ghz") else 3 if figure.endswith(("_v", "_ma")) else 2
 
 
-def report(document, specification, facts, outcomes, comparisons, found_spreads, codes):
+def report(document, specification, facts, outcomes, comparisons, found_spreads, codes, misses, startups):
     """The report's text."""
     nominal = [outcome for outcome in outcomes if not outcome.condition.sample]
-    lines = ["# Verification of the VCO core", "",
-             f"Generated by {facts['command']}, do not edit.", "",
-             "## Runs", ""]
+
+    # Verdict first
+    lines = ["# Verification of the VCO core", "", "## Verdict", ""]
+    if misses:
+        lines += ["Each line below is a row of the specification or a check of the tool's own that missed.", ""]
+        lines += [f"- {line}" for line in misses]
+    else:
+        lines.append("Every row of the specification and every check of the tool's own was met.")
+    lines += ["", "## Runs", "", f"Generated by {facts['command']}, do not edit.", ""]
     lines += table(("Item", "Value"), [
         ("Sizing", facts["sizing"]), ("Specification", facts["spec"]),
-        ("Netlist", facts["netlist"]),
+        ("Netlist", facts["netlist"]), ("Wiring", facts["wiring"]),
         ("Corners", ", ".join(outcome.condition.name for outcome in nominal)),
         ("Mismatch samples", f"{facts['samples']} at {facts['sample_corner']}, "
                              + (f"seed {facts['seed']}" if facts["samples"] == 1 else
@@ -457,6 +627,16 @@ def report(document, specification, facts, outcomes, comparisons, found_spreads,
         code_rows.append(cells)
     lines += table(("Corner", "Code", "Lower edge, GHz", "Upper edge, GHz", "Kvco, MHz/V", "Swing, V",
                     "Centre error"), code_rows)
+
+    # Start-up of each code
+    lines += ["", "## Start-up of each code", "",
+              "Each code's greater core current and least loop gain over its two vtune levels, predicted and "
+              "simulated, with the error of the simulation against that code's own prediction.", ""]
+    lines += table(("Corner", "Code", "Core current, mA", "Loop gain"), [
+        (item.corner, item.code,
+         f"{item.predicted_current_ma:.3f} / {item.current_ma:.3f} ({100 * item.current_error:+.1f} %)",
+         f"{item.predicted_loop_gain:.2f} / {item.loop_gain:.2f} ({100 * item.loop_gain_error:+.1f} %)")
+        for item in startups])
     found = prediction.misses(comparisons)
     lines += ["", "## Misses of the tool's own checks", "",
               f"Each predicted centre must lie within {100 * prediction.CENTRE_TOLERANCE:g} % of the bench at tt, "
@@ -538,7 +718,7 @@ def children_cpu_s():
 def verify(sizing_path, spec_path, corner_text=DEFAULT_CORNERS, samples=DEFAULT_SAMPLES, seed=DEFAULT_SEED,
            code_text=None, out=DEFAULT_OUT, workers=None, keep=False, command=COMMAND, netlist=None, cace=None,
            progress=print):
-    """Run the benches at the corners and the mismatch samples, and write the report and the plot.
+    """Run the benches at the corners and the mismatch samples, write the report and the plot, and return the Verdict.
 
     The corners run through CACE on the emitted datasheet where it can run them, and in batch
     ngspice where it cannot, and the samples always in batch ngspice. cace names the command.
@@ -557,6 +737,11 @@ def verify(sizing_path, spec_path, corner_text=DEFAULT_CORNERS, samples=DEFAULT_
         raise VerifyError(str(error)) from None
     corners = parse_corners(corner_text, specification)
     codes = parse_codes(code_text) if code_text else list(range(CODES))
+    source = wiring_source(document)
+    # Check each code's start-up prediction
+    for corner in corners:
+        for code in codes:
+            predicted_startup(document, corner.name, code)
     out = Path(out)
     report_path, plot_path = files.check_output(out / REPORT), files.check_output(out / PLOT)
     workers = workers or os.cpu_count() or 1
@@ -571,6 +756,9 @@ def verify(sizing_path, spec_path, corner_text=DEFAULT_CORNERS, samples=DEFAULT_
         raise VerifyError(str(error)) from None
     setup.keep = keep
     chosen = conditions(corners, samples, seed)
+    note = wiring_note(source, netlist)
+    if note is not None:
+        progress(f"verify: {note}")
     before = children_cpu_s()
 
     # Run the corners through CACE where it can
@@ -609,20 +797,21 @@ def verify(sizing_path, spec_path, corner_text=DEFAULT_CORNERS, samples=DEFAULT_
     if found is not None and found.ran:
         check_cace_figures(found, outcomes, corners)
     comparisons = comparisons_of(document, outcomes)
+    startups = startup_comparisons(document, outcomes, codes)
     found_spreads = spreads(outcomes, specification)
+    misses = misses_of(specification, outcomes, found_spreads, comparisons, codes)
     runner = ("CACE 2.13.0 for the corners and ngspice in batch mode for the samples" if reason is None
               else "ngspice in batch mode")
     facts = {"command": command, "sizing": Path(sizing_path).as_posix(), "spec": Path(spec_path).as_posix(),
              "samples": samples, "sample_corner": corners[0].name, "seed": seed, "runner": runner,
              "runs": len(jobs), "workers": workers, "cpu_s": cpu_s, "cace": cace_line,
+             "wiring": wiring_cell(source, netlist),
              "netlist": (f"{Path(netlist).as_posix()}, given with --netlist" if netlist else
                          "the core's schematic netlist, emitted from the sizing by xschem")}
-    text = report(document, specification, facts, outcomes, comparisons, found_spreads, codes)
+    text = report(document, specification, facts, outcomes, comparisons, found_spreads, codes, misses, startups)
     plot(document, outcomes, plot_path)
     if codes == list(range(CODES)):
         write_code_values(comparisons, out / VALUES, command)
     files.write_text(report_path, text)
-    for line in prediction.misses(comparisons):
-        progress(f"verify: miss: {line}")
     progress(f"verify: wrote {report_path} and {plot_path}")
-    return report_path
+    return Verdict(report_path, Path(plot_path), misses)

@@ -2,10 +2,9 @@
 
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
-from bamboo_tank import files
+from bamboo_tank import files, processes
 
 
 class BuildError(Exception):
@@ -135,8 +134,12 @@ def tool(name):
     return path
 
 
-def netlist_schematic(schematic, out_path):
-    """Netlist a schematic with xschem and the kit's rc file, keeping the old netlist on failure."""
+def netlist_schematic(schematic, out_path, shown=None):
+    """Netlist a schematic with xschem and the kit's rc file, keeping the old netlist on failure.
+
+    shown is the schematic path that the netlist's first line names, where xschem ran on a
+    staged copy of it.
+    """
     kit = kit_root()
     xschem = tool("xschem")
     out_path = Path(out_path)
@@ -145,12 +148,14 @@ def netlist_schematic(schematic, out_path):
             command = [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(kit / "libs.tech/xschem/xschemrc"),
                        "--tcl", "set top_is_subckt 1; set undo_type memory",
                        "-o", str(partial.parent.resolve()), "-N", partial.name, str(Path(schematic).resolve())]
-            result = subprocess.run(command, capture_output=True, text=True)
+            result = processes.run(command)
             text = partial.read_text() if partial.exists() else ""
             if result.returncode != 0 or ".subckt" not in text.lower():
                 said = (result.stdout + result.stderr).strip() or "it printed nothing"
                 raise BuildError(f"xschem exited with status {result.returncode} on {schematic} and wrote no "
                                  f"netlist: {said}")
+            if shown is not None:
+                partial.write_text(text.replace(str(Path(schematic).resolve()), str(Path(shown).resolve()), 1))
     except files.OutputError as error:
         raise BuildError(str(error)) from None
     return out_path

@@ -15,7 +15,10 @@ schedule.
 By default the benches run the core's schematic, which xschem netlists afresh
 from the sizing. The committed sizing takes the wiring of the extracted core,
 so its predictions hold for the extracted core, and you give that netlist with
-``--netlist``.
+``--netlist``. When the sizing was solved with extracted wiring, which its
+wiring source names, and you run the schematic, verify prints a line before
+the runs that says the predictions are not meant for the schematic. The
+report's Runs section repeats it.
 
 Running it
 ----------
@@ -26,7 +29,10 @@ Build the extracted core and verify it with::
     bamboo-tank verify --corners tt,ff,ss --mc 40 --netlist build/extracted/vco_core_folded.spice design/sizing.json
 
 ``make verify`` runs the same command. The runs go side by side, one ngspice
-thread each, and verify prints a line as each run ends.
+thread each, and verify prints a line as each run ends. A start-up run's line
+gives the peak-to-peak differential swing after en rises at each vtune level,
+such as ``peak-to-peak swing 1.916 V at vtune 0 mV, peak-to-peak swing 1.910 V
+at vtune 1200 mV``.
 
 .. list-table::
    :header-rows: 1
@@ -70,15 +76,18 @@ or loop gain.
 The report
 ----------
 
-build/verify/report.md holds these sections.
+build/verify/report.md holds these sections, in this order.
 
 .. list-table::
    :header-rows: 1
 
    * - Section
      - Contents
+   * - Verdict
+     - each row and each check of the tool's own that missed, one a line, or
+       the sentence that every row and every check was met
    * - Runs
-     - the sizing, netlist, corners, samples with their seeds, codes,
+     - the sizing, netlist, wiring, corners, samples with their seeds, codes,
        simulator and the CPU time of the runs
    * - Rows at each corner
      - each row's figure at each corner with the sizing's prediction beside
@@ -86,6 +95,9 @@ build/verify/report.md holds these sections.
    * - Sub-bands of each code
      - each code's lower and upper edge, Kvco and swing, predicted and
        simulated, with the error of each and of the centre
+   * - Start-up of each code
+     - each code's core current and loop gain at each corner, predicted and
+       simulated, with the error of each
    * - Misses of the tool's own checks
      - each centre beyond 8 % of the bench at tt, and each swing or Kvco
        beyond 5 % of the prediction at any corner
@@ -93,6 +105,18 @@ build/verify/report.md holds these sections.
      - for each band row and the start-up swing, the nominal figure and the
        mean, sample standard deviation and worst over the samples, and how
        many samples lie outside the limit
+
+The Verdict lists a row as a miss where its figure lies outside its limit at
+a corner, and where it lies outside on one or more mismatch samples, with the
+count of those samples. A row that has no figure is a miss too, since it was
+not decided. The band rows need all eight codes, so each of them misses when
+``--codes`` names fewer. The checks of the tool's own are those of the
+section Misses of the tool's own checks.
+
+The start-up table sets each code beside that code's own prediction. The
+simulated core current is the greater of the code's two runs, at the lowest
+and the highest vtune, and the loop gain the lesser. The rows at each corner
+still compare the worst code with the worst prediction.
 
 build/verify/bands.png draws each code's simulated sub-band as points over
 its predicted one, dashed, one panel for each corner. The band rows need all
@@ -318,25 +342,40 @@ the three corners, and the tool's centre check misses on seven of the eight
 codes at tt. The
 sizing's figures are meant for the extracted core, as the section above shows.
 
-Errors
-------
+Exit status
+-----------
 
 verify checks its inputs before any run and writes the report and the plot
 only when every run has been measured. A failed run stops the others, and the
-report and plot of the last good run stay as they were.
+report and plot of the last good run stay as they were. When a row or a check
+misses, verify writes the report and the plot whole first, then prints each
+miss and exits with 1.
 
 .. list-table::
    :header-rows: 1
 
    * - Case
      - Exit status
+   * - every row and every check of the tool's own was met
+     - 0
+   * - a row or a check of the tool's own missed
+     - 1
+   * - an ngspice run that fails or writes waveforms that cannot be measured
+     - 1
    * - a missing or garbled sizing or specification
+     - 2
+   * - a sizing whose wiring names no source, or whose code at a corner lacks
+       a positive core current or loop gain
      - 2
    * - a corner that the specification does not name, or a garbled code list
      - 2
-   * - ``--mc`` of 0, a negative count or a word, and ``--seed`` below 1
+   * - ``--mc`` of 0, a negative count or a word, ``--jobs`` below 1, and
+       ``--seed`` below 1
      - 2
    * - a ``--netlist`` without ``.subckt vco_core``
      - 2
-   * - an ngspice run that fails or writes waveforms that cannot be measured
-     - 1
+   * - no ``--spec`` and no specs/cdr_clock.toml in the folder you run it in
+     - 2
+   * - an interrupt, after which verify stops its ngspice runs and keeps the
+       last good report
+     - 130

@@ -48,7 +48,7 @@ def test_clean_params_read():
     (lambda bank: bank["array"].update(pitch_z_um=1.0), "unknown key"),
     (lambda bank: bank.update(bias_extra={"w_um": 1.0}), "unknown section"),
     (lambda bank: bank["array"].pop("pitch_y_um"), "lacks pitch_y_um"),
-    (lambda bank: bank.pop("unit"), "missing section [unit]"),
+    (lambda bank: bank.pop("unit"), "bank lacks unit"),
 ])
 def test_bad_params_fail(tmp_path, change, message):
     print(f"params: {message}")

@@ -126,7 +126,11 @@ def test_layout_command_builds_bank_and_core(tmp_path, capsys):
                           "--netlist", str(tmp_path / "vco_core.spice"), "--views", str(tmp_path / "views")], capsys)
     assert status == 0
     assert (tmp_path / "vco_bank.gds").stat().st_size > 0 and (tmp_path / "vco_core.gds").stat().st_size > 0
-    assert "vco_core: wrote" in out
+    # Name each final file, never the partial one that a generator wrote
+    assert f"vco_core: wrote {tmp_path / 'vco_core.gds'}," in out and f"vco_bank: wrote {tmp_path / 'vco_bank.gds'}" in out
+    assert ".partial" not in out
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["vco_bank.gds", "vco_core.gds", "vco_core.spice",
+                                                                 "views"]
 
 
 def test_layout_of_a_bank_file_keeps_the_old_core(tmp_path, capsys):

@@ -29,6 +29,22 @@ def damaged_sizing(tmp_path, change):
     return path
 
 
+def changed_sizing(tmp_path, case):
+    """A copy of design/sizing.json with the changes of one case of tests/cases/inputs/sizing_changes.json."""
+    changes = json.loads((CASES / "sizing_changes.json").read_text())[case]
+    document = json.loads(SIZING.read_text())
+    for dotted, value in changes.items():
+        *parents, key = dotted.split(".")
+        table = document
+        for name in parents:
+            table = table[name]
+        assert key in table, f"{case}: design/sizing.json has no {dotted}"
+        table[key] = value
+    path = tmp_path / f"{case}.json"
+    path.write_text(json.dumps(document))
+    return path
+
+
 def old_file(path):
     """A file that a failed command must leave as it was."""
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -79,6 +95,13 @@ def test_size_with_a_row_that_misses_keeps_the_last_sizing_from_another_folder(t
     assert status == 1
     assert "kvco misses" in error and "margin" in error and "is left as it was" in error
     assert out.read_text() == OLD
+
+    # Say that nothing was written where there was no sizing, as in a fresh clone
+    fresh = tmp_path / "fresh" / "sizing.json"
+    print("inputs: the same size where no sizing.json was written before")
+    status, _, error = run(["size", str(CASES / "tight_kvco.toml"), "--kit", "kit", "--out", str(fresh)], capsys)
+    assert status == 1 and f"so no sizing.json was written to {fresh}" in error and "left as it was" not in error
+    assert not fresh.exists()
 
 
 @pytest.mark.parametrize("where", ["under a plain file", "in a read-only folder", "onto a folder"])
@@ -198,7 +221,79 @@ def test_emit_bank_with_a_failing_xschem_gives_its_reason_and_keeps_the_netlist(
                             "--netlist", str(netlist)], capsys)
     assert status == 2 and "status 3" in error and "a planted failure" in error
     assert netlist.read_text() == OLD
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["bin", "vco_bank.sch", "vco_bank.spice"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["bin", "vco_bank.spice"]
+
+
+@pytest.mark.parametrize("xschem", ["missing", "failing"])
+def test_emit_bank_of_another_sizing_without_a_netlist_replaces_nothing(tmp_path, capsys, monkeypatch, xschem):
+    path = changed_sizing(tmp_path, "other_bank")
+    schematic, netlist = old_file(tmp_path / "out" / "vco_bank.sch"), old_file(tmp_path / "out" / "vco_bank.spice")
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty) if xschem == "missing" else
+                       f"{fake_tool(tmp_path, 'xschem')}:{os.environ['PATH']}")
+    print(f"inputs: emit --bank of another bank with xschem {xschem}")
+    status, _, error = run(["emit", "--bank", str(path), "--out", str(schematic), "--netlist", str(netlist)], capsys)
+    assert status == 2 and ("xschem is not on PATH" in error if xschem == "missing" else "a planted failure" in error)
+    assert schematic.read_text() == OLD and netlist.read_text() == OLD
+    assert sorted(item.name for item in schematic.parent.iterdir()) == ["vco_bank.sch", "vco_bank.spice"]
+
+
+@pytest.mark.parametrize("xschem", ["missing", "failing"])
+def test_emit_of_another_sizing_without_a_netlist_replaces_nothing(tmp_path, capsys, monkeypatch, xschem):
+    path = changed_sizing(tmp_path, "other_bank")
+    views = tmp_path / "views"
+    olds = [old_file(views / name) for name in ("vco_core.sch", "vco_core.sym", "vco_bank.sym")]
+    netlist = old_file(tmp_path / "netlist" / "vco_core.spice")
+    benches = tmp_path / "benches"
+    olds += [old_file(benches / "bands.sp"), old_file(tmp_path / "cace" / "vco_core.yaml")]
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty) if xschem == "missing" else
+                       f"{fake_tool(tmp_path, 'xschem')}:{os.environ['PATH']}")
+    print(f"inputs: emit of another bank with its netlist, benches and datasheet, xschem {xschem}")
+    status, _, error = run(["emit", str(path), "--out", str(views), "--netlist", str(netlist), "--benches",
+                            str(benches), "--spec", str(SPEC)], capsys)
+    assert status == 2 and ("xschem is not on PATH" in error if xschem == "missing" else "a planted failure" in error)
+    assert all(old.read_text() == OLD for old in olds + [netlist])
+    assert sorted(item.name for item in benches.iterdir()) == ["bands.sp"]
+
+
+def test_emit_writes_every_output_as_one_set_under_its_own_name(tmp_path, capsys):
+    views, netlist = tmp_path / "views", tmp_path / "netlist" / "vco_core.spice"
+    print("inputs: emit with its netlist, benches and datasheet into an empty folder")
+    status, output, _ = run(["emit", str(SIZING), "--out", str(views), "--netlist", str(netlist), "--benches",
+                             str(tmp_path / "benches"), "--spec", str(SPEC)], capsys)
+    assert status == 0 and ".partial" not in output
+    assert sorted(item.name for item in views.iterdir()) == ["vco_bank.sym", "vco_core.sch", "vco_core.sym"]
+    # Name the final schematic in the netlist, not the staged copy that xschem ran on
+    assert netlist.read_text().splitlines()[0] == f"** sch_path: {(views / 'vco_core.sch').resolve()}"
+    assert (tmp_path / "cace" / "vco_core.yaml").is_file() and (tmp_path / "benches" / "bands.sp").is_file()
+    assert not [item for item in tmp_path.rglob("*") if "partial" in item.name]
+
+
+def test_emit_benches_outside_the_repository_ask_for_the_specification(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    print("inputs: emit --benches from a folder without specs/cdr_clock.toml")
+    status, _, error = run(["emit", str(SIZING), "--out", "views", "--benches", "benches"], capsys)
+    assert status == 2 and "give --spec" in error and "specs/cdr_clock.toml" in error
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("case, message", [
+    ("pair_negative", "pair.w_um must be a positive number: -10"),
+    ("turns_negative", "spiral: turns must be positive: -6"),
+    ("fingers_fractional", "pair.fingers must be a whole count: 2.5"),
+])
+def test_bands_refuse_a_core_as_emit_refuses_it(tmp_path, capsys, case, message):
+    path = changed_sizing(tmp_path, case)
+    print(f"inputs: bands and emit on {case}")
+    png = tmp_path / "bands.png"
+    status, _, refused = run(["bands", str(path), "--png", str(png)], capsys)
+    emitted, _, emit_error = run(["emit", str(path), "--out", str(tmp_path / "views")], capsys)
+    assert status == 2 and emitted == 2 and not png.exists()
+    assert refused.removeprefix("bands: ") == emit_error.removeprefix("emit: ")
+    assert f"{path}: {message}" in refused
 
 
 # layout
@@ -222,6 +317,60 @@ def test_layout_whose_generator_fails_keeps_the_old_gds(tmp_path, capsys, monkey
     assert sorted(path.name for path in tmp_path.iterdir()) == ["bin", "vco_bank.gds"]
 
 
+@pytest.mark.parametrize("case", ["unit_negative", "unit_string"])
+def test_layout_of_a_bad_bank_unit_names_the_file_and_field(tmp_path, capsys, case):
+    path = changed_sizing(tmp_path, case)
+    gds = old_file(tmp_path / "vco_bank.gds")
+    print(f"inputs: layout of {case}")
+    status, _, error = run(["layout", "--bank", str(path), "--out", str(gds), "--bank-only"], capsys)
+    assert status == 2 and f"{path}: bank.unit.w_um" in error
+    assert gds.read_text() == OLD
+
+
+def test_layout_checks_the_whole_sizing_before_any_gds(tmp_path, capsys):
+    path = changed_sizing(tmp_path, "other_bank_pair_negative")
+    bank_gds, core_gds = old_file(tmp_path / "vco_bank.gds"), old_file(tmp_path / "vco_core.gds")
+    print("inputs: layout of another bank whose pair is -10 um wide")
+    status, _, error = run(["layout", "--bank", str(path), "--out", str(bank_gds), "--core", str(core_gds),
+                            "--netlist", str(tmp_path / "vco_core.spice"), "--views", str(tmp_path / "views")], capsys)
+    assert status == 2 and f"{path}: pair.w_um must be a positive number: -10" in error
+    assert bank_gds.read_text() == OLD and core_gds.read_text() == OLD
+    assert sorted(item.name for item in tmp_path.iterdir()) == [path.name, "vco_bank.gds", "vco_core.gds"]
+
+
+# size of the kit
+
+@pytest.mark.parametrize("where", ["under a plain file", "in a read-only folder"])
+def test_size_with_a_kit_folder_that_cannot_be_made_gives_one_line(tmp_path, capsys, where):
+    plain = old_file(tmp_path / "plain")
+    kit = {"under a plain file": plain / "kit", "in a read-only folder": READ_ONLY / "kit"}[where]
+    out = old_file(tmp_path / "sizing.json")
+    print(f"inputs: size --kit {where}")
+    status, _, error = run(["size", str(SPEC), "--kit", str(kit), "--out", str(out)], capsys)
+    assert status == 2 and len(error.strip().splitlines()) == 1
+    assert error.startswith(f"size: the kit tables cannot be made in {kit}")
+    assert plain.read_text() == OLD and out.read_text() == OLD
+
+
+# verify
+
+def test_verify_refuses_no_runs_at_once(tmp_path, capsys):
+    print("inputs: verify --jobs 0")
+    with pytest.raises(SystemExit) as stop:
+        run(["verify", str(SIZING), "--jobs", "0", "--out", str(tmp_path)], capsys)
+    assert stop.value.code == 2
+    assert "--jobs: 0 runs at once: give at least 1" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_verify_outside_the_repository_asks_for_the_specification(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    print("inputs: verify from a folder without specs/cdr_clock.toml")
+    status, _, error = run(["verify", str(SIZING), "--out", "out"], capsys)
+    assert status == 2 and "give --spec" in error
+    assert list(tmp_path.iterdir()) == []
+
+
 # Help
 
 @pytest.mark.parametrize("command", ["size", "bands", "emit", "layout", "verify"])
@@ -233,7 +382,7 @@ def test_help_shows_the_defaults(capsys, command):
 
 
 @pytest.mark.parametrize("module", ["analysis", "benches", "kit", "prediction", "reference", "spiral", "spec",
-                                    "bank_ac", "stress", "datasheet"])
+                                    "bank_ac", "stress", "datasheet", "extracted", "balance"])
 def test_module_help_exits_0(module):
     result = subprocess.run([sys.executable, "-m", f"bamboo_tank.{module}", "--help"], cwd=ROOT, capture_output=True,
                             text=True, timeout=120)

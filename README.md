@@ -10,7 +10,7 @@ Nothing is signed off yet. The capacitor bank vco_bank and the core vco_core are
 
 | Need | Where it comes from |
 |---|---|
-| Python 3.11 with venv | the machine |
+| Python 3.11 with venv and tkinter | the machine, found by scripts/find_python.sh |
 | numpy, scipy, sympy, jinja2, matplotlib, pytest, klayout, pyyaml, cace 2.13.0 | PyPI, installed by the commands below |
 | KLayout, xschem, ngspice, Magic, Netgen | the machine's EDA tools on PATH |
 | IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` |
@@ -27,29 +27,40 @@ CACE 2.13.0 installs from PyPI with the package, and it runs the core's datashee
 Run the main job, which builds the bank and the core and runs sign-off on the default specification, on a fresh machine with:
 
 ```
-export PDK=ihp-sg13g2 PDK_ROOT=${PDK_ROOT:-/opt/pdk} && mkdir -p ~/.xschem && python3 -m venv .venv && . .venv/bin/activate && pip install -e . && make signoff
+export PDK=ihp-sg13g2 PDK_ROOT=${PDK_ROOT:-/opt/pdk} && mkdir -p ~/.xschem && make venv && . .venv/bin/activate && make signoff
 ```
 
 Set up and pass the tests with:
 
 ```
-export PDK=ihp-sg13g2 PDK_ROOT=${PDK_ROOT:-/opt/pdk} && mkdir -p ~/.xschem && python3 -m venv .venv && . .venv/bin/activate && pip install -e . && make test
+export PDK=ihp-sg13g2 PDK_ROOT=${PDK_ROOT:-/opt/pdk} && mkdir -p ~/.xschem && make venv && . .venv/bin/activate && make test
 ```
 
-xschem needs the folder `~/.xschem` before it runs. CI runs `bash .ci/run`, which does both on a clean clone and prints the wall and CPU time of each step and the pending list. The whole of .ci/run has a budget of 110 CPU minutes. `python benchmarks/bench_cpu.py [--whole]` prints the CPU seconds of each core bench at tt and, with `--whole`, of a whole signoff run. `make signoff` takes about 80 CPU minutes, which signoff spreads over the machine's cores.
+`make venv` builds .venv on the first Python 3.11 that imports tkinter, as CACE imports it. It tries `python3.11`, `python3` and `python` on PATH and pyenv's 3.11, or the interpreter that you name in BAMBOO_TANK_PYTHON. Where none serves, it stops at once with one line that says what each candidate lacks. xschem needs the folder `~/.xschem` before it runs. CI runs `bash .ci/run`, which does both on a clean clone and prints the wall and CPU time of each step and the pending list. The whole of .ci/run has a budget of 110 CPU minutes. `python benchmarks/bench_cpu.py [--whole]` prints the CPU seconds of each core bench at tt and, with `--whole`, of a whole signoff run. `make signoff` takes about 80 CPU minutes, which signoff spreads over the machine's cores.
 
 ## Commands
 
 | Command | What it does | Status |
 |---|---|---|
-| `bamboo-tank layout [--bank design/sizing.json] [--out build/gds/vco_bank.gds] [--core build/gds/vco_core.gds] [--netlist build/netlist/vco_core.spice] [--bank-only]` | builds the bank layout, emits the core's netlist from the same sizing and draws the core around the bank, each with its KLayout generator | built |
-| `bamboo-tank emit --bank design/sizing.json [--out build/xschem/vco_bank.sch] [--netlist build/netlist/vco_bank.spice]` | writes the bank's xschem schematic and its netlist | built |
-| `bamboo-tank emit design/sizing.json [--out build/xschem] [--netlist build/netlist/vco_core.spice] [--benches build/benches] [--datasheet build/cace/vco_core.yaml]` | writes the core's schematic and symbols, its netlist, its benches and their CACE datasheet | built |
-| `bamboo-tank size specs/cdr_clock.toml [--extracted FILE] [--calibrate VALUES --benched SIZING [--benched-extracted FILE]] [--out build/sizing.json] [--best FILE]` | solves the tank and core over the corners with the extracted core's wiring, with the model calibrated on bench figures, and writes sizing.json when every row meets or the best point to `--best` | built |
+| `bamboo-tank size specs/cdr_clock.toml --best build/sizing.json [--extracted FILE] [--calibrate VALUES --benched SIZING [--benched-extracted FILE]] [--out build/sizing.json]` | solves the tank and core over the corners with the extracted core's wiring, with the model calibrated on bench figures, and writes sizing.json when every row meets or the best point to `--best` | built |
 | `bamboo-tank bands [build/sizing.json] [--png build/bands.png]` | prints the predicted sub-bands and writes the plot | built |
+| `bamboo-tank emit --bank design/sizing.json [--out build/xschem/vco_bank.sch] [--netlist build/netlist/vco_bank.spice]` | writes the bank's xschem schematic and its netlist | built |
+| `bamboo-tank emit design/sizing.json [--out build/xschem] [--netlist build/netlist/vco_core.spice] [--benches build/benches] [--spec specs/cdr_clock.toml] [--datasheet build/cace/vco_core.yaml]` | writes the core's schematic and symbols, its netlist, its benches and their CACE datasheet | built |
+| `bamboo-tank layout [--bank design/sizing.json] [--out build/gds/vco_bank.gds] [--core build/gds/vco_core.gds] [--netlist build/netlist/vco_core.spice] [--bank-only]` | builds the bank layout, emits the core's netlist from the same sizing and draws the core around the bank, each with its KLayout generator | built |
 | `bamboo-tank verify [--corners tt,ff,ss] [--mc 40] [--seed 1] [--codes LIST] [--netlist FILE] [--out build/verify] [--jobs N] SIZING` | runs the bands and start-up benches at the corners and on fixed-seed mismatch samples at the first corner, and writes build/verify/report.md with every prediction beside its simulated value and build/verify/bands.png | built |
 
-Every command exits 0 when it has done its work, 1 when `size` solved but a row misses or a simulation of `verify` failed, and 2 on bad input, with one message that names the file and field. A command writes each output whole into its place, so a failed run keeps the last good file. `--help` shows each option's default.
+The commands run in the order of the table. `size` writes build/sizing.json even where a row misses, as `--best` names it, and `bands` reads that file. `emit` and `layout` take the committed design/sizing.json by default.
+
+Each command ends with one of these exit statuses.
+
+| Status | Meaning |
+|---|---|
+| 0 | the command has done its work, and `verify` found every row and every check of the tool's own met |
+| 1 | `size` solved but a row misses, or `verify` wrote its report and a row or a check of the tool's own misses, or a simulation of `verify` failed |
+| 2 | bad input, with one message that names the file and field |
+| 130 | the command was interrupted, and it stopped the simulations it had started |
+
+A command checks every input before it writes anything. It stages all the outputs of one run and moves them into place together only when each is whole, so a failed or interrupted run keeps the last good files and never leaves views of two sizings side by side. `emit` and `verify` take specs/cdr_clock.toml from the folder you run them in unless you give `--spec`. `--help` shows each option's default.
 
 This machine's default kit is another one, so set PDK=ihp-sg13g2 in every new shell, as the set-up commands of the quick start do. `bamboo-tank size` characterises the kit into its `--kit` folder, build/kit by default, the first time it runs there, which takes a few seconds.
 
@@ -65,6 +76,8 @@ The models that the sizing uses have their own entry points.
 | `python -m bamboo_tank.reference loop-gain [--code 4] [--vtune 0] [--bench G]` | gives the loop gain from the tank admittance about the balanced point, and compares the start-up bench's figure G with it |
 | `python -m bamboo_tank.prediction collect FOLDER --out VALUES` | writes the per-code edges, Kvco and swing of a signoff run's bands benches into a values file |
 | `python -m bamboo_tank.prediction compare SIZING VALUES [--rst FILE]` | prints each code's prediction beside the bench, and the misses of the tool's own check |
+| `python -m bamboo_tank.extracted NETLIST [--out WIRING]` | prints the tank, tap, tune and varactor gate wiring of an extracted core and writes it as a wiring file |
+| `python -m bamboo_tank.balance NETLIST` | checks outp against outn and tapp against tapn on an extracted core |
 
 ## Make targets
 
@@ -77,6 +90,7 @@ The models that the sizing uses have their own entry points.
 | `make guard-ring` | the project's guard-ring check on the rings of the bank and the pair |
 | `make kit` | the kit tables only |
 | `make sizing`, `make bands` | build/sizing.json, and its sub-bands with build/bands.png |
+| `make venv` | .venv with the package, on a Python 3.11 that imports tkinter |
 | `make test` | the build, then the test suite |
 | `make emit` | the core's schematic, netlist, benches and CACE datasheet in build/ |
 | `make extracted` | build/extracted/vco_core_folded.spice, the extracted core with its equal fingers folded, which the benches run |
@@ -98,6 +112,7 @@ The models that the sizing uses have their own entry points.
 | layout/drawing.py | drawing primitives that both generators share |
 | layout/render_png.py | renders the core layout into doc/vco_core_layout.png |
 | layout/check_guard_ring.py | guard-ring check |
+| scripts/find_python.sh | finds the Python 3.11 with tkinter that `make venv` builds on |
 | bamboo_tank/templates | the bench decks, the bank stress bench among them, and the schematic templates |
 | tests/cases/calibration_extracted | the bench figures of the extracted core that design/sizing.json is calibrated on, the sizing that the benches ran and that core's wiring |
 | tests/cases/calibration | the schematic's bench figures of an earlier calibration, and the sizing that those benches ran |
