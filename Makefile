@@ -8,10 +8,10 @@ export PYTHONPATH := $(CURDIR)
 
 SPEC = specs/cdr_clock.toml
 # Bench figures that the sizing is calibrated on, the sizing whose core they ran and that core's
-# extracted wiring
-CALIBRATION = --calibrate tests/cases/calibration_extracted/bands_values.csv \
-	--benched tests/cases/calibration_extracted/sizing.json \
-	--benched-extracted tests/cases/calibration_extracted/wiring.json
+# extracted wiring, those of the core of commit 110d900
+CALIBRATION = --calibrate tests/cases/prediction/bands_values.csv \
+	--benched tests/cases/prediction/sizing.json \
+	--benched-extracted tests/cases/prediction/wiring.json
 # Wiring of the extracted core that the sizing takes, which make wiring writes from the layout
 WIRING = design/wiring.json
 SIZING = build/sizing.json

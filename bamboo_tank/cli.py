@@ -94,6 +94,8 @@ def size_command_line(arguments):
             words += ["--benched-extracted", arguments.benched_extracted]
     if arguments.kit != DEFAULT_KIT:
         words += ["--kit", arguments.kit]
+    for start in arguments.start:
+        words += ["--start", start]
     # Leave the output path out, so that copies written to other places stay equal
     return " ".join(words)
 
@@ -123,6 +125,19 @@ def command_size(arguments):
     for path in (arguments.out, arguments.best):
         if path is not None:
             files.check_output(path)
+    # Read the extra starts before the solve
+    starts = []
+    for path in arguments.start:
+        try:
+            point = sizing_file.point_of(sizing_file.read_sizing(path))
+        except sizing_file.SizingError as error:
+            print(f"size: --start {error}", file=sys.stderr)
+            return 2
+        values, clipped = sizing.start_values(point)
+        if clipped:
+            print(f"size: start {path} lies outside the bounds, so it is clipped: "
+                  + ", ".join(f"{name} {given:g} to {bound:g}" for name, given, bound in clipped), flush=True)
+        starts.append((path, values))
     specification = read_spec(arguments.spec)
     print(f"size: read {arguments.spec}, kit {specification.kit}", flush=True)
     reasons = sizing.out_of_reach(specification)
@@ -176,9 +191,7 @@ def command_size(arguments):
             print(f"size: {error}", file=sys.stderr)
             return 2
         calibration, record = fit.calibration, fit.record(arguments.calibrate, arguments.benched)
-        print(f"size: calibration after {fit.rounds} rounds: "
-              + ", ".join(f"{state} {record['capacitance_ff'][state]:+.3f} fF and swing x{record['swing_factor'][state]:.4f}"
-                          for state in fitting.STATES), flush=True)
+        print(f"size: calibration after {fit.rounds} rounds: {fitting.term_text(fit.calibration)}", flush=True)
     elif arguments.benched or arguments.benched_extracted:
         print("size: --benched and --benched-extracted go with --calibrate", file=sys.stderr)
         return 2
@@ -186,17 +199,22 @@ def command_size(arguments):
     # Solve and write
     try:
         model, solution, corners = sizing.size(specification, arguments.kit, wiring,
-                                               log=lambda line: print(line, flush=True), calibration=calibration)
+                                               log=lambda line: print(line, flush=True), calibration=calibration,
+                                               starts=starts)
+        document = sizing.sizing_document(specification, model, solution, corners, size_command_line(arguments),
+                                          arguments.kit, source, record)
     except tank.TankError as error:
         print(f"size: {error}", file=sys.stderr)
         return 2
-    document = sizing.sizing_document(specification, model, solution, corners, size_command_line(arguments),
-                                      arguments.kit, source, record)
     sizing_file.check_document(document)
 
-    # Report the rows
+    # Report the rows and the variables at a bound
     for line in sizing_file.row_lines(document):
         print(f"size: {line}")
+    for entry in document["at_bounds"]:
+        print(f"size: {entry['variable']} ends at its {entry['bound']} bound, {entry['value']:g}")
+    if not document["at_bounds"]:
+        print("size: no search variable ends at a bound")
     if not document["misses"]:
         files.write_text(arguments.out, sizing_file.dumps(document))
         print(f"size: every row meets its limit at every corner; wrote {arguments.out}")
@@ -231,7 +249,13 @@ def command_bands(arguments):
     except sizing_file.SizingError as error:
         print(f"bands: {error}", file=sys.stderr)
         return 2
-    print("\n".join(bands.lines(document)))
+    # Refuse a sizing older than the range budget, which other commands still read
+    try:
+        text = bands.lines(document)
+    except sizing_file.SizingError as error:
+        print(f"bands: {arguments.sizing}: {error}", file=sys.stderr)
+        return 2
+    print("\n".join(text))
     with files.replaced(arguments.png) as partial:
         bands.plot(document, partial)
     print(f"bands: wrote {arguments.png}")
@@ -431,6 +455,9 @@ def main(argv=None):
                                                    "with")
     size.add_argument("--out", default=DEFAULT_SIZING, help="sizing.json to write when every row meets")
     size.add_argument("--best", help="sizing.json to write the best point to when a row misses")
+    size.add_argument("--start", action="append", default=[], metavar="SIZING",
+                      help="sizing.json whose point the solver also starts from, after its fixed starts; "
+                           "give it once for each")
     size.set_defaults(run=command_size)
 
     # Predicted sub-bands

@@ -92,6 +92,7 @@ def _result(array):
 class InductorExpressions(NamedTuple):
     impedance: sympy.Expr
     inductance_off: sympy.Expr
+    resistance_off: sympy.Expr
     inductance_on: sympy.Expr
     resistance_on: sympy.Expr
     symbols: dict
@@ -101,86 +102,113 @@ class InductorExpressions(NamedTuple):
 def inductor_expressions():
     """Series impedance of one spiral side and its parts in the two switch states.
 
-    The side is L1 from the tank node to the tap and L2 from the tap to the centre
-    tap, with the mutual inductance M between them and the switch admittance Y
-    across L2. The current enters L1 and its branch part flows through L2.
+    The side is L1 with R1 from the tank node to the tap, and the L2 branch, L2 with R2,
+    from the tap to the centre tap, with the mutual inductance M between L1 and L2. The
+    switch admittance Y lies across the whole L2 branch. The current enters L1 and its
+    branch part flows through L2 and R2.
     """
     l1, l2, omega, c_off, r_on = sympy.symbols("l1 l2 omega c_off r_on", positive=True)
+    r1, r2 = sympy.symbols("r1 r2", nonnegative=True)
     mutual = sympy.Symbol("mutual", real=True)
     admittance, current, branch = sympy.symbols("admittance current branch")
     s = sympy.I * omega
     # Solve the L2 current from the switch node
-    across_l2 = s * l2 * branch + s * mutual * current
-    across_l1 = s * l1 * current + s * mutual * branch
+    across_l2 = (s * l2 + r2) * branch + s * mutual * current
+    across_l1 = (s * l1 + r1) * current + s * mutual * branch
     solved = sympy.solve(sympy.Eq(across_l2 * admittance, current - branch), branch)[0]
     impedance = sympy.simplify(((across_l1 + across_l2) / current).subs(branch, solved))
     # Take the two switch states
     off = sympy.expand_complex(impedance.subs(admittance, s * c_off))
     on = sympy.expand_complex(impedance.subs(admittance, 1 / r_on))
     inductance_off = sympy.simplify(sympy.im(off) / omega)
+    resistance_off = sympy.simplify(sympy.re(off))
     inductance_on = sympy.simplify(sympy.im(on) / omega)
     resistance_on = sympy.simplify(sympy.re(on))
     symbols = {"l1": l1, "l2": l2, "mutual": mutual, "omega": omega, "c_off": c_off,
-               "r_on": r_on, "admittance": admittance}
-    return InductorExpressions(impedance, inductance_off, inductance_on, resistance_on, symbols)
+               "r_on": r_on, "r1": r1, "r2": r2, "admittance": admittance}
+    return InductorExpressions(impedance, inductance_off, resistance_off, inductance_on, resistance_on, symbols)
 
 
 @lru_cache(maxsize=None)
 def _inductor_functions():
     expressions = inductor_expressions()
     names = expressions.symbols
-    off_arguments = [names[key] for key in ("l1", "l2", "c_off", "omega", "mutual")]
-    on_arguments = [names[key] for key in ("l1", "l2", "r_on", "omega", "mutual")]
+    off_arguments = [names[key] for key in ("l1", "l2", "c_off", "omega", "mutual", "r1", "r2")]
+    on_arguments = [names[key] for key in ("l1", "l2", "r_on", "omega", "mutual", "r1", "r2")]
     return (sympy.lambdify(off_arguments, expressions.inductance_off, "numpy"),
+            sympy.lambdify(off_arguments, expressions.resistance_off, "numpy"),
             sympy.lambdify(on_arguments, expressions.inductance_on, "numpy"),
             sympy.lambdify(on_arguments, expressions.resistance_on, "numpy"))
 
 
-def _spiral_side(l1, l2, omega, mutual):
+def _spiral_side(l1, l2, omega, mutual, r1, r2):
     l1 = _positive("l1", l1)
     l2 = _positive("l2", l2)
     omega = _positive("omega", omega)
     mutual = _array("mutual", mutual)
+    r1 = _not_negative("r1", r1)
+    r2 = _not_negative("r2", r2)
     # Keep the coupling coefficient below one
     coupling = np.abs(mutual) / np.sqrt(l1 * l2)
     if np.any(coupling >= 1):
         raise EquationError(f"mutual gives a coupling coefficient of {np.max(coupling):.4g}, which must lie below 1")
-    return l1, l2, omega, mutual
+    return l1, l2, omega, mutual, r1, r2
 
 
-def inductance_switch_off(l1, l2, c_off, omega, mutual=0.0):
-    """Effective series inductance of one spiral side with the switch off, in H.
-
-    c_off is the switch capacitance across L2 as one side sees it. A switch between
-    the two taps counts twice its drain-source capacitance and once its junction
-    capacitance to the well. With mutual = 0 this is equation (1) of the dual-band
-    paper (section 2.1).
-    """
-    l1, l2, omega, mutual = _spiral_side(l1, l2, omega, mutual)
+def _switch_off(l1, l2, c_off, omega, mutual, r1, r2):
+    l1, l2, omega, mutual, r1, r2 = _spiral_side(l1, l2, omega, mutual, r1, r2)
     c_off = _not_negative("c_off", c_off)
     # Stay below the resonance of L2 with the switch
     if np.any(omega * omega * l2 * c_off >= 1):
         raise EquationError("omega is at or above the resonance of l2 with c_off, where the side is no inductor")
-    return _result(_inductor_functions()[0](l1, l2, c_off, omega, mutual))
+    return l1, l2, c_off, omega, mutual, r1, r2
 
 
-def inductance_switch_on(l1, l2, r_on, omega, mutual=0.0):
+def _switch_on(l1, l2, r_on, omega, mutual, r1, r2):
+    l1, l2, omega, mutual, r1, r2 = _spiral_side(l1, l2, omega, mutual, r1, r2)
+    r_on = _positive("r_on", r_on)
+    return l1, l2, r_on, omega, mutual, r1, r2
+
+
+def inductance_switch_off(l1, l2, c_off, omega, mutual=0.0, r2=0.0):
+    """Effective series inductance of one spiral side with the switch off, in H.
+
+    c_off is the switch capacitance across the L2 branch as one side sees it. A switch
+    between the two taps counts twice its drain-source capacitance and once its junction
+    capacitance to the well. r2 is the resistance of L2. With mutual = 0 and r2 = 0 this
+    is equation (1) of the dual-band paper (section 2.1).
+    """
+    return _result(_inductor_functions()[0](*_switch_off(l1, l2, c_off, omega, mutual, 0.0, r2)))
+
+
+def resistance_switch_off(l1, l2, c_off, omega, mutual=0.0, r2=0.0, r1=0.0):
+    """Series resistance of one spiral side with the switch off, in ohm.
+
+    It is R1 plus R2 as the switch capacitance across the L2 branch raises it towards
+    the resonance of L2 with c_off.
+    """
+    return _result(_inductor_functions()[1](*_switch_off(l1, l2, c_off, omega, mutual, r1, r2)))
+
+
+def inductance_switch_on(l1, l2, r_on, omega, mutual=0.0, r2=0.0):
     """Effective series inductance of one spiral side with the switch on, in H.
 
-    r_on is the on-resistance across L2 as one side sees it, which is half the
-    on-resistance of a switch between the two taps. As r_on goes to zero this is
-    L1 - M^2/L2, and with mutual = 0 equation (2) of the dual-band paper (section 2.1).
+    r_on is the on-resistance across the L2 branch as one side sees it, which is half
+    the on-resistance of a switch between the two taps. r2 is the resistance of L2. As
+    r_on and r2 go to zero this is L1 - M^2/L2, and with mutual = 0 and r2 = 0 equation
+    (2) of the dual-band paper (section 2.1).
     """
-    l1, l2, omega, mutual = _spiral_side(l1, l2, omega, mutual)
-    r_on = _positive("r_on", r_on)
-    return _result(_inductor_functions()[1](l1, l2, r_on, omega, mutual))
+    return _result(_inductor_functions()[2](*_switch_on(l1, l2, r_on, omega, mutual, 0.0, r2)))
 
 
-def resistance_switch_on(l1, l2, r_on, omega, mutual=0.0):
-    """Series resistance that the on-resistance adds to one spiral side, in ohm."""
-    l1, l2, omega, mutual = _spiral_side(l1, l2, omega, mutual)
-    r_on = _positive("r_on", r_on)
-    return _result(_inductor_functions()[2](l1, l2, r_on, omega, mutual))
+def resistance_switch_on(l1, l2, r_on, omega, mutual=0.0, r2=0.0, r1=0.0):
+    """Series resistance of one spiral side with the switch on, in ohm.
+
+    With r1 = 0 and r2 = 0 it is the part that the on-resistance adds. When r_on and r2
+    lie far below omega L2, the L2 branch carries M/L2 of the side's current against it
+    and the switch carries both, so r_on counts (1 + M/L2)^2 times and r2 (M/L2)^2 times.
+    """
+    return _result(_inductor_functions()[3](*_switch_on(l1, l2, r_on, omega, mutual, r1, r2)))
 
 
 # Capacitor bank

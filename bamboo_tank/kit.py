@@ -21,6 +21,7 @@ OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 VDD = 1.2
 FREQUENCY_HZ = 5e9
 OMEGA = 2 * math.pi * FREQUENCY_HZ
+MICRO = 1e-6
 WORKERS = 2
 FINGER_MOST_UM = 5.0
 
@@ -72,10 +73,19 @@ SWITCH_BIAS = {
 }
 
 # Pair points
+# Each device of the pair sits on average at its drain and gate at VDD, with its source on
+# the tail node. A current sink sets the density and finds the tail node, and 1 uF holds it
+# at ac ground (30 uohm at 5 GHz). The pair runs at 5 to 40 uA/um, and the densities run in
+# steps of about 1.4 from 1 to 128 uA/um, so that the solver's starts and the widths it may
+# take up to the 4 mA core budget stay on the table.
 PAIR_DEVICE = "sg13_lv_nmos"
 PAIR_L_UM = 0.13
 PAIR_WIDTHS_UM = (25.0, 50.0, 100.0, 200.0)
-PAIR_BIAS = {"d": VDD, "g": VDD, "s": 0.3, "b": 0.0}
+PAIR_DENSITIES_UA_PER_UM = (1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 11.0, 16.0, 22.0, 32.0, 45.0, 64.0, 90.0, 128.0)
+PAIR_BIAS = {"d": VDD, "g": VDD, "b": 0.0}
+PAIR_SOURCE_FARAD = 1e-6
+# The drain current may differ from the sink's by the gate and junction currents only
+PAIR_CURRENT_TOLERANCE = 0.01
 
 # Capacitor points
 CMIM_SIZES_UM = ((4.7, 4.7), (10.0, 10.0))
@@ -96,13 +106,15 @@ TABLES = {
                           ("corner", "temp_c", "device", "w_um", "l_um", "state", "ron_ohm", "cds_ff", "cjunction_ff",
                            "cdrain_ff"),
                           ("corner", "device", "w_um", "l_um", "state"), ("ron_ohm", "cjunction_ff", "cdrain_ff")),
-    "pair": TableKind("pair.csv", ("corner", "temp_c", "w_um", "l_um", "id_ma", "gm_ms", "gds_ms", "cgg_ff",
-                                   "cdd_ff"),
-                      ("corner", "w_um", "l_um"), ("id_ma", "gm_ms", "gds_ms", "cgg_ff", "cdd_ff")),
+    "pair": TableKind("pair.csv", ("corner", "temp_c", "w_um", "l_um", "density_ua_per_um", "id_ma", "source_v",
+                                   "gm_ms", "gds_ms", "cgg_ff", "cdd_ff", "cdg_ff", "cgd_ff"),
+                      ("corner", "w_um", "l_um", "density_ua_per_um"),
+                      ("id_ma", "source_v", "gm_ms", "gds_ms", "cgg_ff", "cdd_ff", "cdg_ff", "cgd_ff")),
     "cmim": TableKind("cmim.csv", ("corner", "temp_c", "w_um", "l_um", "c_ff"), ("corner", "w_um", "l_um"), ("c_ff",)),
 }
 TEXT_COLUMNS = {"corner", "device", "state"}
-FORMATS = {"temp_c": "{:d}", "vgate_v": "{:.2f}", "vtune_v": "{:.1f}", "w_um": "{:g}", "l_um": "{:g}"}
+FORMATS = {"temp_c": "{:d}", "vgate_v": "{:.2f}", "vtune_v": "{:.1f}", "w_um": "{:g}", "l_um": "{:g}",
+           "density_ua_per_um": "{:g}"}
 MEASURED_FORMAT = "{:.6g}"
 
 
@@ -123,6 +135,8 @@ class Cell:
     sources: list
     measured: list
     point: dict = field(default_factory=dict)
+    elements: list = field(default_factory=list)
+    probed: list = field(default_factory=list)
 
 
 def switch_fingers(width_um):
@@ -184,16 +198,28 @@ def switch_cells():
     return cells
 
 
+def pair_point_cells(first, width, density):
+    """The two cells of one pair point, numbered from first, gate driven then drain driven."""
+    cells = []
+    for driven in "gd":
+        name = f"c{first + len(cells)}"
+        nodes = [f"{name}_{terminal}" for terminal in "dgsb"]
+        sources = [Source(f"{name}_{terminal}", PAIR_BIAS[terminal], terminal == driven) for terminal in "dgb"]
+        # Sink the current from the source, held at ac ground
+        current = density * width * MICRO
+        elements = [f"i{name}_s {name}_s 0 dc {current:.9g}", f"c{name}_s {name}_s 0 {PAIR_SOURCE_FARAD:g}"]
+        point = {"w_um": width, "l_um": PAIR_L_UM, "density_ua_per_um": density, "driven": driven}
+        cells.append(Cell(name, f"pair device {width:g} um at {density:g} uA/um, {driven} driven", PAIR_DEVICE,
+                          mos_parameters(width, PAIR_L_UM, pair_fingers(width)), nodes, sources,
+                          [f"{name}_{terminal}" for terminal in "dg"], point, elements, [f"{name}_s"]))
+    return cells
+
+
 def pair_cells():
     cells = []
     for width in PAIR_WIDTHS_UM:
-        # Drive the gate in one cell and the drain in the other
-        for driven in "gd":
-            name = f"c{len(cells)}"
-            point = {"w_um": width, "l_um": PAIR_L_UM, "driven": driven}
-            cells.append(mos_cell(name, f"pair device {width:g} um, {driven} driven", PAIR_DEVICE,
-                                  mos_parameters(width, PAIR_L_UM, pair_fingers(width)), PAIR_BIAS, driven, "dg",
-                                  point))
+        for density in PAIR_DENSITIES_UA_PER_UM:
+            cells += pair_point_cells(len(cells), width, density)
     return cells
 
 
@@ -249,11 +275,20 @@ def pair_rows(cells, op, ac):
     for gate_cell, drain_cell in zip(cells[0::2], cells[1::2]):
         g, d = gate_cell.name, drain_cell.name
         point = {key: value for key, value in gate_cell.point.items() if key != "driven"}
-        rows.append({**point, "id_ma": -op[f"i(v{g}_d)"] * 1e3,
+        # Check the drain current against the sink
+        current = -op[f"i(v{g}_d)"]
+        sunk = point["density_ua_per_um"] * point["w_um"] * MICRO
+        if not abs(current - sunk) <= PAIR_CURRENT_TOLERANCE * sunk:
+            raise KitError(f"{gate_cell.label}: the drain carries {current * 1e3:.6g} mA where the source sinks "
+                           f"{sunk * 1e3:.6g} mA")
+        # Take the transcapacitances as positive, Cdg = -dQd/dVg and Cgd = -dQg/dVd
+        rows.append({**point, "id_ma": current * 1e3, "source_v": op[f"v({g}_s)"],
                      "gm_ms": admittance(ac, f"{g}_d").real * 1e3,
                      "gds_ms": admittance(ac, f"{d}_d").real * 1e3,
                      "cgg_ff": farads_to_ff(admittance(ac, f"{g}_g").imag / OMEGA),
-                     "cdd_ff": farads_to_ff(admittance(ac, f"{d}_d").imag / OMEGA)})
+                     "cdd_ff": farads_to_ff(admittance(ac, f"{d}_d").imag / OMEGA),
+                     "cdg_ff": farads_to_ff(-admittance(ac, f"{g}_d").imag / OMEGA),
+                     "cgd_ff": farads_to_ff(-admittance(ac, f"{d}_g").imag / OMEGA)})
     return rows
 
 
@@ -295,8 +330,14 @@ def ngspice_path():
     return path
 
 
+def cell_vectors(cells):
+    """Source currents of the measured nodes, then voltages of the probed ones."""
+    return ([f"i(v{node})" for cell in cells for node in cell.measured]
+            + [f"v({node})" for cell in cells for node in cell.probed])
+
+
 def render_deck(kind, corner, cells, models, command):
-    vectors = [f"i(v{node})" for cell in cells for node in cell.measured]
+    vectors = cell_vectors(cells)
     return render("kit_deck.sp.j2", title=f"Kit {BUILDERS[kind][0]}", corner=corner, cells=cells, models=models,
                   command=command, vectors=vectors, frequency=f"{FREQUENCY_HZ:g}", op_file="op.txt",
                   ac_file="ac.txt")
@@ -360,7 +401,7 @@ def characterise_corner(kind, corner, out, kit, command):
     started = time.monotonic()
     _, make_cells, make_rows = BUILDERS[kind]
     cells = make_cells()
-    vectors = [f"i(v{node})" for cell in cells for node in cell.measured]
+    vectors = cell_vectors(cells)
     deck = render_deck(kind, corner, cells, kit / "libs.tech/ngspice/models", command)
     op, ac = run_deck(Path(out) / "runs" / f"{kind}_{corner.name}", deck, vectors, kit)
     rows = [{"corner": corner.name, "temp_c": corner.temp_c, **row} for row in make_rows(cells, op, ac)]
@@ -452,7 +493,8 @@ def expected_points(kind):
             points += [(corner.name, device, width, SWITCH_L_UM, state)
                        for device, widths in SWITCH_WIDTHS_UM.items() for width in widths for state in STATES]
         elif kind == "pair":
-            points += [(corner.name, width, PAIR_L_UM) for width in PAIR_WIDTHS_UM]
+            points += [(corner.name, width, PAIR_L_UM, density) for width in PAIR_WIDTHS_UM
+                       for density in PAIR_DENSITIES_UA_PER_UM]
         else:
             points += [(corner.name, width, length) for width, length in CMIM_SIZES_UM]
     return {tuple(value if isinstance(value, str) else round(value, 6) for value in point) for point in points}
@@ -559,10 +601,14 @@ def tuning_ratio(rows, corner, vgate):
     return low / high
 
 
-def pair_capacitance(rows, corner, width):
-    """Gate plus drain capacitance of a pair device, in fF."""
-    row = select(rows, corner=corner, w_um=width)
-    return row["cgg_ff"] + row["cdd_ff"]
+def pair_capacitance(rows, corner, width, density):
+    """Capacitance that a pair device puts on each tank node in differential mode, in fF.
+
+    The node joins one device's drain and the other's gate, and the other node moves the
+    opposite way, so the two transcapacitances add to cgg and cdd.
+    """
+    row = select(rows, corner=corner, w_um=width, density_ua_per_um=density)
+    return row["cgg_ff"] + row["cdd_ff"] + row["cdg_ff"] + row["cgd_ff"]
 
 
 def cmim_capacitance(rows, corner, width, length):

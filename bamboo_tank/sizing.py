@@ -7,7 +7,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from bamboo_tank import kit, tank
-from bamboo_tank.sizing_file import FORMAT, ROW_FIGURES, rounded, uncalibrated_record
+from bamboo_tank.sizing_file import (BUDGET_KEY, FORMAT, ROW_FIGURES, SEAM_CODES, SPLIT_CODES, SPLIT_TOLERANCE_FF,
+                                     SizingError, check_factors, check_split, rounded, uncalibrated_record)
 from bamboo_tank.spiral import SpiralGeometry
 from bamboo_tank.tank import CODES, TankError, TankModel, TankPoint, Varactor
 
@@ -126,6 +127,47 @@ def on_grid(variable, value):
         while value < variable.low:
             value = round(value + FINGER_GRID_UM * fingers, 6)
     return int(value) if variable.name in WHOLE else value
+
+
+def values_of(point):
+    """The search values of a TankPoint."""
+    varactor = point.varactor
+    return {"outer_diameter_um": point.spiral.outer_diameter_um, "spiral_width_um": point.spiral.width_um,
+            "turns": point.spiral.turns, "tap_turns": point.spiral.tap_turns, "c1_units": point.c1_units,
+            "c2_units": point.c2_units, "bit0_switch_w_um": point.bit0_switch_w_um,
+            "bit1_switch_w_um": point.bit1_switch_w_um, "inductor_switch_w_um": point.inductor_switch_w_um,
+            "varactor_unit_w_um": varactor.unit_w_um, "coupling_side_um": varactor.coupling_side_um,
+            "gate_bias_v": varactor.gate_bias_v, "pair_w_um": point.pair_w_um, "tail_ratio": point.tail_ratio,
+            "high_band_leg_ratio": point.high_band_leg_ratio}
+
+
+def start_values(point):
+    """A point as a start of the search, on the grid and within the bounds, and what was clipped.
+
+    The clipped list holds (variable name, given value, bound) for each variable outside
+    its bounds. The solver takes its own decoder and spiral spacing.
+    """
+    given = values_of(point)
+    clipped = [(variable.name, given[variable.name], min(max(given[variable.name], variable.low), variable.high))
+               for variable in VARIABLES if not variable.low <= given[variable.name] <= variable.high]
+    return {variable.name: on_grid(variable, given[variable.name]) for variable in VARIABLES}, clipped
+
+
+def at_bounds(values):
+    """Each search variable that ends at its low or high bound, as sizing.json lists them.
+
+    A value counts as at a bound within half its resolution, or where it is the grid's last
+    value before the bound, as a device's fingers can keep the grid inside it.
+    """
+    found = []
+    for variable in VARIABLES:
+        value = values[variable.name]
+        half = variable.resolution / 2
+        if value - variable.low < half or value <= on_grid(variable, variable.low):
+            found.append({"variable": variable.name, "bound": "low", "value": value})
+        elif variable.high - value < half or value >= on_grid(variable, variable.high):
+            found.append({"variable": variable.name, "bound": "high", "value": value})
+    return found
 
 
 # Margins
@@ -282,19 +324,90 @@ def aim_margins(spec, rows):
 
 # Decoder search
 
+# Decoder tables whose least margins differ by less than this tie. Of tied tables the search
+# keeps the one with the most units on vtune, so that a code parks units only where a row
+# needs it, and then the one whose next-least margin is greatest.
+DECODER_TIE = 1e-4
+# Tables that the search evaluates whole at once
+TABLE_CHUNK = 50_000
+
+
+def adjacent_overlaps(lower, upper, centre):
+    """Overlaps in percent of the sub-bands adjacent in frequency, from edges and centres (..., codes).
+
+    The sub-bands are taken in order of centre, with equal centres in code order, as the
+    exact evaluation takes them.
+    """
+    order = np.argsort(centre, axis=-1, kind="stable")
+    lower = np.take_along_axis(lower, order, axis=-1)
+    upper = np.take_along_axis(upper, order, axis=-1)
+    return overlap_pct((lower[..., :-1], upper[..., :-1]), (lower[..., 1:], upper[..., 1:]))
+
+
+def preferred(margins, units, flat):
+    """The place of the preferred decoder table among candidates.
+
+    margins is (tables, entries), units (tables,) the units on vtune of each table and flat
+    (tables,) an order of last resort. Of the tables whose least margin lies within
+    DECODER_TIE of the greatest, it takes the most units on vtune, then the greatest
+    next-least margin, the one after, and so on, then the lowest flat index.
+    """
+    margins = np.sort(np.asarray(margins, dtype=float), axis=1)
+    units = np.asarray(units)
+    tied = np.flatnonzero(margins[:, 0] >= np.max(margins[:, 0]) - DECODER_TIE)
+    tied = tied[units[tied] == np.max(units[tied])]
+    # Sort on the next-least margin first, greatest first, then on each one after
+    keys = [np.asarray(flat)[tied]] + [-margins[tied, column] for column in range(margins.shape[1] - 1, 0, -1)]
+    return int(tied[np.lexsort(keys)[0]])
+
+
+def joined(lows, highs):
+    """Every table that joins one of the low state's tables to one of the high state's."""
+    return np.concatenate([np.repeat(lows, len(highs), axis=0), np.tile(highs, (len(lows), 1))], axis=1)
+
+
+@dataclass
+class Group:
+    """Every table of the four codes of one inductor state, with what the join of the states needs.
+
+    Each figure is per table, and the arrays by corner are (corners, tables). The edge of a
+    table is its code nearest the other state in frequency at each corner.
+    """
+    tables: np.ndarray
+    units: np.ndarray
+    least: np.ndarray
+    fixed: np.ndarray
+    inside: np.ndarray
+    safe: np.ndarray
+    signature: np.ndarray
+    edge_lower: np.ndarray
+    edge_upper: np.ndarray
+    edge_centre: np.ndarray
+
+    def bound(self, crossed):
+        """The least margin that each table can reach when the states cross at the given corners.
+
+        At a corner where the states cross, only the overlaps of the table's sub-bands that
+        lie wholly on their own side of every option of the other state count.
+        """
+        overlaps = np.where(np.asarray(crossed)[:, None], self.safe, self.inside)
+        return np.minimum(self.fixed, np.min(overlaps, axis=0))
+
+
 class Options:
     """Margins of every code against every count of units on vtune, for the decoder search.
 
-    Each figure is the least over corners. The search takes sub-bands adjacent in code as
-    adjacent in frequency, and the exact evaluation then sorts them by centre.
+    Each figure is the least over corners. The overlaps pair sub-bands adjacent in frequency
+    at each corner, as the exact evaluation does.
     """
 
     def __init__(self, spec, figures, levels):
         limits = row_limits(spec)
         frequency = figures.frequency
-        lower, upper, centre, _ = band_edges(frequency)
+        self.lower, self.upper, self.centre, _ = band_edges(frequency)
         slope = kvco(frequency, levels)
         self.count = frequency.shape[2]
+        self.units = np.broadcast_to(np.asarray(figures.tuning_units), (len(CODES), self.count))
         least = lambda values: np.nan_to_num(np.min(values, axis=0), nan=FAILED)
 
         # Margins of each code alone
@@ -308,50 +421,156 @@ class Options:
         stacked = np.stack(local)
         stacked = np.where(np.isnan(stacked), FAILED, stacked)
         self.local = np.min(np.min(stacked, axis=0), axis=0)
-        self.coverage_low = least(margin(lower[:, 0] / 1e9, limits["coverage_low"]))
-        self.coverage_high = least(margin(upper[:, -1] / 1e9, limits["coverage_high"]))
-
-        # Overlap of each pair of adjacent codes, by the options of both
-        self.overlap = []
-        for code in range(len(CODES) - 1):
-            value = overlap_pct((lower[:, code, :, None], upper[:, code, :, None]),
-                                (lower[:, code + 1, None, :], upper[:, code + 1, None, :]))
-            self.overlap.append(least(margin(value, limits["overlap"])))
-        self.centre = centre
+        self.coverage_low = least(margin(self.lower[:, 0] / 1e9, limits["coverage_low"]))
+        self.coverage_high = least(margin(self.upper[:, -1] / 1e9, limits["coverage_high"]))
+        self.overlap_limit = limits["overlap"]
         self.spacing_limit = limits["spacing"]
 
-    def group(self, codes, coverage, coverage_code):
-        """Best margin of one inductor state for each option of its edge code, and its choices."""
+    # Margins of whole tables
+
+    def _spacing(self, centres):
+        return np.nan_to_num(np.min(margin(spacing_pct(centres), self.spacing_limit), axis=0), nan=FAILED)
+
+    def _overlaps(self, lower, upper, centre):
+        """Overlap margins of adjacent sub-bands at each corner, (corners, ..., places)."""
+        return np.nan_to_num(margin(adjacent_overlaps(lower, upper, centre), self.overlap_limit), nan=FAILED)
+
+    def margins(self, tables):
+        """Every margin of each decoder table, (tables, entries), from its option index per code.
+
+        The entries are each code's own least margin, coverage_low, coverage_high, the
+        spacing of each inductor state and the overlap at each place in frequency order,
+        each the least over corners.
+        """
+        tables = np.asarray(tables, dtype=int).reshape(-1, len(CODES))
+        rows = []
+        for start in range(0, len(tables), TABLE_CHUNK):
+            chunk = tables[start:start + TABLE_CHUNK]
+            codes = np.arange(len(CODES))
+            centre = self.centre[:, codes, chunk]
+            overlaps = self._overlaps(self.lower[:, codes, chunk], self.upper[:, codes, chunk], centre)
+            rows.append(np.column_stack([self.local[codes, chunk], self.coverage_low[chunk[:, 0]],
+                                         self.coverage_high[chunk[:, -1]], self._spacing(centre[..., :4]),
+                                         self._spacing(centre[..., 4:]), np.min(overlaps, axis=0)]))
+        return np.concatenate(rows)
+
+    def flat(self, tables):
+        """The index of each table in the order of itertools.product, code 0 first."""
+        return np.ravel_multi_index(np.asarray(tables).T, (self.count,) * len(CODES))
+
+    # Search
+
+    def group(self, codes):
+        """Every table of one inductor state's four codes."""
+        codes = np.array(codes)
+        low = codes[0] == 0
         count = self.count
-        index = np.indices((count,) * 4).reshape(4, -1)
-        value = np.full(index.shape[1], np.inf)
-        for place, code in enumerate(codes):
-            value = np.minimum(value, self.local[code][index[place]])
-        for place in range(3):
-            value = np.minimum(value, self.overlap[codes[place]][index[place], index[place + 1]])
-        value = np.minimum(value, coverage[index[codes.index(coverage_code)]])
-        centres = np.stack([self.centre[:, code, :][:, index[place]] for place, code in enumerate(codes)], axis=-1)
-        spacing = np.nan_to_num(np.min(margin(spacing_pct(centres), self.spacing_limit), axis=0), nan=FAILED)
-        value = np.minimum(value, spacing)
-        return value.reshape((count,) * 4), index
+        tables = np.indices((count,) * 4).reshape(4, -1).T
+        coverage = self.coverage_low[tables[:, 0]] if low else self.coverage_high[tables[:, -1]]
+        centre = self.centre[:, codes, tables]
+        fixed = np.minimum.reduce([np.min(self.local[codes, tables], axis=1), coverage, self._spacing(centre)])
+        # Sort the sub-bands of each table in frequency at each corner
+        order = np.argsort(centre, axis=-1, kind="stable")
+        lower = np.take_along_axis(self.lower[:, codes, tables], order, axis=-1)
+        upper = np.take_along_axis(self.upper[:, codes, tables], order, axis=-1)
+        centre = np.take_along_axis(centre, order, axis=-1)
+        overlaps = self._overlaps(lower, upper, centre)
+        # Mark the overlaps that no option of the other state can come between
+        other = [code for code in range(len(CODES)) if code not in codes]
+        if low:
+            safe = centre[..., 1:] <= np.min(self.centre[:, other], axis=(1, 2))[:, None, None]
+        else:
+            safe = centre[..., :-1] >= np.max(self.centre[:, other], axis=(1, 2))[:, None, None]
+        inside = np.min(overlaps, axis=-1)
+        safe = np.min(np.where(safe, overlaps, np.inf), axis=-1)
+        # Name each table by the code and option at its edge at each corner
+        edge = -1 if low else 0
+        place = np.take(order, edge, axis=-1)
+        key = (place * count + tables[np.arange(len(tables)), place]).T
+        keys, signature = np.unique(key, axis=0, return_inverse=True)
+        edge_codes, edge_options = codes[keys // count].T, (keys % count).T
+        corners = np.arange(self.centre.shape[0])[:, None]
+        return Group(tables=tables, units=np.sum(self.units[codes, tables], axis=1),
+                     least=np.minimum(fixed, np.min(inside, axis=0)), fixed=fixed, inside=inside, safe=safe,
+                     signature=signature.ravel(), edge_lower=self.lower[corners, edge_codes, edge_options],
+                     edge_upper=self.upper[corners, edge_codes, edge_options],
+                     edge_centre=self.centre[corners, edge_codes, edge_options])
 
     def best(self):
-        """The decoder table (option index per code) with the greatest least margin, and that margin."""
-        low, _ = self.group((0, 1, 2, 3), self.coverage_low, 0)
-        high, _ = self.group((4, 5, 6, 7), self.coverage_high, 7)
-        count = self.count
-        # Take the best of each state for every option of the codes that meet at the junction
-        low_flat = low.reshape(-1, count)
-        low_choice = np.argmax(low_flat, axis=0)
-        low_best = low_flat[low_choice, np.arange(count)]
-        high_flat = high.reshape(count, -1)
-        high_choice = np.argmax(high_flat, axis=1)
-        high_best = high_flat[np.arange(count), high_choice]
-        joint = np.minimum(np.minimum(low_best[:, None], high_best[None, :]), self.overlap[3])
-        top, bottom = np.unravel_index(int(np.argmax(joint)), joint.shape)
-        low_codes = np.unravel_index(int(low_choice[top]) * count + top, (count,) * 4)
-        high_codes = np.unravel_index(int(bottom) * count ** 3 + int(high_choice[bottom]), (count,) * 4)
-        return tuple(int(value) for value in low_codes + high_codes), float(joint[top, bottom])
+        """The decoder table (option index per code) that the search prefers, and its least margin.
+
+        It evaluates each inductor state's tables whole and joins them at the sub-bands
+        where the states meet in frequency. Where the states cross in frequency at some
+        corner, it evaluates the joined table whole, skipping those that cannot come within
+        DECODER_TIE of the best.
+        """
+        low, high = self.group((0, 1, 2, 3)), self.group((4, 5, 6, 7))
+        # Overlap where the states meet, and whether they cross, at each corner and pair of edges
+        junction = self._overlaps_of_edges(low, high)
+        crossed = low.edge_centre[:, :, None] > high.edge_centre[:, None, :]
+        apart = ~np.any(crossed, axis=0)
+        low_best = np.full(low.edge_centre.shape[1], -np.inf)
+        np.maximum.at(low_best, low.signature, low.least)
+        high_best = np.full(high.edge_centre.shape[1], -np.inf)
+        np.maximum.at(high_best, high.signature, high.least)
+        meeting = np.minimum(np.minimum(low_best[:, None], high_best[None, :]), np.min(junction, axis=0))
+        # Start from the best of the states that stay apart and the best table of each state joined
+        first = np.concatenate([low.tables[np.argmax(low.least)], high.tables[np.argmax(high.least)]])
+        floor = max(float(np.max(np.where(apart, meeting, -np.inf))), float(np.min(self.margins(first[None, :]))))
+
+        # Evaluate whole the joined tables that cross and may come near the best
+        crossing, crossing_least = [np.zeros((0, len(CODES)), dtype=int)], [np.zeros(0)]
+        for left, right in zip(*np.nonzero(~apart)):
+            pattern = crossed[:, left, right]
+            if np.min(np.where(pattern, np.inf, junction[:, left, right])) < floor - DECODER_TIE:
+                continue
+            lows = np.flatnonzero((low.signature == left) & (low.bound(pattern) >= floor - DECODER_TIE))
+            highs = np.flatnonzero((high.signature == right) & (high.bound(pattern) >= floor - DECODER_TIE))
+            if not lows.size or not highs.size:
+                continue
+            step = max(1, TABLE_CHUNK // highs.size)
+            for begin in range(0, lows.size, step):
+                tables = joined(low.tables[lows[begin:begin + step]], high.tables[highs])
+                least = np.min(self.margins(tables), axis=1)
+                floor = max(floor, float(np.max(least)))
+                keep = least >= floor - DECODER_TIE
+                crossing.append(tables[keep])
+                crossing_least.append(least[keep])
+        crossing, crossing_least = np.concatenate(crossing), np.concatenate(crossing_least)
+        threshold = floor - DECODER_TIE
+
+        # Gather the tied tables with the most units on vtune
+        candidates, most = [], -1
+        for left, right in zip(*np.nonzero(apart & (np.min(junction, axis=0) >= threshold))):
+            lows = np.flatnonzero((low.signature == left) & (low.least >= threshold))
+            highs = np.flatnonzero((high.signature == right) & (high.least >= threshold))
+            if not lows.size or not highs.size:
+                continue
+            lows = lows[low.units[lows] == np.max(low.units[lows])]
+            highs = highs[high.units[highs] == np.max(high.units[highs])]
+            units = int(low.units[lows[0]] + high.units[highs[0]])
+            if units < most:
+                continue
+            if units > most:
+                candidates, most = [], units
+            candidates.append(joined(low.tables[lows], high.tables[highs]))
+        tied = crossing[crossing_least >= threshold]
+        if len(tied):
+            units = self.units[np.arange(len(CODES)), tied].sum(axis=1)
+            if np.max(units) > most:
+                candidates, most = [], int(np.max(units))
+            if np.max(units) == most:
+                candidates.append(tied[units == most])
+        candidates = np.unique(np.concatenate(candidates), axis=0)
+        margins = self.margins(candidates)
+        chosen = preferred(margins, self.units[np.arange(len(CODES)), candidates].sum(axis=1), self.flat(candidates))
+        return tuple(int(value) for value in candidates[chosen]), float(np.min(margins[chosen]))
+
+    def _overlaps_of_edges(self, low, high):
+        """Overlap margin of each low edge with each high edge, (corners, low edges, high edges)."""
+        return np.nan_to_num(margin(overlap_pct((low.edge_lower[:, :, None], low.edge_upper[:, :, None]),
+                                                (high.edge_lower[:, None, :], high.edge_upper[:, None, :])),
+                                    self.overlap_limit), nan=FAILED)
 
 
 # Solver
@@ -369,9 +588,8 @@ def margin_vector(spec, figures, levels):
     pieces = [margin(slope / 1e6, limits["kvco"]).ravel(),
               margin(lower[:, 0] / 1e9, limits["coverage_low"]),
               margin(upper[:, -1] / 1e9, limits["coverage_high"])]
-    for code in range(len(CODES) - 1):
-        value = overlap_pct((lower[:, code], upper[:, code]), (lower[:, code + 1], upper[:, code + 1]))
-        pieces.append(margin(value, limits["overlap"]))
+    # Pair the sub-bands adjacent in frequency at each corner
+    pieces.append(margin(adjacent_overlaps(lower, upper, centre), limits["overlap"]).T.ravel())
     for state in (slice(0, 4), slice(4, 8)):
         steps = np.diff(centre[:, state], axis=-1)
         mean = (centre[:, state][:, -1] - centre[:, state][:, 0]) / 3
@@ -414,11 +632,13 @@ class Solver:
     stage stops after a fixed count.
     """
 
-    def __init__(self, spec, model, evaluations=POLISH_EVALUATIONS, log=print):
+    def __init__(self, spec, model, evaluations=POLISH_EVALUATIONS, log=print, starts=()):
         self.spec = spec
         self.model = model
         self.polish_evaluations = evaluations
         self.log = log
+        # Extra starts after the fixed ones, each (name, values)
+        self.starts = tuple(starts)
         self.options = np.arange(1, 2 ** SEGMENTS)
         self.cache = {}
         self.count = 0
@@ -554,12 +774,13 @@ class Solver:
         return values
 
     def solve(self):
+        starts = [(f"fixed start {number + 1}", start) for number, start in enumerate(STARTS)] + list(self.starts)
         results = []
-        for number, start in enumerate(STARTS):
+        for number, (name, start) in enumerate(starts):
             values = {variable.name: on_grid(variable, start[variable.name]) for variable in VARIABLES}
             least, decoder = self.objective(values)
-            self.log(f"size: search {number + 1} of {len(STARTS)} begins where the worst row's margin is "
-                     f"{100 * least:+.1f} %")
+            self.log(f"size: search {number + 1} of {len(starts)}, from {name}, begins where the worst row's margin "
+                     f"is {100 * least:+.1f} %")
             held = HELD
             for round_number in range(SMOOTH_ROUNDS):
                 if decoder is None:
@@ -583,7 +804,10 @@ class Solver:
         if not results:
             raise TankError("no starting point gave a point that the tank model can evaluate")
         least, number, values, decoder = max(results, key=lambda item: (item[0], -item[1]))
+        self.log(f"size: search {number + 1}, from {starts[number][0]}, gave the best point, least margin "
+                 f"{100 * least:+.3f} %")
         return Solution(point_from(values, decoder), least, self.count, number)
+
 
 
 # Report
@@ -610,6 +834,155 @@ def summary_rows(spec, corners):
                      "unit": limits[row].unit, "worst_corner": name, "value": value, "margin": least,
                      "meets": bool(least >= 0)})
     return rows
+
+
+# Range budget
+
+def needed_range(spec):
+    """(f_max / f_min)^2 that the coverage rows ask for."""
+    low, high = spec.row("coverage_low"), spec.row("coverage_high")
+    if low is None or high is None:
+        raise TankError("the specification lacks a coverage row, so the range budget has no range to reach")
+    return (high.value / low.value) ** 2
+
+
+def calibration_capacitance(model, total, parts):
+    """The calibration's capacitance on each tank node, (corners, codes, levels), and where it came from.
+
+    It is the model's own term for each code where its Calibration gives one, and
+    otherwise the tank capacitance less every other part.
+    """
+    terms = getattr(model.calibration, "capacitance", None)
+    if callable(terms):
+        term = np.asarray(terms(), dtype=float)
+        if term.shape == (len(CODES),):
+            return np.broadcast_to(term[None, :, None], total.shape), "model"
+    return total - sum(parts.values()), "remainder"
+
+
+def capacitance_parts(model, point, figures):
+    """Capacitance on each tank node by part, each (corners, codes, levels) in F, and the calibration's source.
+
+    The pair's part is that of each code's own tail current, so a split takes the figure of
+    the code it splits. The bank and the varactor are taken at the solved frequency and
+    gate swing, while the model's last pass took them at the pass before, so the parts sum
+    to the tank capacitance within SPLIT_TOLERANCE_FF rather than exactly.
+    """
+    fixed = model.fixed(point)
+    shape = figures.capacitance[:, :, 0, :].shape
+
+    def across(key):
+        # Spread a part of each corner, or of each corner and code, over the codes and levels
+        values = np.array([part[key] for part in fixed.parts], dtype=float)
+        return np.broadcast_to(values.reshape(values.shape + (1,) * (len(shape) - values.ndim)), shape)
+
+    # Take the bank at each code's frequency
+    bank, _ = model._bank_exact(fixed, figures.frequency)
+    # Take the varactor branch through its coupling
+    gate = model._varactor_exact(point, fixed, figures.gate_swing, figures.tuning_units) + fixed.gate_parasitic
+    coupling = fixed.coupling.reshape((-1,) + (1,) * (gate.ndim - 1))
+    varactor = coupling * gate / (coupling + gate)
+    parts = {"pair": across("pair"), "bank": bank[:, :, 0, :], "varactor": varactor[:, :, 0, :],
+             "wiring": across("wiring"), "spiral": across("spiral"), "buffer": across("buffer"),
+             "coupling_plate": across("coupling_plate")}
+    total = figures.capacitance[:, :, 0, :]
+    parts["calibration"], source = calibration_capacitance(model, total, parts)
+    return parts, source
+
+
+def state_codes(high):
+    """The lowest and highest code of an inductor state."""
+    codes = [code for code, (on, _) in enumerate(CODES) if on == high]
+    return codes[0], codes[-1]
+
+
+def corner_budget(frequency, capacitance, inductance):
+    """Ratios, range and seam of one corner from its figures, each (codes, levels) in SI units.
+
+    The inductance of each state is taken where the states meet, code 3 at the top vtune
+    level and code 4 at the lowest. f_min and f_max are the least lower edge and the
+    greatest upper edge over the codes, as the coverage rows take them, and end_codes
+    names the codes that set them. Each state's tuning ratio is (f at its highest code and
+    the top level over f at its lowest code and the lowest level)^2, its capacitance ratio
+    times the ratio of its own inductances at the same two points. The seam factor is
+    (f of code 4 at the lowest level over f of code 3 at the top)^2, so that the off
+    state's tuning ratio times the seam factor times the on state's is the range when
+    codes 0 and 7 set its ends.
+    """
+    lower, upper, _, _ = band_edges(frequency)
+    first, top = 0, frequency.shape[-1] - 1
+    off_code, on_code = SEAM_CODES
+    ratios, tuning, own = {}, {}, {}
+    for state, high in (("off", False), ("on", True)):
+        lowest, highest = state_codes(high)
+        ratios[state] = float(capacitance[lowest, first] / capacitance[highest, top])
+        tuning[state] = float((frequency[highest, top] / frequency[lowest, first]) ** 2)
+        own[state] = float(inductance[lowest, first] / inductance[highest, top])
+    inductance_off, inductance_on = float(inductance[off_code, top]), float(inductance[on_code, first])
+    fmin, fmax = float(np.min(lower)), float(np.max(upper))
+    return {"inductance_off": inductance_off, "inductance_on": inductance_on,
+            "inductance_ratio": inductance_off / inductance_on, "capacitance_ratio": ratios,
+            "fmin": fmin, "fmax": fmax, "range": (fmax / fmin) ** 2,
+            "seam_overlap_pct": float(overlap_pct((lower[off_code], upper[off_code]),
+                                                  (lower[on_code], upper[on_code]))),
+            "tuning_ratio": tuning, "state_inductance_ratio": own,
+            "seam_factor": float((frequency[on_code, first] / frequency[off_code, top]) ** 2),
+            "end_codes": (int(np.argmin(lower)), int(np.argmax(upper)))}
+
+
+def range_budget(spec, model, point, figures=None):
+    """The range budget of a point at every corner, as a JSON-ready mapping.
+
+    It holds the inductance ratio at the seam, the capacitance ratio within each state,
+    their products, the range that the model reaches against the one the coverage rows
+    need, the seam's overlap, each state's own tuning and inductance ratio, the seam factor
+    and the split of the tank capacitance at the two ends of the range. A split that does
+    not sum to the tank capacitance fails, and so does a range that the tuning ratios and
+    the seam factor do not give, as where a code other than 0 or 7 sets an end.
+    """
+    if figures is None:
+        figures = model.figures(point, exact=True)
+    capacitance = figures.capacitance[:, :, 0, :]
+    levels = (0, model.levels.size - 1)
+    parts, source = capacitance_parts(model, point, figures)
+    corners = []
+    for index, corner in enumerate(model.corners):
+        found = corner_budget(figures.frequency[index, :, 0, :], capacitance[index], figures.inductance[index, :, 0, :])
+        splits = []
+        for code, level in zip(SPLIT_CODES, levels):
+            values = {name: float(part[index, code, level]) / tank.FEMTO for name, part in parts.items()}
+            total = float(capacitance[index, code, level]) / tank.FEMTO
+            try:
+                check_split(values, total, f"the capacitance split of code {code} at {corner.name}")
+            except SizingError as error:
+                raise TankError(str(error)) from None
+            splits.append({"code": code, "vtune_v": rounded(model.levels[level], 6),
+                           "parts_ff": {name: rounded(value, 4) for name, value in values.items()},
+                           "total_ff": rounded(total, 4)})
+        ratio = rounded(found["inductance_ratio"], 6)
+        capacitance_ratio = {state: rounded(value, 6) for state, value in found["capacitance_ratio"].items()}
+        tuning = {state: rounded(value, 6) for state, value in found["tuning_ratio"].items()}
+        seam, reached = rounded(found["seam_factor"], 6), rounded(found["range"], 6)
+        try:
+            check_factors(tuning, seam, reached, found["end_codes"], f"the range budget at {corner.name}")
+        except SizingError as error:
+            raise TankError(str(error)) from None
+        corners.append({
+            "name": corner.name,
+            "inductance_nh": {"off": rounded(found["inductance_off"] * 1e9, 6),
+                              "on": rounded(found["inductance_on"] * 1e9, 6)},
+            "inductance_ratio": ratio, "capacitance_ratio": capacitance_ratio,
+            "product": {state: rounded(ratio * value, 6) for state, value in capacitance_ratio.items()},
+            "fmin_ghz": rounded(found["fmin"] / 1e9, 6), "fmax_ghz": rounded(found["fmax"] / 1e9, 6),
+            "range": reached, "seam_overlap_pct": rounded(found["seam_overlap_pct"], 4),
+            "tuning_ratio": tuning, "seam_factor": seam,
+            "state_inductance_ratio": {state: rounded(value, 6)
+                                       for state, value in found["state_inductance_ratio"].items()},
+            "split": splits,
+        })
+    return {"needed": rounded(needed_range(spec), 6), "seam_codes": list(SEAM_CODES),
+            "split_codes": list(SPLIT_CODES), "split_tolerance_ff": SPLIT_TOLERANCE_FF,
+            "calibration_source": source, "corners": corners}
 
 
 def fingers_of_switch(width_um):
@@ -659,7 +1032,8 @@ def sizing_document(spec, model, solution, corners, command, kit_folder, wiring_
             "gate_divider_ma": {corner.name: rounded(divider.current(corner.res, corner.vdd_v) * 1e3, 5)
                                 for corner in model.corners},
             "tuning_pole_aim_mhz": rounded(tank.TUNING_POLE_AIM_HZ / 1e6, 3),
-            "pair_output_conductance": "the pair table's gds at 0.9 V drain-source, in proportion to the drain current",
+            "pair_output_conductance": "the pair table's gds at each code's own current density, with gate and drain "
+                                       "at vdd and the source at the tail node",
             "loop_gain_target": spec.startup.loop_gain_target,
             "stress_headroom_v": STRESS_HEADROOM_V,
         },
@@ -706,7 +1080,9 @@ def sizing_document(spec, model, solution, corners, command, kit_folder, wiring_
         "corners": [],
         "solver": {"evaluations": solution.evaluations, "start": solution.start + 1,
                    "least_aim_margin": rounded(solution.least, 6)},
+        "at_bounds": at_bounds(values_of(point)),
         "calibration": calibration if calibration is not None else uncalibrated_record(),
+        BUDGET_KEY: range_budget(spec, model, point),
     }
     for corner in corners:
         entry = {"name": corner["name"], "temp_c": corner["temp_c"],
@@ -774,13 +1150,16 @@ def out_of_reach(spec):
 
 # Run
 
-def size(spec, kit_folder, wiring=None, log=print, evaluations=POLISH_EVALUATIONS, calibration=None):
-    """Solve a specification and return the model, the solution and its exact corners."""
+def size(spec, kit_folder, wiring=None, log=print, evaluations=POLISH_EVALUATIONS, calibration=None, starts=()):
+    """Solve a specification and return the model, the solution and its exact corners.
+
+    starts holds extra starting points after the fixed ones, each (name, values).
+    """
     started = time.perf_counter()
     corners = tank.read_kit(kit_folder, spec)
     model = TankModel(spec, corners, wiring, calibration)
     log(f"size: read the kit tables of {', '.join(corner.name for corner in corners)} from {kit_folder}")
-    solver = Solver(spec, model, evaluations, log)
+    solver = Solver(spec, model, evaluations, log, starts)
     solution = solver.solve()
     _, exact = evaluate(spec, model, solution.point)
     log(f"size: solved in {time.perf_counter() - started:.2f} s with {solution.evaluations} evaluations")

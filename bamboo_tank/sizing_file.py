@@ -39,9 +39,10 @@ def rounded(value, digits):
 def uncalibrated_record():
     """The sizing.json section of a sizing solved without calibration."""
     states = ("off", "on")
-    return {"values": "none", "benched": "none", "rounds": 0,
-            "capacitance_ff": {state: 0.0 for state in states}, "swing_factor": {state: 1.0 for state in states},
-            "centre_error_pct": {state: 0.0 for state in states}, "swing_ratio": {state: 1.0 for state in states}}
+    record = {"values": "none", "benched": "none", "rounds": 0}
+    for key in CALIBRATION_KEYS[3:]:
+        record[key] = {state: 1.0 if key in ("swing_factor", "swing_ratio") else 0.0 for state in states}
+    return record
 
 
 def point_of(document):
@@ -112,12 +113,38 @@ def dumps(document):
 TOP_KEYS = ("format", "generated", "specification", "kit_tables", "vtune_v", "wiring", "assumptions", "spiral",
             "inductor_switch", "bank", "bank_capacitance_ff", "varactor", "pair", "tail", "corners", "solver",
             "calibration", "rows", "least_margin", "misses")
-CALIBRATION_KEYS = ("values", "benched", "rounds", "capacitance_ff", "swing_factor", "centre_error_pct",
-                    "swing_ratio")
+# The calibration record, whose keys after the first three each hold an off and an on value
+CALIBRATION_KEYS = ("values", "benched", "rounds", "base_ff", "bit0_ff", "bit1_ff", "swing_factor", "centre_error_pct",
+                    "bit0_step_error_ff", "bit1_step_error_ff", "swing_ratio")
+# Sizings written before the bank bits' terms record one capacitance for each state. They are
+# still read as benched cores, whose terms no fit reuses, and never written.
+EARLIER_CALIBRATION_KEYS = ("values", "benched", "rounds", "capacitance_ff", "swing_factor", "centre_error_pct",
+                            "swing_ratio")
 CODE_KEYS = ("code", "inductor_switch", "bank_bits_on", "tuning_units", "frequency_ghz", "capacitance_ff",
              "r_parallel_ohm", "swing_v", "lower_ghz", "upper_ghz", "centre_ghz", "kvco_mhz_per_v", "loop_gain",
              "tail_ma", "core_current_ma", "stress_v")
 ROW_KEYS = ("row", "figure", "sense", "limit", "unit", "worst_corner", "value", "margin", "meets")
+
+# Range budget
+BUDGET_KEY = "range_budget"
+BUDGET_KEYS = ("needed", "seam_codes", "split_codes", "split_tolerance_ff", "calibration_source", "corners")
+BUDGET_CORNER_KEYS = ("name", "inductance_nh", "inductance_ratio", "capacitance_ratio", "product", "fmin_ghz",
+                      "fmax_ghz", "range", "seam_overlap_pct", "tuning_ratio", "seam_factor",
+                      "state_inductance_ratio", "split")
+# Codes 3 and 4 meet at the seam of the inductor states, and codes 0 and 7 hold the ends of the range
+SEAM_CODES = (3, 4)
+SPLIT_CODES = (0, 7)
+SPLIT_PARTS = ("pair", "bank", "varactor", "wiring", "spiral", "buffer", "coupling_plate", "calibration")
+CALIBRATION_SOURCES = ("model", "remainder")
+# The parts of the tank capacitance sum to it within this, in fF on each node. The model's last
+# pass takes the bank and the varactor at the pass before, and the file rounds each to 0.1 aF.
+SPLIT_TOLERANCE_FF = 0.01
+# Ratios that the file holds beside the figures they come from agree within this share
+BUDGET_RATIO_TOLERANCE = 1e-5
+# The off state's tuning ratio times the seam factor times the on state's gives the range
+# within this share. The identity is exact, and the file rounds each of the four to 1e-6,
+# which moves the product by at most about 2e-6 of itself.
+RANGE_FACTOR_TOLERANCE = 1e-5
 
 
 def _need(table, keys, where):
@@ -164,6 +191,122 @@ def check_bank(bank, where="bank"):
             raise SizingError(f"{where}.{section}.units_per_side must be even for a common-centroid row")
 
 
+def check_split(parts, total, where):
+    """Hold a capacitance split, part to fF, to its total within SPLIT_TOLERANCE_FF."""
+    summed = sum(parts.values())
+    if not abs(summed - total) <= SPLIT_TOLERANCE_FF:
+        raise SizingError(f"{where} sums to {summed:.4f} fF against a tank capacitance of {total:.4f} fF, "
+                          f"{summed - total:+.4f} fF beyond the {SPLIT_TOLERANCE_FF:g} fF that it may differ")
+
+
+def check_factors(tuning_ratio, seam_factor, reached, end_codes, where):
+    """Hold the off state's tuning ratio x the seam factor x the on state's to the range within RANGE_FACTOR_TOLERANCE.
+
+    end_codes are the codes whose lower and upper edge set f_min and f_max, which the
+    message names, as the product runs from code 0 to code 7.
+    """
+    product = tuning_ratio["off"] * seam_factor * tuning_ratio["on"]
+    if not abs(product - reached) <= RANGE_FACTOR_TOLERANCE * abs(reached):
+        first, last = SPLIT_CODES
+        lowest, highest = end_codes
+        raise SizingError(f"{where}: tuning_ratio.off x seam_factor x tuning_ratio.on is {product:.6f} against a "
+                          f"range of {reached:.6f}, {product / reached - 1:+.3e} of it, beyond the "
+                          f"{RANGE_FACTOR_TOLERANCE:g} that they may differ. f_min is the lower edge of code "
+                          f"{lowest} and f_max the upper edge of code {highest}, while the factors run from code "
+                          f"{first} to code {last}")
+
+
+def _agrees(value, expected, where):
+    if not abs(value - expected) <= BUDGET_RATIO_TOLERANCE * abs(expected):
+        raise SizingError(f"{where} reads {value!r} where its figures give {expected:.6g}")
+
+
+def check_budget(document):
+    """Hold the range budget of a sizing to its schema, its own figures and the corners' figures."""
+    if BUDGET_KEY not in document:
+        raise SizingError(f"the sizing lacks {BUDGET_KEY}, which bamboo-tank size writes since the range budget "
+                          f"was added, so size it again")
+    budget = document[BUDGET_KEY]
+    _need(budget, BUDGET_KEYS, BUDGET_KEY)
+    needed = _number(budget["needed"], f"{BUDGET_KEY}.needed")
+    if needed <= 0:
+        raise SizingError(f"{BUDGET_KEY}.needed must be positive: {needed!r}")
+    for key, codes in (("seam_codes", SEAM_CODES), ("split_codes", SPLIT_CODES)):
+        if budget[key] != list(codes):
+            raise SizingError(f"{BUDGET_KEY}.{key} is {budget[key]!r}, not {list(codes)!r}")
+    if budget["split_tolerance_ff"] != SPLIT_TOLERANCE_FF:
+        raise SizingError(f"{BUDGET_KEY}.split_tolerance_ff is {budget['split_tolerance_ff']!r}, "
+                          f"not {SPLIT_TOLERANCE_FF!r}")
+    if budget["calibration_source"] not in CALIBRATION_SOURCES:
+        raise SizingError(f"{BUDGET_KEY}.calibration_source is {budget['calibration_source']!r}, not one of "
+                          f"{', '.join(CALIBRATION_SOURCES)}")
+    corners = budget["corners"]
+    names = [corner.get("name") if isinstance(corner, dict) else None for corner in document["corners"]]
+    if not isinstance(corners, list) or [corner.get("name") if isinstance(corner, dict) else None
+                                         for corner in corners] != names:
+        raise SizingError(f"{BUDGET_KEY}.corners must list the corners {', '.join(map(str, names))} in that order")
+    for corner, figures in zip(corners, document["corners"]):
+        where = f"{BUDGET_KEY} corner {corner['name']}"
+        _need(corner, BUDGET_CORNER_KEYS, where)
+        for key in ("inductance_nh", "capacitance_ratio", "product", "tuning_ratio", "state_inductance_ratio"):
+            _need(corner[key], ("off", "on"), f"{where} {key}")
+            for state in ("off", "on"):
+                if _number(corner[key][state], f"{where} {key}.{state}") <= 0:
+                    raise SizingError(f"{where} {key}.{state} must be positive: {corner[key][state]!r}")
+        for key in ("inductance_ratio", "fmin_ghz", "fmax_ghz", "range", "seam_factor"):
+            if _number(corner[key], f"{where} {key}") <= 0:
+                raise SizingError(f"{where} {key} must be positive: {corner[key]!r}")
+        _number(corner["seam_overlap_pct"], f"{where} seam_overlap_pct")
+        # Hold each ratio to the figures it comes from
+        inductance = corner["inductance_nh"]
+        _agrees(corner["inductance_ratio"], inductance["off"] / inductance["on"], f"{where} inductance_ratio")
+        for state in ("off", "on"):
+            _agrees(corner["product"][state], corner["inductance_ratio"] * corner["capacitance_ratio"][state],
+                    f"{where} product.{state}")
+        _agrees(corner["range"], (corner["fmax_ghz"] / corner["fmin_ghz"]) ** 2, f"{where} range")
+        for key in ("fmin_ghz", "fmax_ghz"):
+            _agrees(corner[key], figures["figures"][key], f"{where} {key}")
+        # Hold the tuning ratios, the seam factor and each state's inductances to the codes' figures
+        codes = figures["codes"]
+        frequency = lambda code, level: codes[code]["frequency_ghz"][level]
+        capacitance = lambda code, level: codes[code]["capacitance_ff"][level]
+        first, last = SPLIT_CODES
+        seam_off, seam_on = SEAM_CODES
+        for state, lowest, highest in (("off", first, seam_off), ("on", seam_on, last)):
+            _agrees(corner["tuning_ratio"][state], (frequency(highest, -1) / frequency(lowest, 0)) ** 2,
+                    f"{where} tuning_ratio.{state}")
+            # Take each inductance as 1 / ((2 pi f)^2 C), whose constant cancels in the ratio
+            _agrees(corner["state_inductance_ratio"][state],
+                    frequency(highest, -1) ** 2 * capacitance(highest, -1)
+                    / (frequency(lowest, 0) ** 2 * capacitance(lowest, 0)), f"{where} state_inductance_ratio.{state}")
+            _agrees(corner["tuning_ratio"][state],
+                    corner["capacitance_ratio"][state] * corner["state_inductance_ratio"][state],
+                    f"{where} tuning_ratio.{state} against capacitance_ratio x state_inductance_ratio")
+        _agrees(corner["seam_factor"], (frequency(seam_on, 0) / frequency(seam_off, -1)) ** 2, f"{where} seam_factor")
+        # Hold the three factors to the range, naming the codes that set its ends
+        ends = (min(range(len(codes)), key=lambda code: codes[code]["lower_ghz"]),
+                max(range(len(codes)), key=lambda code: codes[code]["upper_ghz"]))
+        check_factors(corner["tuning_ratio"], corner["seam_factor"], corner["range"], ends, where)
+        splits = corner["split"]
+        if not isinstance(splits, list) or [split.get("code") if isinstance(split, dict) else None
+                                            for split in splits] != list(SPLIT_CODES):
+            raise SizingError(f"{where} split must hold codes {', '.join(map(str, SPLIT_CODES))} in that order")
+        # Take code 0 at the lowest vtune level and code 7 at the top
+        for split, level in zip(splits, (document["vtune_v"][0], document["vtune_v"][-1])):
+            at = f"{where} code {split['code']}"
+            _need(split, ("code", "vtune_v", "parts_ff", "total_ff"), at)
+            if _number(split["vtune_v"], f"{at} vtune_v") != level:
+                raise SizingError(f"{at} is taken at {split['vtune_v']!r} V, not at {level!r} V")
+            parts = split["parts_ff"]
+            _need(parts, SPLIT_PARTS, f"{at} parts_ff")
+            extra = sorted(set(parts) - set(SPLIT_PARTS))
+            if extra:
+                raise SizingError(f"{at} parts_ff has unknown part {extra[0]}")
+            for name in SPLIT_PARTS:
+                _number(parts[name], f"{at} parts_ff.{name}")
+            check_split(parts, _number(split["total_ff"], f"{at} total_ff"), f"{at}'s split")
+
+
 def read_sizing(path):
     """Read and check a sizing.json."""
     path = Path(path)
@@ -177,6 +320,20 @@ def read_sizing(path):
     except SizingError as error:
         raise SizingError(f"{path}: {error}") from None
     return document
+
+
+def check_calibration(record):
+    """Hold a calibration record to its keys, each term a number for each inductor state."""
+    keys = EARLIER_CALIBRATION_KEYS if isinstance(record, dict) and "capacitance_ff" in record else CALIBRATION_KEYS
+    _need(record, keys, "calibration")
+    unknown = sorted(set(record) - set(keys))
+    if unknown:
+        raise SizingError(f"calibration has unknown key {unknown[0]}")
+    _number(record["rounds"], "calibration.rounds")
+    for key in keys[3:]:
+        _need(record[key], ("off", "on"), f"calibration.{key}")
+        for state in ("off", "on"):
+            _number(record[key][state], f"calibration.{key}.{state}")
 
 
 def check_document(document):
@@ -217,11 +374,7 @@ def check_document(document):
     for index, row in enumerate(decoder):
         _need(row, ("code", "tuning_units", "segments_on_vtune"), f"varactor.decoder[{index}]")
         _number(row["tuning_units"], f"varactor.decoder[{index}].tuning_units")
-    _need(document["calibration"], CALIBRATION_KEYS, "calibration")
-    for key in CALIBRATION_KEYS[3:]:
-        _need(document["calibration"][key], ("off", "on"), f"calibration.{key}")
-        for state in ("off", "on"):
-            _number(document["calibration"][key][state], f"calibration.{key}.{state}")
+    check_calibration(document["calibration"])
     corners = document["corners"]
     if not isinstance(corners, list) or not corners:
         raise SizingError("corners must be a list of one or more corners")
@@ -254,3 +407,35 @@ def check_document(document):
         for key in ("limit", "value", "margin"):
             _number(row[key], f"row {row['row']} {key}")
     _number(document["least_margin"], "least_margin")
+    if BOUNDS_KEY in document:
+        check_bounds(document[BOUNDS_KEY])
+    if BUDGET_KEY in document:
+        check_budget(document)
+
+
+# Search variables that end at a bound
+# Sizings written before the solver reported its bounds lack the list, such as the benched
+# cores that the calibration reads, so the reader checks it where it is present.
+BOUNDS_KEY = "at_bounds"
+BOUNDS = ("low", "high")
+
+
+def check_bounds(entries):
+    """Hold the list of search variables at a bound to its schema."""
+    from bamboo_tank.sizing import VARIABLES
+
+    names = [variable.name for variable in VARIABLES]
+    if not isinstance(entries, list):
+        raise SizingError(f"{BOUNDS_KEY} must be a list")
+    seen = set()
+    for index, entry in enumerate(entries):
+        where = f"{BOUNDS_KEY}[{index}]"
+        _need(entry, ("variable", "bound", "value"), where)
+        if entry["variable"] not in names:
+            raise SizingError(f"{where} names {entry['variable']!r}, which is not a search variable")
+        if entry["variable"] in seen:
+            raise SizingError(f"{where} names {entry['variable']} a second time")
+        seen.add(entry["variable"])
+        if entry["bound"] not in BOUNDS:
+            raise SizingError(f"{where}.bound is {entry['bound']!r}, not low or high")
+        _number(entry["value"], f"{where}.value")

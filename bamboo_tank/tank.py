@@ -95,20 +95,32 @@ VARACTOR_Q_FREQUENCY = 5e9
 
 # Tail and swing
 # The swing on each side is (2/pi) I_tail R_p while the tank is current limited. R_p holds the
-# pair's output conductance at I_tail / 2, which scales with the current from the table's
-# bias. Near VDD - TAIL_FLOOR_V the on device's drain meets the tail node and the mirror leaves
-# saturation, so the swing bends over into that voltage limit, with a norm of order 4.
+# pair's output conductance at I_tail / 2 from the pair table. Near VDD - TAIL_FLOOR_V the on
+# device's drain meets the tail node and the mirror leaves saturation, so the swing bends over
+# into that voltage limit, with a norm of order 4.
 TAIL_FLOOR_V = 0.2
 SWING_BEND = 4
 DECODER_CURRENT = 0.1e-3
 # An off bank bit has its drain and source at this level, which the core's decoder drives
 BANK_OFF_LEVEL_V = 0.8
-# gm follows sqrt(I) from the pair table, and never exceeds I / (n kT/q)
+
+# Pair
+# The pair table holds each width at current densities from 1 to 128 uA/um, with drain and
+# gate at VDD and the source on the tail node. gm and gds follow near power laws of the
+# density, so they are interpolated on log scales, and the capacitances linearly in the log
+# of the density. Each figure is taken per um, linear between the table's widths. gm never
+# exceeds I / (n kT/q), which the table itself stays below.
 SLOPE_FACTOR = 1.3
+PAIR_LOGARITHMIC = ("gm_ms", "gds_ms")
+PAIR_PER_UM = ("gm_ms", "gds_ms", "cgg_ff", "cdd_ff", "cdg_ff", "cgd_ff")
+# Each tank node joins one device's drain and the other's gate, and the other node moves the
+# opposite way, so the node carries both transcapacitances beside cgg and cdd
+PAIR_NODE_CAPACITANCES = ("cgg_ff", "cdd_ff", "cdg_ff", "cgd_ff")
 
 # Fixed-point passes
 # The swing and the varactor pull on each other, so the passes close in by about a factor
-# of four each. The solver takes six, and the exact evaluation twelve with the last exact.
+# of three to four each. The solver takes six, and the exact evaluation twelve with the
+# last two exact.
 FAST_PASSES = 6
 EXACT_PASSES = 12
 START_FREQUENCY = 5e9
@@ -216,15 +228,65 @@ def _interpolate(widths, values, width, what):
     return float(np.interp(width, widths, values))
 
 
-def pair_figures(corner, width_um):
-    """cgg + cdd in F, and id in A and gm and gds in S at the table's bias, of one pair device."""
+def pair_table(rows):
+    """One corner's pair rows as per-um grids (widths, densities), with their axes."""
+    widths = sorted({row["w_um"] for row in rows})
+    densities = sorted({row["density_ua_per_um"] for row in rows})
+    found = {(row["w_um"], row["density_ua_per_um"]): row for row in rows}
+    if len(widths) < 2 or len(densities) < 2 or len(found) != len(rows) or len(rows) != len(widths) * len(densities):
+        raise TankError(f"the pair table's {len(rows)} rows are no grid of two or more widths by two or more "
+                        f"current densities")
+    table = {"w_um": np.array(widths), "density_ua_per_um": np.array(densities)}
+    for column in PAIR_PER_UM + ("source_v",):
+        table[column] = np.array([[found[(width, density)][column] / (width if column in PAIR_PER_UM else 1.0)
+                                   for density in densities] for width in widths])
+    return table
+
+
+def pair_density(corner, width_um, current):
+    """Current density of a pair device in uA/um, checked against the pair table."""
+    densities = corner.pair["density_ua_per_um"]
+    density = np.asarray(current, dtype=float) / MICRO / width_um
+    outside = ~((density >= densities[0] * (1 - 1e-9)) & (density <= densities[-1] * (1 + 1e-9)))
+    if np.any(outside):
+        first = float(np.atleast_1d(density)[np.atleast_1d(outside)][0])
+        raise TankError(f"pair current density {first:.6g} uA/um ({first * width_um / 1e3:.6g} mA in {width_um:g} um) "
+                        f"at {corner.name} lies outside the kit table's {densities[0]:g} to {densities[-1]:g} uA/um")
+    return density
+
+
+def pair_figures(corner, width_um, current):
+    """Node capacitance in F, and id in A and gm and gds in S, of one pair device at current.
+
+    The node capacitance is cgg + cdd + cdg + cgd, which the device puts on each tank node
+    in differential mode. current may be an array.
+    """
     table = corner.pair
-    capacitance = (_interpolate(table["w_um"], table["cgg_ff"], width_um, "pair")
-                   + _interpolate(table["w_um"], table["cdd_ff"], width_um, "pair")) * FEMTO
-    current = _interpolate(table["w_um"], table["id_ma"], width_um, "pair") * 1e-3
-    transconductance = _interpolate(table["w_um"], table["gm_ms"], width_um, "pair") * 1e-3
-    output = _interpolate(table["w_um"], table["gds_ms"], width_um, "pair") * 1e-3
-    return capacitance, current, transconductance, output
+    widths = table["w_um"]
+    if not widths[0] - 1e-9 <= width_um <= widths[-1] + 1e-9:
+        raise TankError(f"pair width {width_um:g} um lies outside the kit table's {widths[0]:g} to {widths[-1]:g} um")
+    density = pair_density(corner, width_um, current)
+    position = np.log(density)
+    axis = np.log(table["density_ua_per_um"])
+
+    def figure(column):
+        # Interpolate along the density at each table width, then in width
+        grid = table[column]
+        if column in PAIR_LOGARITHMIC:
+            along = [np.exp(np.interp(position, axis, np.log(values))) for values in grid]
+        else:
+            along = [np.interp(position, axis, values) for values in grid]
+        return _between_widths(widths, along, width_um) * width_um
+
+    capacitance = sum(figure(column) for column in PAIR_NODE_CAPACITANCES) * FEMTO
+    return capacitance, np.asarray(current, dtype=float), figure("gm_ms") * 1e-3, figure("gds_ms") * 1e-3
+
+
+def _between_widths(widths, rows, width):
+    """Rows of values at the table's widths, linear in width at one width inside them."""
+    index = int(np.clip(np.searchsorted(widths, width) - 1, 0, len(widths) - 2))
+    share = min(max((width - widths[index]) / (widths[index + 1] - widths[index]), 0.0), 1.0)
+    return rows[index] * (1 - share) + rows[index + 1] * share
 
 
 def switch_figures(corner, device, state, width_um):
@@ -240,17 +302,15 @@ def switch_figures(corner, device, state, width_um):
 
 
 def transconductance(corner, width_um, current):
-    """gm of one pair device at current, from the table scaled as sqrt(I)."""
-    _, table_current, table_gm, _ = pair_figures(corner, width_um)
-    strong = table_gm * np.sqrt(current / table_current)
+    """gm of one pair device at current, from the pair table at its current density."""
+    _, _, gain, _ = pair_figures(corner, width_um, current)
     thermal = BOLTZMANN_OVER_CHARGE * (corner.temp_c + 273.15)
-    return np.minimum(strong, current / (SLOPE_FACTOR * thermal))
+    return np.minimum(gain, np.asarray(current) / (SLOPE_FACTOR * thermal))
 
 
 def output_conductance(corner, width_um, current):
-    """gds of one pair device at current, from the table scaled in proportion to I."""
-    _, table_current, _, table_gds = pair_figures(corner, width_um)
-    return table_gds * current / table_current
+    """gds of one pair device at current, from the pair table at its current density."""
+    return pair_figures(corner, width_um, current)[3]
 
 
 def bent_swing(current_limited, voltage_limit):
@@ -334,7 +394,7 @@ def read_kit(folder, spec):
             raise TankError(f"corner {corner.name} ({corner.process}, {corner.temp_c:g} C, cap {corner.cap}, "
                             f"res {corner.res}) is not one of the characterised kit corners")
         name = match.name
-        pair_rows = sorted((row for row in tables["pair"] if row["corner"] == name), key=lambda row: row["w_um"])
+        pair_rows = [row for row in tables["pair"] if row["corner"] == name]
         switches = {}
         for device in kit.SWITCH_WIDTHS_UM:
             for state in kit.STATES:
@@ -348,7 +408,7 @@ def read_kit(folder, spec):
             raise TankError(str(error)) from None
         entry = CornerKit(corner.name, corner.temp_c, corner.vdd_v, corner.res, corner.cap,
                           spec.ibias.at(corner.temp_c) * MICRO,
-                          _columns(pair_rows, "w_um", "cgg_ff", "cdd_ff", "id_ma", "gm_ms", "gds_ms"), switches, cmim, curve)
+                          pair_table(pair_rows), switches, cmim, curve)
         # Tabulate the spiral's skin factor against frequency
         grid = frequency_grid()
         reference = spiral.skin_factor(spiral.METAL_THICKNESS, spiral.skin_depth(START_FREQUENCY, corner.temp_c))
@@ -487,7 +547,11 @@ class TankFigures:
 
 @dataclass
 class Fixed:
-    """Frequency-independent parts of one point at every corner, as arrays over corners."""
+    """Frequency-independent parts of one point at every corner, as arrays over corners.
+
+    fixed_capacitance, tail_current, core_current, transconductance and output_conductance
+    are (corners, codes), as the pair runs at each code's own tail current.
+    """
     l1: np.ndarray
     l2: np.ndarray
     mutual: np.ndarray
@@ -519,15 +583,24 @@ class Fixed:
 class Calibration:
     """Terms that the benches measure and the model lacks, for each inductor state, off then on.
 
-    capacitance is added to each tank node, in F, and swing_factor multiplies the
-    current-limited swing before it bends into the voltage limit.
+    base is added to each tank node in every code of the state, and bit0 and bit1 are added
+    to each tank node in the codes where that bank bit is on, in F. swing_factor multiplies
+    the current-limited swing before it bends into the voltage limit.
     """
-    capacitance: tuple = (0.0, 0.0)
+    base: tuple = (0.0, 0.0)
+    bit0: tuple = (0.0, 0.0)
+    bit1: tuple = (0.0, 0.0)
     swing_factor: tuple = (1.0, 1.0)
 
     def per_code(self, values):
         """A state's value for each of the eight codes."""
         return np.where(HIGH_BAND, values[1], values[0])
+
+    def capacitance(self):
+        """Capacitance added to each tank node in each of the eight codes, in F."""
+        bits = np.array([equations.bank_code_bits(bank) for bank in BANK_CODE])
+        return (self.per_code(self.base) + bits[:, 0] * self.per_code(self.bit0)
+                + bits[:, 1] * self.per_code(self.bit1))
 
 
 class TankModel:
@@ -549,24 +622,32 @@ class TankModel:
     def fixed(self, point):
         """Frequency-independent parts of a point."""
         wiring, corners = self.wiring, self.corners
+
+        # Tail of each code
+        reference = np.array([corner.ibias for corner in corners])[:, None]
+        ratio = point.tail_ratio + point.high_band_leg_ratio * HIGH_BAND
+        tail = reference * ratio[None, :]
+
         parts = []
         try:
-            for corner in corners:
+            for index, corner in enumerate(corners):
                 elements = spiral_elements(point.spiral, START_FREQUENCY, corner.temp_c)
                 tap_switch, _ = switch_figures(corner, INDUCTOR_SWITCH, "off", point.inductor_switch_w_um)
                 _, switch_on = switch_figures(corner, INDUCTOR_SWITCH, "on", point.inductor_switch_w_um)
-                pair_capacitance, _, _, _ = pair_figures(corner, point.pair_w_um)
+                # Take the pair's capacitance of each code at half that code's tail
+                pair_capacitance, _, _, _ = pair_figures(corner, point.pair_w_um, tail[index] / 2)
                 bank = [switch_figures(corner, BANK_SWITCH, state, width)
                         for width in (point.bit0_switch_w_um, point.bit1_switch_w_um) for state in ("off", "on")]
                 unit = corner.cmim[BANK_UNIT_UM]
                 coupling = cmim_capacitance(corner.cmim, point.varactor.coupling_side_um)
                 parts.append({
                     "elements": elements,
-                    "tap": tap_switch + elements.c2 + wiring.tap,
+                    # Split each section's oxide capacitance between its two ends, as the benches' spiral model does
+                    "tap": tap_switch + (elements.c1 + elements.c2) / 2 + wiring.tap,
                     "switch": switch_on / 2,
                     "pair": pair_capacitance,
                     "buffer": self.spec.load.buffer_input_ff * FEMTO,
-                    "spiral": elements.c1,
+                    "spiral": elements.c1 / 2,
                     "wiring": wiring.tank,
                     "coupling_plate": plate_capacitance(point.varactor.coupling_side_um),
                     "c1": point.c1_units * unit + wiring.c1_parallel,
@@ -580,12 +661,10 @@ class TankModel:
         except SpiralError as error:
             raise TankError(f"spiral: {error}") from None
         array = lambda key: np.array([part[key] for part in parts])
-        fixed_capacitance = array("pair") + array("buffer") + array("spiral") + array("wiring") + array("coupling_plate")
+        rest = array("buffer") + array("spiral") + array("wiring") + array("coupling_plate")
+        fixed_capacitance = array("pair") + rest[:, None]
 
-        # Tail and gain of each code
-        reference = np.array([corner.ibias for corner in corners])[:, None]
-        ratio = point.tail_ratio + point.high_band_leg_ratio * HIGH_BAND
-        tail = reference * ratio[None, :]
+        # Core current and gain of each code
         try:
             divider = gate_divider(point.varactor.gate_bias_v)
         except TankError as error:
@@ -631,13 +710,13 @@ class TankModel:
             omega = 2 * np.pi * frequency[index]
             l1, l2, mutual = fixed.l1[index], fixed.l2[index], fixed.mutual[index]
             low, high = ~HIGH_BAND, HIGH_BAND
-            inductance[index][low] = equations.inductance_switch_off(
-                l1, l2, fixed.tap_capacitance[index], omega[low], mutual)
-            resistance[index][low] = r1[low] + r2[low]
-            # The induced current of L2 flows through R2 and half the switch
-            loop = fixed.switch_resistance[index] + r2[high]
-            inductance[index][high] = equations.inductance_switch_on(l1, l2, loop, omega[high], mutual)
-            resistance[index][high] = r1[high] + equations.resistance_switch_on(l1, l2, loop, omega[high], mutual)
+            # Put the switch across the L2 branch, L2 with R2
+            off = (l1, l2, fixed.tap_capacitance[index], omega[low], mutual)
+            inductance[index][low] = equations.inductance_switch_off(*off, r2=r2[low])
+            resistance[index][low] = equations.resistance_switch_off(*off, r2=r2[low], r1=r1[low])
+            on = (l1, l2, fixed.switch_resistance[index], omega[high], mutual)
+            inductance[index][high] = equations.inductance_switch_on(*on, r2=r2[high])
+            resistance[index][high] = equations.resistance_switch_on(*on, r2=r2[high], r1=r1[high])
         return inductance, resistance
 
     def _bank_exact(self, fixed, frequency):
@@ -689,15 +768,18 @@ class TankModel:
         # Keep the off table below the resonance of L2 with the tap capacitance
         limit = 1.0 / np.sqrt(l2 * fixed.tap_capacitance[:, None])
         safe = np.minimum(omega, 0.999 * limit)
-        off = equations.inductance_switch_off(l1, l2, fixed.tap_capacitance[:, None], safe, mutual)
-        off = np.where(omega < 0.999 * limit, off, np.nan)
-        loop = fixed.switch_resistance[:, None] + r2
-        on = equations.inductance_switch_on(l1, l2, loop, omega, mutual)
-        on_resistance = r1 + equations.resistance_switch_on(l1, l2, loop, omega, mutual)
+        below = omega < 0.999 * limit
+        # Put the switch across the L2 branch, L2 with R2
+        off_state = (l1, l2, fixed.tap_capacitance[:, None], safe, mutual)
+        off = np.where(below, equations.inductance_switch_off(*off_state, r2=r2), np.nan)
+        off_resistance = np.where(below, equations.resistance_switch_off(*off_state, r2=r2, r1=r1), np.nan)
+        on_state = (l1, l2, fixed.switch_resistance[:, None], omega, mutual)
+        on = equations.inductance_switch_on(*on_state, r2=r2)
+        on_resistance = equations.resistance_switch_on(*on_state, r2=r2, r1=r1)
         table = np.empty((len(self.corners), len(CODES), grid.size, 2))
         for code, (high, _) in enumerate(CODES):
             table[:, code, :, 0] = on if high else off
-            table[:, code, :, 1] = on_resistance if high else r1 + r2
+            table[:, code, :, 1] = on_resistance if high else off_resistance
         return table
 
     @staticmethod
@@ -759,7 +841,7 @@ class TankModel:
 
         tuning_units is (codes, options) of units on vtune. It defaults to the point's
         decoder table. The fast evaluation takes the inductor, bank and varactor from grids.
-        The exact one calls the equations at every point on its last pass, with the varactor
+        The exact one calls the equations at every point on its last two passes, with the varactor
         in the closed form of large_signal_table, which tests/test_tank.py holds equal to
         equations.large_signal_capacitance.
         """
@@ -776,15 +858,16 @@ class TankModel:
         swing = np.full(shape, START_SWING_V)
         gate_node = np.zeros(shape)
         coupling = column(fixed.coupling)
-        # Take the calibration terms of each code's inductor state
-        calibrated = self.calibration.per_code(self.calibration.capacitance)[None, :, None, None]
+        # Take the calibration terms of each code's inductor state and bank bits
+        calibrated = self.calibration.capacitance()[None, :, None, None]
         swing_factor = self.calibration.per_code(self.calibration.swing_factor)[None, :, None, None]
         tables = self._tables_for(point, fixed)
         change = math.inf
         passes = EXACT_PASSES if exact else FAST_PASSES
         try:
             for number in range(passes):
-                last = exact and number == passes - 1
+                # Take the last two passes exact, so that the last change is not the grids' error
+                last = exact and number >= passes - 2
                 if last and not np.all(np.isfinite(swing)):
                     raise TankError("the passes left the frequency or swing grid, so the point has no exact figures")
                 # Divide the swing between the coupling and the gate node
@@ -798,7 +881,7 @@ class TankModel:
                     varactor_gate = self._varactor_fast(point, fixed, gate_swing, tuning_units)
                 gate_node = varactor_gate + fixed.gate_parasitic
                 varactor_capacitance = coupling * gate_node / (coupling + gate_node)
-                capacitance = column(fixed.fixed_capacitance) + calibrated + bank + varactor_capacitance
+                capacitance = fixed.fixed_capacitance[:, :, None, None] + calibrated + bank + varactor_capacitance
                 omega = 2 * np.pi * frequency
                 # Add the losses in parallel
                 inductor_conductance = resistance / (omega * inductance) ** 2 + column(fixed.substrate_conductance)

@@ -291,12 +291,14 @@ Figures on the extracted core
 -----------------------------
 
 These figures come from ``signoff run signoff/vco_core.toml`` in the CI run of
-commit 0d7678e, on the extracted core of the committed sizing, the fourth
-solve of doc/sizing.rst, with the
-folded C extraction that ``make extracted`` writes. The start-up rows come
-from a local run of the same command on the commit that set the start-up
-step to 8 ps, and the other rows read the same there. Each is the bench's worst
-over the codes at that corner, as the post of its bench prints it.
+commit 0d7678e, on the extracted core of that commit, the fourth solve of
+doc/sizing.rst, with the folded C extraction that ``make extracted`` writes.
+The committed sizing has changed since, and the figures of its benches are in
+doc/sizing.rst (Prediction against the benches) and in signoff/pending. The
+start-up rows come from a local run of the same command on the commit that set
+the start-up step to 8 ps, and the other rows read the same there. Each is the
+bench's worst over the codes at that corner, as the post of its bench prints
+it.
 
 .. list-table::
    :header-rows: 1

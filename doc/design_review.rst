@@ -4,9 +4,10 @@ Design review
 The VCO core is a cross-coupled NMOS pair on a tail mirror. It drives a tank
 of a center-tapped spiral with an inductor switch between its taps, the
 capacitor bank vco_bank and an AC-coupled varactor in binary segments
-(doc/vco_core.rst). Three reviews hunted faults in it: a design review before
-any part was built, a second review of the same design, and a review of the
-built core with ngspice runs of the kit's models. Each fault is a case below,
+(doc/vco_core.rst). Four reviews hunted faults in it: a design review before
+any part was built, a second review of the same design, a review of the built
+core with ngspice runs of the kit's models, and a review of the extracted core
+from its committed figures. Each fault is a case below,
 with its severity, the fix, and the test or check that holds the fix.
 Where a case cites the dual-band paper or the GaAs paper, References in
 doc/models.rst gives the paper's full title.
@@ -315,6 +316,93 @@ tt, ss and ff.
        run. ``python -m bamboo_tank.reference cheap`` holds the cheaper
        benches within 1 MHz, 1 %, 1 % and 2 % of the long ones at tt
        (doc/benches.rst).
+
+Cases of the review of the extracted core
+-----------------------------------------
+
+The extracted core of commit 56e0ca9 was reviewed from its committed figures,
+with a study of the sizing model alone under some of the levers. The review
+found that the four rows listed as out of reach were not shown to be: the three
+attempts were calibrations of one design, the model missed the bench by more
+than the margin it left, and levers were left untried. Cases 19 to 21 are fixes
+of the model, built in this release. Cases 18 and 22 change the design and its
+floorplan, and the issues Closing the band, part 2 and part 3, build them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or step
+   * - 18
+     - The swing plan leaves the low band at ff swinging least, where the
+       varactor curve is steepest. ibias moves 1.71 times from ff to ss, R_p
+       only 1.42 to 1.54 times, and one mirror ratio serves four codes, so the
+       model swung 0.406 V at ff in code 0 and 0.720 V at ss in code 7.
+     - High
+     - Each code gets its own tail leg, so that every code and corner swings
+       within about 15 % of one aim, and the temperature law of ibias becomes
+       a choice of the specification that the benches follow.
+     - Not built yet. The issue Closing the band, part 2, studies the legs
+       and the law, and the bands bench then checks each code's swing against
+       the aim at tt, ss and ff.
+   * - 19
+     - Code 0 parked 3 of its 7 varactor units at vdd, which no row needed,
+       and lost about 20 fF of tuning, so coverage_low missed at ff and the
+       low band's spacing read 31 to 37 %. The decoder search kept the first of
+       equal options.
+     - High
+     - Every unit is on vtune unless a row needs it parked. Among decoder
+       tables whose least margin ties, the search takes the most units on
+       vtune, then the greatest next-least margin. It pairs the sub-bands in
+       frequency order, as the final evaluation does.
+     - tests/test_sizing.py holds the search to that rule against every
+       table and in both orders of tied options. The committed decoder puts
+       all 7 units on vtune in every code.
+   * - 20
+     - The pair was about three times wider than its loop-gain aim needed.
+       Its gm came from a table biased at 125 to 196 uA/um and scaled as the
+       square root of the current, while the pair ran at 5 to 16 uA/um. It put
+       216.5 fF on each tank node, and the quartered pair kept 71.5 % of its
+       loop gain.
+     - High
+     - The kit table holds gm, gds, cgg, cdd, cdg and cgd against current
+       density at the pair's own operating point, and the model takes them at
+       each code's current. Each tank node carries cgg + cdd + cdg + cgd of
+       the cross-coupled pair.
+     - tests/test_kit.py compares the table with fresh ngspice runs, and
+       tests/test_tank.py compares the node capacitance with an ac run of two
+       cross-coupled devices within 1 %. tests/test_pair_loop_gain.py holds the
+       model's loop gain within 10 % of the start-up bench at tt. The committed
+       pair is 50.88 um. Sizing it on the aim of 2.5 so that pair_w_quartered
+       is caught belongs to the issue Closing the band, part 4.
+   * - 21
+     - The model put R2 in series with the switch across L2, which weighted
+       R2 by about 4 and read the high band's series resistance 26 % high. One
+       capacitance term for each inductor state could not follow an error that
+       belongs to each bank bit, and the terms of one core missed the next.
+     - High
+     - R2 lies in series with L2 in both switch states. The calibration has a
+       base term and a term for each bank bit in each state, fitted on the
+       bench's step sizes, and each fit is checked on a benched core that it
+       was not fitted on.
+     - tests/test_switch_ac.py compares both states with an ac run of the
+       spiral model and the kit switch, within 0.3 %, and shows that the old
+       placement misses. tests/test_held_out.py fits on one benched core and
+       predicts the other. Its largest edge errors of 1.2 to 1.8 % miss the
+       aim of 1 % and are listed in signoff/pending.
+   * - 22
+     - The floorplan tied the tank wiring to the sized widths, so the wiring
+       taken and drawn never settled over four rounds (90.2 fF taken, 106.2 fF
+       drawn), and 16 fF moves code 7 by 1.4 %.
+     - High
+     - A tank column of fixed width whose wiring the sizing computes from the
+       generator's own runs, and a loop that stops when the wiring moves less
+       than 2 fF.
+     - Not built yet. The issue Closing the band, part 3, draws the column.
 
 Checks that held
 ----------------

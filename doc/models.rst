@@ -73,6 +73,50 @@ that inductance. The skin effect alone reads Q 32.8 and 37.4 there. ``python -m
 bamboo_tank.spiral`` writes the model as a SPICE subcircuit with the ports outp,
 outn, tapp, tapn, vdd and vss, for benches only.
 
+Switched inductance
+-------------------
+
+The inductor switch lies across the L2 branch of each side, which is L2 in
+series with its own resistance R2, coupled to L1 through M. The middle of the
+switch is a virtual ground, so each side sees half its on-resistance when it is
+on, and its off capacitance with the spiral's tap capacitance when it is off.
+Both states come from one impedance, and ``resistance_switch_off`` and
+``resistance_switch_on`` give the whole series resistance of the side with R1
+and R2. With M close to L2, as in the committed spiral, the half on-resistance
+counts about four times and R2 about once.
+
+You compare the expressions with an ngspice ac run of the spiral bench model
+and the kit's sg13_lv_pmos switch of design/sizing.json, at 5 GHz and tt, with::
+
+   python -m pytest -q -s tests/test_switch_ac.py
+
+The test removes the substrate resistance and the half of C1 on each tank node
+from the port first, as the sizing counts them in the tank. It holds each figure
+within 2 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - L, ngspice
+     - L, model
+     - R, ngspice
+     - R, model
+   * - on
+     - 1.3028 nH
+     - 1.3036 nH (+0.06 %)
+     - 4.4901 ohm
+     - 4.4786 ohm (-0.26 %)
+   * - off
+     - 1.6596 nH
+     - 1.6596 nH (0.00 %)
+     - 3.6314 ohm
+     - 3.6313 ohm (0.00 %)
+
+The earlier placement, with R2 in series with the switch, reads 5.613 ohm on
+(+25.0 %) and 3.304 ohm off (-9.0 %). The test keeps that case to show that it
+misses.
+
 Kit tables
 ----------
 
@@ -89,13 +133,76 @@ and ff into build/kit. tests/cases/kit holds a copy for the tests.
    * - switches.csv
      - on-resistance and off capacitances of sg13_lv_nmos bank switches and sg13_lv_pmos inductor switches against width
    * - pair.csv
-     - current, gm and capacitances of a pair device against width
+     - current, tail voltage, gm, gds and capacitances of a pair device against width and current density
    * - cmim.csv
      - capacitance of two cap_cmim sizes
 
 Use the column cdrain_ff for a switch's off capacitance. It is the whole drain
 capacitance with the gate at ground, which is about three times the junction
 alone.
+
+Pair device
+-----------
+
+Each device of the cross-coupled pair sits, on average over a cycle, with its
+drain and gate at VDD and its source on the tail node. pair.csv holds the
+device at that point. A current sink draws 1 to 128 uA for each um of width
+from the source, and 1 uF holds the source at ac ground. The table covers the
+widths 25, 50, 100 and 200 um at tt, ss and ff. Each row gives the drain
+current, the tail node's voltage, and gm, gds, cgg, cdd, cdg and cgd from the
+ac currents at 5 GHz. The transcapacitances cdg = -dQd/dVg and cgd = -dQg/dVd
+are taken with the sign that makes them positive. cdg comes from the drain
+current with the gate driven and cgd from the gate current with the drain
+driven.
+
+Each tank node joins the drain of one device and the gate of the other, and
+in differential mode the other node moves the opposite way. The pair therefore
+loads each tank node with cgg + cdd + cdg + cgd. The two transcapacitances are
+about a third of that sum, so a model that takes cgg + cdd alone reads about
+35 % low.
+
+The tank model takes every figure of each code at the pair's own density,
+half that code's tail current over the width, so the pair's capacitance and
+the fixed capacitance that it joins differ between the codes. It interpolates
+gm and gds on log scales of the density, and the capacitances linearly in its
+log, each per um and linearly between the widths. A density outside the table
+stops the model with an error that names the density, the width and the
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparison
+     - Figures
+     - Tolerance
+   * - pair gm, gds and cgg + cdd + cdg + cgd against ngspice runs of the same
+       cell at seven points between the table's widths and densities
+     - within 0.42 %
+     - 1 %
+   * - pair node capacitance against an ac run of two kit devices cross-coupled
+       at the same bias, driven in antiphase, at 109.56 um at tt, ss and ff and
+       32 um at tt
+     - within 0.47 %, where cgg + cdd alone reads 34.8 to 35.4 % low
+     - 1 %
+   * - pair node conductance gds - gm against the same runs
+     - within 0.31 %
+     - 1 %
+   * - model loop gain of code 0 at vtune 1.2 V at tt against the start-up
+       bench of the signoff run of commit 90cb98f on its extracted core
+     - 3.882 against 4.130
+     - 10 %
+   * - model gm - gds of code 0 at tt against the tank conductances of
+       ``python -m bamboo_tank.reference loop-gain`` on the same core
+     - 9.746 mS against 10.247 mS
+     - 10 %
+
+The model's figures come from tests/test_tank.py and tests/test_pair_loop_gain.py,
+and the cross-coupled run's fixed inputs are in tests/cases/pair_cross. The
+loop gain comparison takes the calibration that the benched sizing records,
+which was fitted before the model carried the transcapacitances. The committed
+sizing's 109.56 um pair runs at 5.4 to 16.2 uA/um over the codes and corners.
+There the model puts 276 to 310 fF on each tank node, of which cdg + cgd are
+96 to 110 fF.
 
 Comparisons
 -----------

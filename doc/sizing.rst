@@ -24,12 +24,18 @@ steps, as the bands bench measures them.
      - Model
    * - inductance
      - ``inductance_switch_off`` with the PMOS switch's off drain capacitance, its
-       drain-source capacitance once more and the spiral's tap capacitance across L2,
-       or ``inductance_switch_on`` with R2 and half the switch's on-resistance across
-       L2, both with the coupling M of the spiral geometry
+       drain-source capacitance once more and the tap's capacitance across the L2
+       branch, or ``inductance_switch_on`` with half the switch's on-resistance
+       across it, where the L2 branch is L2 in series with R2, both with the
+       coupling M of the spiral geometry
    * - series resistance
-     - R1 + R2 off, R1 + ``resistance_switch_on`` on, so that R_p,L = (omega L)^2 / R_s, with the spiral's
-       crowding factor on R1 and R2
+     - ``resistance_switch_off`` or ``resistance_switch_on`` of the same side
+       impedance, R1 included, so that R_p,L = (omega L)^2 / R_s, with the
+       spiral's crowding factor on R1 and R2
+   * - spiral oxide capacitance
+     - half of the outer section's on the tank node, and the other half with
+       half of the inner section's on the tap, as the benches' spiral model
+       puts them
    * - spiral substrate loss
      - a conductance from each tank node to the center tap, in proportion to the spiral's oxide capacitance
    * - bank
@@ -194,12 +200,41 @@ Then solve again with the model calibrated on those figures::
 
    bamboo-tank size specs/cdr_clock.toml --calibrate VALUES --benched SIZING --out design/sizing.json --best design/sizing.json
 
-SIZING is the sizing.json whose core the benches ran. The fit takes two terms for
-each inductor state. A capacitance on each tank node moves the model's sub-band
-edges onto the bench's, and a factor on the current-limited swing moves the
-model's swing at vtune 1.2 V onto the bench's. Each round evaluates the benched
-point with the terms so far, and takes the mean over the state's codes, corners
-and edges.
+SIZING is the sizing.json whose core the benches ran. The bench's error differs
+from one bank bit to the next, so the fit takes four terms for each inductor
+state. On tests/cases/calibration_extracted at tt, the bench's C1 step reads 32.3
+to 35.1 fF where the model's reads 40.2 to 45.6 fF (tests/test_held_out.py, below).
+Only the lower edges of codes 0 and 1 step less, 13.4 fF on the bench and 22.5 fF
+in the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - sizing.json key
+     - What it does
+   * - base
+     - ``base_ff``
+     - a capacitance on each tank node in every code of the state
+   * - bit 0
+     - ``bit0_ff``
+     - a capacitance on each tank node in the codes where bank bit 0 (C1) is on
+   * - bit 1
+     - ``bit1_ff``
+     - a capacitance on each tank node in the codes where bank bit 1 (C2) is on
+   * - swing factor
+     - ``swing_factor``
+     - a factor on the current-limited swing before it bends into the voltage limit
+
+Each round evaluates the benched point with the terms so far. For each code it
+takes the capacitance that moves the model's edges onto the bench's, which is
+C ((f_model / f_bench)^2 - 1) with the model's inductance held, and averages it
+over the corners and both edges. A bit's term moves by the mean step of that
+capacitance from the state's codes with the bit off to those with it on, which
+is the bench's step less the model's. Bank code 0 has both bits on, code 1 bit 1,
+code 2 bit 0 and code 3 neither, in each state. The base takes the rest of the
+state's mean. The swing factor moves the model's swing at vtune 1.2 V onto the
+bench's, on the mean over the state's codes and corners.
 
 .. list-table::
    :header-rows: 1
@@ -209,21 +244,95 @@ and edges.
    * - rounds
      - at most 3
    * - converged
-     - each state's mean centre error within 0.1 % and mean swing ratio within 0.5 %
-   * - capacitance term
+     - each state's mean centre error within 0.1 %, each bit's mean step error within
+       0.5 fF and each state's mean swing ratio within 0.5 %
+   * - base term
      - at most 200 fF either way
+   * - bit term
+     - at most 100 fF either way
    * - swing factor
      - 0.5 to 2.0
 
 A fit that does not converge within its rounds, a term past its bound, a bench
 swing at or above the model's voltage limit, or a values file that cannot be
-read stops the command with status 2. sizing.json records the terms, the rounds
-and the residuals under ``calibration``, with the two files that it was fitted
-on. ``make views`` and ``make sizing`` solve with the calibration of
-tests/cases/calibration_extracted and the wiring of design/wiring.json, so that
-the committed sizing can be rebuilt (Extraction into the sizing, below). Both take
+read stops the command with status 2 and one message. size prints the terms of
+each state. sizing.json records them under ``calibration``, with the rounds, the
+two files that the fit took, and the residuals ``centre_error_pct``,
+``bit0_step_error_ff``, ``bit1_step_error_ff`` and ``swing_ratio``. A sizing
+written before the bit terms records one ``capacitance_ff`` for each state
+instead. Every reader still takes it as a benched core, and no fit reuses its
+terms. ``make views`` and ``make sizing`` solve with the calibration of
+tests/cases/prediction, the benched core of commit 110d900, and the wiring of
+design/wiring.json, so that the committed sizing can be rebuilt (Extraction
+into the sizing, below). Both take
 the best point when a row misses, so that signoff judges its core while
 signoff/pending lists the rows that miss.
+
+Held-out check
+~~~~~~~~~~~~~~
+
+A calibration is only worth its terms if it predicts a core that it was not
+fitted on. The aim is every edge of that core within 1 % at tt, ss and ff.
+``calibration.held_out`` fits on one benched core and predicts another, and
+tests/test_held_out.py runs it both ways on the two benched extracted cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case folder
+     - Core
+   * - tests/cases/calibration_extracted
+     - the third round's core of the first layout, with 90.2 fF of tank wiring
+   * - tests/cases/prediction
+     - the core of commit 110d900, with 106.2 fF of tank wiring, which ``make views`` fits on
+
+Each folder holds the bench figures (bands_values.csv), the core's sizing.json and
+its extracted wiring.json, and a folder that lacks one fails. The test prints every
+code's lower and upper edge error at each corner and each corner's largest. You
+run it with::
+
+   python -m pytest -q -s tests/test_held_out.py
+
+On the model of this commit it printed these largest errors, predicted over
+benched, less one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fitted on
+     - Predicted
+     - tt
+     - ss
+     - ff
+   * - calibration_extracted
+     - prediction
+     - +1.18 %
+     - +1.70 %
+     - +1.19 %
+   * - prediction
+     - calibration_extracted
+     - -1.37 %
+     - -1.52 %
+     - -1.77 %
+
+Both miss the aim, and signoff/pending lists them as bamboo-tank:held_out_prediction
+and bamboo-tank:held_out_prediction_reverse. The bit terms of the two fits lie
+within 3.1 fF of each other. The base terms read +20.0 and +28.0 fF (off, on) when
+fitted on calibration_extracted and +29.4 and +42.2 fF when fitted on prediction,
+whose pair is 109.6 um wide against 79.0 um. Before the model counted the pair's
+cross capacitances (doc/models.rst, Pair device) the base terms read +92.8 and
++106.3 fF against +122.4 and +145.4 fF, and the largest errors 3.2 to 3.8 %. The
+part of the base that still grows with the pair's width, about 9 to 14 fF between
+the two cores, is what the held-out prediction misses by.
+
+The same test compares the bit terms once with a hand calculation at tt, fitted on
+calibration_extracted at tt alone. The bench's tank capacitance in the code with
+the bit off is the model's scaled by (f_model / f_bench)^2, and the frequency ratio
+of the two codes of a step then gives the bench's step, as
+C ((f_off / f_on)^2 - 1). The model's own frequencies give its step, and the
+difference is the term. The hand value is the mean over the bit's two code pairs
+and both edges. It lies 0.08 to 1.06 fF from the fit, within the comparison's
+1.5 fF, which half or twice a term or the other bit's term would not meet.
 
 Margins
 -------
@@ -257,15 +366,53 @@ From each it runs three stages, each of a fixed count.
 
 1. SLSQP, at most 25 iterations, raises the least of every piece of every margin
    with the decoder held.
-2. The decoder search then takes, for every code, the count of units on vtune that
-   gives the greatest least margin. It searches every table exactly, one inductor
-   state at a time, joined at the code 3 to 4 overlap.
+2. The decoder search then takes, for every code, the count of units on vtune. It
+   searches every table exactly, as described below.
 3. After three such rounds, with the tap turns and the mirror ratios on their grid
    in the last, a compass search of at most 150 evaluations puts the point on the
    layout grid.
 
 Widths land on 0.01 um, the gate bias on 5 mV, the tap on an eighth of a turn and
 the mirror ratios on halves, as the mirror's reference side has two unit devices.
+
+The decoder search takes the sub-bands in order of their centres at each corner,
+as the exact evaluation does, so two codes whose sub-bands swap places are paired
+by frequency and not by code. The smooth stage's overlap pieces do the same. The
+search evaluates each inductor state's tables whole and joins them where the two
+states meet in frequency. Where the states cross at some corner, it evaluates the
+joined tables whole. Of the tables whose least margin lies within 0.0001 (0.01
+points of margin) of the best, it keeps the one with the most units on vtune, so
+that a code parks units at vdd only where a row needs them. Of those it keeps the
+table whose next-least margin is greatest, then the one after, over each code's
+own margin, both coverage rows, the spacing of each state and the overlap at each
+place in frequency order.
+
+You add starting points with ``--start SIZING``, once for each sizing.json. The
+solver runs from each after the fixed starts, from the sizing's point on the grid.
+It takes its own decoder table and the fixed spiral spacing. A point outside the
+variables' bounds is clipped to them, with one line that names each clipped
+variable. A start that cannot be read stops the command with status 2 before the
+solve. The command prints which search gave the best point.
+
+The command prints each search variable that ends at its low or high bound, and
+sizing.json lists them under ``at_bounds``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field of at_bounds
+     - Meaning
+   * - variable
+     - the search variable, as bamboo_tank/sizing.py names it in VARIABLES
+   * - bound
+     - low or high
+   * - value
+     - its value, within half its resolution of the bound, or the last value of
+       its finger grid before the bound
+
+A variable at a bound tells you where the search would go further if the range
+allowed it. The reader checks the list where a sizing has it, as sizings written
+before it, such as the benched cores that the calibration reads, lack it.
 You time the whole command on one core with::
 
    python benchmarks/size_time.py
@@ -275,10 +422,11 @@ Solved point
 
 These sizes are from ``make views``, which runs ``bamboo-tank size
 specs/cdr_clock.toml --extracted design/wiring.json --calibrate
-tests/cases/calibration_extracted/bands_values.csv --benched
-tests/cases/calibration_extracted/sizing.json --benched-extracted
-tests/cases/calibration_extracted/wiring.json`` with the kit tables of ``make
-kit``. design/sizing.json holds every figure below.
+tests/cases/prediction/bands_values.csv --benched
+tests/cases/prediction/sizing.json --benched-extracted
+tests/cases/prediction/wiring.json`` with the kit tables of ``make kit``, in the
+third round of Extraction into the sizing, below. design/sizing.json holds every
+figure below.
 
 .. list-table::
    :header-rows: 1
@@ -286,29 +434,29 @@ kit``. design/sizing.json holds every figure below.
    * - Part
      - Size
    * - spiral
-     - 126.1 um outer diameter, 5.0 um track, 6 turns, tap at 4.75 turns, L1 1.369 nH, L2 0.079 nH,
-       M 0.079 nH per side
+     - 144.22 um outer diameter, 5.5 um track, 6 turns, tap at 4.875 turns, L1 1.711 nH, L2 0.085 nH,
+       M 0.104 nH per side
    * - inductor switch
-     - sg13_lv_pmos 3098.79 um by 0.13 um, 621 fingers
+     - sg13_lv_pmos 2979.03 um by 0.13 um, 597 fingers
    * - bank bit 0
-     - 2 units per side, sg13_lv_nmos 5.31 um, 3 fingers
+     - 2 units per side, sg13_lv_nmos 7.5 um, 3 fingers
    * - bank bit 1
-     - 4 units per side, sg13_lv_nmos 75.14 um, 17 fingers
+     - 4 units per side, sg13_lv_nmos 114.08 um, 23 fingers
    * - varactor
-     - segments of 3.62, 7.24, 14.48 um by 0.5 um, gate bias 0.935 V
+     - segments of 2.23, 4.46, 8.92 um by 0.5 um, gate bias 0.91 V
    * - gate-bias divider
-     - 2 units above and 7 below, each 2 um by 4.69 um, 1000 ohm Thevenin and 0.207 mA at tt
+     - 6 units above and 19 below, each 2 um by 1.42 um, 0.219 mA at tt
    * - coupling capacitor
-     - cap_cmim 13.46 um square, 273.91 fF at tt
+     - cap_cmim 15.51 um square, 363.32 fF at tt
    * - decoder
-     - 4 units on vtune in code 0, where the 1-unit and 2-unit segments stay parked at vdd,
-       and all 7 units in codes 1 to 7
+     - all 7 units on vtune in every code
    * - pair
-     - sg13_lv_nmos 109.56 um by 0.13 um, 22 fingers
+     - sg13_lv_nmos 50.88 um by 0.13 um, 12 fingers
    * - tail
-     - mirror ratio 30.5 and high-band leg 23, so 1.525 mA and 2.675 mA at tt
+     - mirror ratio 23.5 and high-band leg 18, so 1.175 mA and 2.075 mA at tt
    * - calibration
-     - 38.58 fF and 44.94 fF on each tank node and swing factors of 1.0965 and 1.4166, switch off and on
+     - base +29.41 fF and +42.24 fF, bit 0 -10.07 fF and -11.28 fF, bit 1 -8.33 fF and -9.08 fF
+       on each tank node, and swing factors of 1.5711 and 1.5023, switch off and on
 
 The margins at each corner, from the same sizing.json, are these, in percent.
 
@@ -320,43 +468,42 @@ The margins at each corner, from the same sizing.json, are these, in percent.
      - ss
      - ff
    * - coverage_low
-     - -1.37
-     - -0.59
-     - -2.17
+     - -0.53
+     - +0.63
+     - -1.65
    * - coverage_high
-     - -2.54
-     - -2.55
-     - -2.75
+     - -1.70
+     - -1.86
+     - -1.77
    * - overlap
-     - +71.39
-     - -1.35
-     - +8.77
+     - +128.99
+     - +4.83
+     - -2.41
    * - spacing
-     - +14.28
-     - +18.57
-     - +12.67
+     - +56.92
+     - +52.15
+     - +60.27
    * - kvco
-     - +3.01
-     - +10.37
-     - -2.76
+     - +7.33
+     - +18.15
+     - -2.35
    * - core_current
-     - +24.19
-     - +2.39
-     - +38.86
+     - +38.90
+     - +21.98
+     - +50.25
    * - startup_gain
-     - +148.75
-     - +84.28
-     - +201.30
+     - +63.47
+     - +42.47
+     - +70.75
    * - device_stress
-     - +11.34
-     - +3.94
-     - +15.95
+     - +8.98
+     - +4.57
+     - +12.58
 
-The model does not meet every row. Its least margin is -2.76 %, and
+The model does not meet every row. Its least margin is -2.41 %, and
 coverage_low, coverage_high, overlap and kvco miss at their worst corner by
-1.35 to 2.76 %. core_current meets with +2.39 % at ss. The tuning pole reads
-67.0, 58.9 and 77.1 MHz at tt, ss and ff. The table below gives each row at its
-worst corner.
+1.65 to 2.41 %. The tuning pole reads 63.6, 54.9 and 74.5 MHz at tt, ss and
+ff. The table below gives each row at its worst corner.
 
 .. list-table::
    :header-rows: 1
@@ -367,71 +514,208 @@ worst corner.
      - Corner
      - Margin
    * - coverage_low
-     - 4.59774 GHz
+     - 4.5742 GHz
      - max 4.5
      - ff
-     - -2.17 %
+     - -1.65 %
    * - coverage_high
-     - 5.83517 GHz
+     - 5.88854 GHz
      - min 6
-     - ff
-     - -2.75 %
-   * - overlap
-     - 9.86501 %
-     - min 10
      - ss
-     - -1.35 %
-   * - spacing
-     - 21.8314 %
-     - max 25
+     - -1.86 %
+   * - overlap
+     - 9.75929 %
+     - min 10
      - ff
-     - +12.67 %
+     - -2.41 %
+   * - spacing
+     - 11.9627 %
+     - max 25
+     - ss
+     - +52.15 %
    * - kvco
-     - 411.024 MHz/V
+     - 409.401 MHz/V
      - max 400
      - ff
-     - -2.76 %
+     - -2.35 %
    * - core_current
-     - 3.90421 mA
+     - 3.12097 mA
      - max 4
      - ss
-     - +2.39 %
+     - +21.98 %
    * - startup_gain
-     - 3.68559
+     - 2.84936
      - min 2
      - ss
-     - +84.28 %
+     - +42.47 %
    * - device_stress
-     - 1.44092 V
+     - 1.4315 V
      - max 1.5
      - ss
-     - +3.94 %
+     - +4.57 %
 
-Why the rows are out of reach
------------------------------
+Rows not met yet
+----------------
+
+The four rows that miss in the model are not met yet, and none of them is out
+of reach. A row is out of reach only after three attempts that are three
+designs, a changed band plan, swing plan, floorplan or device choice, and a
+range budget that shows why no design of the topology meets it. The three
+attempts below were calibrations of one design, so they show neither.
 
 The binding rows pull against each other across the corners. The reference
-current is proportional to absolute temperature, so the tail carries 1.7 times as
-much at ss (125 C) as at ff (-40 C). The swing at ss is therefore larger, which
+current is proportional to absolute temperature, so the tail carries 1.7
+times as much at ss (125 C) as at ff (-40 C), and the model's swing runs from
+0.43 V at ff in code 0 to 0.71 V at ss in code 7. The larger swing at ss
 averages the varactor over more of its C-V curve and narrows every sub-band,
-while at ff the smaller swing steepens the curve. Overlap binds at ss and Kvco
-at ff, and a wider varactor that helps one hurts the other. Coverage binds at both
-ends at ff, where the tuning range is narrowest, and core_current binds at ss,
-where the reference is largest. The seam between the inductor states spreads
-in the model from 11 % of overlap at ff to 83 % at ss on the committed point, as the
-bank's MIM capacitance rises at ss while the MOS capacitances fall, so the
-solver holds the seam at its least corner and the rest is spent twice at ss.
-The solver already places the seam with the bank steps, and the smallest seam
-overlap at any corner sits near the 10 % limit.
+while the smaller swing at ff steepens it. Kvco and overlap therefore bind at
+ff, and coverage at both ends. The seam between the inductor states overlaps
+77 % at ss and 10 % at ff, because the bank's MIM capacitance rises at ss while
+the MOS capacitances fall, so most of a sub-band is spent twice at ss. The range
+budget below gives the ratios at each corner, and the solver reports that the
+spiral's turns and the bank's C1 units end at their bounds. The issue Closing
+the band, part 2, studies the levers that move these limits.
 
-On the committed sizing the model misses four rows. coverage_low reads
-4.598 GHz against its maximum of 4.5 GHz at ff, a margin of -2.17 %, and
-coverage_high reads 5.835 GHz against its minimum of 6 GHz at ff, -2.75 %.
-overlap reads 9.87 % against 10 % at ss, -1.35 %, and kvco reads 411.0 MHz/V
-against 400 MHz/V at ff, -2.76 %. These misses follow the extracted wiring of
-design/wiring.json and the calibration on the extracted core's benches in
-tests/cases/calibration_extracted, as the section Extraction into the sizing
-tells.
+Range budget
+------------
+
+A row may be listed as out of reach only with a budget that shows why. The sizing
+writes one for each corner under ``range_budget`` in sizing.json, and
+``bamboo-tank bands`` prints it after the rows in three tables. bands refuses a
+sizing.json written before the budget with one message that names the missing key,
+and you then size again.
+
+The first table holds one line for each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Meaning
+   * - L off nH, L on nH
+     - inductance on each side where the states meet, code 3 at the top vtune level
+       and code 4 at the lowest, each at its own frequency
+   * - L ratio
+     - L off over L on
+   * - C off, C on
+     - the tank capacitance of the state's lowest code at the lowest vtune level over
+       that of its highest code at the top level, codes 0 and 3 off and codes 4 and 7 on
+   * - LxC off, LxC on
+     - the L ratio times each state's C ratio
+   * - range
+     - (f_max / f_min)^2 of the sub-bands, with f_min the least lower edge and f_max
+       the greatest upper edge, as the coverage rows take them
+   * - needed
+     - (f_max / f_min)^2 that the coverage rows ask for, (6.0 / 4.5)^2 = 1.7778
+   * - seam %
+     - overlap of codes 3 and 4, as the overlap row measures it, negative for a gap
+
+The L x C products are kept for reference, but they do not give the range. The
+second table splits the range exactly into the tuning of each state and the seam
+between them. With f(c, low) and f(c, top) the frequency of code c at the lowest
+and the top vtune level, the range is::
+
+   (f_max / f_min)^2 = (f(3, top) / f(0, low))^2
+                     x (f(4, low) / f(3, top))^2
+                     x (f(7, top) / f(4, low))^2
+
+The product holds exactly whenever code 0 at the lowest level sets f_min and code 7
+at the top sets f_max. The sizing and every reader of sizing.json refuse a budget
+whose three factors miss its range by more than 1e-5 of it, and the message names
+the codes that set the ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Meaning
+   * - own L off, own L on
+     - ``state_inductance_ratio``, the state's inductance at its lowest code and the
+       lowest vtune level over that at its highest code and the top level
+   * - C off, C on
+     - the C ratios of the first table
+   * - tune off, tune on
+     - ``tuning_ratio``, the first and the third factor, (f at the state's highest
+       code and the top level over f at its lowest code and the lowest level)^2. It
+       is the state's C ratio times its own L ratio.
+   * - seam
+     - ``seam_factor``, the middle factor, below 1 where codes 3 and 4 overlap and
+       above 1 where they leave a gap
+   * - 0 % seam
+     - tune off x tune on, the range with codes 3 and 4 just meeting
+   * - range, needed
+     - as in the first table
+
+A state's own L ratio differs from 1 because the inductance moves with frequency.
+Off, it rises toward the top of the state's span as the frequency nears the
+resonance of L2 with the capacitance at the tap, so the own L ratio lies below 1
+and costs tuning. On the point of design/sizing.json, evaluated by
+``python -m pytest -q -s tests/test_budget.py``, it reads 0.981 to 0.984 off and
+1.001 to 1.004 on.
+
+A line below the tables reads each corner. It gives the two tuning ratios, the seam
+factor, their product as the range against the needed range, and the 0 % seam
+product. Any overlap at the seam only lowers the range, so while the overlap row is
+met the range stays below the 0 % seam product. The line ends with one of these
+verdicts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Verdict
+     - What you do
+   * - the range is reached
+     - nothing for coverage, as both the range and the 0 % seam product reach the
+       needed range
+   * - the seam's overlap costs the shortfall
+     - move the seam toward the overlap row's 10 %, as the states' own tuning
+       reaches the needed range with a seam of zero overlap, and the overlap of
+       codes 3 and 4 spends the rest
+   * - the states' own tuning falls short before the seam
+     - raise a state's tuning ratio, with less fixed capacitance or more of the bank
+       and the varactor, or bring the off state's own L ratio nearer 1, as no
+       placement of the seam that the overlap row allows reaches the range
+   * - the range is reached only through the gap at the seam
+     - the same as the line above, as the range holds only while codes 3 and 4
+       leave a gap, which the overlap row refuses
+
+The third table splits the tank capacitance on each node of code 0 at the lowest
+vtune level and of code 7 at the top level, the two ends of the range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - What it holds
+   * - pair
+     - cgg + cdd of one pair device from the kit table
+   * - bank
+     - both bits in the code's state at the code's frequency, with the bank's wiring
+   * - varactor
+     - the varactor gate node (its segments at the code's gate swing, the bias
+       resistor's end and the gate wiring) in series with its coupling cap_cmim
+   * - wiring
+     - the tank wiring, extracted or estimated
+   * - spiral
+     - the half of the outer section's oxide capacitance that sits at the tank node,
+       as the other half sits at the tap
+   * - buffer
+     - the buffer input of the specification
+   * - plate
+     - the bottom plate of the coupling cap_cmim
+   * - calib
+     - the calibration terms of the code's inductor state and bank bits
+
+The parts sum to the model's tank capacitance within 0.01 fF, and the sizing and
+every reader of sizing.json refuse a split that does not. The parts are taken at the
+solved frequency and swing, while the model's last pass took them at the pass
+before. On the point of design/sizing.json that left about 0.00035 fF in
+``python -m pytest -q -s tests/test_budget.py``. Where the model's calibration gives no
+capacitance for each code, the calibration column is the rest of the tank
+capacitance, and the header line says so. The budget of the point that you size is
+the one that ``bamboo-tank bands`` prints, so you read it with::
+
+   bamboo-tank bands design/sizing.json
 
 Three attempts on the benches
 -----------------------------
@@ -513,12 +797,12 @@ Prediction against the benches
 ------------------------------
 
 The committed sizing takes the wiring of its extracted core, so its
-predictions are for that core. signoff's bands bench ran the extracted core at
-tt, ss and ff in the CI run of commit 110d900. ``python -m
-bamboo_tank.prediction collect`` wrote its per-code figures to
-tests/cases/prediction/bands_values.csv, and ``python -m
-bamboo_tank.prediction compare design/sizing.json
-tests/cases/prediction/bands_values.csv --rst FILE`` wrote the table below.
+predictions are for that core. ``signoff sim signoff/vco_core.toml bands
+--corner tt`` and the same at ss and ff ran the extracted core of this
+commit's design/sizing.json. ``python -m bamboo_tank.prediction collect``
+wrote its per-code figures to tests/cases/committed/bands_values.csv, and
+``python -m bamboo_tank.prediction compare design/sizing.json
+tests/cases/committed/bands_values.csv --rst FILE`` wrote the table below.
 Each cell gives the prediction, then the bench, then the bench's difference
 from the prediction. The swing is the amplitude on each side at vtune 1.2 V.
 ``bamboo-tank verify`` writes the same comparison into its report, as
@@ -535,159 +819,162 @@ doc/verify.rst shows.
      - Swing at 1.2 V, V
    * - tt
      - 0
-     - 4.5619 / 4.4783 (-1.8 %)
-     - 4.6734 / 4.5876 (-1.8 %)
-     - 212.7 / 205.7 (-3.3 %)
-     - 0.438 / 0.458 (+4.4 %)
+     - 4.5238 / 4.6123 (+2.0 %)
+     - 4.7058 / 4.8018 (+2.0 %)
+     - 306.2 / 325.6 (+6.3 %)
+     - 0.468 / 0.461 (-1.4 %)
    * - tt
      - 1
-     - 4.6415 / 4.5208 (-2.6 %)
-     - 4.8279 / 4.6972 (-2.7 %)
-     - 332.5 / 307.0 (-7.7 %)
-     - 0.500 / 0.501 (+0.2 %)
+     - 4.6601 / 4.7726 (+2.4 %)
+     - 4.8591 / 4.9848 (+2.6 %)
+     - 312.4 / 336.9 (+7.8 %)
+     - 0.510 / 0.503 (-1.5 %)
    * - tt
      - 2
-     - 4.7745 / 4.6452 (-2.7 %)
-     - 4.9783 / 4.8379 (-2.8 %)
-     - 377.6 / 348.7 (-7.6 %)
-     - 0.474 / 0.477 (+0.6 %)
+     - 4.8046 / 4.9001 (+2.0 %)
+     - 5.0237 / 5.1354 (+2.2 %)
+     - 354.9 / 389.6 (+9.8 %)
+     - 0.490 / 0.480 (-2.0 %)
    * - tt
      - 3
-     - 4.9395 / 4.7677 (-3.5 %)
-     - 5.1652 / 4.9750 (-3.7 %)
-     - 370.5 / 335.7 (-9.4 %)
-     - 0.556 / 0.536 (-3.6 %)
+     - 4.9682 / 5.1153 (+3.0 %)
+     - 5.2105 / 5.3755 (+3.2 %)
+     - 362.1 / 383.6 (+5.9 %)
+     - 0.542 / 0.537 (-1.0 %)
    * - tt
      - 4
-     - 5.0565 / 4.9409 (-2.3 %)
-     - 5.2584 / 5.1358 (-2.3 %)
-     - 336.9 / 330.8 (-1.8 %)
-     - 0.548 / 0.537 (-2.1 %)
+     - 5.1043 / 5.2364 (+2.6 %)
+     - 5.3167 / 5.4585 (+2.7 %)
+     - 314.4 / 337.1 (+7.2 %)
+     - 0.551 / 0.539 (-2.1 %)
    * - tt
      - 5
-     - 5.2198 / 5.0548 (-3.2 %)
-     - 5.4418 / 5.2575 (-3.4 %)
-     - 342.4 / 313.7 (-8.4 %)
-     - 0.606 / 0.589 (-2.9 %)
+     - 5.2575 / 5.4209 (+3.1 %)
+     - 5.4895 / 5.6659 (+3.2 %)
+     - 321.2 / 337.7 (+5.1 %)
+     - 0.598 / 0.593 (-0.9 %)
    * - tt
      - 6
-     - 5.3793 / 5.2019 (-3.3 %)
-     - 5.6235 / 5.4229 (-3.6 %)
-     - 382.3 / 349.4 (-8.6 %)
-     - 0.592 / 0.565 (-4.6 %)
+     - 5.4294 / 5.5728 (+2.6 %)
+     - 5.6864 / 5.8433 (+2.8 %)
+     - 362.3 / 386.5 (+6.7 %)
+     - 0.584 / 0.569 (-2.6 %)
    * - tt
      - 7
-     - 5.5759 / 5.3374 (-4.3 %)
-     - 5.8477 / 5.5733 (-4.7 %)
-     - 388.0 / 337.0 (-13.1 %)
-     - 0.665 / 0.636 (-4.3 %)
+     - 5.6142 / 5.8143 (+3.6 %)
+     - 5.8982 / 6.1180 (+3.7 %)
+     - 370.7 / 385.5 (+4.0 %)
+     - 0.643 / 0.643 (-0.0 %)
    * - ss
      - 0
-     - 4.5265 / 4.4504 (-1.7 %)
-     - 4.6358 / 4.5538 (-1.8 %)
-     - 190.2 / 188.1 (-1.1 %)
-     - 0.460 / 0.453 (-1.5 %)
+     - 4.4716 / 4.5532 (+1.8 %)
+     - 4.6441 / 4.7313 (+1.9 %)
+     - 263.0 / 295.9 (+12.5 %)
+     - 0.508 / 0.466 (-8.3 %)
    * - ss
      - 1
-     - 4.6174 / 4.4959 (-2.6 %)
-     - 4.8035 / 4.6662 (-2.9 %)
-     - 298.9 / 279.6 (-6.4 %)
-     - 0.538 / 0.511 (-5.0 %)
+     - 4.6241 / 4.7242 (+2.2 %)
+     - 4.8147 / 4.9225 (+2.2 %)
+     - 267.8 / 297.6 (+11.1 %)
+     - 0.565 / 0.526 (-6.8 %)
    * - ss
      - 2
-     - 4.7700 / 4.6476 (-2.6 %)
-     - 4.9765 / 4.8459 (-2.6 %)
-     - 347.2 / 349.1 (+0.6 %)
-     - 0.505 / 0.478 (-5.4 %)
+     - 4.7879 / 4.8773 (+1.9 %)
+     - 5.0007 / 5.0975 (+1.9 %)
+     - 309.9 / 347.0 (+12.0 %)
+     - 0.538 / 0.491 (-8.8 %)
    * - ss
      - 3
-     - 4.9530 / 4.7729 (-3.6 %)
-     - 5.1835 / 4.9831 (-3.9 %)
-     - 336.5 / 316.5 (-5.9 %)
-     - 0.612 / 0.561 (-8.3 %)
+     - 4.9755 / 5.0980 (+2.5 %)
+     - 5.2137 / 5.3462 (+2.5 %)
+     - 315.1 / 340.5 (+8.1 %)
+     - 0.610 / 0.573 (-6.0 %)
    * - ss
      - 4
-     - 4.9884 / 4.8956 (-1.9 %)
-     - 5.1893 / 5.0820 (-2.1 %)
-     - 305.0 / 301.3 (-1.2 %)
-     - 0.580 / 0.537 (-7.5 %)
+     - 5.0294 / 5.1481 (+2.4 %)
+     - 5.2309 / 5.3577 (+2.4 %)
+     - 271.9 / 308.3 (+13.4 %)
+     - 0.596 / 0.544 (-8.7 %)
    * - ss
      - 5
-     - 5.1661 / 5.0083 (-3.1 %)
-     - 5.3883 / 5.2047 (-3.4 %)
-     - 310.4 / 288.8 (-7.0 %)
-     - 0.649 / 0.604 (-7.0 %)
+     - 5.2016 / 5.3442 (+2.7 %)
+     - 5.4235 / 5.5751 (+2.8 %)
+     - 278.1 / 301.8 (+8.5 %)
+     - 0.657 / 0.616 (-6.2 %)
    * - ss
      - 6
-     - 5.3509 / 5.1883 (-3.0 %)
-     - 5.5994 / 5.4116 (-3.4 %)
-     - 353.0 / 338.0 (-4.3 %)
-     - 0.633 / 0.571 (-9.8 %)
+     - 5.3972 / 5.5293 (+2.4 %)
+     - 5.6470 / 5.7915 (+2.6 %)
+     - 319.3 / 362.9 (+13.6 %)
+     - 0.638 / 0.580 (-9.0 %)
    * - ss
      - 7
-     - 5.5693 / 5.3219 (-4.4 %)
-     - 5.8473 / 5.5564 (-5.0 %)
-     - 358.5 / 313.8 (-12.5 %)
-     - 0.720 / 0.666 (-7.6 %)
+     - 5.6102 / 5.7834 (+3.1 %)
+     - 5.8885 / 6.0749 (+3.2 %)
+     - 327.4 / 353.7 (+8.0 %)
+     - 0.713 / 0.682 (-4.4 %)
    * - ff
      - 0
-     - 4.5977 / 4.5020 (-2.1 %)
-     - 4.7099 / 4.6155 (-2.0 %)
-     - 234.7 / 224.6 (-4.3 %)
-     - 0.406 / 0.448 (+10.2 %)
+     - 4.5742 / 4.6701 (+2.1 %)
+     - 4.7633 / 4.8725 (+2.3 %)
+     - 353.0 / 370.3 (+4.9 %)
+     - 0.426 / 0.443 (+3.9 %)
    * - ff
      - 1
-     - 4.6650 / 4.5384 (-2.7 %)
-     - 4.8484 / 4.7182 (-2.7 %)
-     - 365.9 / 337.8 (-7.7 %)
-     - 0.456 / 0.481 (+5.5 %)
+     - 4.6920 / 4.8196 (+2.7 %)
+     - 4.8963 / 5.0414 (+3.0 %)
+     - 359.1 / 381.2 (+6.1 %)
+     - 0.459 / 0.473 (+3.1 %)
    * - ff
      - 2
-     - 4.7805 / 4.6431 (-2.9 %)
-     - 4.9784 / 4.8368 (-2.8 %)
-     - 411.0 / 377.1 (-8.3 %)
-     - 0.433 / 0.462 (+6.6 %)
+     - 4.8180 / 4.9260 (+2.2 %)
+     - 5.0399 / 5.1673 (+2.5 %)
+     - 401.9 / 427.6 (+6.4 %)
+     - 0.441 / 0.454 (+3.0 %)
    * - ff
      - 3
-     - 4.9254 / 4.7589 (-3.4 %)
-     - 5.1420 / 4.9662 (-3.4 %)
-     - 404.2 / 368.4 (-8.9 %)
-     - 0.496 / 0.505 (+1.8 %)
+     - 4.9558 / 5.1212 (+3.3 %)
+     - 5.1976 / 5.3960 (+3.8 %)
+     - 408.7 / 449.4 (+10.0 %)
+     - 0.480 / 0.496 (+3.3 %)
    * - ff
      - 4
-     - 5.1185 / 4.9746 (-2.8 %)
-     - 5.3185 / 5.1613 (-3.0 %)
-     - 362.9 / 325.4 (-10.3 %)
-     - 0.517 / 0.532 (+3.0 %)
+     - 5.1740 / 5.3081 (+2.6 %)
+     - 5.3948 / 5.5429 (+2.7 %)
+     - 356.0 / 368.7 (+3.6 %)
+     - 0.512 / 0.529 (+3.2 %)
    * - ff
      - 5
-     - 5.2648 / 5.0738 (-3.6 %)
-     - 5.4828 / 5.2809 (-3.7 %)
-     - 368.1 / 359.3 (-2.4 %)
-     - 0.565 / 0.573 (+1.3 %)
+     - 5.3056 / 5.4778 (+3.2 %)
+     - 5.5439 / 5.7354 (+3.5 %)
+     - 361.8 / 375.4 (+3.7 %)
+     - 0.551 / 0.570 (+3.4 %)
    * - ff
      - 6
-     - 5.4027 / 5.1965 (-3.8 %)
-     - 5.6391 / 5.4203 (-3.9 %)
-     - 406.0 / 370.8 (-8.7 %)
-     - 0.552 / 0.555 (+0.4 %)
+     - 5.4555 / 5.6047 (+2.7 %)
+     - 5.7158 / 5.8841 (+2.9 %)
+     - 402.7 / 418.9 (+4.0 %)
+     - 0.538 / 0.550 (+2.4 %)
    * - ff
      - 7
-     - 5.5750 / 5.3280 (-4.4 %)
-     - 5.8352 / 5.5618 (-4.7 %)
-     - 411.0 / 358.4 (-12.8 %)
-     - 0.612 / 0.609 (-0.5 %)
+     - 5.6100 / 5.8263 (+3.9 %)
+     - 5.8935 / 6.1386 (+4.2 %)
+     - 409.4 / 425.2 (+3.9 %)
+     - 0.585 / 0.606 (+3.6 %)
 
-The tool's own check holds every predicted centre within 8 % of the bench at
-tt, and the swing and Kvco of every code within 5 % at every corner. Every
-centre holds, from 1.83 to 4.49 % below the prediction at tt. Every sub-band
-of every corner lies below its prediction, by 1.73 to 4.72 %, as the layout
-carries more tank wiring than the sizing took (Extraction into the sizing,
-below). 25 of the 48 swing and Kvco checks miss, 16 of them on Kvco, and
-signoff/pending lists them under bamboo-tank:prediction_check. On the core's
-schematic the calibrated sizing of attempt 3 read its centres from 0.43 %
-below to 2.46 % above its prediction, and the uncalibrated sizing 2.3 to 4.8 %
-low.
+The sizing's calibration was fitted on the core of commit 110d900 and never on
+this core, so the table is a held-out prediction. The tool's own check holds
+every predicted centre within 8 % of the bench at tt, and the swing and Kvco
+of every code within 5 % at every corner. Every centre holds, from 2.00 to
+3.65 % above the prediction at tt, and every sub-band of every corner lies
+above its prediction, by 1.85 to 4.01 %. Kvco reads 3.6 to 13.6 % high and the
+swing from 9.0 % low to 3.9 % high, so 25 of the 48 swing and Kvco checks
+miss, and signoff/pending lists them under bamboo-tank:prediction_check.
+tests/test_held_out.py makes the same prediction from the fit and reads the
+edges at most 3.91 % off (bamboo-tank:held_out_committed). The committed pair
+is 50.88 um wide against the 109.56 um pair of the core that the calibration
+was fitted on, and the part of the calibration's base term that grows with the
+pair's width does not carry (Held-out check, above).
 
 Extraction into the sizing
 --------------------------
@@ -737,7 +1024,7 @@ whose bands benches in CI read the sub-band centres 5.0 % (L1 + L2) and 5.9 %
 (high band) above the uncalibrated model on the mean. The signoff run on the
 third round's core then read the centres 3.5 to 5.5 % above the calibrated
 model (``python -m bamboo_tank.prediction compare``), so the calibration was
-fitted again on those benches, and the fourth solve is the committed sizing.
+fitted again on those benches, and the fourth solve was the sizing of commit 110d900.
 The wiring is each side's, in fF.
 
 .. list-table::
@@ -769,13 +1056,45 @@ The wiring is each side's, in fF.
      - kvco, -2.76 %
      - 106.2, 909.8, 32.2
 
-The fourth layout's wiring is that of the committed core, whose segments 0
-and 1 share one tuning node. The wiring does not settle within the rounds. The pair, the bank and the
-inductor switch change size from round to round, and the tank wiring moves by
-10 to 20 % with them. tests/cases/calibration_extracted holds the bench
-figures of the third round's core, that core's sizing and its wiring, which
-``make views`` fits on. The benches run the C extraction with folded fingers,
-not an RC extraction (signoff/pending).
+The fourth layout's wiring is that of the core of commit 110d900, whose
+segments 0 and 1 share one tuning node. The wiring does not settle within the
+rounds. The pair, the bank and the inductor switch change size from round to
+round, and the tank wiring moves by 10 to 20 % with them.
+tests/cases/calibration_extracted holds the bench figures of the third round's
+core, that core's sizing and its wiring, and tests/cases/prediction those of the
+core of commit 110d900.
+
+The model of this release, with R2 in series with L2, the pair at its own
+current density with its cross capacitances, the decoder's parking rule and a
+term for each bank bit, was solved again in three rounds. Each round took the
+calibration fitted on tests/cases/prediction (base +29.41 and +42.24 fF, off and
+on) and the wiring of the layout before it, by ``make wiring`` and ``make
+views``, and ``make -B build`` drew and extracted its core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Round
+     - Wiring in (tank, tap, varactor gate)
+     - Worst row in the model
+     - Wiring of its layout
+   * - 1
+     - 106.2, 909.8, 32.2
+     - coverage_high, -2.90 %
+     - 72.4, 787.7, 34.6
+   * - 2
+     - 72.4, 787.7, 34.6
+     - kvco, -2.39 % with overlap at -1.41 %
+     - 78.0, 776.8, 34.4
+   * - 3, committed
+     - 78.0, 776.8, 34.4
+     - overlap, -2.41 %
+     - 77.0, 859.0, 34.6
+
+The third round's tank wiring lies within 1.0 fF of what it took and its gate
+wiring within 0.2 fF, but its tap wiring moved 82 fF with the inductor switch's
+width. The loop stopped there by count. The benches run the C extraction with
+folded fingers, not an RC extraction (signoff/pending).
 
 The first budget
 ----------------

@@ -15,11 +15,12 @@ model, the subcircuit that bamboo_tank/spiral.py writes, on those pins
 (doc/models.rst, doc/benches.rst).
 
 The figures of this page come from design/sizing.json, which ``make views``
-writes with ``bamboo-tank size specs/cdr_clock.toml``, the calibration of
-tests/cases/calibration_extracted and the wiring of design/wiring.json, and
-from the fixed sizes in bamboo_tank/core.py. The device counts come from
-build/netlist/vco_core.spice, the netlist of that sizing. doc/sizing.rst tells
-how the sizing solves them.
+writes with ``bamboo-tank size specs/cdr_clock.toml``, the calibration on the
+benches of the core of commit 110d900 in tests/cases/prediction and the wiring
+of design/wiring.json, and from the fixed sizes in bamboo_tank/core.py. The
+device counts come from build/netlist/vco_core.spice, the netlist of that
+sizing, which holds 63 devices and the bank instance. doc/sizing.rst tells how
+the sizing solves them.
 
 Pair
    Two sg13_lv_nmos devices, MPAIRP and MPAIRN, cross-coupled between outp and
@@ -73,18 +74,11 @@ Segment decoder
    and NAND gates form from the code bits. Segments that are on vtune in the
    same codes share one tuning node, one select and one set of switches.
 
-   In the committed sizing, segment 2 is on vtune in every code, so its
-   tuning node is vtune itself. Segments 0 and 1 are on vtune in codes 1 to 7
-   and parked in code 0, so they share the tuning node tune0 and its select,
-   select0. A three-input NAND gate of the inverted code bits, SELECT0, drives
-   it high in codes 1 to 7, and an inverter, SELECTB0, gives its complement.
-   With the select high, the transmission gate of the NMOS MTUNEN0 and the
-   PMOS MTUNEP0 joins tune0 to vtune. In code 0 the select is low, the
-   transmission gate is off and the PMOS MPARK0 holds tune0 at vdd. Three code
-   inverters, CODE0 to CODE2, give the inverted code bits to the NAND gate. In
-   the netlist the decoder holds 17 devices. The NAND gate has 6, the select
-   inverter 2 and the code inverters 6, and the switches MTUNEN0, MTUNEP0 and
-   MPARK0 make up the other 3.
+   In the committed sizing, all three segments are on vtune in every code, so
+   the tuning node of each is vtune itself and no segment is ever parked. The
+   core then draws no decoder gates, no tuning node of its own and no tuning
+   or park switches. The drain and source of all six varactor devices sit on
+   vtune in the netlist.
 
 Enable
    The pass device MENABLE, an sg13_lv_nmos with its gate on en, carries
@@ -178,7 +172,7 @@ of design/sizing.json puts on vtune, and each other segment is parked at vdd.
      - 0 0 0
      - off
      - bit 0 (C1) and bit 1 (C2)
-     - 2
+     - 0, 1 and 2
      - mirror tail
    * - 1
      - 0 0 1
@@ -223,11 +217,12 @@ of design/sizing.json puts on vtune, and each other segment is parked at vdd.
      - 0, 1 and 2
      - mirror tail and high-band leg
 
-Segment 2 holds 4 units and tunes in every code. Segments 0 and 1, of 1 and 2
-units, join it in codes 1 to 7, so 4 units tune in code 0 and 7 units in codes
-1 to 7, as ``varactor.decoder[].tuning_units`` gives. In code 0, segments 0
-and 1 stay parked at vdd. sizing.json repeats each code's switch state, bank
-bits and tuning units under ``corners[].codes[]``.
+Segments 0, 1 and 2 hold 1, 2 and 4 units and all tune in every code, so 7
+units tune in each code, as ``varactor.decoder[].tuning_units`` gives. Of the
+decoder tables whose least margin lies within 0.0001 of the best, the sizing
+keeps the one with the most units on vtune, and here that table parks none
+(doc/sizing.rst). sizing.json repeats each code's switch state, bank bits and
+tuning units under ``corners[].codes[]``.
 
 Sizes
 -----
@@ -244,7 +239,7 @@ bamboo_tank/core.py where the size is fixed.
      - From
    * - pair
      - MPAIRP, MPAIRN
-     - sg13_lv_nmos 109.56 um by 0.13 um, 22 fingers
+     - sg13_lv_nmos 50.88 um by 0.13 um, 12 fingers
      - sizing.json ``pair``
    * - mirror reference
      - MREFERENCE
@@ -252,11 +247,11 @@ bamboo_tank/core.py where the size is fixed.
      - sizing.json ``tail.reference_units``, unit from core.py
    * - mirror tail
      - MTAIL
-     - 61 units, a mirror ratio of 30.5
+     - 47 units, a mirror ratio of 23.5
      - sizing.json ``tail.mirror_ratio``
    * - high-band leg
      - MLEG, MLEGSWITCH
-     - 46 units, a leg ratio of 23, through an sg13_lv_nmos switch of 100 um
+     - 36 units, a leg ratio of 18, through an sg13_lv_nmos switch of 100 um
        by 0.13 um, 20 fingers
      - sizing.json ``tail.high_band_leg_ratio``, switch from core.py
    * - enable
@@ -266,7 +261,7 @@ bamboo_tank/core.py where the size is fixed.
      - core.py
    * - inductor switch
      - MSWITCH
-     - sg13_lv_pmos 3098.79 um by 0.13 um, 621 fingers
+     - sg13_lv_pmos 2979.03 um by 0.13 um, 597 fingers
      - sizing.json ``inductor_switch``
    * - bank
      - xbank
@@ -279,40 +274,40 @@ bamboo_tank/core.py where the size is fixed.
      - sizing.json ``bank.bias``, level and capacitor from core.py
    * - coupling capacitors
      - CCOUPLINGP, CCOUPLINGN
-     - cap_cmim 13.46 um square, 273.91 fF at tt
+     - cap_cmim 15.51 um square, 363.32 fF at tt
      - sizing.json ``varactor.coupling``
    * - gate bias resistors
      - RBIASP, RBIASN
      - rppd 0.5 um by 5.6 um, about 3.0 kohm at tt
      - sizing.json ``varactor.bias_resistor``
    * - gate-bias divider
-     - RGATEBIAS0 to RGATEBIAS8
-     - 2 units above and 7 below, each rppd 2 um by 4.69 um, so the tap is
-       0.933 V for the gate bias of 0.935 V, with 1000 ohm Thevenin and
-       0.207 mA at tt
+     - RGATEBIAS0 to RGATEBIAS24
+     - 6 units above and 19 below, each rppd 2 um by 1.42 um, so the tap is
+       0.912 V for the gate bias of 0.91 V, with 999 ohm Thevenin and
+       0.219 mA at tt
      - sizing.json ``varactor.gate_divider``, ``varactor.gate_bias_v`` and
        ``assumptions``
    * - varactor
      - MVARACTOR0P to MVARACTOR2N
-     - sg13_lv_nmos 0.5 um long, segments 0, 1 and 2 of 3.62 um (1 finger),
-       7.24 um (2 fingers) and 14.48 um (4 fingers) on each side
+     - sg13_lv_nmos 0.5 um long, segments 0, 1 and 2 of 2.23 um (1 finger),
+       4.46 um (2 fingers) and 8.92 um (4 fingers) on each side
      - sizing.json ``varactor.segments``
    * - decoder gates
-     - NAND gate SELECT0, inverters SELECTB0 and CODE0 to CODE2
+     - NAND gates and inverters, none in the committed sizing
      - sg13_lv_pmos 2 um and sg13_lv_nmos 1 um, both 0.13 um long
      - core.py
    * - segment switches, for a segment that changes with the code
-     - MTUNEN0, MTUNEP0 and MPARK0 of tune0, which segments 0 and 1 share
+     - MTUNEN, MTUNEP and MPARK, none in the committed sizing
      - sg13_lv_nmos 2 um, sg13_lv_pmos 4 um and sg13_lv_pmos 2 um, all 0.13 um
        long
      - core.py
 
 ibias is 50 uA at tt (27 C), 66.33 uA at ss (125 C) and 38.84 uA at ff
 (-40 C), under ``tail.ibias_ua``. Each of the 2 reference units carries half of
-it. The tail carries ibias times the mirror ratio of 30.5 in codes 0 to 3, and
-ibias times the sum of the mirror and leg ratios, 53.5, in codes 4 to 7. It
-then carries 1.525 mA in codes 0 to 3 and 2.675 mA in codes 4 to 7 at tt,
-2.023 and 3.548 mA at ss, and 1.185 and 2.078 mA at ff, as
+it. The tail carries ibias times the mirror ratio of 23.5 in codes 0 to 3, and
+ibias times the sum of the mirror and leg ratios, 41.5, in codes 4 to 7. It
+then carries 1.175 mA in codes 0 to 3 and 2.075 mA in codes 4 to 7 at tt,
+1.559 and 2.752 mA at ss, and 0.913 and 1.612 mA at ff, as
 ``corners[].codes[].tail_ma`` also gives.
 
 Layout
@@ -329,7 +324,10 @@ Layout
 It shows every hierarchy level in the kit's layer colours, without the text
 and marker layers, with a 20 um scale bar at the lower left. The PNG's
 Software and Source text fields name the script and the GDS. Run it again and
-commit the picture whenever the layout changes.
+commit the picture whenever the layout changes. The picture, 1000 by 1586
+px, shows build/gds/vco_core.gds as drawn from the committed
+design/sizing.json. A fresh run of the layout generator on that sizing gives
+the same core cell for cell.
 
 layout/vco_core.py draws the core from build/netlist/vco_core.spice, with the
 bank from build/gds/vco_bank.gds. The blocks stand in one column. From the
@@ -352,7 +350,49 @@ a channel of Metal3 buses between them, and a closed ring of substrate ties
 around it. The capacitors have rings of their own, and the bank has its ring
 (doc/vco_bank.rst).
 
-outp and outn run up the two sides on TopMetal2 as 4 um trunks, with tapp and
+The generator prints each block's row pairs and size as it draws it, as in
+``vco_core: block vco_pair, 1 row pairs, 22.9 by 30.4 um``. The table gives
+them from the bottom, as the run of the generator on the committed sizing
+printed them. For the bank it gives the size inside its ring, which
+layout/vco_bank.py prints in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Subcell
+     - Row pairs
+     - Size
+   * - resistors
+     - vco_resistors
+     - 1
+     - 92.0 by 53.7 um
+   * - logic inverters
+     - vco_logic
+     - 1
+     - 20.9 by 26.8 um
+   * - tail mirror
+     - vco_mirror
+     - 2
+     - 79.1 by 48.1 um
+   * - pair
+     - vco_pair
+     - 1
+     - 22.9 by 30.4 um
+   * - varactor
+     - vco_varactor
+     - 1
+     - 25.8 by 25.0 um
+   * - bank
+     - vco_bank
+     - three rows of 14 units
+     - 117.3 by 41.4 um inside its ring
+   * - inductor switch
+     - vco_switch
+     - 2
+     - 111.8 by 63.0 um
+
+outp and outn run up the two sides on TopMetal2 as 2 um trunks, with tapp and
 tapn beside them on the outside. The spiral's ports are labelled on TopMetal2
 along the top edge. Every other net that joins two blocks runs on a Metal4
 track in a field at the left, and the other ports are labelled on their Metal4
@@ -406,9 +446,10 @@ strips and gates up to the buses on Metal2, and the upper row takes them down
 on Metal4, so the two rows never meet on one layer. In the pair, the tail
 mirror and the inductor switch, one net of each row leaves on the far side
 instead, on a rail of Metal1 to Metal3 along the row. That keeps the risers
-of two nets from running side by side up the channel. In the extraction of an
-earlier floorplan, where every strip rose to the channel, that had put 123 fF
-between outp and tail and 808 fF between tapp and tapn. The pair's sources go to two tail rails,
+of two nets from running side by side up the channel. This page gave at
+commit 0d7678e, from the extraction of an earlier floorplan where every strip
+rose to the channel, 123 fF between outp and tail and 808 fF between tapp and
+tapn. The pair's sources go to two tail rails,
 the mirror's sources to two vss rails, and the switch's rows take tapp and
 tapn to rails in turn, so that each tap has as many rails and as many riser
 rows as the other. The pair is a
@@ -423,18 +464,19 @@ substrate ties in NMOS rows and n-well ties in PMOS rows, so that no device
 lies more than 20 um from a tie.
 
 The tank and tail wires carry up to the largest tail current of the sizing,
-30.5 + 23 mirror units at the 66.3 uA bias of ss, 3.548 mA. The generator takes
-1 mA for each um of thin-metal width and draws these wires 4.0 um wide on
+23.5 + 18 mirror units at the 66.3 uA bias of ss, 2.752 mA. The generator takes
+1 mA for each um of thin-metal width and draws these wires 3.0 um wide on
 Metal3 and Metal4, and it prints the current and the width when it runs. The
 kit's current-density table is in a PDF that this machine cannot read as text,
 so the 1 mA is the generator's own figure and not the kit's rule
 (signoff/pending).
 
-The bounding box is 213.7 by 380.7 um, 81363 um2. The generator prints it on
-its last line, ``vco_core: wrote OUT, 213.7 by 380.7 um, 81363 um2``. This
-figure comes from a run of the command of ``make layout`` on design/sizing.json,
-build/netlist/vco_core.spice and build/gds/vco_bank.gds, written to a
-temporary file.
+The bounding box is 216.2 by 342.9 um, 74160 um2. The generator prints it on
+its last line, ``vco_core: wrote OUT, 216.2 by 342.9 um, 74160 um2``. This
+figure and the block sizes come from a run of ``bamboo-tank layout`` on the
+committed design/sizing.json, with its bank, netlist and views written to a
+temporary folder. Its netlist equals build/netlist/vco_core.spice, and its
+core equals build/gds/vco_core.gds cell for cell.
 
 Building the views
 ------------------
@@ -469,16 +511,18 @@ CCOUPLINGN and the varactor, and signoff's lvs must fail on it.
 
 The benches run the extracted core. ``make extracted`` has Magic extract it
 with ``signoff extract signoff/vco_core.toml vco_core -D folded=``, which
-writes build/extracted/vco_core.spice with one device for every finger, 883 in
-all. ``python -m bamboo_tank.fingers`` then folds each set of equal parallel
-fingers into one instance with m, 65 instances in all, and keeps every
-capacitor, into build/extracted/vco_core_folded.spice, which
-signoff/vco_core.toml names as the core's extracted netlist. The kit's device
+writes build/extracted/vco_core.spice with one device for every finger.
+``python -m bamboo_tank.fingers`` then folds each set of equal parallel
+fingers into one instance with m, and keeps every capacitor and resistor, into
+build/extracted/vco_core_folded.spice, which signoff/vco_core.toml names as
+the core's extracted netlist. On the extraction of the committed sizing's
+layout it prints ``fingers: folded 804 MOS fingers of
+build/extracted/vco_core.spice into 45 instances``. The kit's device
 subcircuit hands m to the model as its multiplier, so the folded instance
 simulates exactly as its fingers (tests/test_fingers.py compares the two in
-ngspice). A signoff run on the unfolded netlist, with eight runs side by side
-on this machine, took about 8 minutes of wall time for the first code of the
-bands bench at tt, and was stopped there.
+ngspice). A signoff run on the unfolded netlist of the core of commit 5dd7803,
+with eight runs side by side on this machine, took about 8 minutes of wall
+time for the first code of the bands bench at tt, and was stopped there.
 
 Tank balance
 ------------
@@ -517,4 +561,7 @@ inverters, and, where the sizing switches a varactor segment with the code,
 that segment's NAND gates, inverters, tuning switches and park switch. Its
 NMOS stand in the lower row and its PMOS in the upper row, and each net of
 the gates gets a bus in their channel. A segment's tuning node joins the
-varactor block on a track, as any net of two blocks does.
+varactor block on a track, as any net of two blocks does. In the committed
+sizing no segment changes with the code, so the logic block holds the seven
+inverters of the enable, the inductor switch, the high-band leg and the bank,
+14 devices, and the varactor takes vtune on its track.

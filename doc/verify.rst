@@ -143,15 +143,17 @@ signoff. Where CACE cannot run, because you give ``--netlist`` or ``--codes``,
 or because CACE fails, batch ngspice runs the corners and the report quotes
 the reason with the error that CACE gave.
 
-The committed design
---------------------
+The core of commit 110d900
+--------------------------
 
 The tables below come from the run of
 ``bamboo-tank verify --corners tt,ff,ss --mc 40 --netlist build/extracted/vco_core_folded.spice design/sizing.json``
-on the extracted core of commit 110d900, which is the core of the committed
-sizing. It took 321 CPU minutes in 688 runs, 7 at a time, about 52 minutes
-on 8 cores. verify did not yet run CACE when it made this run. On a netlist
-given with ``--netlist`` it runs batch ngspice in any case, with the same decks.
+on the extracted core of commit 110d900. The committed sizing has changed
+since, and the figures of its benches are in doc/sizing.rst (Prediction
+against the benches) and in signoff/pending. The run took 321 CPU minutes in
+688 runs, 7 at a time, about 52 minutes on 8 cores. verify did not yet run
+CACE when it made this run. On a netlist given with ``--netlist`` it runs batch
+ngspice in any case, with the same decks.
 The start-up bench then ran at a 6 ps step, and it now runs at 8 ps, which
 doc/benches.rst compares.
 
@@ -281,7 +283,7 @@ CACE on the schematic
 ---------------------
 
 The run of ``bamboo-tank verify --mc 2 --out build/verify_schematic
-design/sizing.json`` ran the committed sizing's schematic at tt, ff and ss.
+design/sizing.json`` ran the schematic of the sizing of commit 110d900 at tt, ff and ss.
 CACE 2.13.0 ran the six parameters bands and startup at the three corners side
 by side in 209 s, and every row that CACE reported equalled verify's own
 reading of the same waveforms. The two samples ran in batch ngspice, and the

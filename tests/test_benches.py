@@ -242,7 +242,8 @@ def test_missing_or_garbled_input_fails(tmp_path, case, message):
         document["spiral"]["turns"] = "five"
         sizing = garble(tmp_path / "sizing.json", json.dumps(document))
     elif case == "sizing without tt":
-        for corner in document["corners"]:
+        # Rename tt in the range budget too, so that the sizing reads and the specification refuses it
+        for corner in document["corners"] + document["range_budget"]["corners"]:
             corner["name"] = "hot" if corner["name"] == "tt" else corner["name"]
         sizing = garble(tmp_path / "sizing.json", json.dumps(document))
     elif case == "missing spec":

@@ -21,7 +21,8 @@ VALUES = CASES / "bands_values.csv"
 FEMTO = 1e-15
 
 # Terms that the synthetic bench carries and the fit must recover
-KNOWN = tank.Calibration(capacitance=(24e-15, 41e-15), swing_factor=(1.08, 1.27))
+KNOWN = tank.Calibration(base=(24e-15, 41e-15), bit0=(-9e-15, -13e-15), bit1=(-5e-15, -8e-15),
+                         swing_factor=(1.08, 1.27))
 
 
 @pytest.fixture(scope="module")
@@ -49,17 +50,25 @@ def synthetic_values(setting, terms):
 
 def test_fit_recovers_known_terms(setting):
     spec, corners, point = setting
-    print(f"calibrate: synthetic bench with {KNOWN.capacitance[0] / FEMTO:g} and {KNOWN.capacitance[1] / FEMTO:g} fF, "
-          f"swing x{KNOWN.swing_factor[0]:g} and x{KNOWN.swing_factor[1]:g}")
+    print(f"calibrate: synthetic bench with {calibration.term_text(KNOWN)}")
     values = synthetic_values(setting, KNOWN)
     fit = calibration.fit(spec, corners, tank.Wiring(), point, values)
     found = fit.calibration
-    print(f"calibrate: fit gives {found.capacitance[0] / FEMTO:.3f} and {found.capacitance[1] / FEMTO:.3f} fF, "
-          f"swing x{found.swing_factor[0]:.4f} and x{found.swing_factor[1]:.4f} after {fit.rounds} rounds")
+    print(f"calibrate: fit gives {calibration.term_text(found)} after {fit.rounds} rounds")
     assert fit.rounds <= calibration.ROUNDS
     for state in range(2):
-        assert found.capacitance[state] == pytest.approx(KNOWN.capacitance[state], abs=1.5 * FEMTO)
+        assert found.base[state] == pytest.approx(KNOWN.base[state], abs=1.5 * FEMTO)
+        assert found.bit0[state] == pytest.approx(KNOWN.bit0[state], abs=0.5 * FEMTO)
+        assert found.bit1[state] == pytest.approx(KNOWN.bit1[state], abs=0.5 * FEMTO)
         assert found.swing_factor[state] == pytest.approx(KNOWN.swing_factor[state], rel=0.01)
+
+
+def test_terms_land_on_the_codes_of_their_bits():
+    terms = tank.Calibration(base=(10e-15, 20e-15), bit0=(1e-15, 2e-15), bit1=(4e-15, 8e-15))
+    added = terms.capacitance() / FEMTO
+    print(f"calibrate: {calibration.term_text(terms)} add {np.round(added, 6)} fF to codes 0 to 7")
+    # Bank code 0 has both bits on, 1 bit 1, 2 bit 0 and 3 none
+    assert added == pytest.approx([15, 14, 11, 10, 30, 28, 22, 20], abs=1e-9)
 
 
 def test_fit_of_an_uncalibrated_bench_stops_at_once(setting):
@@ -95,9 +104,13 @@ def test_values_that_lack_a_code_fail(setting):
 
 
 @pytest.mark.parametrize("terms, message", [
-    (tank.Calibration(capacitance=(199e-15, 0.0)), None),
-    (tank.Calibration(capacitance=(201e-15, 0.0)), "201 fF more"),
-    (tank.Calibration(capacitance=(0.0, -201e-15)), "-201 fF more"),
+    (tank.Calibration(base=(199e-15, -199e-15)), None),
+    (tank.Calibration(base=(201e-15, 0.0)), r"\+201 fF on each node for base in the off state"),
+    (tank.Calibration(base=(0.0, -201e-15)), "-201 fF on each node for base in the on state"),
+    (tank.Calibration(bit0=(99e-15, -99e-15), bit1=(-99e-15, 99e-15)), None),
+    (tank.Calibration(bit0=(101e-15, 0.0)), r"\+101 fF on each node for bit 0 in the off state"),
+    (tank.Calibration(bit1=(0.0, -101e-15)), "-101 fF on each node for bit 1 in the on state"),
+    (tank.Calibration(bit0=(0.0, float("nan"))), "nan fF on each node for bit 0 in the on state"),
     (tank.Calibration(swing_factor=(0.49, 1.0)), "swing factor of 0.49"),
     (tank.Calibration(swing_factor=(1.0, 2.01)), "swing factor of 2.01"),
     (tank.Calibration(swing_factor=(0.51, 1.99)), None),
@@ -121,6 +134,54 @@ def test_unbent_swing_inverts_the_bend():
     assert current_limited[1] == pytest.approx(0.6 / (1 - 0.6 ** 4) ** 0.25, rel=1e-12)
 
 
+def test_terms_past_their_bounds_fail_in_one_message():
+    terms = tank.Calibration(base=(201e-15, 0.0), bit1=(0.0, 101e-15))
+    print(f"calibrate: terms {terms}")
+    with pytest.raises(CalibrationError) as error:
+        calibration.check_terms(terms)
+    message = str(error.value)
+    print(f"calibrate: {message}")
+    assert "\n" not in message and "+201 fF" in message and "+101 fF on each node for bit 1 in the on state" in message
+
+
+@pytest.mark.parametrize("bit0, bit1", [((-9.0, -13.0), (-5.0, -8.0)), ((-5.0, -8.0), (-9.0, -13.0))])
+def test_state_terms_split_the_steps_by_bit(bit0, bit1):
+    base = (40.0, 60.0)
+    # Each code needs its state's base and the terms of its bits that are on
+    bits = {0: (1, 1), 1: (0, 1), 2: (1, 0), 3: (0, 0)}
+    needed = np.array([base[code // 4] + bits[code % 4][0] * bit0[code // 4] + bits[code % 4][1] * bit1[code // 4]
+                       for code in range(8)])
+    print(f"calibrate: codes 0 to 7 need {needed} fF, from base {base}, bit 0 {bit0} and bit 1 {bit1}")
+    bases, terms = calibration.state_terms(needed)
+    print(f"calibrate: state_terms gives base {bases}, bit 0 {terms[0]} and bit 1 {terms[1]}")
+    assert bases == pytest.approx(base, abs=1e-12)
+    assert terms[0] == pytest.approx(bit0, abs=1e-12) and terms[1] == pytest.approx(bit1, abs=1e-12)
+
+
+def test_state_terms_of_a_step_one_code_alone():
+    # Code 1 alone needs 4 more, which the least-squares split spreads over base and bits
+    needed = np.zeros(8)
+    needed[1] = 4.0
+    bases, terms = calibration.state_terms(needed)
+    print(f"calibrate: code 1 alone needs 4; base {bases}, bit 0 {terms[0]}, bit 1 {terms[1]}")
+    # Hand values: base 1 - (-2 + 2) / 2 = 1, bit 0 (0 + 0) / 2 - (4 + 0) / 2 = -2, bit 1 (0 + 4) / 2 - 0 = 2
+    assert bases == pytest.approx((1.0, 0.0)) and terms == (pytest.approx((-2.0, 0.0)), pytest.approx((2.0, 0.0)))
+
+
+@pytest.mark.parametrize("centre, steps, ratio, expected", [
+    ((0.001, -0.001), ((0.5e-15, -0.5e-15), (0.0, 0.0)), (1.0049, 0.9951), True),
+    ((0.0011, 0.0), ((0.0, 0.0), (0.0, 0.0)), (1.0, 1.0), False),
+    ((0.0, -0.0011), ((0.0, 0.0), (0.0, 0.0)), (1.0, 1.0), False),
+    ((0.0, 0.0), ((0.0, 0.51e-15), (0.0, 0.0)), (1.0, 1.0), False),
+    ((0.0, 0.0), ((0.0, 0.0), (-0.51e-15, 0.0)), (1.0, 1.0), False),
+    ((0.0, 0.0), ((0.0, 0.0), (0.0, 0.0)), (1.0051, 1.0), False),
+    ((0.0, 0.0), ((0.0, 0.0), (0.0, 0.0)), (1.0, 0.9949), False),
+])
+def test_residuals_just_inside_and_past_their_bounds(centre, steps, ratio, expected):
+    print(f"calibrate: centre {centre}, steps {steps} F, swing {ratio}: converged {expected}")
+    assert calibration.converged(centre, steps, ratio) is expected
+
+
 @pytest.mark.parametrize("first, second", [((0.0, 1.0), (2.0, 3.0)), ((2.0, 3.0), (0.0, 1.0))])
 def test_state_means_keep_the_states_apart(first, second):
     print(f"calibrate: codes 0 to 3 at {first}, codes 4 to 7 at {second}")
@@ -141,7 +202,8 @@ def test_size_calibrates_on_the_committed_bench(tmp_path, capsys):
     record = document["calibration"]
     assert record["values"] == str(VALUES) and record["benched"] == str(BENCHED)
     assert 1 <= record["rounds"] <= calibration.ROUNDS
-    assert "calibration after" in output
+    assert set(record) == set(sizing_file.CALIBRATION_KEYS)
+    assert "calibration after" in output and "bit 0" in output and "bit 1" in output
     assert f"--calibrate {VALUES}" in document["generated"]
 
 
@@ -176,6 +238,49 @@ def test_benched_sizing_that_is_no_point_fails(tmp_path, capsys):
     status, _, error = run(["size", str(SPEC), "--kit", str(KIT), "--calibrate", str(VALUES), "--benched", str(broken),
                             "--out", str(tmp_path / "out.json")], capsys)
     assert status == 2 and "lacks mirror_ratio" in error
+
+
+# Calibration record
+
+def test_record_of_a_fit_holds_every_term():
+    terms = tank.Calibration(base=(41.5e-15, 55.25e-15), bit0=(-9.5e-15, -13e-15), bit1=(-5e-15, -8.5e-15),
+                             swing_factor=(1.1, 1.4))
+    fit = calibration.Fit(terms, 3, (0.0001, -0.0002), ((0.1e-15, -0.2e-15), (0.3e-15, 0.0)), (1.001, 0.999))
+    record = fit.record("values.csv", "sizing.json")
+    print(f"calibrate: record {record}")
+    assert tuple(record) == sizing_file.CALIBRATION_KEYS
+    assert record["base_ff"] == {"off": 41.5, "on": 55.25}
+    assert record["bit0_ff"] == {"off": -9.5, "on": -13.0} and record["bit1_ff"] == {"off": -5.0, "on": -8.5}
+    assert record["bit1_step_error_ff"] == {"off": 0.3, "on": 0.0} and record["centre_error_pct"]["on"] == -0.02
+    sizing_file.check_calibration(record)
+    sizing_file.check_calibration(sizing_file.uncalibrated_record())
+
+
+def test_earlier_record_is_read():
+    record = json.loads(BENCHED.read_text())["calibration"]
+    print(f"calibrate: the record of {BENCHED.relative_to(ROOT)}, one capacitance for each state: {record}")
+    assert "capacitance_ff" in record
+    sizing_file.check_calibration(record)
+
+
+def broken_records():
+    record = sizing_file.uncalibrated_record()
+    yield {key: value for key, value in record.items() if key != "bit1_ff"}, "calibration lacks bit1_ff"
+    yield {**record, "bit0_ff": {"off": 0.0}}, "calibration.bit0_ff lacks on"
+    yield {**record, "base_ff": {"off": 0.0, "on": "1"}}, "calibration.base_ff.on is not a finite number"
+    yield {**record, "capacitance_ff": {"off": 0.0, "on": 0.0}}, "calibration has unknown key base_ff"
+    yield {**record, "rounds": None}, "calibration.rounds is not a finite number"
+    earlier = json.loads(BENCHED.read_text())["calibration"]
+    yield {key: value for key, value in earlier.items() if key != "swing_ratio"}, "calibration lacks swing_ratio"
+    yield {**earlier, "bit0_ff": {"off": 0.0, "on": 0.0}}, "calibration has unknown key bit0_ff"
+    yield [], "calibration is not an object"
+
+
+@pytest.mark.parametrize("record, message", list(broken_records()))
+def test_broken_record_fails(record, message):
+    print(f"calibrate: a record where {message}")
+    with pytest.raises(sizing_file.SizingError, match=message):
+        sizing_file.check_calibration(record)
 
 
 def test_collected_values_read_back_for_the_fit(setting, tmp_path):

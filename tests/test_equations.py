@@ -12,8 +12,8 @@ from bamboo_tank import equations
 from bamboo_tank.equations import (EquationError, bank_capacitance, bank_capacitance_for_code, bank_code_bits,
                                    bank_conductance, figure_of_merit, inductance_switch_off, inductance_switch_on,
                                    inductor_quality, kvco, large_signal_capacitance, leeson_phase_noise,
-                                   loop_gain, parallel_resistance, resistance_switch_on, resonance_frequency,
-                                   signal_power, tank_quality, tank_swing, tuning_figure_of_merit)
+                                   loop_gain, parallel_resistance, resistance_switch_off, resistance_switch_on,
+                                   resonance_frequency, signal_power, tank_quality, tank_swing, tuning_figure_of_merit)
 from bamboo_tank.varactor import VaractorError, read_cv_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,7 +41,8 @@ def test_switch_off_reduces_to_paper_equation_1():
     names = expressions.symbols
     l1, l2, c_off, omega = names["l1"], names["l2"], names["c_off"], names["omega"]
     paper = l1 + l2 / (1 - omega ** 2 * l2 * c_off)
-    assert sympy.simplify(expressions.inductance_off.subs(names["mutual"], 0) - paper) == 0
+    limit = {names["mutual"]: 0, names["r2"]: 0}
+    assert sympy.simplify(expressions.inductance_off.subs(limit) - paper) == 0
     value = inductance_switch_off(l1=1.0 * NANO, l2=0.4 * NANO, c_off=350 * FEMTO, omega=2 * math.pi * 4.5e9)
     hand = 1.0 + 0.4 / (1 - (2 * math.pi * 4.5e9) ** 2 * 0.4e-9 * 350e-15)
     compare("low-band inductance with 350 fF", value / NANO, hand, 1e-9, " nH")
@@ -52,7 +53,7 @@ def test_switch_on_reduces_to_paper_equation_2():
     expressions = equations.inductor_expressions()
     names = expressions.symbols
     l1, l2, r_on, omega = names["l1"], names["l2"], names["r_on"], names["omega"]
-    at_zero_mutual = expressions.inductance_on.subs(names["mutual"], 0)
+    at_zero_mutual = expressions.inductance_on.subs({names["mutual"]: 0, names["r2"]: 0})
     assert sympy.limit(at_zero_mutual, r_on, 0) == l1
     assert sympy.simplify(at_zero_mutual - (l1 + l2 * r_on ** 2 / (r_on ** 2 + omega ** 2 * l2 ** 2))) == 0
     value = inductance_switch_on(l1=1.0 * NANO, l2=0.4 * NANO, r_on=1e-3, omega=OMEGA)
@@ -79,6 +80,80 @@ def test_on_resistance_seen_in_series():
     mutual = 0.1 * NANO
     coupled = resistance_switch_on(1.0 * NANO, 0.4 * NANO, 0.01, OMEGA, mutual=mutual)
     compare("series resistance over r_on, M 0.1 nH", coupled / 0.01, 1.25 ** 2, 1e-4)
+
+
+def mesh_impedance(l1, l2, mutual, r1, r2, switch, omega):
+    """One side's impedance from its two meshes, the side current I = 1 and the L2 branch current J.
+
+    V = (R1 + sL1) I + sM J + Z_s (I - J) and 0 = (R2 + sL2) J + sM I - Z_s (I - J).
+    """
+    s = 1j * omega
+    matrix = np.array([[1.0, -(s * mutual - switch)], [0.0, r2 + s * l2 + switch]])
+    right = np.array([r1 + s * l1 + switch, switch - s * mutual])
+    voltage, _ = np.linalg.solve(matrix, right)
+    return voltage
+
+
+@pytest.mark.parametrize("state", ["on", "off"])
+def test_l2_branch_against_mesh_analysis(state):
+    print(f"inductor: L1 1.0 nH with 1.5 ohm, L2 0.4 nH with 0.8 ohm, M 0.1 nH, switch {state}")
+    side = dict(l1=1.0 * NANO, l2=0.4 * NANO, mutual=0.1 * NANO)
+    if state == "on":
+        switch = 2.0
+        inductance = inductance_switch_on(r_on=switch, omega=OMEGA, r2=0.8, **side)
+        resistance = resistance_switch_on(r_on=switch, omega=OMEGA, r2=0.8, r1=1.5, **side)
+    else:
+        switch = 1 / (1j * OMEGA * 350 * FEMTO)
+        inductance = inductance_switch_off(c_off=350 * FEMTO, omega=OMEGA, r2=0.8, **side)
+        resistance = resistance_switch_off(c_off=350 * FEMTO, omega=OMEGA, r2=0.8, r1=1.5, **side)
+    hand = mesh_impedance(r1=1.5, r2=0.8, switch=switch, omega=OMEGA, **side)
+    compare(f"inductance, switch {state}", inductance / NANO, hand.imag / OMEGA / NANO, 1e-9, " nH")
+    compare(f"series resistance, switch {state}", resistance, hand.real, 1e-9, " ohm")
+
+
+def test_r2_counts_once_in_the_l2_branch():
+    print("inductor: M = L2 weights the switch by 4 and R2 by 1, where R2 beside the switch read 4")
+    side = dict(l1=1.0 * NANO, l2=0.4 * NANO, omega=OMEGA, mutual=0.4 * NANO)
+    switch, r2, r1 = 0.01, 0.01, 1.0
+    new = resistance_switch_on(r_on=switch, r2=r2, r1=r1, **side)
+    old = r1 + resistance_switch_on(r_on=switch + r2, **side)
+    # 1 + 4 x 0.01 + 0.01, and 1 + 4 x 0.02 with R2 beside the switch
+    compare("series resistance, R2 in the L2 branch", new, 1.05, 1e-5, " ohm")
+    compare("series resistance, R2 beside the switch", old, 1.08, 1e-5, " ohm")
+
+
+def test_off_resistance_reduces_without_coupling():
+    print("inductor: switch off with mutual 0 and R1 0 is R2 / ((1 - w^2 L2 C)^2 + (w C R2)^2)")
+    expressions = equations.inductor_expressions()
+    names = expressions.symbols
+    l2, c_off, omega, r2 = names["l2"], names["c_off"], names["omega"], names["r2"]
+    reduced = expressions.resistance_off.subs({names["mutual"]: 0, names["r1"]: 0})
+    hand = r2 / ((1 - omega ** 2 * l2 * c_off) ** 2 + (omega * c_off * r2) ** 2)
+    assert sympy.simplify(reduced - hand) == 0
+    # Expect R1 in series in both states
+    for resistance in (expressions.resistance_off, expressions.resistance_on):
+        assert sympy.simplify(sympy.diff(resistance, names["r1"]) - 1) == 0
+
+
+def test_branch_resistance_limits():
+    print("inductor: r1 and r2 of 0 pass, -1 pohm fails")
+    on = dict(l1=1.0 * NANO, l2=0.4 * NANO, r_on=2.0, omega=OMEGA)
+    off = dict(l1=1.0 * NANO, l2=0.4 * NANO, c_off=350 * FEMTO, omega=OMEGA)
+    assert resistance_switch_on(**on, r2=0.0, r1=0.0) == pytest.approx(resistance_switch_on(**on), rel=1e-12)
+    assert inductance_switch_off(**off, r2=0.0) == pytest.approx(inductance_switch_off(**off), rel=1e-12)
+    assert resistance_switch_off(**off, r2=0.0, r1=0.0) == 0.0
+    for function, arguments in ((inductance_switch_on, on), (resistance_switch_on, on),
+                                (inductance_switch_off, off), (resistance_switch_off, off)):
+        with pytest.raises(EquationError, match="r2 must not be negative"):
+            function(**arguments, r2=-1e-12)
+    with pytest.raises(EquationError, match="r1 must not be negative"):
+        resistance_switch_on(**on, r1=-1e-12)
+    with pytest.raises(EquationError, match="r1 must not be negative"):
+        resistance_switch_off(**off, r1=-1e-12)
+    with pytest.raises(EquationError, match="r2 is not finite"):
+        resistance_switch_off(**off, r2=float("nan"))
+    with pytest.raises(EquationError, match="r2 is not a number"):
+        inductance_switch_on(**on, r2="0.8")
 
 
 def test_coupling_limit():

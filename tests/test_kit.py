@@ -14,7 +14,7 @@ from bamboo_tank.kit import KitError, KitTableError, read_table
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "kit"
 LIMITS = ROOT / "signoff" / "vco_core.limits.toml"
-ROW_COUNTS = {"varactor_cv": 1599, "switches": 72, "pair": 12, "cmim": 6}
+ROW_COUNTS = {"varactor_cv": 1599, "switches": 72, "pair": 180, "cmim": 6}
 
 # First estimates of the corner factors, and figures of the design review
 ESTIMATE_VARACTOR_PCT = {"ss": -4.7, "ff": 4.8}
@@ -95,6 +95,30 @@ def test_point_lists():
         assert len(kit.expected_points(kind)) == count
 
 
+def test_pair_densities_cover_the_operating_range():
+    densities = kit.PAIR_DENSITIES_UA_PER_UM
+    print(f"kit: pair densities {densities[0]:g} to {densities[-1]:g} uA/um in {len(densities)} steps")
+    assert list(densities) == sorted(set(densities))
+    assert densities[0] <= 5.0 and densities[-1] >= 40.0
+    # Expect steps of at most 1.5, over which tests/test_tank.py holds the interpolation to ngspice
+    assert max(high / low for low, high in zip(densities, densities[1:])) <= 1.5
+
+
+def test_pair_cells_sink_the_density_from_an_ac_ground():
+    cells = kit.pair_point_cells(4, 30.0, 45.0)
+    print(f"kit: pair cells {[cell.name for cell in cells]}: {cells[0].elements}")
+    assert [cell.name for cell in cells] == ["c4", "c5"]
+    for cell, driven in zip(cells, "gd"):
+        name = cell.name
+        assert cell.elements == [f"i{name}_s {name}_s 0 dc 0.00135", f"c{name}_s {name}_s 0 1e-06"]
+        assert [(source.node, source.dc, source.driven) for source in cell.sources] == [
+            (f"{name}_d", kit.VDD, driven == "d"), (f"{name}_g", kit.VDD, driven == "g"), (f"{name}_b", 0.0, False)]
+        assert cell.probed == [f"{name}_s"] and cell.parameters == "w=30u l=0.13u ng=6"
+    assert kit.cell_vectors(cells) == ["i(vc4_d)", "i(vc4_g)", "i(vc5_d)", "i(vc5_g)", "v(c4_s)", "v(c5_s)"]
+    deck = kit.render_deck("pair", kit.CORNERS[0], cells, Path("/models"), "test")
+    assert "ic4_s c4_s 0 dc 0.00135\ncc4_s c4_s 0 1e-06\n" in deck
+
+
 # Table reader
 
 @pytest.mark.parametrize("kind", list(kit.TABLES))
@@ -131,7 +155,18 @@ def test_committed_tables_read(kind):
     ("switches", lambda text: text.replace(",0.13,on,", ",0.13,off,", 1), "repeats the point"),
     ("varactor_cv", lambda text: text.replace("\ntt,27,2.00,1.2,", "\ntt,27,2.05,1.2,", 1), "not in the list"),
     ("varactor_cv", lambda text: re.sub(r"\nss,125,0\.85,0\.3,[^\n]*", "", text), "lacks 1 points"),
-    ("pair", lambda text: text.replace("id_ma,gm_ms", "gm_ms,id_ma", 1), "in the wrong order"),
+    ("pair", lambda text: text.replace("id_ma,source_v", "source_v,id_ma", 1), "in the wrong order"),
+    ("pair", lambda text: text.replace("\ntt,27,25,0.13,1,", "\ntt,27,25,0.13,1.2,", 1), "not in the list"),
+    ("pair", lambda text: re.sub(r"\nss,125,50,0\.13,16,[^\n]*", "", text), "lacks 1 points"),
+    ("pair", lambda text: re.sub(r"(\nff,-40,200,0\.13,128,[0-9.]+,)[0-9.]+", r"\1-0.01", text),
+     "source_v must be positive"),
+    ("pair", lambda text: text.replace("cdd_ff,cdg_ff,", "cdd_ff,", 1), "missing ['cdg_ff']"),
+    ("pair", lambda text: re.sub(r"(\ntt,27,100,0\.13,8,(?:[^,\n]+,){6}[^,\n]+),[^,\n]+", r"\1", text),
+     "has 12 fields, not 13"),
+    ("pair", lambda text: re.sub(r"(\nss,125,50,0\.13,16,(?:[^,\n]+,){6})([^,\n]+)", r"\1-\2", text),
+     "cdg_ff must be positive"),
+    ("pair", lambda text: re.sub(r"(\nss,125,50,0\.13,16,(?:[^,\n]+,){7})([^,\n]+)", r"\1-\2", text),
+     "cgd_ff must be positive"),
 ])
 def test_garbled_table_fails(tmp_path, kind, change, message):
     print(f"kit: garbled {kind} table, {message}")
@@ -249,17 +284,45 @@ def test_switch_rows_of_a_resistor_and_two_capacitors():
     assert "driven" not in row
 
 
+def pair_test_cells():
+    return [kit.Cell("a", "pair a", "", "", [], [], [],
+                     {"w_um": 25.0, "l_um": 0.13, "density_ua_per_um": 200.0, "driven": "g"}),
+            kit.Cell("b", "pair b", "", "", [], [], [], {"driven": "d"})]
+
+
 def test_pair_rows_of_known_currents():
-    print("kit: pair rows of 5 mA, 20 mS, 1.5 mS output conductance, 40 fF gate and 15 fF drain")
-    cells = [kit.Cell("a", "", "", "", [], [], [], {"w_um": 25.0, "l_um": 0.13, "driven": "g"}),
-             kit.Cell("b", "", "", "", [], [], [], {"driven": "d"})]
+    print("kit: pair rows of 5 mA, 20 mS, 1.5 mS output conductance, 40 fF gate, 15 fF drain, 5 fF cdg, 4 fF cgd "
+          "and 0.45 V source")
     omega = kit.OMEGA
+    # A transcapacitance C_xy = -dQx/dVy draws -j w C_xy from terminal x when y is driven
     ac = {"i(va_d)": -(20e-3 - 1j * omega * 5e-15), "i(va_g)": -1j * omega * 40e-15,
-          "i(vb_d)": -(1.5e-3 + 1j * omega * 15e-15)}
-    row = kit.pair_rows(cells, {"i(va_d)": -5e-3}, ac)[0]
+          "i(vb_d)": -(1.5e-3 + 1j * omega * 15e-15), "i(vb_g)": -(-1j * omega * 4e-15)}
+    row = kit.pair_rows(pair_test_cells(), {"i(va_d)": -5e-3, "v(a_s)": 0.45}, ac)[0]
     assert (row["id_ma"], row["gm_ms"], row["gds_ms"]) == (pytest.approx(5.0), pytest.approx(20.0),
                                                            pytest.approx(1.5))
-    assert (row["cgg_ff"], row["cdd_ff"]) == (pytest.approx(40.0), pytest.approx(15.0))
+    assert (row["cgg_ff"], row["cdd_ff"], row["source_v"]) == (pytest.approx(40.0), pytest.approx(15.0), 0.45)
+    assert (row["cdg_ff"], row["cgd_ff"]) == (pytest.approx(5.0), pytest.approx(4.0))
+    assert row["density_ua_per_um"] == 200.0 and "driven" not in row
+
+
+def test_pair_node_capacitance_adds_the_transcapacitances():
+    row = {"corner": "tt", "w_um": 25.0, "density_ua_per_um": 8.0, "cgg_ff": 40.0, "cdd_ff": 15.0, "cdg_ff": 5.0,
+           "cgd_ff": 4.0}
+    value = kit.pair_capacitance([row], "tt", 25.0, 8.0)
+    print(f"kit: node capacitance of 40 + 15 + 5 + 4 fF is {value:g} fF")
+    assert value == pytest.approx(64.0)
+
+
+@pytest.mark.parametrize("share, passed", [(0.009, True), (-0.009, True), (0.011, False), (-0.011, False)])
+def test_pair_drain_current_just_past_the_sink_fails(share, passed):
+    print(f"kit: a pair drain carrying {100 * share:+.1f} % more than its 5 mA sink")
+    op = {"i(va_d)": -5e-3 * (1 + share), "v(a_s)": 0.45}
+    ac = {"i(va_d)": -20e-3, "i(va_g)": -1j * 1e-4, "i(vb_d)": -1.5e-3, "i(vb_g)": 1j * 1e-5}
+    if passed:
+        kit.pair_rows(pair_test_cells(), op, ac)
+    else:
+        with pytest.raises(KitError, match="pair a: the drain carries"):
+            kit.pair_rows(pair_test_cells(), op, ac)
 
 
 # ngspice output and runs
@@ -395,11 +458,12 @@ def test_varactor_corner_factors_oppose_cmim():
 
 
 @pytest.mark.parametrize("width", kit.PAIR_WIDTHS_UM)
-def test_pair_corner_factors_oppose_cmim(width):
-    print(f"kit: pair device of {width:g} um, cgg + cdd at ss and ff against tt")
+@pytest.mark.parametrize("density", [5.6, 32.0])
+def test_pair_corner_factors_oppose_cmim(width, density):
+    print(f"kit: pair device of {width:g} um at {density:g} uA/um, node capacitance at ss and ff against tt")
     rows = committed("pair")
-    factors = corner_factors(lambda corner: kit.pair_capacitance(rows, corner, width))
-    show_factors(f"pair {width:g} um cgg + cdd", factors, ESTIMATE_PAIR_PCT)
+    factors = corner_factors(lambda corner: kit.pair_capacitance(rows, corner, width, density))
+    show_factors(f"pair {width:g} um at {density:g} uA/um node capacitance", factors, ESTIMATE_PAIR_PCT)
     assert (kit.sense(factors["ss"]), kit.sense(factors["ff"])) == (-1, 1)
 
 

@@ -119,7 +119,7 @@ def test_bank_drive_of_a_garbled_sizing_fails(document):
 # The committed sizing against its bench run
 
 def test_committed_sizing_against_its_bands_run():
-    values = ROOT / "tests" / "cases" / "prediction" / "bands_values.csv"
+    values = ROOT / "tests" / "cases" / "committed" / "bands_values.csv"
     print(f"prediction: design/sizing.json against {values.relative_to(ROOT)}")
     comparisons = prediction.compare(DOCUMENT, prediction.read_values(values))
     found = prediction.misses(comparisons)

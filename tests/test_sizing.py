@@ -39,9 +39,9 @@ LIMIT_LINES = {
 
 # The wiring and calibration that make views solves with, as it names the files
 WIRING = "design/wiring.json"
-VALUES = "tests/cases/calibration_extracted/bands_values.csv"
-BENCHED = "tests/cases/calibration_extracted/sizing.json"
-BENCHED_WIRING = "tests/cases/calibration_extracted/wiring.json"
+VALUES = "tests/cases/prediction/bands_values.csv"
+BENCHED = "tests/cases/prediction/sizing.json"
+BENCHED_WIRING = "tests/cases/prediction/wiring.json"
 CALIBRATION = ["--extracted", WIRING, "--calibrate", VALUES, "--benched", BENCHED, "--benched-extracted", BENCHED_WIRING]
 
 
@@ -257,19 +257,275 @@ def test_decoder_search_against_every_table(solved):
     options = np.array([4, 6, 7])
     point = solution.point
     figures = model.figures(point, tuning_units=np.broadcast_to(options, (8, 3)), exact=False)
-    choice, least = sizing.Options(spec, figures, model.levels).best()
-    best = None
-    for table in itertools.product(range(3), repeat=8):
-        index = np.array(table)
-        picked = replace(figures, **{name: getattr(figures, name)[:, np.arange(8), index][:, :, None, :]
+    search = sizing.Options(spec, figures, model.levels)
+    choice, least = search.best()
+    tables = np.array(list(itertools.product(range(3), repeat=8)))
+    values = []
+    for table in tables:
+        picked = replace(figures, **{name: getattr(figures, name)[:, np.arange(8), table][:, :, None, :]
                                      for name in ("frequency", "capacitance", "inductance", "series_resistance",
                                                   "r_parallel", "swing", "gate_swing", "loop_gain", "tail_current",
-                                                  "core_current", "stress")})
-        value = float(np.min(sizing.margin_vector(spec, picked, model.levels)))
-        if best is None or value > best[0]:
-            best = (value, table)
-    print(f"sizing: search {least:+.6f} with {choice}, every table {best[0]:+.6f} with {best[1]}")
-    assert least == pytest.approx(best[0], abs=1e-12)
+                                                  "core_current", "stress", "tuning_pole")})
+        values.append(float(np.min(sizing.margin_vector(spec, picked, model.levels))))
+    values = np.array(values)
+    # Take the preferred table of all by the search's own rule
+    margins = search.margins(tables)
+    every = sizing.preferred(margins, np.sum(options[tables], axis=1), search.flat(tables))
+    print(f"sizing: search {least:+.6f} with {choice}, best of every table {np.max(values):+.6f}, preferred of "
+          f"every table {tuple(int(value) for value in tables[every])}")
+    assert np.max(np.abs(np.min(margins, axis=1) - values)) < 1e-12
+    assert choice == tuple(int(value) for value in tables[every])
+    assert np.max(values) - sizing.DECODER_TIE <= least <= np.max(values)
+    assert least == pytest.approx(values[search.flat([choice])[0]], abs=1e-12)
+
+
+# Stand-in figures for the decoder search, one vtune ramp per sub-band
+STAND_IN_LEVELS = np.linspace(0.0, 1.2, 4)
+
+
+def stand_in_figures(centre, width, units):
+    """TankFigures of sub-bands with centres and widths (corners, codes, options) in Hz.
+
+    Every figure but the frequency sits well inside its row, so that the sub-bands set
+    every margin that the test looks at.
+    """
+    corners, codes, options = centre.shape
+    shape = (corners, codes, options, STAND_IN_LEVELS.size)
+    frequency = centre[..., None] + width[..., None] * (STAND_IN_LEVELS / 1.2 - 0.5)
+    full = lambda value: np.full(shape, float(value))
+    return tank.TankFigures(
+        frequency=frequency, capacitance=full(1e-12), inductance=full(1e-9), series_resistance=full(1.0),
+        r_parallel=full(500.0), swing=full(0.6), gate_swing=full(0.3), loop_gain=full(5.0), tail_current=full(1e-3),
+        core_current=full(1e-3), stress=full(0.5), tuning_pole=full(1e9), gate_limit=np.full(corners, 1.0),
+        levels=STAND_IN_LEVELS, corner_names=tuple(f"c{index}" for index in range(corners)),
+        tuning_units=np.array(units), change=0.0)
+
+
+def stand_in_bands(first, second, units):
+    """Eight sub-bands 200 MHz apart and 300 MHz wide, with the overlap of codes 3 and 4 at -50 %.
+
+    first and second, each (centre, width) in Hz by code, replace sub-bands of the first
+    and second option. The least margin is that of the overlap, -6.
+    """
+    centre = np.repeat(np.linspace(4.55e9, 5.95e9, 8)[None, :, None], 2, axis=2)
+    centre[0, 4:, :] += 0.25e9
+    width = np.full(centre.shape, 0.3e9)
+    for option, changes in enumerate((first, second)):
+        for code, (middle, span) in changes.items():
+            centre[0, code, option], width[0, code, option] = middle, span
+    return stand_in_figures(centre, width, units)
+
+
+@pytest.mark.parametrize("parked_first", [True, False])
+def test_decoder_search_parks_only_where_a_row_needs_it(parked_first):
+    spec = read_spec(SPEC)
+    # Code 0 with 4 units is narrower, so its own Kvco and its next-least margin are better,
+    # but no row needs it, as the overlap of codes 3 and 4 sets the least margin
+    parked = {0: (4.6e9, 0.25e9)}
+    steep = {0: (4.55e9, 0.6e9)}
+    units = np.array([[4, 7]] * 8) if parked_first else np.array([[7, 4]] * 8)
+    figures = stand_in_bands(parked if parked_first else steep, steep if parked_first else parked, units)
+    search = sizing.Options(spec, figures, STAND_IN_LEVELS)
+    choice, least = search.best()
+    tables = np.array(list(itertools.product(range(2), repeat=8)))
+    margins = np.sort(search.margins(tables), axis=1)
+    whole, fewer = (1, 0) if parked_first else (0, 1)
+    whole, fewer = search.flat([[whole] * 8, [fewer] + [whole] * 7])
+    chosen = [int(units[code, index]) for code, index in enumerate(choice)]
+    print(f"sizing: units {units[0].tolist()}: least {least:+.4f} with units {chosen}; next-least with code 0 "
+          f"parked {margins[fewer, 1]:+.4f}, with every unit {margins[whole, 1]:+.4f}")
+    assert least == pytest.approx(-6.0)
+    assert margins[fewer, 0] == margins[whole, 0] and tuple(margins[fewer, 1:]) > tuple(margins[whole, 1:])
+    assert chosen == [7] * 8
+
+
+@pytest.mark.parametrize("better_first", [True, False])
+def test_decoder_search_breaks_ties_on_the_next_least_margin(better_first):
+    spec = read_spec(SPEC)
+    # Code 2 has two options of equal units, whose Kvco margins are -0.25 and -0.5
+    better, worse = {2: (4.95e9, 0.6e9)}, {2: (4.95e9, 0.72e9)}
+    units = np.array([[7, 7]] * 8)
+    figures = stand_in_bands(better if better_first else worse, worse if better_first else better, units)
+    search = sizing.Options(spec, figures, STAND_IN_LEVELS)
+    choice, least = search.best()
+    picked = np.sort(search.margins([choice])[0])
+    print(f"sizing: better option first {better_first}: least {least:+.4f}, next-least {picked[1]:+.4f}, "
+          f"code 2 takes option {choice[2]}")
+    assert least == pytest.approx(-6.0)
+    assert picked[1] == pytest.approx(margins_of_kvco(0.6e9))
+    assert choice[2] == (0 if better_first else 1)
+
+
+def margins_of_kvco(width):
+    """Hand margin of a Kvco of width / 1.2 V against its 400 MHz/V limit."""
+    return (400.0 - width / 1.2 / 1e6) / 400.0
+
+
+def test_preferred_picks_in_both_orders():
+    # The first two tie within DECODER_TIE on the least and on units, and differ in the next-least
+    margins = np.array([[-0.10, 0.20, 0.30], [-0.10 - sizing.DECODER_TIE / 2, 0.25, 0.30], [-0.05, 0.0, 0.1]])
+    units = np.array([56, 56, 50])
+    for order in ([0, 1, 2], [2, 1, 0], [1, 0, 2]):
+        place = sizing.preferred(margins[order], units[order], np.arange(3))
+        print(f"sizing: order {order} prefers table {order[place]}")
+        assert order[place] == 2
+    # Within the tie the most units win, then the next-least margin
+    units = np.array([56, 56, 56])
+    margins[2, 0] = -0.10 + sizing.DECODER_TIE / 2
+    for order in ([0, 1, 2], [2, 1, 0], [1, 2, 0]):
+        assert order[sizing.preferred(margins[order], units[order], np.arange(3))] == 1
+    units = np.array([56, 55, 55])
+    for order in ([0, 1, 2], [2, 1, 0]):
+        assert order[sizing.preferred(margins[order], units[order], np.arange(3))] == 0
+
+
+def test_overlaps_pair_sub_bands_in_frequency_order(tmp_path):
+    # Ease spacing as far as the reader allows, as codes out of order give it a negative step
+    spec = spec_copy(tmp_path, "spacing", 100.0)
+    print("sizing: codes 1 and 2 out of order at the first corner only, 300 MHz wide sub-bands")
+    centre = np.array([[4.5e9, 5.05e9, 4.7e9, 5.1e9, 5.3e9, 5.5e9, 5.7e9, 5.9e9],
+                       [4.5e9, 4.7e9, 4.9e9, 5.1e9, 5.3e9, 5.5e9, 5.7e9, 5.9e9]])[:, :, None]
+    figures = stand_in_figures(centre, np.full(centre.shape, 0.3e9), np.full((8, 1), 7))
+    final = [sizing.row_margins(spec, sizing.corner_figures(figures, STAND_IN_LEVELS, corner, (7,) * 8)[0])["overlap"]
+             for corner in range(2)]
+    search = sizing.Options(spec, figures, STAND_IN_LEVELS)
+    choice, least = search.best()
+    overlaps = search.margins([choice])[0, 12:]
+    smooth = float(np.min(sizing.margin_vector(spec, figures, STAND_IN_LEVELS)))
+    # By hand, codes 2 and 1 leave a gap from 4.85 to 4.9 GHz, -16.7 % of 300 MHz, against 10 %
+    hand = (100 * (4.85 - 4.9) / 0.3 - 10.0) / 10.0
+    # In code order, codes 0 and 1 would read a gap of 250 MHz, -83.3 %
+    code_order = (100 * (4.65 - 4.9) / 0.3 - 10.0) / 10.0
+    print(f"sizing: overlap margin final {min(final):+.4f}, search {np.min(overlaps):+.4f} and {least:+.4f}, "
+          f"smooth pieces {smooth:+.4f}, hand {hand:+.4f}, in code order {code_order:+.4f}")
+    assert min(final) == pytest.approx(hand, abs=1e-9)
+    assert np.min(overlaps) == pytest.approx(hand, abs=1e-9) and least == pytest.approx(hand, abs=1e-9)
+    assert smooth == pytest.approx(hand, abs=1e-9)
+    assert final[1] == pytest.approx((100 * 0.1 / 0.3 - 10.0) / 10.0)
+
+
+def test_decoder_search_matches_every_table_where_the_states_cross():
+    spec = read_spec(SPEC)
+    rng = np.random.default_rng(20261223)
+    crossed = 0
+    for trial in range(12):
+        corners, options = 1 + trial % 3, 2 + trial % 2
+        centre = np.linspace(4.55e9, 5.75e9, 8)[None, :, None] + rng.normal(0, 0.1e9, (corners, 8, options))
+        width = rng.uniform(0.1e9, 0.35e9, (corners, 8, options))
+        units = np.broadcast_to(rng.choice(np.arange(1, 8), options, replace=False), (8, options))
+        search = sizing.Options(spec, stand_in_figures(centre, width, units), STAND_IN_LEVELS)
+        choice, least = search.best()
+        tables = np.array(list(itertools.product(range(options), repeat=8)))
+        margins = search.margins(tables)
+        every = sizing.preferred(margins, np.sum(units[np.arange(8), tables], axis=1), search.flat(tables))
+        picked = centre[:, np.arange(8), tables[every]]
+        crossed += bool(np.any(np.max(picked[:, :4], axis=1) > np.min(picked[:, 4:], axis=1)))
+        print(f"sizing: trial {trial}, {corners} corners, {options} options: search {choice} {least:+.4f}, every "
+              f"table {tuple(int(value) for value in tables[every])} {np.min(margins[every]):+.4f}")
+        assert choice == tuple(int(value) for value in tables[every])
+        assert least == np.min(margins[every])
+    print(f"sizing: the preferred table crossed the inductor states in {crossed} of 12 trials")
+    assert crossed >= 2
+
+
+# Starts and bounds
+
+def test_given_start_is_snapped_and_clipped():
+    point = point_of(read_sizing(ROOT / BENCHED))
+    values, clipped = sizing.start_values(point)
+    print(f"sizing: {BENCHED} as a start: clipped {clipped}")
+    assert clipped == []
+    assert values == {variable.name: sizing.on_grid(variable, sizing.values_of(point)[variable.name])
+                      for variable in sizing.VARIABLES}
+    wide = replace(point, inductor_switch_w_um=4000.0, pair_w_um=10.0)
+    values, clipped = sizing.start_values(wide)
+    print(f"sizing: a start outside the bounds: clipped {clipped}")
+    assert clipped == [("inductor_switch_w_um", 4000.0, 3200.0), ("pair_w_um", 10.0, 25.0)]
+    assert values["inductor_switch_w_um"] <= 3200.0 and values["pair_w_um"] >= 25.0
+
+
+def test_given_start_joins_the_search_and_can_win(solved, monkeypatch):
+    spec, model, solution, *_ = solved
+    print("sizing: one fixed start and the solved point as a given start, no smooth rounds, 10 evaluations")
+    monkeypatch.setattr(sizing, "STARTS", (sizing.STARTS[1],))
+    monkeypatch.setattr(sizing, "SMOOTH_ROUNDS", 0)
+    lines = []
+    log = lambda line: (lines.append(line), print(line))
+    given = ("the solved point", sizing.start_values(solution.point)[0])
+    result = sizing.Solver(spec, model, 10, log, starts=[given]).solve()
+    assert any("search 2 of 2, from the solved point, begins" in line for line in lines)
+    assert lines[-1].startswith("size: search 2, from the solved point, gave the best point")
+    assert result.start == 1 and result.least >= solution.least - sizing.DECODER_TIE
+
+
+def test_size_start_garbled_or_missing_exits_2(tmp_path, capsys):
+    for path, message in ((CASES / "garbled.json", "is not JSON"), (tmp_path / "none.json", "cannot read")):
+        out = tmp_path / "s.json"
+        status, printed, error = run(["size", str(SPEC), "--kit", str(KIT), "--start", str(path), "--out", str(out)],
+                                     capsys)
+        assert status == 2 and message in error and "--start" in error
+        assert "search 1 of" not in printed and not out.exists()
+
+
+def test_size_start_clipped_prints_one_line(tmp_path, capsys, monkeypatch):
+    document = json.loads((ROOT / BENCHED).read_text())
+    document["inductor_switch"]["w_um"] = 4000.0
+    path = tmp_path / "wide.json"
+    path.write_text(json.dumps(document))
+    given = []
+
+    def stopped(*arguments, starts=(), **keywords):
+        given.extend(starts)
+        raise TankError("stopped by the test before the solve")
+
+    monkeypatch.setattr(sizing, "size", stopped)
+    status, printed, _ = run(["size", str(SPEC), "--kit", str(KIT), "--start", str(path), "--start",
+                              str(ROOT / BENCHED), "--out", str(tmp_path / "s.json")], capsys)
+    lines = [line for line in printed.splitlines() if "clipped" in line]
+    assert status == 2 and len(lines) == 1 and "inductor_switch_w_um 4000 to 3200" in lines[0]
+    assert [name for name, _ in given] == [str(path), str(ROOT / BENCHED)]
+    assert given[0][1]["inductor_switch_w_um"] <= 3200.0
+
+
+@pytest.mark.parametrize("name, value, expected", [
+    ("spiral_width_um", 5.0, "low"), ("spiral_width_um", 5.01, None),
+    ("spiral_width_um", 20.0, "high"), ("spiral_width_um", 19.99, None),
+    ("turns", 3, "low"), ("turns", 4, None), ("turns", 6, "high"),
+    ("high_band_leg_ratio", 0, "low"), ("high_band_leg_ratio", 0.5, None),
+    ("inductor_switch_w_um", sizing.on_grid(sizing.VARIABLES[8], 3200.0), "high"),
+])
+def test_at_bounds_at_and_just_inside(name, value, expected):
+    values = {variable.name: sizing.on_grid(variable, (variable.low + variable.high) / 2)
+              for variable in sizing.VARIABLES}
+    values[name] = value
+    found = sizing.at_bounds(values)
+    print(f"sizing: {name} = {value}: {found}")
+    assert found == ([] if expected is None else [{"variable": name, "bound": expected, "value": value}])
+
+
+def test_sizing_lists_the_variables_at_bounds(solved):
+    *_, solution, _, document = solved
+    expected = sizing.at_bounds(sizing.values_of(solution.point))
+    for entry in document["at_bounds"]:
+        print(f"sizing: {entry['variable']} ends at its {entry['bound']} bound, {entry['value']}")
+    assert document["at_bounds"] == expected
+    sizing_file.check_document(document)
+
+
+@pytest.mark.parametrize("entries, message", [
+    ({"variable": "turns"}, "must be a list"),
+    ([{"variable": "turns", "bound": "low"}], "lacks value"),
+    ([{"variable": "colour", "bound": "low", "value": 1}], "not a search variable"),
+    ([{"variable": "turns", "bound": "middle", "value": 3}], "not low or high"),
+    ([{"variable": "turns", "bound": "low", "value": "three"}], "is not a finite number"),
+    ([{"variable": "turns", "bound": "low", "value": 3}, {"variable": "turns", "bound": "high", "value": 6}],
+     "a second time"),
+])
+def test_garbled_bounds_fail(solved, entries, message):
+    *_, document = solved
+    with pytest.raises(SizingError, match=message) as caught:
+        sizing_file.check_document({**document, "at_bounds": entries})
+    print(f"sizing: {caught.value}")
 
 
 # Command line
@@ -433,3 +689,11 @@ def test_solver_fails_without_a_start_it_can_evaluate(solved, monkeypatch):
     monkeypatch.setattr(sizing, "SPIRAL_SPACING_UM", 4.0)
     with pytest.raises(TankError, match="no starting point"):
         sizing.Solver(spec, model, log=print).solve()
+
+
+def test_generated_line_names_every_start(monkeypatch):
+    print("sizing: the generated line of a size run with two --start files")
+    lines = []
+    monkeypatch.setattr(cli, "command_size", lambda arguments: lines.append(cli.size_command_line(arguments)) or 0)
+    assert cli.main(["size", "specs/cdr_clock.toml", "--start", "a.json", "--start", "b.json"]) == 0
+    assert lines == ["bamboo-tank size specs/cdr_clock.toml --start a.json --start b.json"]

@@ -1,0 +1,271 @@
+# Switched inductance against ngspice
+
+import json
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from bamboo_tank import equations, kit, tank
+from bamboo_tank.benches import BenchError, spiral_geometry
+from bamboo_tank.spiral import spiral_elements, spiral_subckt
+from bamboo_tank.tomlfile import load_toml_keys
+from listed import expect_listed
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZING = ROOT / "design" / "sizing.json"
+BENCH = ROOT / "tests" / "cases" / "switch_ac" / "bench.toml"
+SWITCHES = ROOT / "tests" / "cases" / "kit" / "switches.csv"
+BENCH_KEYS = ("corner", "frequency_hz", "vdd_v", "drive_a")
+STATES = ("on", "off")
+
+# Tolerances
+# The old placement, R2 in series with the switch, reads the on-state series resistance
+# about 25 % high on the committed spiral. A factor of 2 in R1, R2 or the switch moves a
+# series resistance by 4.5 % or more, the least being R2 in the on state, as more R2 also
+# steers current away from the switch. So 2 % catches each of them.
+TOLERANCE = 0.02
+# Ideal parts in place of the switch leave only the algebra and the de-embedding
+IDEAL_TOLERANCE = 1e-3
+
+
+class InputError(Exception):
+    """A test input that the comparison cannot take."""
+
+
+# Inputs
+
+def read_bench(path):
+    """The ac point of tests/cases/switch_ac/bench.toml, checked."""
+    table = load_toml_keys(path, BENCH_KEYS, InputError)
+    if table["corner"] not in kit.CORNER_BY_NAME:
+        raise InputError(f"{path}: corner {table['corner']!r} is not one of {', '.join(kit.CORNER_BY_NAME)}")
+    for key in BENCH_KEYS[1:]:
+        value = table[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise InputError(f"{path}: {key} must be a positive number: {value!r}")
+    return table
+
+
+def read_switch(document):
+    """Width and fingers of the sizing's inductor switch, checked against the kit table's length."""
+    switch = document.get("inductor_switch")
+    if not isinstance(switch, dict):
+        raise InputError("the sizing has no inductor_switch table")
+    if switch.get("device") != tank.INDUCTOR_SWITCH:
+        raise InputError(f"inductor_switch.device must be {tank.INDUCTOR_SWITCH}: {switch.get('device')!r}")
+    if switch.get("l_um") != kit.SWITCH_L_UM:
+        raise InputError(f"inductor_switch.l_um must be the kit table's {kit.SWITCH_L_UM:g}: {switch.get('l_um')!r}")
+    width, fingers = switch.get("w_um"), switch.get("fingers")
+    if isinstance(width, bool) or not isinstance(width, (int, float)) or not width > 0:
+        raise InputError(f"inductor_switch.w_um must be a positive number: {width!r}")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise InputError(f"inductor_switch.fingers must be a whole count: {fingers!r}")
+    return float(width), fingers
+
+
+def switch_corner(path, corner):
+    """The switch columns of one corner, as TankModel's read_kit gives them to switch_figures."""
+    rows = [row for row in kit.read_table(path, "switches") if row["corner"] == corner]
+    switches = {}
+    for device in kit.SWITCH_WIDTHS_UM:
+        for state in kit.STATES:
+            chosen = sorted((row for row in rows if row["device"] == device and row["state"] == state),
+                            key=lambda row: row["w_um"])
+            switches[(device, state)] = {column: np.array([row[column] for row in chosen])
+                                         for column in ("w_um", "ron_ohm", "cds_ff", "cdrain_ff")}
+    return SimpleNamespace(switches=switches)
+
+
+# Model figures
+
+def model_figures(elements, c_off, switch, omega, placement):
+    """Inductance and series resistance of one side in each state, in H and ohm.
+
+    placement "new" puts the switch across the L2 branch, L2 with R2, and "old" puts R2
+    in series with the switch across L2, as the model did before.
+    """
+    side = (elements.l1, elements.l2)
+    mutual, r1, r2 = elements.mutual, elements.r1, elements.r2
+    if placement == "new":
+        return {"on": (equations.inductance_switch_on(*side, switch, omega, mutual, r2=r2),
+                       equations.resistance_switch_on(*side, switch, omega, mutual, r2=r2, r1=r1)),
+                "off": (equations.inductance_switch_off(*side, c_off, omega, mutual, r2=r2),
+                        equations.resistance_switch_off(*side, c_off, omega, mutual, r2=r2, r1=r1))}
+    loop = switch + r2
+    return {"on": (equations.inductance_switch_on(*side, loop, omega, mutual),
+                   r1 + equations.resistance_switch_on(*side, loop, omega, mutual)),
+            "off": (equations.inductance_switch_off(*side, c_off, omega, mutual), r1 + r2)}
+
+
+# Run
+
+def deck_text(bench, corner, spiral_path, size, switch, switch_capacitance, models):
+    """One ac point of the spiral with the kit switch on and off, and with ideal parts in its place."""
+    lines = ["Spiral with the inductor switch", "* Generated by tests/test_switch_ac.py, do not edit.",
+             f".lib '{models / 'cornerMOSlv.lib'}' {corner.mos}", f".temp {corner.temp_c}",
+             f".include '{spiral_path}'", f"vsupply vdd 0 dc {bench['vdd_v']:g}", "vgate_on gate_on 0 dc 0"]
+    # Hold the taps at vdd through L2, as the core does, with the n-well at vdd
+    for state, gate in (("on", "gate_on"), ("off", "vdd")):
+        lines += [f"xswitch_{state} tapp_{state} {gate} tapn_{state} vdd {tank.INDUCTOR_SWITCH} {size}"]
+    # Put the model's switch figures in its place as ideal parts
+    lines += [f"rideal_on tapp_ideal_on tapn_ideal_on {2 * switch:.9g}",
+              f"cideal_offp tapp_ideal_off vdd {switch_capacitance:.9g}",
+              f"cideal_offn tapn_ideal_off vdd {switch_capacitance:.9g}"]
+    for case in ("on", "off", "ideal_on", "ideal_off"):
+        lines += [f"xspiral_{case} outp_{case} outn_{case} tapp_{case} tapn_{case} vdd 0 spiral",
+                  f"idrive_{case} outn_{case} outp_{case} dc 0 ac {bench['drive_a']:g}"]
+    vectors = [f"v(out{side}_{case})" for case in ("on", "off", "ideal_on", "ideal_off") for side in "pn"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
+              f"wrdata op.txt {' '.join(vectors)}",
+              f"ac lin 1 {bench['frequency_hz']:g} {bench['frequency_hz']:g}",
+              f"wrdata ac.txt {' '.join(vectors)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors
+
+
+def side_figures(voltages, case, drive, elements, omega):
+    """One side's inductance and series resistance from the differential impedance.
+
+    The spiral model puts its substrate resistance and half of C1 on each tank node, which
+    the sizing counts in the tank apart from the inductor, so they come off the port first.
+    """
+    side = (voltages[f"v(outp_{case})"] - voltages[f"v(outn_{case})"]) / drive / 2
+    series = 1 / (1 / side - 1 / elements.r_substrate - 1j * omega * elements.c1 / 2)
+    return {"raw": (side.imag / omega, side.real), "series": (series.imag / omega, series.real)}
+
+
+@pytest.fixture(scope="module")
+def figures(tmp_path_factory):
+    bench = read_bench(BENCH)
+    corner = kit.CORNER_BY_NAME[bench["corner"]]
+    frequency = float(bench["frequency_hz"])
+    omega = 2 * math.pi * frequency
+    document = json.loads(SIZING.read_text())
+    try:
+        geometry = spiral_geometry(document)
+    except BenchError as error:
+        raise InputError(str(error)) from None
+    width, fingers = read_switch(document)
+    elements = spiral_elements(geometry, frequency, corner.temp_c)
+    print(f"switch ac: spiral of {SIZING.relative_to(ROOT)} at {frequency / 1e9:g} GHz, {corner.temp_c} C: "
+          f"L1 {elements.l1 * 1e9:.5f} nH, L2 {elements.l2 * 1e9:.5f} nH, M {elements.mutual * 1e9:.5f} nH, "
+          f"R1 {elements.r1:.4f} ohm, R2 {elements.r2:.4f} ohm", flush=True)
+
+    # Take the switch as the model does
+    kit_corner = switch_corner(SWITCHES, corner.name)
+    switch_capacitance, _ = tank.switch_figures(kit_corner, tank.INDUCTOR_SWITCH, "off", width)
+    _, on_resistance = tank.switch_figures(kit_corner, tank.INDUCTOR_SWITCH, "on", width)
+    switch = on_resistance / 2
+    # The spiral model puts half of C1 and half of C2 on each tap
+    c_off = switch_capacitance + elements.c1 / 2 + elements.c2 / 2
+    print(f"switch ac: {tank.INDUCTOR_SWITCH} {width:g} um in {fingers} fingers, {on_resistance:.4f} ohm on "
+          f"({switch:.4f} ohm on each side), {switch_capacitance * 1e15:.1f} fF off on each side and "
+          f"{c_off * 1e15:.1f} fF with the spiral's tap capacitance, from {SWITCHES.relative_to(ROOT)}", flush=True)
+
+    # Run the spiral with the switch
+    kit_path = kit.kit_folder()
+    folder = tmp_path_factory.mktemp("switch_ac")
+    spiral_path = folder / "spiral.spice"
+    spiral_path.write_text(spiral_subckt(geometry, frequency, corner.temp_c))
+    size = f"w={width:g}u l={kit.SWITCH_L_UM:g}u ng={fingers}"
+    text, vectors = deck_text(bench, corner, spiral_path, size, switch, switch_capacitance,
+                              kit_path / "libs.tech/ngspice/models")
+    print(f"switch ac: ngspice ac run at {corner.name} in {folder / 'run'}", flush=True)
+    _, voltages = kit.run_deck(folder / "run", text, vectors, kit_path)
+    drive = float(bench["drive_a"])
+    measured = {case: side_figures(voltages, case, drive, elements, omega)
+                for case in ("on", "off", "ideal_on", "ideal_off")}
+    return {"measured": measured, "new": model_figures(elements, c_off, switch, omega, "new"),
+            "old": model_figures(elements, c_off, switch, omega, "old"), "elements": elements}
+
+
+def compare(name, simulated, model, unit, tolerance, labels=("ngspice", "model")):
+    """Print both figures and their difference, and whether they agree within tolerance."""
+    difference = model - simulated
+    relative = difference / simulated
+    passed = abs(relative) <= tolerance
+    print(f"switch ac {name}: {labels[0]} {simulated:.5g} {unit}, {labels[1]} {model:.5g} {unit}, "
+          f"difference {difference:+.4g} {unit} ({100 * relative:+.3f} %), tolerance {100 * tolerance:g} %, "
+          f"{'pass' if passed else 'MISS'}", flush=True)
+    return passed
+
+
+def compare_state(figures, state, case, placement, tolerance, labels=("ngspice", "model")):
+    raw_l, raw_r = figures["measured"][case]["raw"]
+    print(f"switch ac: switch {state} at the port, L {raw_l * 1e9:.5f} nH and R {raw_r:.4f} ohm on each side",
+          flush=True)
+    simulated_l, simulated_r = figures["measured"][case]["series"]
+    model_l, model_r = figures[placement][state]
+    return [compare(f"L, switch {state}, {placement} placement", simulated_l * 1e9, model_l * 1e9, "nH", tolerance,
+                    labels),
+            compare(f"R, switch {state}, {placement} placement", simulated_r, model_r, "ohm", tolerance, labels)]
+
+
+# Comparisons
+
+@pytest.mark.parametrize("state", STATES)
+def test_switched_inductor_against_ngspice(figures, state):
+    results = compare_state(figures, state, state, "new", TOLERANCE)
+    expect_listed(all(results), f"switch_ac_{state}")
+
+
+def test_old_placement_misses(figures):
+    print("switch ac: the old placement, R2 in series with the switch across L2", flush=True)
+    on_l, on_r = compare_state(figures, "on", "on", "old", TOLERANCE)
+    compare_state(figures, "off", "off", "old", TOLERANCE)
+    elements = figures["elements"]
+    old, new = figures["old"]["on"][1], figures["new"]["on"][1]
+    print(f"switch ac: on-state series resistance {old:.4f} ohm old, {new:.4f} ohm new ({100 * (old / new - 1):+.2f} %); "
+          f"M/L2 {elements.mutual / elements.l2:.4f}", flush=True)
+    assert not on_r
+
+
+@pytest.mark.parametrize("state", STATES)
+def test_ideal_parts_against_equations(figures, state):
+    print(f"switch ac: the model's switch figures as ideal parts, switch {state}", flush=True)
+    results = compare_state(figures, state, f"ideal_{state}", "new", IDEAL_TOLERANCE, ("ngspice", "equations"))
+    assert all(results)
+
+
+# Inputs
+
+def test_committed_bench_reads():
+    bench = read_bench(BENCH)
+    assert bench["corner"] == "tt" and bench["frequency_hz"] == 5e9
+
+
+@pytest.mark.parametrize("text, message", [
+    ("corner = 'tt'\nfrequency_hz = 5e9\nvdd_v = 1.2\n", "lacks drive_a"),
+    ("corner = 'tt'\nfrequency_hz = 5e9\nvdd_v = 1.2\ndrive_a = 1.0\nphase = 0\n", "unknown key phase"),
+    ("corner = 'xx'\nfrequency_hz = 5e9\nvdd_v = 1.2\ndrive_a = 1.0\n", "corner 'xx'"),
+    ("corner = 'tt'\nfrequency_hz = '5e9'\nvdd_v = 1.2\ndrive_a = 1.0\n", "frequency_hz must be a positive"),
+    ("corner = 'tt'\nfrequency_hz = 5e9\nvdd_v = 1.2\ndrive_a = 0.0\n", "drive_a must be a positive"),
+    ("corner = 'tt'\nfrequency_hz = 5e9\nvdd_v = true\ndrive_a = 1.0\n", "vdd_v must be a positive"),
+    ("corner = 'tt\n", "is not TOML"),
+])
+def test_garbled_bench_fails(tmp_path, text, message):
+    path = tmp_path / "bench.toml"
+    path.write_text(text)
+    with pytest.raises(InputError, match=message):
+        read_bench(path)
+
+
+def test_missing_bench_fails(tmp_path):
+    with pytest.raises(InputError, match="cannot read"):
+        read_bench(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda switch: switch.update(device="sg13_lv_nmos"), "device must be sg13_lv_pmos"),
+    (lambda switch: switch.update(l_um=0.15), "l_um must be the kit table's 0.13"),
+    (lambda switch: switch.update(w_um="wide"), "w_um must be a positive number"),
+    (lambda switch: switch.update(fingers=620.5), "fingers must be a whole count"),
+    (lambda switch: switch.pop("fingers"), "fingers must be a whole count"),
+])
+def test_garbled_switch_fails(change, message):
+    document = json.loads(SIZING.read_text())
+    change(document["inductor_switch"])
+    with pytest.raises(InputError, match=message):
+        read_switch(document)

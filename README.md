@@ -4,7 +4,7 @@ bamboo-tank sizes switched-tank LC VCOs on IHP SG13G2 low-voltage CMOS. Its firs
 
 ## Release status
 
-Nothing is signed off yet. The capacitor bank vco_bank and the core vco_core are laid out from the solved sizing, and both pass drc and lvs in `signoff run signoff/vco_core.toml`. The bank also passes pex and the project's own row bank_stress. `bamboo-tank size` takes the extracted core's wiring, calibrates its model on the extracted core's benches and solves the specification, and its best point still misses four rows by 1.35 to 2.76 % in the model (doc/sizing.rst). signoff judges every binding row at tt, ss and ff on the extracted core, where coverage_low, coverage_high, overlap and spacing miss. `bamboo-tank verify` sets each prediction beside the extracted core's benches over the corners and 40 mismatch samples, and every sub-band lies 1.7 to 4.7 % below its prediction (doc/verify.rst). The run ends SIGNOFF OPEN. signoff/pending lists every row, part and fault still open, each with its reason.
+Nothing is signed off yet. The capacitor bank vco_bank and the core vco_core are laid out from the solved sizing, and both pass drc and lvs in `signoff run signoff/vco_core.toml`. The bank also passes pex and the project's own row bank_stress. `bamboo-tank size` models the inductor switch with R2 in series with L2, takes the pair's gm, gds and capacitances at each code's own current density, calibrates a term for each bank bit and inductor state on an extracted core's benches and solves the specification with the extracted core's wiring. Its best point misses four rows by 1.65 to 2.41 % in the model, and `bamboo-tank bands` prints the range budget that shows where the range goes (doc/sizing.rst). The calibration fitted on one benched core predicts another at most 1.70 % off on an edge, against the aim of 1 %, and the committed core, whose pair is half as wide, 3.91 % off. signoff judges every binding row at tt, ss and ff on the extracted core. `bamboo-tank verify` sets each prediction beside the extracted core's benches over the corners and 40 mismatch samples (doc/verify.rst). The run ends SIGNOFF OPEN. signoff/pending lists every row, part and fault still open, each with its reason.
 
 ## What you need
 
@@ -114,9 +114,10 @@ The models that the sizing uses have their own entry points.
 | layout/check_guard_ring.py | guard-ring check |
 | scripts/find_python.sh | finds the Python 3.11 with tkinter that `make venv` builds on |
 | bamboo_tank/templates | the bench decks, the bank stress bench among them, and the schematic templates |
-| tests/cases/calibration_extracted | the bench figures of the extracted core that design/sizing.json is calibrated on, the sizing that the benches ran and that core's wiring |
+| tests/cases/prediction | the bench figures of the extracted core of commit 110d900, which design/sizing.json is calibrated on, the sizing that the benches ran and that core's wiring |
+| tests/cases/calibration_extracted | the same for the third round's core of the first layout, which tests/test_held_out.py predicts from the other and fits to predict it |
+| tests/cases/committed | the bench figures of the extracted core of design/sizing.json, against which tests/test_prediction.py holds its prediction |
 | tests/cases/calibration | the schematic's bench figures of an earlier calibration, and the sizing that those benches ran |
-| tests/cases/prediction | the bench figures of the committed sizing |
 | bamboo_tank/equations.py | the tank equations in sympy |
 | bamboo_tank/spiral.py | the spiral model for the benches |
 | bamboo_tank/kit.py | the kit characterisation and its table reader |
