@@ -497,5 +497,11 @@ Faults of the benches
      - bank_stress
      - caught at 1.626 V (ss)
 
+On the extracted core of the sizing of commit 8ea2156, the CI run of
+``signoff run signoff/vco_core.toml`` on a clean clone caught pair_w_quartered
+at a loop gain of 1.755 at ss, where the clean core reads 2.985, and caught
+gate_bias_high_impedance, enable_pass_narrow and bank_off_level_vdd. The two
+C2 faults caught nothing there, as spacing and overlap miss on the clean core.
+
 signoff/pending lists the two faults that are not caught, each with its
 reason.

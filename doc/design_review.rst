@@ -377,8 +377,8 @@ floorplan, and the issues Closing the band, part 2 and part 3, build them.
        tests/test_tank.py compares the node capacitance with an ac run of two
        cross-coupled devices within 1 %. tests/test_pair_loop_gain.py holds the
        model's loop gain within 10 % of the start-up bench at tt. The committed
-       pair is 50.88 um. Sizing it on the aim of 2.5 so that pair_w_quartered
-       is caught belongs to the issue Closing the band, part 4.
+       pair is 50.88 um, and on its extracted core signoff reads startup_gain
+       2.985 at ss, where pair_w_quartered fails the row at 1.755.
    * - 21
      - The model put R2 in series with the switch across L2, which weighted
        R2 by about 4 and read the high band's series resistance 26 % high. One

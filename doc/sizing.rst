@@ -976,6 +976,13 @@ is 50.88 um wide against the 109.56 um pair of the core that the calibration
 was fitted on, and the part of the calibration's base term that grows with the
 pair's width does not carry (Held-out check, above).
 
+On the same extracted core, ``signoff run signoff/vco_core.toml`` on a clean
+clone of commit 8ea2156 met coverage_high (6.0749 GHz at ss), core_current,
+startup, startup_gain (2.985 at ss) and the project's own rows, and missed
+coverage_low (4.6701 GHz at ff), overlap (-0.18 % at ss), spacing (30.48 % at
+ff) and kvco (449.4 MHz/V at ff). The fault pair_w_quartered failed
+startup_gain at 1.755, so it is caught.
+
 Extraction into the sizing
 --------------------------
 
