@@ -244,8 +244,6 @@ class Case:
 
 def read_case(folder):
     """A benched core from a folder that holds its bands_values.csv, sizing.json and wiring.json."""
-    # The benched core's wiring reader lives with the command line
-    from bamboo_tank.cli import wiring_of
     from bamboo_tank.extracted import ExtractedError
 
     folder = Path(folder)
@@ -256,7 +254,7 @@ def read_case(folder):
     try:
         document = sizing_file.read_sizing(folder / "sizing.json")
         point = sizing_file.point_of(document)
-        wiring = wiring_of(document, folder / "wiring.json")
+        wiring = sizing_file.wiring_of(document, folder / "wiring.json")
     except (sizing_file.SizingError, ExtractedError) as error:
         raise CalibrationError(str(error)) from None
     except KeyError as error:

@@ -59,30 +59,6 @@ def command_layout(arguments):
     return 0
 
 
-def wiring_of(document, extracted=None):
-    """The wiring of a benched core: from its extraction when given, else as its sizing recorded it."""
-    from bamboo_tank import tank
-    femto = tank.FEMTO
-    recorded = document["wiring"]
-    wiring = tank.Wiring(tank=recorded["tank_ff"] * femto, tap=recorded["tap_ff"] * femto,
-                         tune=recorded["tune_ff"] * femto, gate=recorded.get("gate_ff", 0.0) * femto,
-                         bit0_node=recorded["bit0_node_ff"] * femto, bit1_node=recorded["bit1_node_ff"] * femto,
-                         c1_parallel=recorded["c1_parallel_ff"] * femto, c2_parallel=recorded["c2_parallel_ff"] * femto,
-                         source=recorded["source"])
-    return extracted_wiring(extracted, wiring) if extracted else wiring
-
-
-def extracted_wiring(path, base=None):
-    """A wiring whose tank, tap, tune and gate terms come from an extracted netlist or wiring file."""
-    from dataclasses import replace
-
-    from bamboo_tank import tank
-    from bamboo_tank.extracted import read_wiring
-    figures = read_wiring(path)
-    return replace(base or tank.Wiring(), tank=figures["tank"], tap=figures["tap"], tune=figures["tune"],
-                   gate=figures["gate"], source=str(path))
-
-
 def size_command_line(arguments):
     """The command that rebuilds a sizing, for its generated line."""
     words = ["bamboo-tank", "size", arguments.spec]
@@ -157,7 +133,7 @@ def command_size(arguments):
     wiring, source = tank.Wiring(), "estimate"
     if arguments.extracted:
         try:
-            wiring = extracted_wiring(arguments.extracted)
+            wiring = sizing_file.extracted_wiring(arguments.extracted)
         except ExtractedError as error:
             print(f"size: {error}", file=sys.stderr)
             return 2
@@ -180,7 +156,7 @@ def command_size(arguments):
             values = fitting.read_bench_values(arguments.calibrate)
             benched_document = sizing_file.read_sizing(arguments.benched)
             benched = sizing_file.point_of(benched_document)
-            benched_wiring = wiring_of(benched_document, arguments.benched_extracted)
+            benched_wiring = sizing_file.wiring_of(benched_document, arguments.benched_extracted)
             corners = tank.read_kit(arguments.kit, specification)
             print(f"size: calibrating on {arguments.calibrate}, the benches of {arguments.benched}, with the "
                   f"benched core's wiring from {benched_wiring.source}: tank {benched_wiring.tank * 1e15:.3f} fF, "

@@ -601,14 +601,15 @@ def tuning_ratio(rows, corner, vgate):
     return low / high
 
 
-def pair_capacitance(rows, corner, width, density):
-    """Capacitance that a pair device puts on each tank node in differential mode, in fF.
+# Each tank node joins one device's drain and the other's gate, and the other node moves the
+# opposite way, so the node carries both transcapacitances beside cgg and cdd
+PAIR_NODE_CAPACITANCES = ("cgg_ff", "cdd_ff", "cdg_ff", "cgd_ff")
 
-    The node joins one device's drain and the other's gate, and the other node moves the
-    opposite way, so the two transcapacitances add to cgg and cdd.
-    """
+
+def pair_capacitance(rows, corner, width, density):
+    """Capacitance that a pair device puts on each tank node in differential mode, in fF."""
     row = select(rows, corner=corner, w_um=width, density_ua_per_um=density)
-    return row["cgg_ff"] + row["cdd_ff"] + row["cdg_ff"] + row["cgd_ff"]
+    return sum(row[column] for column in PAIR_NODE_CAPACITANCES)
 
 
 def cmim_capacitance(rows, corner, width, length):

@@ -439,3 +439,29 @@ def check_bounds(entries):
         if entry["bound"] not in BOUNDS:
             raise SizingError(f"{where}.bound is {entry['bound']!r}, not low or high")
         _number(entry["value"], f"{where}.value")
+
+
+# Wiring of a benched core
+
+def wiring_of(document, extracted=None):
+    """The wiring of a benched core: from its extraction when given, else as its sizing recorded it."""
+    from bamboo_tank import tank
+    femto = tank.FEMTO
+    recorded = document["wiring"]
+    wiring = tank.Wiring(tank=recorded["tank_ff"] * femto, tap=recorded["tap_ff"] * femto,
+                         tune=recorded["tune_ff"] * femto, gate=recorded.get("gate_ff", 0.0) * femto,
+                         bit0_node=recorded["bit0_node_ff"] * femto, bit1_node=recorded["bit1_node_ff"] * femto,
+                         c1_parallel=recorded["c1_parallel_ff"] * femto, c2_parallel=recorded["c2_parallel_ff"] * femto,
+                         source=recorded["source"])
+    return extracted_wiring(extracted, wiring) if extracted else wiring
+
+
+def extracted_wiring(path, base=None):
+    """A wiring whose tank, tap, tune and gate terms come from an extracted netlist or wiring file."""
+    from dataclasses import replace
+
+    from bamboo_tank import tank
+    from bamboo_tank.extracted import read_wiring
+    figures = read_wiring(path)
+    return replace(base or tank.Wiring(), tank=figures["tank"], tap=figures["tap"], tune=figures["tune"],
+                   gate=figures["gate"], source=str(path))

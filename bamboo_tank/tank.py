@@ -113,9 +113,7 @@ BANK_OFF_LEVEL_V = 0.8
 SLOPE_FACTOR = 1.3
 PAIR_LOGARITHMIC = ("gm_ms", "gds_ms")
 PAIR_PER_UM = ("gm_ms", "gds_ms", "cgg_ff", "cdd_ff", "cdg_ff", "cgd_ff")
-# Each tank node joins one device's drain and the other's gate, and the other node moves the
-# opposite way, so the node carries both transcapacitances beside cgg and cdd
-PAIR_NODE_CAPACITANCES = ("cgg_ff", "cdd_ff", "cdg_ff", "cgd_ff")
+PAIR_NODE_CAPACITANCES = kit.PAIR_NODE_CAPACITANCES
 
 # Fixed-point passes
 # The swing and the varactor pull on each other, so the passes close in by about a factor

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bamboo_tank import bands, calibration, cli, sizing, sizing_file, tank
+from bamboo_tank import bands, calibration, sizing, sizing_file, tank
 from bamboo_tank.sizing_file import (RANGE_FACTOR_TOLERANCE, SPLIT_PARTS, SPLIT_TOLERANCE_FF, SizingError,
                                      check_document, check_factors, check_split)
 from bamboo_tank.spec import read_spec
@@ -57,11 +57,11 @@ def budgeted(folder, log=print):
     corners = tank.read_kit(KIT, spec)
     benched = json.loads((ROOT / BENCHED).read_text())
     log(f"budget: fitting the calibration on {BENCHED} as make views does")
-    fit = calibration.fit(spec, corners, cli.wiring_of(benched, ROOT / BENCHED_WIRING), sizing_file.point_of(benched),
+    fit = calibration.fit(spec, corners, sizing_file.wiring_of(benched, ROOT / BENCHED_WIRING), sizing_file.point_of(benched),
                           calibration.read_bench_values(ROOT / VALUES), log=log)
     committed = json.loads(COMMITTED.read_text())
     point = sizing_file.point_of(committed)
-    model = tank.TankModel(spec, corners, cli.extracted_wiring(ROOT / WIRING), fit.calibration)
+    model = tank.TankModel(spec, corners, sizing_file.extracted_wiring(ROOT / WIRING), fit.calibration)
     log("budget: evaluating the point of design/sizing.json with the model of the tree")
     figures, exact = sizing.evaluate(spec, model, point)
     solver = committed["solver"]

@@ -10,7 +10,7 @@ import pytest
 from listed import expect_listed
 
 from bamboo_tank import sizing_file, tank
-from bamboo_tank.cli import wiring_of
+from bamboo_tank.sizing_file import wiring_of
 from bamboo_tank.reference import Comparison
 from bamboo_tank.spec import read_spec
 

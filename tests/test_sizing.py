@@ -56,10 +56,10 @@ def solved():
     spec = read_spec(SPEC)
     corners = tank.read_kit(KIT, spec)
     benched_document = read_sizing(ROOT / BENCHED)
-    benched_wiring = cli.wiring_of(benched_document, ROOT / BENCHED_WIRING)
+    benched_wiring = sizing_file.wiring_of(benched_document, ROOT / BENCHED_WIRING)
     fit = calibration.fit(spec, corners, benched_wiring, point_of(benched_document),
                           calibration.read_bench_values(ROOT / VALUES), log=lambda line: print(line, flush=True))
-    wiring = cli.extracted_wiring(ROOT / WIRING)
+    wiring = sizing_file.extracted_wiring(ROOT / WIRING)
     model, solution, corners = sizing.size(spec, KIT, wiring, log=lambda line: print(line, flush=True),
                                            calibration=fit.calibration)
     document = sizing.sizing_document(spec, model, solution, corners, command("solved.json"), KIT, WIRING,
